@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed twice before any cell was drawn. The first review
+(DR rows) hunted ordinary operation, limits and mode changes, and budgets,
+by reading, hand calculation and small schematic-level decks on the kit's
+models. The second review (R2 rows) was done by reading the plan and the
+specification only, with nothing simulated. Each row names the failing case,
+its severity, the fix taken into the plan and the check or run that covers it.
+A row whose check is not built yet names the part that adds it and stands in
+``signoff/pending``.
+
+Severity is high where the requirement could not be met as planned, and
+medium where it would be met only by luck or by a later redesign.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The routed TSPC block held the prescaler macro, so it could not pass
+       before the core CML cells existed, and ``cml_core`` never ran.
+     - high
+     - The routed block of ``signoff/tspc.toml`` is the counter alone, with
+       the prescaler output and MC as ports. The demonstrator has its own
+       configuration, ``signoff/demo.toml``.
+     - Pending: the routed counter block (issue 4).
+   * - DR-2
+     - Supply ripple of a resistor-tail chain was 11 % at 5 GHz and 18.5 %
+       for one divider at 10 GHz, above the 10 % limit. A two-level resistor
+       tail dips by about 16 % at each clock crossing.
+     - high
+     - Active tails in the clocked cells, bleed current on upper emitter
+       nodes, decoupling behind a drawn supply resistor, a 5 GHz design input
+       frequency, and ripple as a column of the sizing results.
+     - Pending: ``chain_supply_ripple`` row, with ``cml_div2_m`` (issue 6).
+   * - DR-3
+     - A 1.80 um rail of Metal1 and Metal2 carries about 4 mA before Metal1
+       reaches 1 mA/um, while a row of eight h cells draws 16 to 32 mA.
+     - high
+     - Vertical VCC and VEE straps on an upper metal in the slice template,
+       at a pitch set by the rail study, with current density reported for
+       every rail, strap and via segment.
+     - Straps are drawn in every slice (``doc/template.rst``). The rail
+       study and its current-density row are pending.
+   * - DR-4
+     - Magic's resistance extraction fails on cells without MOS, so a
+       capacitance-only rail extraction shows no drop at all. An 8 um rail
+       inside the slice leaves no room for an HBT.
+     - medium
+     - Cell netlists with capacitance only, joined by a rail resistor ladder
+       computed from the drawn geometry and sheet resistance, compared with a
+       hand calculation. Wider rails grow outward.
+     - Pending: the rail study.
+   * - DR-5
+     - With a resistor tail the swing follows VCC - 2 VBE, so ``cml_and2_m``
+       spans 209 to 406 mV over temperature and supply, and the planned tt
+       and ss corners hide it.
+     - high
+     - A third CML corner fh (ff, bcs, 2.625 V, 125 C), every swing row swept
+       over -40, 25, 125 C and 2.375, 2.5, 2.625 V, nominal swing 285 mV,
+       no emitter above 1 mA.
+     - ``cml_buf_l_swing``, ``cml_buf_m_swing``, ``cml_buf_h_swing`` at tt,
+       ss and fh with the sweep. The rows of the other cells are pending
+       with those cells (issues 5 and 6).
+   * - DR-6
+     - An active tail at 0.24 V degeneration reached VCE 1.606 V on the bcs
+       model at 125 C and 2.625 V.
+     - high
+     - No active tail in one-level cells, a stated degeneration window held
+       by ``cml_bias``, Nx of 2 or more in h active tails, and every
+       active-tail variant under the breakdown sweep at fh.
+     - ``hbt_vce_max`` with the sweep covers ``cml_buf``, which has no
+       active tail. The active-tail variants are pending (issue 6).
+   * - DR-7
+     - A Pareto check of front membership and order passes a loop that picks
+       the largest delay, because that point is also on the front.
+     - high
+     - A second implementation applies the sizing rule to its own front, and
+       the pick must not change with row order. The four-point case is a test.
+     - Pending: the sizing loop and its maximum-delay fault.
+   * - DR-8
+     - Parallel sizing workers that extract the same cell name overwrite one
+       another's netlist.
+     - medium
+     - A unique cell name and run folder for every point, a check that the
+       netlist holds the point's sizes, and failed points kept off the front.
+     - Pending: the sizing loop.
+   * - DR-9
+     - The tail study ran on ``cml_buf_m``, the least sensitive cell
+       (0.18 V/V), while every clocked cell is two-level (0.34 V/V).
+     - medium
+     - The tail study runs ``cml_buf_m`` and ``cml_div2_m``, the latter with
+       resistor and active tails.
+     - Pending: the tail study, with ``cml_div2_m`` (issue 6).
+   * - DR-10
+     - A signoff corner has one vdd, so the CMOS side of ``cml2cmos`` would
+       run at 2.5 V and pass, and a 1.2 V high would read as 0.
+     - medium
+     - CML corners carry ``vdd_cmos``, cells with VDD take
+       ``bias = {VDD = "vdd_cmos"}``, and CMOS pins of CML cells state their
+       levels in terms of ``vdd_cmos``.
+     - The corners and the library bias in ``signoff/cml_central.toml``.
+       The logic of ``cml2cmos`` and ``cml_div23`` is pending with the core
+       cells.
+
+Second review
+-------------
+
+Every case below concerns a part that is not built yet. Each was checked by
+arithmetic against the plan and held; none was simulated here. The rule each
+adds is written into the pending row of the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Row
+     - Failing case
+     - Rule added
+     - State
+   * - R2-1
+     - Swing benches set an L2 input from the corner's fixed vbe, a 125 C
+       value at ss, while the row also runs at -40 C. At 2.375 V and -40 C
+       the bench leaves 0.665 V across a two-level tail where a real follower
+       leaves 0.535 V, so the row reads 243 mV where the cell gives 195 mV.
+     - The swing and breakdown benches drive every L2 input from a real
+       follower simulated at the same models, temperature and VCC. The
+       parameter vbe is used only at the corner's own temperature.
+     - Not built yet. Pending with ``cml_and2`` (issue 5), ``cml_latch``
+       and ``cml_div2`` (issue 6) and the core cells.
+   * - R2-2
+     - ``cml2cmos`` shifts its input two VBE down, so at -40 C and 2.375 V
+       its gate sees a high of about 0.535 V, near the cold NMOS threshold.
+       VCC and VDD never run at opposite limits.
+     - Core rows for the ``cml2cmos`` output levels and the ``cml_div23``
+       ratio at both MC levels, at -40, 25 and 125 C, with the VCC and VDD
+       limits combined independently.
+     - Not built yet. Pending with the core cells.
+   * - R2-3
+     - No MC setup and hold is stated against a named Q edge of
+       ``cml_div23``, so an MC edge that arrives 10 ps late loses one
+       divide-by-3 cycle and gives N = 2P + S - 1, seen only in the
+       demonstrator, where no row counts N.
+     - MC setup and hold stated against a named Q edge, the counter's MC port
+       constrained to them, and demonstrator rows that count every N of the
+       range at 5 GHz tt and 3 GHz ss.
+     - Not built yet. Pending with the demonstrator.
+   * - R2-4
+     - The nine active-tail cells have only the VCE row, which a saturated
+       tail passes, so a cold, low-VCC tail can drop the swing below 200 mV
+       unseen.
+     - A 200 to 400 mV swing row with the full sweep for each of the nine
+       active-tail cells, fed by an extracted ``cml_bias`` that carries its
+       stated largest number of tails.
+     - Not built yet. Pending with the active-tail variants (issue 6) and
+       ``cml_div23``.
+   * - R2-5
+     - The lowest TSPC clock frequency is published at 125 C on the ss
+       corner, which leaks least. A fast part at 1.32 V and 125 C loses its
+       data at a clock several times faster.
+     - An ff, 1.32 V, 125 C corner for the TSPC cells, and the lowest clock
+       frequency taken there for both stored values and both D levels.
+     - Not built yet. Pending with ``tspc_dff_1`` (issue 3).
+   * - R2-6
+     - No row bounds the 1.32 V limit on lv MOS devices. A ``cml2cmos`` gate
+       driven from one follower sees 1.865 V at 2.625 V and 125 C on bcs,
+       and every check passes.
+     - A core row for the largest voltage across any terminal pair of any lv
+       MOS, at most 1.32 V, over the temperature and VCC sweep and both VDD
+       limits.
+     - Not built yet. Pending with the core cells. No cell built so far
+       holds a MOS device.

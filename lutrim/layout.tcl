@@ -1,0 +1,130 @@
+namespace eval ::lutrim::layout {}
+
+proc ::lutrim::layout::sizes {base version} {
+    set path [file join $::lutrim::root sizing $base.tcl]
+    if {![file readable $path]} {
+        error "layout: no sizing file $path"
+    }
+    set reader [interp create]
+    try {
+        if {[catch {$reader eval [list source $path]} message]} {
+            error "layout: $path does not read: $message"
+        }
+        if {![$reader eval {info exists shipped}]} {
+            error "layout: $path sets no dict shipped"
+        }
+        set shipped [$reader eval {set shipped}]
+    } finally {
+        interp delete $reader
+    }
+    if {![dict exists $shipped $version]} {
+        error "layout: $path has no version $version"
+    }
+    return [dict get $shipped $version]
+}
+
+proc ::lutrim::layout::number {value} {
+    return [string map {. p} [format %.2f $value]]
+}
+
+# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd.
+proc ::lutrim::layout::devices {sizes} {
+    set devices {}
+    dict for {key value} $sizes {
+        if {$key eq "nx"} {
+            if {![string is integer -strict $value] || $value < 1 || $value > 10} {
+                error "layout: nx $value is outside 1 to 10"
+            }
+            dict set devices nx [list npn13G2_nx$value npn13G2 Nx=$value]
+        } elseif {[regexp {^(.+)_w$} $key -> role]} {
+            if {![dict exists $sizes ${role}_l]} {
+                error "layout: $key has no ${role}_l"
+            }
+            set length [dict get $sizes ${role}_l]
+            foreach number [list $value $length] {
+                if {![string is double -strict $number] || $number < 0.5} {
+                    error "layout: $role resistor size $number is below the rppd minimum of 0.5 um"
+                }
+            }
+            set name rppd_w[number $value]_l[number $length]
+            dict set devices $role [list $name rppd w=[format %.3fu $value] l=[format %.3fu $length]]
+        }
+    }
+    return $devices
+}
+
+proc ::lutrim::layout::run {tool log command} {
+    set status [catch {exec {*}$command >& $log < /dev/null} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "layout: $tool exited with status [lindex $code 2], see $log"
+        }
+        error "layout: $tool did not run ($message), see $log"
+    }
+}
+
+proc ::lutrim::layout::build {cell workdir} {
+    set root $::lutrim::root
+    if {![regexp {^(.+)_([^_]+)$} $cell -> base version]} {
+        error "layout: cell $cell has no version suffix"
+    }
+    set script [file join $root layout $base.tcl]
+    if {![file readable $script]} {
+        error "layout: no Magic script $script"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set workdir [file normalize $workdir]
+    set folder [file join $root build devices]
+    file mkdir $workdir $folder
+
+    set sizes [sizes $base $version]
+    set devices [devices $sizes]
+    set spec {}
+    set names {}
+    dict for {role device} $devices {
+        lappend spec [join $device " "]
+        dict set names $role [lindex $device 0]
+    }
+
+    # device GDS from the kit PCells
+    set log [file join $workdir $cell.klayout.log]
+    run KLayout $log [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] PYTHONDONTWRITEBYTECODE=1 \
+        klayout -zz -r [file join $root layout devices.py] -rd out=$folder -rd devices=[join $spec {; }]]
+    dict for {role name} $names {
+        if {![file exists [file join $folder $name.gds]]} {
+            error "layout: KLayout wrote no $name.gds, see $log"
+        }
+    }
+
+    # cell in Magic
+    set gds [file join $workdir $cell.gds]
+    set lef [file join $workdir $cell.lef]
+    file delete $gds $lef
+    set job [dict create root $root cell $cell version $version workdir $workdir \
+        devices $folder names $names sizes $sizes]
+    set log [file join $workdir $cell.magic.log]
+    set here [pwd]
+    cd $workdir
+    try {
+        run Magic $log [list env LUTRIM_LAYOUT=$job magic -dnull -noconsole -rcfile $rcfile $script]
+    } finally {
+        cd $here
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|unknown|cannot|couldn't|not found|no such} $line]} {
+            error "layout: Magic reported '[string trim $line]', see $log"
+        }
+    }
+    foreach path [list $gds $lef] {
+        if {![file exists $path] || [file size $path] == 0} {
+            error "layout: Magic wrote no [file tail $path], see $log"
+        }
+    }
+    file delete [file join $workdir $cell.klayout.log] $log
+    return [list $gds $lef]
+}

@@ -1,0 +1,41 @@
+namespace eval ::lutrim {
+    variable root
+    variable commands [dict create]
+}
+
+namespace eval ::lutrim::command {}
+
+proc ::lutrim::fail {message} {
+    return -code error -errorcode {LUTRIM USAGE} $message
+}
+
+proc ::lutrim::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+proc ::lutrim::relative {path} {
+    variable root
+    set prefix [file normalize $root]/
+    set path [file normalize $path]
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
+proc ::lutrim::first_line {message} {
+    foreach line [split $message \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            return $line
+        }
+    }
+    return "error with no message"
+}
+
+# command table, so other files can add a command with its help line
+proc ::lutrim::register {name usage summary} {
+    variable commands
+    dict set commands $name [list $usage $summary]
+}

@@ -1,0 +1,1 @@
+# family script for test copies of the tree that have none of their own
