@@ -41,9 +41,10 @@ def build(name, pcell, params, folder):
     top.insert(pya.CellInstArray(variant, pya.Trans()))
     top.flatten(-1, True)
 
-    # texts go, because Magic would read C, B and E as net names and join them across instances
+    # Terminal texts go, because Magic would read C, B and E as net names and join them across
+    # instances. The device name stays, because the kit's DRC deck finds an npn13G2 by that text.
     for index in layout.layer_indexes():
-        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string != pcell]
         for shape in texts:
             top.shapes(index).erase(shape)
 
