@@ -11,7 +11,7 @@ slice::run {
 
     # columns: Q1, tail resistor, Q2
     set edge 0.24
-    set gap 0.24
+    set gap 0.40
     lassign [slice::npn_terminal $nx outline] qx1 qy1 qx2 qy2
     set npn_span [expr {$qx2 - $qx1}]
     set tail_span [expr {$tail_w + 0.40}]
@@ -24,7 +24,7 @@ slice::run {
 
     # rows: loads hang from VCC, HBTs below them, tail resistor above VEE
     set load_y [expr {$slice::height - $slice::rail - 0.43 - $load_l}]
-    set npn_y [expr {$load_y - 0.61 - 0.30 - $qy2}]
+    set npn_y [expr {$load_y - 0.61 - 0.40 - $qy2}]
     set tail_y [expr {$slice::rail + 0.30 + 0.43}]
 
     slice::begin $cell $width
@@ -39,8 +39,8 @@ slice::run {
         set load_x [expr {round(($q_x + $stretch / 2 - $load_w / 2) / 0.005) * 0.005}]
         slice::place load $load_x $load_y
         lassign [slice::shift [slice::rppd_terminal $load_w $load_l top] $load_x $load_y] hx1 hy1 hx2 hy2
-        slice::rect m2 [expr {$hx1 - 0.05}] $hy1 [expr {$hx2 + 0.05}] [expr {$slice::height - $slice::rail}]
-        slice::rect via1 [expr {$hx1 + 0.01}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.01}] [expr {$hy2 - 0.05}]
+        # the load head's Metal1 runs straight into the VCC rail
+        slice::rect m1 $hx1 $hy1 $hx2 [expr {$slice::height - $slice::rail}]
 
         lassign [slice::shift [slice::rppd_terminal $load_w $load_l bottom] $load_x $load_y] bx1 by1 bx2 by2
         lassign [slice::shift [slice::npn_terminal $nx collector] $q_x $npn_y] cx1 cy1 cx2 cy2

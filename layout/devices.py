@@ -41,10 +41,11 @@ def build(name, pcell, params, folder):
     top.insert(pya.CellInstArray(variant, pya.Trans()))
     top.flatten(-1, True)
 
-    # Terminal texts go, because Magic would read C, B and E as net names and join them across
-    # instances. The device name stays, because the kit's DRC deck finds an npn13G2 by that text.
+    # The kit's DRC deck finds an npn13G2 by its name text and its emitter by the text E on
+    # Metal2 pin, so the device name and the terminal texts stay. Magic reads layer 63/0 as
+    # free text that names no net. Other texts, such as the emitter area note, go.
     for index in layout.layer_indexes():
-        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string != pcell]
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string not in (pcell, "C", "B", "E")]
         for shape in texts:
             top.shapes(index).erase(shape)
 
