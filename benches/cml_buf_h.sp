@@ -22,6 +22,10 @@ xdrv a a_n b b_n vcc 0 vbias vdd_cmos cml_buf_h
 xdut b b_n y y_n vcc_dut vee_dut vbias vdd_cmos cml_buf_h
 xload y y_n z z_n vcc 0 vbias vdd_cmos cml_buf_h
 
+* the state at the start, input low, as a first guess for the operating point
+.nodeset v(b)={vdd - 0.285} v(b_n)={vdd} v(y)={vdd - 0.285} v(y_n)={vdd} v(z)={vdd - 0.285} v(z_n)={vdd}
+.nodeset v(xdrv.tail)={vdd - 0.9} v(xdut.tail)={vdd - 0.9} v(xload.tail)={vdd - 0.9}
+
 .control
 set noaskquit
 
