@@ -1,0 +1,237 @@
+# lutrim hand: the bench figures of the cml_buf cells against hand calculations and second
+# simulations, at the typical corner, 25 C and 2.5 V. signoff judges the swing and VCE rows
+# but re-simulates none of the other figures, so this is their only cross-check.
+
+namespace eval ::lutrim::hand {
+    # rppd, typical: sheet resistance in ohm per square and the resistance of one head
+    # times its width, in ohm um (the kit's process specification and its model card)
+    variable sheet 260.0
+    variable head 35.0
+    # base-emitter voltage of an HBT at 0.3 to 0.7 mA per emitter, typical, 25 C
+    variable vbe 0.86
+    # how far a figure may lie from its check, as a share of the check
+    variable tolerance {
+        tail_ma 0.10 swing_mv 0.10 power_mw 0.05 delay_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20
+        slower_edge 0.001
+    }
+    # where the checks hold
+    variable corner tt
+    variable temp 25
+    variable vdd 2.5
+}
+
+::lutrim::register hand "hand BENCH=LOG ..." \
+    "check bench figures against hand calculations and second simulations"
+
+# Figures of one ngspice log: every 'name = number' line, as a dict of lists. The
+# log must name its circuit and corner; a figure line that holds no number fails.
+proc ::lutrim::hand::read_log {path} {
+    if {![file isfile $path]} {
+        ::lutrim::fail "no run log [::lutrim::relative $path]"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set where {}
+    set figures [dict create]
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[regexp {^Circuit: \* run at ([a-z]+), ([0-9.]+) v, (-?[0-9.]+) c} $line -> corner vdd temp]} {
+            set where [list $corner $vdd $temp]
+            continue
+        }
+        if {![regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        # a measure may follow its value with where it was taken: at=, from= to=, targ= trig=
+        if {![regexp "^($number)(?:\\s+(?:at|from|to|targ|trig)=\\s*$number)*\$" $value -> value]} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: $name has no number: $value"
+        }
+        dict lappend figures $name [expr {double($value)}]
+    }
+    if {[llength $where] == 0} {
+        ::lutrim::fail "[::lutrim::relative $path]: no line 'Circuit: * run at CORNER, VDD v, TEMP c'"
+    }
+    return [dict create where $where figures $figures path $path]
+}
+
+proc ::lutrim::hand::values {log name} {
+    set figures [dict get $log figures]
+    if {![dict exists $figures $name]} {
+        ::lutrim::fail "[::lutrim::relative [dict get $log path]]: no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc ::lutrim::hand::value {log name} {
+    set values [values $log $name]
+    if {[llength $values] != 1} {
+        ::lutrim::fail "[::lutrim::relative [dict get $log path]]: $name printed [llength $values] times, once expected"
+    }
+    return [lindex $values 0]
+}
+
+# Sizes of a cml_buf from its schematic: the load and tail rppd and the emitters of Q1.
+proc ::lutrim::hand::cdl_sizes {path} {
+    if {![file isfile $path]} {
+        ::lutrim::fail "no schematic [::lutrim::relative $path]"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sizes [dict create]
+    foreach {instance key} {XRL1 load XRL2 load2 XRT tail} {
+        if {![regexp -line "^$instance\\s+\\S+\\s+\\S+\\s+\\S+\\s+rppd\\s+w=(\[0-9.\]+)u\\s+l=(\[0-9.\]+)u\\s*\$" $text -> w l]} {
+            ::lutrim::fail "[::lutrim::relative $path]: no rppd line for $instance"
+        }
+        dict set sizes $key [list $w $l]
+    }
+    if {[dict get $sizes load] ne [dict get $sizes load2]} {
+        ::lutrim::fail "[::lutrim::relative $path]: the two loads differ"
+    }
+    if {![regexp -line {^XQ1\s.*\snpn13G2\s+Nx=([0-9]+)\s} $text -> nx]} {
+        ::lutrim::fail "[::lutrim::relative $path]: no npn13G2 line for XQ1"
+    }
+    dict set sizes nx $nx
+    return $sizes
+}
+
+proc ::lutrim::hand::is_number {value} {
+    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+}
+
+proc ::lutrim::hand::rppd_ohm {w l} {
+    variable sheet
+    variable head
+    if {![is_number $w] || ![is_number $l] || $w <= 0 || $l <= 0} {
+        ::lutrim::fail "rppd needs a positive width and length, not w=$w l=$l"
+    }
+    return [expr {$sheet * $l / $w + 2 * $head / $w}]
+}
+
+# One comparison: a line, and whether the figure lies within the tolerance of its check.
+proc ::lutrim::hand::compare {label figure measured check {kind ""}} {
+    variable tolerance
+    if {$kind eq ""} {
+        set kind $figure
+    }
+    set share [dict get $tolerance $kind]
+    if {![is_number $measured] || ![is_number $check]} {
+        ::lutrim::fail "$label $figure: cannot compare $measured with $check"
+    }
+    # a check of no size or the wrong sense, as from a tail current of the wrong sign, is off
+    if {$check <= 0} {
+        return [list 0 [format "%-12s %-10s %10.4g  check %10.4g  (no positive check)  OFF" \
+            $label $figure $measured $check]]
+    }
+    set off [expr {($measured - $check) / $check}]
+    set ok [expr {abs($off) <= $share}]
+    set line [format "%-12s %-10s %10.4g  check %10.4g  %+6.1f %%  (within %g %%)  %s" \
+        $label $figure $measured $check [expr {100 * $off}] [expr {100 * $share}] \
+        [expr {$ok ? "ok" : "OFF"}]]
+    return [list $ok $line]
+}
+
+proc ::lutrim::hand::at_typical {log} {
+    variable corner
+    variable temp
+    variable vdd
+    lassign [dict get $log where] c v t
+    if {$c ne $corner || $v != $vdd || $t != $temp} {
+        ::lutrim::fail "[::lutrim::relative [dict get $log path]]: run at $c, $v V, $t C; the checks hold at $corner, $vdd V, $temp C"
+    }
+}
+
+# The comparisons for a set of logs, keyed by bench name; a list of {ok line}.
+proc ::lutrim::hand::check {logs} {
+    variable vbe
+    variable vdd
+    set results {}
+    dict for {bench path} $logs {
+        set log [read_log $path]
+        at_typical $log
+        dict set read $bench $log
+    }
+    foreach bench [dict keys $read] {
+        if {$bench in {ring_m fmax_scan_m} && ![dict exists $read cml_buf_m]} {
+            ::lutrim::fail "$bench is a second simulation of cml_buf_m, whose log is not given"
+        }
+        if {![regexp {^(cml_buf_[lmh]|ring_m|fmax_scan_m|soa)$} $bench]} {
+            ::lutrim::fail "no checks for bench $bench"
+        }
+    }
+
+    foreach bench [lsort [dict keys $read]] {
+        if {![string match cml_buf_* $bench]} {
+            continue
+        }
+        set log [dict get $read $bench]
+        set sizes [cdl_sizes [::lutrim::path cells $bench.cdl]]
+        set r_load [rppd_ohm {*}[dict get $sizes load]]
+        set r_tail [rppd_ohm {*}[dict get $sizes tail]]
+
+        # tail current from the tail voltage: the on side's base sits at VCC
+        set tail [value $log tail_ma]
+        lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $vbe) / $r_tail}]]
+        # swing = I x R, on each output
+        foreach swing [values $log swing_mv] {
+            lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
+        }
+        # power drawn from VCC alone: the tail current at VCC
+        lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * $tail}]]
+        # delay_ps is the slower edge
+        set rise [value $log delay_rise_ps]
+        set fall [value $log delay_fall_ps]
+        lappend results [compare $bench delay_ps [value $log delay_ps] [expr {max($rise, $fall)}] slower_edge]
+    }
+
+    if {[dict exists $read ring_m]} {
+        set delay [value [dict get $read cml_buf_m] delay_ps]
+        set stage [value [dict get $read ring_m] ring_stage_ps]
+        lappend results [compare "cml_buf_m" delay_ps $delay $stage]
+    }
+    if {[dict exists $read fmax_scan_m]} {
+        set fmax [value [dict get $read cml_buf_m] fmax_ghz]
+        set scan [value [dict get $read fmax_scan_m] fmax_scan_ghz]
+        lappend results [compare "cml_buf_m" fmax_ghz $fmax $scan]
+    }
+    if {[dict exists $read soa]} {
+        # the off side's collector sits at VCC and the tail one VBE below the on side's base
+        foreach vce [values [dict get $read soa] vce_max_v] {
+            lappend results [compare soa vce_max_v $vce $vbe]
+        }
+    }
+    return $results
+}
+
+proc ::lutrim::command::hand {args} {
+    if {[llength $args] == 0} {
+        ::lutrim::fail "hand needs BENCH=LOG pairs"
+    }
+    set logs [dict create]
+    foreach word $args {
+        if {![regexp {^([a-z][a-z0-9_]*)=(.+)$} $word -> bench path]} {
+            ::lutrim::fail "hand takes BENCH=LOG, not '$word'"
+        }
+        if {[dict exists $logs $bench]} {
+            ::lutrim::fail "bench $bench given twice"
+        }
+        dict set logs $bench $path
+    }
+    set off 0
+    set results [::lutrim::hand::check $logs]
+    foreach result $results {
+        lassign $result ok line
+        puts $line
+        if {!$ok} {
+            incr off
+        }
+    }
+    puts "lutrim hand: [llength $results] comparisons, $off off"
+    if {$off > 0} {
+        ::lutrim::fail "$off of [llength $results] figures lie off their checks"
+    }
+}

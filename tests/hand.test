@@ -1,0 +1,203 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file normalize [info script]]] cases sandbox.tcl]
+
+set lutrim [file join $::sandbox::root bin lutrim]
+set fixtures [file join $::sandbox::root tests fixtures hand]
+set cases [file join $::sandbox::root tests cases hand]
+set scratch [file join $::sandbox::root build tests hand.[pid]]
+file mkdir $scratch
+
+# the package in this interpreter, for its procedures
+namespace eval ::lutrim {}
+set ::lutrim::root $::sandbox::root
+set dir [file join $::sandbox::root lutrim]
+source [file join $dir pkgIndex.tcl]
+package require lutrim
+
+proc fixture {bench} {
+    return "$bench=[file join $::fixtures $bench.log]"
+}
+
+proc all_fixtures {} {
+    lmap bench {cml_buf_l cml_buf_m cml_buf_h ring_m fmax_scan_m soa} {fixture $bench}
+}
+
+# a copy of a fixture with one line's value replaced
+proc variant {bench name value} {
+    set text [sandbox::read [file join $::fixtures $bench.log]]
+    set changed [regsub -line -all "^$name = \\S+\$" $text "$name = $value" text]
+    if {$changed == 0} {
+        error "fixture $bench has no line '$name = ...'"
+    }
+    set path [file join $::scratch $bench.$name.[incr ::variants].log]
+    sandbox::write $path $text
+    return "$bench=$path"
+}
+set variants 0
+
+proc hand {args} {
+    set status [catch {exec [info nameofexecutable] $::lutrim hand {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc off_lines {output} {
+    return [lsearch -all -inline [split $output \n] *OFF]
+}
+
+# the committed runs
+
+test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
+    lassign [hand {*}[all_fixtures]] status output
+    list $status [lindex [split $output \n] end] [off_lines $output]
+} -result {0 {lutrim hand: 23 comparisons, 0 off} {}}
+
+# a factor of 2, a swapped sense, a swapped edge
+
+test swing-doubled {a swing of twice I x R is off} -body {
+    lassign [hand [variant cml_buf_m swing_mv 5.66e+02]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 2}
+
+test swing-halved {a swing of half I x R is off} -body {
+    lassign [hand [variant cml_buf_l swing_mv 1.45e+02]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 2}
+
+test tail-sign {a tail current of the wrong sense is off} -body {
+    lassign [hand [variant cml_buf_h tail_ma -2.007]] status output
+    list $status [regexp {cml_buf_h +tail_ma .* OFF} $output]
+} -result {1 1}
+
+test tail-doubled {a tail current twice (VCC - VBE) / R is off} -body {
+    lassign [hand [variant cml_buf_m tail_ma 1.61]] status output
+    regexp {cml_buf_m +tail_ma .* OFF} $output
+} -result 1
+
+test power-doubled {a power of twice VCC x I is off} -body {
+    lassign [hand [variant cml_buf_m power_mw 4.02]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 1}
+
+test delay-faster-edge {delay_ps taken from the faster edge is off, rise slower} -body {
+    # the fixture's rise is 3.906 ps and its fall 3.761 ps
+    lassign [hand [variant cml_buf_m delay_ps 3.7608070000e+00]] status output
+    list $status [regexp {cml_buf_m +delay_ps +3.761 +check +3.906 .* OFF} $output]
+} -result {1 1}
+
+test delay-faster-edge-fall {delay_ps taken from the faster edge is off, fall slower} -setup {
+    set text [sandbox::read [file join $fixtures cml_buf_m.log]]
+    set text [string map {
+        "delay_rise_ps = 3.9060640000e+00" "delay_rise_ps = 3.7608070000e+00"
+        "delay_fall_ps = 3.7608070000e+00" "delay_fall_ps = 3.9060640000e+00"
+    } $text]
+    set fall_slower [file join $scratch fall_slower.log]
+    sandbox::write $fall_slower $text
+} -body {
+    set right [hand cml_buf_m=$fall_slower]
+    sandbox::write $fall_slower [string map {"delay_ps = 3.9060640000e+00" "delay_ps = 3.7608070000e+00"} $text]
+    set wrong [hand cml_buf_m=$fall_slower]
+    list [lindex $right 0] [lindex $wrong 0] [regexp {delay_ps +3.761 +check +3.906 .* OFF} [lindex $wrong 1]]
+} -result {0 1 1}
+
+test ring-twice {a chain delay twice the ring's stage delay is off} -body {
+    lassign [hand [fixture cml_buf_m] [variant ring_m ring_stage_ps 1.95]] status output
+    list $status [regexp {cml_buf_m +delay_ps +3.906 +check +1.95 .* OFF} $output]
+} -result {1 1}
+
+test fmax-half {an fmax of half the scan's is off} -body {
+    lassign [hand [fixture cml_buf_m] [variant fmax_scan_m fmax_scan_ghz 96]] status output
+    list $status [regexp {fmax_ghz .* OFF} $output]
+} -result {1 1}
+
+test vce-doubled {a VCE of twice VBE is off} -body {
+    lassign [hand [variant soa vce_max_v 1.72]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 6}
+
+# the limits, just inside and just past, both ways
+
+test compare-edges {a figure 10 % off passes and 10.1 % off fails, above and below} -body {
+    lmap measured {109.9 110.1 90.1 89.9} {
+        lindex [::lutrim::hand::compare x swing_mv $measured 100.0] 0
+    }
+} -result {1 0 1 0}
+
+test compare-no-check {a check of zero is off, and one that is no number cannot be compared} -body {
+    list [lindex [::lutrim::hand::compare x swing_mv 1.0 0] 0] \
+        [catch {::lutrim::hand::compare x swing_mv 1.0 nan} b] $b \
+        [catch {::lutrim::hand::compare x swing_mv {} 1.0} c] $c
+} -result {0 1 {x swing_mv: cannot compare 1.0 with nan} 1 {x swing_mv: cannot compare  with 1.0}}
+
+test rppd-hand {rppd of 1 by 7.6 um: 260 ohm a square and two heads} -body {
+    format %.1f [::lutrim::hand::rppd_ohm 1.0 7.60]
+} -result 2046.0
+
+test rppd-bad {rppd with no positive size fails} -body {
+    list [catch {::lutrim::hand::rppd_ohm 0 1} a] $a [catch {::lutrim::hand::rppd_ohm 1 x} b]
+} -result {1 {rppd needs a positive width and length, not w=0 l=1} 1}
+
+# missing and garbled input
+
+test missing-log {a log that is not there fails} -body {
+    hand cml_buf_m=[file join $scratch none.log]
+} -match glob -result {1 {lutrim: no run log *none.log}}
+
+test garbled-figure {a figure line with no number fails} -body {
+    hand cml_buf_m=[file join $cases garbled.log]
+} -match glob -result {1 {lutrim: *garbled.log:12: tail_ma has no number: 8.04e-01x}}
+
+test no-circuit {a log that names no corner fails} -body {
+    hand cml_buf_m=[file join $cases no_circuit.log]
+} -match glob -result {1 {lutrim: *no_circuit.log: no line 'Circuit: * run at CORNER, VDD v, TEMP c'}}
+
+test missing-figure {a log without tail_ma fails} -body {
+    hand cml_buf_m=[file join $cases no_tail.log]
+} -match glob -result {1 {lutrim: *no_tail.log: no figure tail_ma}}
+
+test other-corner {a run at ss is not checked against typical hand values} -body {
+    hand cml_buf_m=[file join $cases ss_corner.log]
+} -match glob -result {1 {lutrim: *ss_corner.log: run at ss, 2.375 V, 125 C; the checks hold at tt, 2.5 V, 25 C}}
+
+test twice-printed {a figure printed twice where once is meant fails} -body {
+    hand cml_buf_m=[file join $cases tail_twice.log]
+} -match glob -result {1 {lutrim: *tail_twice.log: tail_ma printed 2 times, once expected}}
+
+test ring-alone {a second simulation without its first fails} -body {
+    hand [fixture ring_m]
+} -result {1 {lutrim: ring_m is a second simulation of cml_buf_m, whose log is not given}}
+
+test unknown-bench {a bench with no checks fails} -body {
+    hand [fixture cml_buf_m] other=[file join $fixtures cml_buf_m.log]
+} -result {1 {lutrim: no checks for bench other}}
+
+test bad-word {an argument that is no BENCH=LOG pair fails} -body {
+    hand cml_buf_m
+} -result {1 {lutrim: hand takes BENCH=LOG, not 'cml_buf_m'}}
+
+test no-arguments {hand with no logs fails} -body {
+    hand
+} -result {1 {lutrim: hand needs BENCH=LOG pairs}}
+
+test cdl-no-tail {a schematic without its tail resistor fails} -body {
+    list [catch {::lutrim::hand::cdl_sizes [file join $cases no_tail.cdl]} message] $message
+} -match glob -result {1 {*no_tail.cdl: no rppd line for XRT}}
+
+test cdl-sizes {the sizes of cml_buf_m come from its schematic} -body {
+    ::lutrim::hand::cdl_sizes [file join $::sandbox::root cells cml_buf_m.cdl]
+} -result {load {1.0 1.10} load2 {1.0 1.10} tail {1.0 7.60} nx 1}
+
+# the three bench decks differ only in the cell's name
+test benches-alike {cml_buf_l and cml_buf_h are cml_buf_m with the name changed} -body {
+    set m [sandbox::read [file join $::sandbox::root benches cml_buf_m.sp]]
+    lmap version {l h} {
+        expr {[sandbox::read [file join $::sandbox::root benches cml_buf_$version.sp]] eq
+            [string map [list cml_buf_m cml_buf_$version] $m]}
+    }
+} -result {1 1}
+
+file delete -force $scratch
+cleanupTests
