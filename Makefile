@@ -4,7 +4,7 @@ SIGNOFF_OUT := build/signoff-cml_central.out
 
 BENCHES := cml_buf_l cml_buf_m cml_buf_h soa ring_m fmax_scan_m
 RUNS := build/signoff
-TT := spec/$(1)/tt_temp_25_vdd_2.5/run.log
+TT = spec/$(1)/tt_temp_25_vdd_2.5/run.log
 
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
