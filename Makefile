@@ -6,7 +6,8 @@ BENCHES := cml_buf_l cml_buf_m cml_buf_h soa ring_m fmax_scan_m
 RUNS := build/signoff
 TT = spec/$(1)/tt_temp_25_vdd_2.5/run.log
 
-# one thread for each ngspice run
+# the kit for every tool, whatever the machine sets, and one thread for each ngspice run
+export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 .PHONY: all layout characterise test unit clean

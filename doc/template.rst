@@ -1,0 +1,68 @@
+CML slice template
+==================
+
+Every CML cell is a LEF block (CLASS BLOCK) drawn on one slice template by
+``layout/slice.tcl``, so that cells abut side by side into arrays. The numbers
+below were fixed by the first layout, ``cml_buf`` in its three versions, which
+is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
+(2026-12-22). They change only through a new design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Item
+     - Value
+     - Reason
+   * - Horizontal pitch
+     - 0.48 um
+     - The kit's CoreSite width and the vertical routing pitch, so every cell
+       edge and every strap lies on the router's grid. Each width is rounded
+       up to a whole number of pitches.
+   * - Height
+     - 18.90 um
+     - Five kit rows of 3.78 um, so a slice array lines up with standard-cell
+       rows. It holds an npn13G2 (7.11 um outline), its load resistor above it
+       and the tail resistor below it, with 0.40 um between device outlines.
+   * - VCC and VEE rails
+     - 1.80 um
+     - Metal1 with Metal2 over it, joined by one Via1 region along the
+       whole length, inside the cell at the top (VCC) and bottom (VEE) edge.
+       Both metals run to both side edges, so abutted cells share one rail.
+   * - Substrate tie
+     - under VEE
+     - pSD with contacts under the VEE rail over the full width, less 0.30 um
+       at each side, so every cell ties its own substrate to VEE.
+   * - Supply straps
+     - one VCC and one VEE strap a cell, Metal4, 1.44 um wide
+     - Design review DR-3: a 1.80 um rail carries only a few mA before Metal1
+       reaches 1 mA/um, while a row of h cells draws tens of mA. Each cell
+       therefore brings its own vertical VCC and VEE strap, landed on its rail
+       through a Via2 and Via3 stack. At 2 mA/um a strap carries 2.9 mA,
+       above the 2.47 mA that ``cml_buf_h`` draws at fh (``doc/cells.rst``).
+       The straps sit on the pitch grid beside the cell's middle, 1.92 um
+       apart at least. Their pitch in a row follows the rail study, which is
+       not built yet (pending row ``lutrim:study:rail``).
+   * - VBIAS track
+     - Metal3, 0.50 um, centre 2.52 um
+     - Off the VEE rail, across the full width, so that every slice passes
+       the bias line on whether it uses it or not. ``cml_buf`` does not.
+   * - VDD track
+     - Metal3, 0.50 um, centre 16.38 um
+     - The CMOS supply, off the VCC rail, across the full width, for the
+       cells that hand a signal to the TSPC side.
+   * - Signal pins
+     - Metal2, inside the rails' gap
+     - Inputs rise from just above the VEE rail, outputs hang from the load
+       resistors below the VCC rail; each differential pair lies side by
+       side. Pins are labelled on metal in the top cell.
+   * - Devices
+     - KLayout PCells of SG13_dev
+     - ``layout/devices.py`` writes each device that a cell needs, and Magic
+       reads it with ``gds readonly true``, so the layers the kit's DRC
+       deck expects (the npn13G2 name and terminal texts, EXTBlock of rppd)
+       stay as the PCell drew them.
+   * - Resistors
+     - rppd, all vertical
+     - Loads and tails run parallel to each other and the HBTs have one
+       orientation, so matched pairs see the same gradients.
