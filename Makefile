@@ -34,17 +34,13 @@ characterise: layout
 unit:
 	tclsh tests/all.tcl
 
-# signoff exits 0 on OPEN and PARTIAL alike, so the verdict is read from its last line
+# signoff exits 0 on OPEN and PARTIAL alike, so lutrim verdict reads its last line
 test: all unit
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_OUT); \
-	echo "signoff/pending:"; \
-	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
-	verdict=$$(tail -n 1 $(SIGNOFF_OUT) | tr -d '\r'); \
-	case "$$verdict" in \
-	"SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
-	*) echo "make: signoff ended with '$$verdict'"; exit 1 ;; \
-	esac
+	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_OUT)
+	@echo "signoff/pending:"
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
+	bin/lutrim verdict $(SIGNOFF_OUT)
 
 clean:
 	rm -rf build

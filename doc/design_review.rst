@@ -49,8 +49,9 @@ First review
      - Vertical VCC and VEE straps on an upper metal in the slice template,
        at a pitch set by the rail study, with current density reported for
        every rail, strap and via segment.
-     - Straps are drawn in every slice (``doc/template.rst``). The rail
-       study and its current-density row are pending.
+     - One VCC and one VEE strap on Metal4, 1.44 um wide, in every slice
+       (``doc/template.rst``), in the ``cml_buf`` layouts that pass DRC and
+       LVS. The rail study and its current-density row are pending.
    * - DR-4
      - Magic's resistance extraction fails on cells without MOS, so a
        capacitance-only rail extraction shows no drop at all. An 8 um rail
@@ -69,8 +70,10 @@ First review
        over -40, 25, 125 C and 2.375, 2.5, 2.625 V, nominal swing 285 mV,
        no emitter above 1 mA.
      - ``cml_buf_l_swing``, ``cml_buf_m_swing``, ``cml_buf_h_swing`` at tt,
-       ss and fh with the sweep. The rows of the other cells are pending
-       with those cells (issues 5 and 6).
+       ss and fh with the sweep: 251 to 328 mV in ``signoff run`` of
+       2026-12-22 (``doc/cells.rst``); the largest emitter current is
+       0.988 mA. The rows of the other cells are pending with those cells
+       (issues 5 and 6).
    * - DR-6
      - An active tail at 0.24 V degeneration reached VCE 1.606 V on the bcs
        model at 125 C and 2.625 V.
@@ -79,7 +82,8 @@ First review
        by ``cml_bias``, Nx of 2 or more in h active tails, and every
        active-tail variant under the breakdown sweep at fh.
      - ``hbt_vce_max`` with the sweep covers ``cml_buf``, which has no
-       active tail. The active-tail variants are pending (issue 6).
+       active tail: at most 1.054 V in ``signoff run`` of 2026-12-22. The
+       active-tail variants are pending (issue 6).
    * - DR-7
      - A Pareto check of front membership and order passes a loop that picks
        the largest delay, because that point is also on the front.
@@ -136,7 +140,10 @@ adds is written into the pending row of the part that will carry it.
        follower simulated at the same models, temperature and VCC. The
        parameter vbe is used only at the corner's own temperature.
      - Not built yet. Pending with ``cml_and2`` (issue 5), ``cml_latch``
-       and ``cml_div2`` (issue 6) and the core cells.
+       and ``cml_div2`` (issue 6) and the core cells. The ``cml_buf``
+       benches already take their inputs from an identical buffer at the
+       same models, temperature and VCC; there vbe feeds only the VBIAS
+       track, which ``cml_buf`` does not use.
    * - R2-2
      - ``cml2cmos`` shifts its input two VBE down, so at -40 C and 2.375 V
        its gate sees a high of about 0.535 V, near the cold NMOS threshold.

@@ -28,7 +28,19 @@ make
 make test
 ```
 
-`make` builds every cell that has a layout script and extracts it. `make test` runs lutrim's own tests and then `signoff run signoff/cml_central.toml`, and it fails unless signoff ends with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run.
+`make` is the main job on its built-in default, the cells that exist: it draws every cell that has a layout script, extracts it with `signoff extract`, runs every bench in benches/ at the tt, ss and fh corners with `signoff sim`, checks the typical figures with `lutrim hand` and writes the datasheet table to build/cells.rst. `make test` does the same, then runs lutrim's own tests (ending with a line `N passed, N failed`) and `signoff run signoff/cml_central.toml`, prints signoff/pending, and fails unless signoff's last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git).
+
+signoff is a tool this project needs and does not contain. Only its verdict `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed, with its reason, in signoff/pending, which also names every part of the plan not built yet.
+
+## What is built
+
+| part | where | state |
+|---|---|---|
+| slice template | layout/slice.tcl, doc/template.rst | fixed by cml_buf |
+| cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
+| benches | benches/cml_buf_*.sp, soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail current, power, delay, fmax, VCE |
+| design review | doc/design_review.rst | the rows this issue covers are run; the rest pending |
+| other CML cells, TSPC cells, prescaler | | pending, see signoff/pending |
 
 ## Command line
 
@@ -37,6 +49,8 @@ make test
 | `bin/lutrim build CELL ...` | build/gds/CELL.gds and build/lef/CELL.lef for each cell |
 | `bin/lutrim build all` | the same for every buildable cell |
 | `bin/lutrim cells` | the buildable cells, one a line |
+| `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
+| `bin/lutrim table [RUNS] [OUT]` | the cml_buf table from the runs of `signoff sim` |
 | `bin/lutrim help` | a summary of commands and options |
 
 The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). Each build runs in a fresh folder under build/tmp, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
