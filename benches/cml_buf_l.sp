@@ -1,10 +1,7 @@
 * cml_buf_l: swing, tail current, power, delay and fmax of one buffer in a chain of three
 
-* The buffer under test (xdut) is driven by an identical buffer (xdrv) and loaded by
-* another (xload), so that its input edges and its fan-out of one are those of a real chain.
-* It alone draws from vcc_dut and returns to vee_dut, so their currents are its own.
-* fin is the input frequency; the edges of the input are 20 ps, or a quarter period when
-* that is shorter, so that the same source serves the fmax search.
+* xdut is driven and loaded by identical buffers and alone draws from vcc_dut and vee_dut.
+* Above 12.5 GHz the input edges shrink to a quarter period, so one source serves the fmax search.
 
 .param fin = 500meg
 .param edge = {min(20p, 0.25 / fin)}
@@ -22,7 +19,7 @@ xdrv a a_n b b_n vcc 0 vbias vdd_cmos cml_buf_l
 xdut b b_n y y_n vcc_dut vee_dut vbias vdd_cmos cml_buf_l
 xload y y_n z z_n vcc 0 vbias vdd_cmos cml_buf_l
 
-* the state at the start, input low, as a first guess for the operating point
+* first guess for the operating point, input low
 .nodeset v(b)={vdd - 0.285} v(b_n)={vdd} v(y)={vdd - 0.285} v(y_n)={vdd} v(z)={vdd - 0.285} v(z_n)={vdd}
 .nodeset v(xdrv.tail)={vdd - 0.9} v(xdut.tail)={vdd - 0.9} v(xload.tail)={vdd - 0.9}
 

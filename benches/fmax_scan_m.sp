@@ -1,9 +1,7 @@
 * fmax_scan_m: fmax of cml_buf_m by a plain scan with a sine input, a second simulation for fmax_ghz
 
-* The chain is that of the cml_buf_m bench (an identical driver and load), but the input
-* is a sine of 285 mV peak to peak and the frequency goes up from 10 GHz in steps of
-* 1 GHz, 90 runs at most. fmax_scan_ghz is the last frequency before the first one at
-* which v(y) swings less than 200 mV peak to peak over periods 8 to 12.
+* The chain of the cml_buf_m bench, fed by a 285 mV sine from 10 GHz up in 1 GHz steps
+* (90 at most). fmax_scan_ghz is the last frequency at which v(y) still swings 200 mV.
 
 .param fin = 10g
 

@@ -1,10 +1,7 @@
 * ring_m: stage delay of cml_buf_m from a ring of five, a second simulation for delay_ps
 
-* Five buffers in a ring, each loaded by the next one alone, as in the chain of the
-* cml_buf_m bench. The last stage closes the loop with its outputs crossed, so the
-* ring oscillates with a period of ten stage delays. The period is taken between
-* rising zero crossings of the differential output of the first stage, after ten
-* periods of start-up.
+* Five stages, each loaded by the next alone, with the outputs of the last crossed, so the
+* period is ten stage delays. It is taken between rising crossings 10 and 20 of stage 1.
 
 vcc vcc 0 {vdd}
 vbias vbias 0 {vbe}
@@ -16,7 +13,7 @@ x3 p2 n2 p3 n3 vcc 0 vbias vdd_cmos cml_buf_m
 x4 p3 n3 p4 n4 vcc 0 vbias vdd_cmos cml_buf_m
 x5 p4 n4 n5 p5 vcc 0 vbias vdd_cmos cml_buf_m
 
-* an unbalanced start, so that the ring does not rest at its metastable point
+* unbalanced start, so that the ring does not rest at its metastable point
 .ic v(p1)={vdd} v(n1)={vdd - 0.285}
 
 .control

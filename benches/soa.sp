@@ -1,10 +1,7 @@
 * soa: largest collector-emitter voltage of every HBT of the cml_buf cells
 
-* Each version runs in a chain of three identical buffers, as in its own bench, and the
-* middle one is watched through two full input periods at 500 MHz. An HBT of cml_buf
-* has its emitter on the tail node and its collector on an output, so
-* Q1 sees v(y_n) - v(tail) and Q2 sees v(y) - v(tail). vce_max_v is printed once for
-* each HBT, and each printed value is judged.
+* Each version sits in a chain of three, as in its own bench. Q1 of the middle buffer sees
+* v(y_n) - v(tail) and Q2 sees v(y) - v(tail). vce_max_v is printed once for each HBT.
 
 vcc vcc 0 {vdd}
 vbias vbias 0 {vbe}

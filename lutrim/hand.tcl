@@ -1,10 +1,6 @@
-# lutrim hand: the bench figures of the cml_buf cells against hand calculations and second
-# simulations, at the typical corner, 25 C and 2.5 V. signoff judges the swing and VCE rows
-# but re-simulates none of the other figures, so this is their only cross-check.
-
 namespace eval ::lutrim::hand {
-    # rppd, typical: sheet resistance in ohm per square and the resistance of one head
-    # times its width, in ohm um (the kit's process specification and its model card)
+    # rppd, typical: ohm per square (rppdG2_rspec of the kit's PCell data) and one
+    # head's resistance times its width in ohm um (rzspec of the model card)
     variable sheet 260.0
     variable head 35.0
     # base-emitter voltage of an HBT at 0.3 to 0.7 mA per emitter, typical, 25 C
@@ -23,8 +19,7 @@ namespace eval ::lutrim::hand {
 ::lutrim::register hand "hand BENCH=LOG ..." \
     "check bench figures against hand calculations and second simulations"
 
-# Figures of one ngspice log: every 'name = number' line, as a dict of lists. The
-# log must name its circuit and corner; a figure line that holds no number fails.
+# every 'name = number' line of an ngspice log, as a dict of lists
 proc ::lutrim::hand::read_log {path} {
     if {![file isfile $path]} {
         ::lutrim::fail "no run log [::lutrim::relative $path]"
@@ -74,7 +69,7 @@ proc ::lutrim::hand::value {log name} {
     return [lindex $values 0]
 }
 
-# Sizes of a cml_buf from its schematic: the load and tail rppd and the emitters of Q1.
+# load and tail rppd and emitter count of a cml_buf schematic
 proc ::lutrim::hand::cdl_sizes {path} {
     if {![file isfile $path]} {
         ::lutrim::fail "no schematic [::lutrim::relative $path]"
@@ -112,7 +107,7 @@ proc ::lutrim::hand::rppd_ohm {w l} {
     return [expr {$sheet * $l / $w + 2 * $head / $w}]
 }
 
-# One comparison: a line, and whether the figure lies within the tolerance of its check.
+# one comparison, as {ok line}
 proc ::lutrim::hand::compare {label figure measured check {kind ""}} {
     variable tolerance
     if {$kind eq ""} {
@@ -145,7 +140,7 @@ proc ::lutrim::hand::at_typical {log} {
     }
 }
 
-# The comparisons for a set of logs, keyed by bench name; a list of {ok line}.
+# comparisons for logs keyed by bench name
 proc ::lutrim::hand::check {logs} {
     variable vbe
     variable vdd

@@ -76,7 +76,8 @@ proc ::lutrim::layout::build {cell workdir} {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
     set workdir [file normalize $workdir]
-    set folder [file join $root build devices]
+    # devices go in the cell's own folder, so that builds in parallel never share a file
+    set folder [file join $workdir devices]
     file mkdir $workdir $folder
 
     set sizes [sizes $base $version]

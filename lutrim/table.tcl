@@ -1,6 +1,3 @@
-# lutrim table: the cml_buf datasheet table from the runs of `signoff sim`, one row per
-# version and corner, each corner at its own supply and temperature.
-
 namespace eval ::lutrim::table {
     # corner, its folder under a bench's runs, supply in V and temperature in C
     variable corners {

@@ -1,6 +1,4 @@
-# lutrim verdict: whether a saved signoff run may pass CI. signoff exits 0 on OPEN and
-# PARTIAL alike, so the verdict is read from the last line of its output.
-
+# signoff exits 0 on OPEN and PARTIAL alike, so only its last line tells them apart
 ::lutrim::register verdict "verdict FILE" \
     "exit 0 only if the signoff output in FILE ends with SIGNOFF PASS or SIGNOFF OPEN"
 

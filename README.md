@@ -39,10 +39,12 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | slice template | layout/slice.tcl, doc/template.rst | fixed by cml_buf |
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
 | benches | benches/cml_buf_*.sp, soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail current, power, delay, fmax, VCE |
-| design review | doc/design_review.rst | the rows this issue covers are run; the rest pending |
+| design review | doc/design_review.rst | DR-3 (straps), DR-5 and DR-6 run for cml_buf, the other rows pending |
 | other CML cells, TSPC cells, prescaler | | pending, see signoff/pending |
 
 ## Command line
+
+The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at the top of the tree.
 
 | command | result |
 |---|---|
@@ -51,6 +53,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | `bin/lutrim cells` | the buildable cells, one a line |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [RUNS] [OUT]` | the cml_buf table from the runs of `signoff sim` |
+| `bin/lutrim verdict FILE` | exit status 0 only if saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
-The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). Each build runs in a fresh folder under build/tmp, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
+The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
