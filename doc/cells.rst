@@ -31,11 +31,11 @@ schematics ``cells/cml_buf_l.cdl``, ``_m`` and ``_h``:
      - 2.0 x 0.83 um
      - 2.0 x 6.04 um
 
-The sizes follow from a nominal swing of 285 mV at tt: the tail current is
+The sizes follow from a nominal swing of 285 mV at tt. The tail current is
 (VCC - VBE) / R_tail with VCC 2.5 V and VBE 0.86 V, and the swing is that
 current times R_load, with rppd at 260 ohm a square and 35 ohm um a head. With
-a resistor tail both follow VCC - VBE, so the swing moves with supply and
-temperature (design review DR-5); the loads and the tail are of one material,
+a resistor tail both follow VCC - VBE, and the swing moves with supply and
+temperature (design review DR-5). The loads and the tail are of one material,
 so their ratio holds over process.
 
 Figures at the three corners
@@ -44,12 +44,13 @@ Figures at the three corners
 The table was written by ``lutrim table`` from the runs of ``make all`` on
 2026-12-22 (signoff 1.6c, ngspice 45), on the netlists that ``signoff extract``
 wrote from the layouts of that day. Each corner is taken at its own supply and
-temperature: tt 2.5 V 25 C; ss 2.375 V 125 C with hbt, res and cap wcs; fh
-2.625 V 125 C with ff and bcs. Swing is the smaller of the two outputs; delay is
-from the 50 % crossing of the differential input to that of the differential
-output, the slower edge, with an identical buffer driving and one loading the
-cell; fmax is the highest input frequency at which the output still swings
-200 mV peak to peak; power is drawn from VCC; area is the LEF's size.
+temperature, which is 2.5 V and 25 C at tt, 2.375 V and 125 C at ss (hbt, res
+and cap wcs) and 2.625 V and 125 C at fh (ff and bcs). Swing is the smaller of
+the two outputs. Delay runs from the 50 % crossing of the differential input to
+that of the differential output, for the slower edge, with an identical buffer
+driving the cell and another loading it. fmax is the highest input frequency at
+which the output still swings 200 mV peak to peak. Power is drawn from VCC, and
+area is the LEF's size.
 
 ========= ====== ======== ======= ======== ======== ======== ========
 cell      corner swing mV tail mA delay ps fmax GHz power mW area um2
@@ -112,20 +113,43 @@ Cross-checks
 ------------
 
 ``lutrim hand``, run by ``make all``, compares the tt figures at 2.5 V and 25 C
-with hand calculations and second simulations; on 2026-12-22 all 23 comparisons
-held:
+with hand calculations and second simulations. On 2026-12-22 all 23 comparisons
+held. VBE is taken as 0.86 V and rppd as 260 ohm a square plus 35 ohm um a head.
 
-- tail current against (VCC - VBE) / R_tail, within 10 %: +0.4 % (m), +4.1 % (l),
-  +0.4 % (h);
-- each output's swing against the measured tail current times R_load, within
-  10 %: -1.1 and -1.3 % (m);
-- power against VCC times the tail current, within 5 %;
-- delay_ps of ``cml_buf_m`` (3.91 ps) against the stage delay of a ring of five
-  (``benches/ring_m.sp``, 3.63 ps), within 25 %: +7.5 %;
-- fmax_ghz of ``cml_buf_m`` (48.2 GHz, bisection with a trapezoid input) against a
-  1 GHz scan with a sine input (``benches/fmax_scan_m.sp``, 47 GHz), within 10 %;
-- each VCE maximum against VBE (0.86 V), within 20 %: +12 to +14 %, the rest being
-  the tail's dip while the pair switches.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Allowed
+     - Found
+   * - tail_ma
+     - (VCC - VBE) / R_tail
+     - 10 %
+     - +0.4 % (m), +4.1 % (l), +0.4 % (h)
+   * - swing_mv, each output
+     - measured tail current times R_load
+     - 10 %
+     - -1.1 and -1.3 % (m), -2.1 and -2.2 % (l), -0.6 and -0.7 % (h)
+   * - power_mw
+     - VCC times the tail current
+     - 5 %
+     - 0.0 % (all three)
+   * - delay_ps of cml_buf_m (3.91 ps)
+     - stage delay of a ring of five (``benches/ring_m.sp``, 3.63 ps)
+     - 25 %
+     - +7.5 %
+   * - fmax_ghz of cml_buf_m (48.2 GHz, bisection, trapezoid input)
+     - 1 GHz scan with a sine input (``benches/fmax_scan_m.sp``, 47 GHz)
+     - 10 %
+     - +2.6 %
+   * - vce_max_v, each HBT
+     - VBE
+     - 20 %
+     - +12 to +14 %
+
+The VCE maximum lies above VBE because the tail node dips while the pair
+switches.
 
 Not measured yet: the supply ripple of a chain (pending with ``cml_div2_m``),
 delay against load beyond a fan-out of one, and mismatch.

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before any cell was drawn. The first review
-(DR rows) hunted ordinary operation, limits and mode changes, and budgets,
+Two design reviews of the plan came before the first layout. The first
+(DR rows) looked at ordinary operation, limits and mode changes, and budgets,
 by reading, hand calculation and small schematic-level decks on the kit's
-models. The second review (R2 rows) was done by reading the plan and the
-specification only, with nothing simulated. Each row names the failing case,
+models. The second (R2 rows) came from reading the plan and the
+specification alone, with nothing simulated. Each row names the failing case,
 its severity, the fix taken into the plan and the check or run that covers it.
 A row whose check is not built yet names the part that adds it and stands in
 ``signoff/pending``.

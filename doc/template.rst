@@ -53,8 +53,8 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
        cells that hand a signal to the TSPC side.
    * - Signal pins
      - Metal2, inside the rails' gap
-     - Inputs rise from just above the VEE rail, outputs hang from the load
-       resistors below the VCC rail; each differential pair lies side by
+     - Inputs rise from just above the VEE rail, and outputs hang from the
+       load resistors below the VCC rail. Each differential pair lies side by
        side. Pins are labelled on metal in the top cell.
    * - Devices
      - KLayout PCells of SG13_dev
