@@ -62,6 +62,12 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
        reads it with ``gds readonly true``, so the layers the kit's DRC
        deck expects (the npn13G2 name and terminal texts, EXTBlock of rppd)
        stay as the PCell drew them.
+   * - Abutment
+     - side by side, no flip
+     - ``cml_buf_array`` places ``cml_buf_l``, ``cml_buf_m``, ``cml_buf_m`` and
+       ``cml_buf_h`` edge to edge (72.96 um wide), so every pair of the three
+       widths meets once. It is clean in the kit's DRC and LVS. Cells are
+       never flipped, because the HBTs keep one orientation.
    * - Resistors
      - rppd, all vertical
      - Loads and tails run parallel to each other and the HBTs have one

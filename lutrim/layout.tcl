@@ -64,8 +64,85 @@ proc ::lutrim::layout::run {tool log command} {
     }
 }
 
+proc ::lutrim::layout::parts {cell} {
+    set path [file join $::lutrim::root sizing $cell.tcl]
+    set reader [interp create]
+    try {
+        if {[catch {$reader eval [list source $path]} message]} {
+            error "layout: $path does not read: $message"
+        }
+        if {![$reader eval {info exists parts}]} {
+            error "layout: $path sets no list parts"
+        }
+        set parts [$reader eval {set parts}]
+    } finally {
+        interp delete $reader
+    }
+    if {[llength $parts] < 2} {
+        error "layout: $path names fewer than two parts"
+    }
+    return $parts
+}
+
+# an array is drawn from the views of its parts, which must be built first
+proc ::lutrim::layout::build_array {cell workdir} {
+    set root $::lutrim::root
+    set script [file join $root layout $cell.tcl]
+    if {![file readable $script]} {
+        error "layout: no Magic script $script"
+    }
+    set parts [parts $cell]
+    foreach part $parts {
+        foreach {kind folder} {gds gds lef lef} {
+            set path [file join $root build $folder $part.$kind]
+            if {![file isfile $path]} {
+                error "layout: part $part of $cell has no [::lutrim::relative $path]; build it first"
+            }
+        }
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set workdir [file normalize $workdir]
+    file mkdir $workdir
+    set job [dict create root $root cell $cell workdir $workdir parts $parts \
+        gds [file join $root build gds] lef [file join $root build lef]]
+    return [magic $cell $workdir $rcfile $script $job]
+}
+
+proc ::lutrim::layout::magic {cell workdir rcfile script job} {
+    set gds [file join $workdir $cell.gds]
+    set lef [file join $workdir $cell.lef]
+    file delete $gds $lef
+    set log [file join $workdir $cell.magic.log]
+    set here [pwd]
+    cd $workdir
+    try {
+        run Magic $log [list env LUTRIM_LAYOUT=$job magic -dnull -noconsole -rcfile $rcfile $script]
+    } finally {
+        cd $here
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|unknown|cannot|couldn't|not found|no such} $line]} {
+            error "layout: Magic reported '[string trim $line]', see $log"
+        }
+    }
+    foreach path [list $gds $lef] {
+        if {![file exists $path] || [file size $path] == 0} {
+            error "layout: Magic wrote no [file tail $path], see $log"
+        }
+    }
+    file delete $log
+    return [list $gds $lef]
+}
+
 proc ::lutrim::layout::build {cell workdir} {
     set root $::lutrim::root
+    if {[::lutrim::is_array $cell]} {
+        return [build_array $cell $workdir]
+    }
     if {![regexp {^(.+)_([^_]+)$} $cell -> base version]} {
         error "layout: cell $cell has no version suffix"
     }
@@ -100,32 +177,9 @@ proc ::lutrim::layout::build {cell workdir} {
     }
 
     # cell in Magic
-    set gds [file join $workdir $cell.gds]
-    set lef [file join $workdir $cell.lef]
-    file delete $gds $lef
     set job [dict create root $root cell $cell version $version workdir $workdir \
         devices $folder names $names sizes $sizes]
-    set log [file join $workdir $cell.magic.log]
-    set here [pwd]
-    cd $workdir
-    try {
-        run Magic $log [list env LUTRIM_LAYOUT=$job magic -dnull -noconsole -rcfile $rcfile $script]
-    } finally {
-        cd $here
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|unknown|cannot|couldn't|not found|no such} $line]} {
-            error "layout: Magic reported '[string trim $line]', see $log"
-        }
-    }
-    foreach path [list $gds $lef] {
-        if {![file exists $path] || [file size $path] == 0} {
-            error "layout: Magic wrote no [file tail $path], see $log"
-        }
-    }
-    file delete [file join $workdir $cell.klayout.log] $log
-    return [list $gds $lef]
+    set views [magic $cell $workdir $rcfile $script $job]
+    file delete [file join $workdir $cell.klayout.log]
+    return $views
 }

@@ -57,7 +57,22 @@ proc ::lutrim::cells {} {
             lappend found $cell
         }
     }
-    return [lsort $found]
+    # arrays last, because they are drawn from the other cells' views
+    set parts {}
+    set arrays {}
+    foreach cell [lsort $found] {
+        if {[is_array $cell]} {
+            lappend arrays $cell
+        } else {
+            lappend parts $cell
+        }
+    }
+    return [concat $parts $arrays]
+}
+
+# an array of abutted cells names its parts in sizing/CELL.tcl
+proc ::lutrim::is_array {cell} {
+    return [file exists [path sizing $cell.tcl]]
 }
 
 proc ::lutrim::check_cell {cell} {

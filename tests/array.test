@@ -1,0 +1,60 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file normalize [info script]]] cases sandbox.tcl]
+
+set realLayout [expr {[file exists [file join $::sandbox::root layout cml_buf_array.tcl]]}]
+testConstraint realLayout $realLayout
+
+test array-listed-last {an array is listed after the cells it is drawn from} -setup {
+    set copy [sandbox::make]
+} -body {
+    set result [sandbox::run $copy cells]
+    lindex [split [string trim [dict get $result stdout]] \n] end
+} -cleanup {
+    sandbox::remove $copy
+} -result cml_buf_array
+
+test array-needs-parts {an array whose parts are not built is one error line} -setup {
+    set copy [sandbox::make]
+} -body {
+    set result [sandbox::run $copy build cml_buf_array]
+    list [dict get $result status] [string trim [dict get $result stderr]] \
+        [file exists [file join $copy build gds cml_buf_array.gds]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 {lutrim: cml_buf_array: layout: part cml_buf_l of cml_buf_array has no build/gds/cml_buf_l.gds; build it first} 0}
+
+test array-one-part {an array of one part is refused} -setup {
+    set copy [sandbox::make]
+    sandbox::write [file join $copy sizing cml_buf_array.tcl] "set parts {cml_buf_m}\n"
+} -body {
+    set result [sandbox::run $copy build cml_buf_array]
+    list [dict get $result status] [string trim [dict get $result stderr]]
+} -cleanup {
+    sandbox::remove $copy
+} -match glob -result {1 {lutrim: cml_buf_array: layout: */sizing/cml_buf_array.tcl names fewer than two parts}}
+
+test array-garbled {a parts file that does not read is one error line} -setup {
+    set copy [sandbox::make]
+    sandbox::write [file join $copy sizing cml_buf_array.tcl] "set parts \{cml_buf_m\n"
+} -body {
+    set result [sandbox::run $copy build cml_buf_array]
+    list [dict get $result status] [string match "lutrim: cml_buf_array: layout: *does not read*" [string trim [dict get $result stderr]]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 1}
+
+test array-build {the array is drawn from its built parts, as wide as they are together} -constraints realLayout -setup {
+    set copy [sandbox::make]
+} -body {
+    set result [sandbox::run $copy build all]
+    set lef [sandbox::read [file join $copy build lef cml_buf_array.lef]]
+    list [dict get $result status] [regexp {SIZE 72.960 BY 18.900 ;} $lef] [regexp {PIN Y4_N\M} $lef] \
+        [regexp {CLASS BLOCK} $lef]
+} -cleanup {
+    sandbox::remove $copy
+} -result {0 1 1 1}
+
+cleanupTests

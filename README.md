@@ -38,6 +38,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 |---|---|---|
 | slice template | layout/slice.tcl, doc/template.rst | fixed by cml_buf |
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
+| cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | benches | benches/cml_buf_*.sp, soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail current, power, delay, fmax, VCE |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5 and DR-6 run for cml_buf, the other rows pending |
 | other CML cells, TSPC cells, prescaler | | pending, see signoff/pending |
@@ -56,4 +57,4 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim verdict FILE` | exit status 0 only if saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
-The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
+The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). An array of abutted cells names its parts in sizing/CELL.tcl and is drawn from their built views, so `build all` draws arrays last. Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
