@@ -46,32 +46,35 @@ The table was written by ``lutrim table`` from the runs of ``make all`` on
 wrote from the layouts of that day. Each corner is taken at its own supply and
 temperature, which is 2.5 V and 25 C at tt, 2.375 V and 125 C at ss (hbt, res
 and cap wcs) and 2.625 V and 125 C at fh (ff and bcs). Swing is the smaller of
-the two outputs. Delay runs from the 50 % crossing of the differential input to
+the two outputs, and the emitter current is the tail current over one HBT's
+emitters. Delay runs from the 50 % crossing of the differential input to
 that of the differential output, for the slower edge, with an identical buffer
 driving the cell and another loading it. fmax is the highest input frequency at
 which the output still swings 200 mV peak to peak. Power is drawn from VCC, and
 area is the LEF's size.
 
-========= ====== ======== ======= ======== ======== ======== ========
-cell      corner swing mV tail mA delay ps fmax GHz power mW area um2
-========= ====== ======== ======= ======== ======== ======== ========
-cml_buf_l tt     291      0.312   7.84     21.1     0.78     299.4
-cml_buf_l ss     275      0.273   10.61    14.9     0.65     299.4
-cml_buf_l fh     328      0.384   7.10     27.1     1.01     299.4
-cml_buf_m tt     283      0.804   3.91     48.2     2.01     308.4
-cml_buf_m ss     263      0.699   5.21     32.1     1.66     308.4
-cml_buf_m fh     318      0.988   3.62     60.0     2.59     308.4
-cml_buf_h tt     285      2.007   4.05     45.1     5.02     462.7
-cml_buf_h ss     263      1.749   5.44     30.3     4.15     462.7
-cml_buf_h fh     320      2.466   3.73     56.7     6.47     462.7
-========= ====== ======== ======= ======== ======== ======== ========
+========= ====== ======== ======= ========== ======== ======== ======== ========
+cell      corner swing mV tail mA emitter mA delay ps fmax GHz power mW area um2
+========= ====== ======== ======= ========== ======== ======== ======== ========
+cml_buf_l tt     291      0.312   0.312      7.84     21.1     0.78     299.4
+cml_buf_l ss     275      0.273   0.273      10.61    14.9     0.65     299.4
+cml_buf_l fh     328      0.384   0.384      7.10     27.1     1.01     299.4
+cml_buf_m tt     283      0.804   0.804      3.91     48.2     2.01     308.4
+cml_buf_m ss     263      0.699   0.699      5.21     32.1     1.66     308.4
+cml_buf_m fh     318      0.988   0.988      3.62     60.0     2.59     308.4
+cml_buf_h tt     285      2.007   0.669      4.05     45.1     5.02     462.7
+cml_buf_h ss     263      1.749   0.583      5.44     30.3     4.15     462.7
+cml_buf_h fh     320      2.466   0.822      3.73     56.7     6.47     462.7
+========= ====== ======== ======= ========== ======== ======== ======== ========
 
 At a fan-out of one of itself the h version is no faster than m. It is meant
 for larger loads, which this table does not cover yet.
 
 The most current through one emitter is 0.988 mA, in ``cml_buf_m`` at fh (2.625 V,
-125 C), under the 1 mA that the plan allows. ``cml_buf_h`` shares 2.466 mA over
-three emitters, 0.82 mA each.
+125 C), under the limit of 1 mA. ``lutrim table`` fails the main job when any
+emitter in the table exceeds it. The fh corner at its own 2.625 V and 125 C
+is the point of the sweep with the most tail current, because it has the
+highest supply, the lowest VBE and the lowest resistance.
 
 Swing and VCE over the full sweep
 ---------------------------------

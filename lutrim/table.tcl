@@ -1,4 +1,6 @@
 namespace eval ::lutrim::table {
+    # most current through one emitter, in mA
+    variable emitter_limit 1.0
     # corner, its folder under a bench's runs, supply in V and temperature in C
     variable corners {
         tt tt_temp_25_vdd_2.5 2.5 25
@@ -55,18 +57,27 @@ proc ::lutrim::table::write {runs out} {
     lappend lines "Written by \`lutrim table\` from the runs of \`signoff sim\` on the extracted netlists."
     lappend lines "Each corner is taken at its own supply and temperature: tt 2.5 V 25 C, ss 2.375 V 125 C"
     lappend lines "(hbt, res and cap wcs), fh 2.625 V 125 C (ff, bcs). Swing is the smaller of the two"
-    lappend lines "outputs; delay is the slower edge, fan-out of one identical buffer; fmax is the highest"
-    lappend lines "input frequency with 200 mV of output swing; power is drawn from VCC."
+    lappend lines "outputs; emitter is the tail current over the emitters of one HBT; delay is the slower"
+    lappend lines "edge, fan-out of one identical buffer; fmax is the highest input frequency with 200 mV"
+    lappend lines "of output swing; power is drawn from VCC."
     lappend lines ""
-    set header [list cell corner "swing mV" "tail mA" "delay ps" "fmax GHz" "power mW" "area um2"]
+    variable emitter_limit
+    set header [list cell corner "swing mV" "tail mA" "emitter mA" "delay ps" "fmax GHz" "power mW" "area um2"]
     set rows {}
+    set over {}
     foreach version {l m h} {
         set bench cml_buf_$version
         set area [lef_area [::lutrim::path lef $bench.lef]]
+        set nx [dict get [::lutrim::hand::cdl_sizes [::lutrim::path cells $bench.cdl]] nx]
         foreach {corner folder vdd temp} $corners {
             lassign [row $runs $bench $corner] swing tail delay fmax power
+            set emitter [expr {$tail / $nx}]
+            if {$emitter > $emitter_limit} {
+                lappend over "$bench at $corner ([format %.3f $emitter] mA)"
+            }
             lappend rows [list $bench $corner [format %.0f $swing] [format %.3f $tail] \
-                [format %.2f $delay] [format %.1f $fmax] [format %.2f $power] [format %.1f $area]]
+                [format %.3f $emitter] [format %.2f $delay] [format %.1f $fmax] [format %.2f $power] \
+                [format %.1f $area]]
         }
     }
     set widths {}
@@ -92,6 +103,11 @@ proc ::lutrim::table::write {runs out} {
     set channel [open $out w]
     puts $channel [join $lines \n]
     close $channel
+
+    # the table is written either way, so that the excess can be read in it
+    if {[llength $over] > 0} {
+        ::lutrim::fail "an emitter carries more than $emitter_limit mA: [join $over {, }]"
+    }
 }
 
 proc ::lutrim::command::table {args} {

@@ -53,6 +53,28 @@ test table-wrong-corner {a run whose log names another corner fails} -setup {
     list [catch {::lutrim::table::row $copy cml_buf_l ss} message] $message
 } -match glob -result {1 {*run at tt, 2.5 V, 25 C, not the ss corner}}
 
+proc with_tail {copy bench folder value} {
+    set log [file join $copy cml_central.sim.$bench spec $bench $folder run.log]
+    set text [sandbox::read $log]
+    if {![regsub -line {^tail_ma = \S+$} $text "tail_ma = $value" text]} {
+        error "$log has no tail_ma line"
+    }
+    sandbox::write $log $text
+}
+
+test emitter-limit {1 mA through one emitter passes and 1.001 mA fails, for one and three emitters} -setup {
+    set copy [file join $scratch runs]
+} -body {
+    set results {}
+    foreach {bench value} {cml_buf_m 1.000 cml_buf_m 1.001 cml_buf_h 3.000 cml_buf_h 3.003} {
+        file delete -force $copy
+        file copy $runs $copy
+        with_tail $copy $bench fh_temp_125_vdd_2.625 $value
+        lappend results [catch {::lutrim::table::write $copy [file join $scratch out.rst]} message]
+    }
+    lappend results $message
+} -result {0 1 0 1 {an emitter carries more than 1.0 mA: cml_buf_h at fh (1.001 mA)}}
+
 test lef-area {the area is the LEF's SIZE} -body {
     sandbox::write [file join $scratch a.lef] "MACRO a\n  SIZE 16.320 BY 18.900 ;\nEND a\n"
     format %.3f [::lutrim::table::lef_area [file join $scratch a.lef]]
