@@ -10,6 +10,8 @@ namespace eval ::lutrim::hand {
         tail_ma 0.10 swing_mv 0.10 power_mw 0.05 delay_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20
         slower_edge 0.001
     }
+    # a number as ngspice prints it
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     # where the checks hold
     variable corner tt
     variable temp 25
@@ -21,16 +23,11 @@ namespace eval ::lutrim::hand {
 
 # every 'name = number' line of an ngspice log, as a dict of lists
 proc ::lutrim::hand::read_log {path} {
-    if {![file isfile $path]} {
-        ::lutrim::fail "no run log [::lutrim::relative $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    variable number
+    set text [::lutrim::read_file "run log" $path]
 
     set where {}
     set figures [dict create]
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set index 0
     foreach line [split $text \n] {
         incr index
@@ -71,12 +68,7 @@ proc ::lutrim::hand::value {log name} {
 
 # load and tail rppd and emitter count of a cml_buf schematic
 proc ::lutrim::hand::cdl_sizes {path} {
-    if {![file isfile $path]} {
-        ::lutrim::fail "no schematic [::lutrim::relative $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::lutrim::read_file schematic $path]
     set sizes [dict create]
     foreach {instance key} {XRL1 load XRL2 load2 XRT tail} {
         if {![regexp -line "^$instance\\s+\\S+\\s+\\S+\\s+\\S+\\s+rppd\\s+w=(\[0-9.\]+)u\\s+l=(\[0-9.\]+)u\\s*\$" $text -> w l]} {
@@ -95,7 +87,8 @@ proc ::lutrim::hand::cdl_sizes {path} {
 }
 
 proc ::lutrim::hand::is_number {value} {
-    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+    variable number
+    return [regexp "^$number\$" $value]
 }
 
 proc ::lutrim::hand::rppd_ohm {w l} {

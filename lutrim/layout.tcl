@@ -1,7 +1,7 @@
 namespace eval ::lutrim::layout {}
 
-proc ::lutrim::layout::sizes {base version} {
-    set path [file join $::lutrim::root sizing $base.tcl]
+# one variable that a sizing file sets, read in a child interpreter
+proc ::lutrim::layout::setting {path name kind} {
     if {![file readable $path]} {
         error "layout: no sizing file $path"
     }
@@ -10,13 +10,18 @@ proc ::lutrim::layout::sizes {base version} {
         if {[catch {$reader eval [list source $path]} message]} {
             error "layout: $path does not read: $message"
         }
-        if {![$reader eval {info exists shipped}]} {
-            error "layout: $path sets no dict shipped"
+        if {![$reader eval [list info exists $name]]} {
+            error "layout: $path sets no $kind $name"
         }
-        set shipped [$reader eval {set shipped}]
+        return [$reader eval [list set $name]]
     } finally {
         interp delete $reader
     }
+}
+
+proc ::lutrim::layout::sizes {base version} {
+    set path [file join $::lutrim::root sizing $base.tcl]
+    set shipped [setting $path shipped dict]
     if {![dict exists $shipped $version]} {
         error "layout: $path has no version $version"
     }
@@ -66,18 +71,7 @@ proc ::lutrim::layout::run {tool log command} {
 
 proc ::lutrim::layout::parts {cell} {
     set path [file join $::lutrim::root sizing $cell.tcl]
-    set reader [interp create]
-    try {
-        if {[catch {$reader eval [list source $path]} message]} {
-            error "layout: $path does not read: $message"
-        }
-        if {![$reader eval {info exists parts}]} {
-            error "layout: $path sets no list parts"
-        }
-        set parts [$reader eval {set parts}]
-    } finally {
-        interp delete $reader
-    }
+    set parts [setting $path parts list]
     if {[llength $parts] < 2} {
         error "layout: $path names fewer than two parts"
     }

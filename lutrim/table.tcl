@@ -3,9 +3,9 @@ namespace eval ::lutrim::table {
     variable emitter_limit 1.0
     # corner, its folder under a bench's runs, supply in V and temperature in C
     variable corners {
-        tt tt_temp_25_vdd_2.5 2.5 25
-        ss ss_temp_125_vdd_2.375 2.375 125
-        fh fh_temp_125_vdd_2.625 2.625 125
+        tt {tt_temp_25_vdd_2.5 2.5 25}
+        ss {ss_temp_125_vdd_2.375 2.375 125}
+        fh {fh_temp_125_vdd_2.625 2.625 125}
     }
 }
 
@@ -13,12 +13,7 @@ namespace eval ::lutrim::table {
     "write the cml_buf table from signoff sim runs (default build/signoff, build/cells.rst)"
 
 proc ::lutrim::table::lef_area {path} {
-    if {![file isfile $path]} {
-        ::lutrim::fail "no LEF [::lutrim::relative $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::lutrim::read_file LEF $path]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         ::lutrim::fail "[::lutrim::relative $path]: no SIZE line"
     }
@@ -28,11 +23,10 @@ proc ::lutrim::table::lef_area {path} {
 # the figures of one version at one corner
 proc ::lutrim::table::row {runs bench corner} {
     variable corners
-    foreach {name folder vdd temp} $corners {
-        if {$name eq $corner} {
-            break
-        }
+    if {![dict exists $corners $corner]} {
+        ::lutrim::fail "no corner $corner in the table"
     }
+    lassign [dict get $corners $corner] folder vdd temp
     set path [file join $runs cml_central.sim.$bench spec $bench $folder run.log]
     set log [::lutrim::hand::read_log $path]
     lassign [dict get $log where] c v t
@@ -69,7 +63,7 @@ proc ::lutrim::table::write {runs out} {
         set bench cml_buf_$version
         set area [lef_area [::lutrim::path lef $bench.lef]]
         set nx [dict get [::lutrim::hand::cdl_sizes [::lutrim::path cells $bench.cdl]] nx]
-        foreach {corner folder vdd temp} $corners {
+        foreach corner [dict keys $corners] {
             lassign [row $runs $bench $corner] swing tail delay fmax power
             set emitter [expr {$tail / $nx}]
             if {$emitter > $emitter_limit} {

@@ -24,6 +24,17 @@ proc ::lutrim::relative {path} {
     return $path
 }
 
+# a text input, or one error line naming what is missing
+proc ::lutrim::read_file {what path} {
+    if {![file isfile $path]} {
+        fail "no $what [relative $path]"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::lutrim::first_line {message} {
     foreach line [split $message \n] {
         set line [string trim $line]

@@ -3,12 +3,7 @@
     "exit 0 only if the signoff output in FILE ends with SIGNOFF PASS or SIGNOFF OPEN"
 
 proc ::lutrim::verdict {path} {
-    if {![file isfile $path]} {
-        ::lutrim::fail "no signoff output [::lutrim::relative $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::lutrim::read_file "signoff output" $path]
     set lines [split [string trimright $text] \n]
     set last [string trimright [lindex $lines end] \r]
     if {$last eq ""} {

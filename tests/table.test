@@ -75,6 +75,10 @@ test emitter-limit {1 mA through one emitter passes and 1.001 mA fails, for one 
     lappend results $message
 } -result {0 1 0 1 {an emitter carries more than 1.0 mA: cml_buf_h at fh (1.001 mA)}}
 
+test table-unknown-corner {a corner the table does not hold fails} -body {
+    list [catch {::lutrim::table::row $runs cml_buf_m ff} message] $message
+} -result {1 {no corner ff in the table}}
+
 test lef-area {the area is the LEF's SIZE} -body {
     sandbox::write [file join $scratch a.lef] "MACRO a\n  SIZE 16.320 BY 18.900 ;\nEND a\n"
     format %.3f [::lutrim::table::lef_area [file join $scratch a.lef]]
