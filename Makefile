@@ -1,46 +1,98 @@
-CONFIG := signoff/cml_central.toml
 CELLS := cml_buf_l cml_buf_m cml_buf_h
-SIGNOFF_OUT := build/signoff-cml_central.out
+SPEC := build/signoff/cml_central/spec
+CENTRAL_OUT := build/signoff-cml_central.out
+TSPC_OUT := build/signoff-tspc.out
+CORE_OUT := build/signoff-cml_core.out
+DEMO_OUT := build/signoff-demo.out
+EXTRACTED := build/extracted/.stamp
 
-BENCHES := cml_buf_l cml_buf_m cml_buf_h soa ring_m fmax_scan_m
-RUNS := build/signoff
-TT = spec/$(1)/tt_temp_25_vdd_2.5/run.log
+# logs at tt, 25 C, 2.5 V that lutrim hand compares with its hand calculations
+TT_POINT := tt_temp_25_vdd_2.5
+HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log \
+    $(cell)_timing=$(SPEC)/$(cell)_timing/tt/run.log) \
+    soa=$(SPEC)/soa/$(TT_POINT)/run.log \
+    ring_m=$(SPEC)/ring_m/tt/run.log \
+    fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log
+
+SOURCES := $(wildcard bin/lutrim lutrim/*.tcl cells/* layout/* sizing/*)
+INPUTS := $(wildcard benches/* signoff/* lef/* tests/faults/*)
 
 # the kit for every tool, whatever the machine sets, and one thread for each ngspice run
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout characterise test unit clean
+.PHONY: all job layout order hand stages test unit verdict clean
 
-# the main job: draw the cells, extract them, run every bench at every corner,
-# check the figures by hand calculations and second simulations, write the table
-all: layout characterise
+# the main job: draw and extract the cells, one signoff run with every bench,
+# the hand checks and the datasheet table from that run, and each stage's time
+all: job stages
 
-layout:
-	bin/lutrim build all
-	signoff extract $(CONFIG) $(CELLS)
+job: order hand build/cells.rst
 
-characterise: layout
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
-	bin/lutrim hand \
-	    cml_buf_l=$(RUNS)/cml_central.sim.cml_buf_l/$(call TT,cml_buf_l) \
-	    cml_buf_m=$(RUNS)/cml_central.sim.cml_buf_m/$(call TT,cml_buf_m) \
-	    cml_buf_h=$(RUNS)/cml_central.sim.cml_buf_h/$(call TT,cml_buf_h) \
-	    soa=$(RUNS)/cml_central.sim.soa/$(call TT,soa) \
-	    ring_m=$(RUNS)/cml_central.sim.ring_m/spec/ring_m/tt/run.log \
-	    fmax_scan_m=$(RUNS)/cml_central.sim.fmax_scan_m/spec/fmax_scan_m/tt/run.log
-	bin/lutrim table $(RUNS) build/cells.rst
+layout: $(EXTRACTED)
+
+$(EXTRACTED): $(SOURCES)
+	@start=$$(date +%s); \
+	bin/lutrim build all && signoff extract signoff/cml_central.toml $(CELLS) || exit 1; \
+	mkdir -p build/stages; echo "$$(( $$(date +%s) - start ))" > build/stages/build; \
+	touch $@
+
+# signoff exits 1 on FAIL; its output is kept either way and lutrim verdict reads it
+$(CENTRAL_OUT): $(EXTRACTED) $(INPUTS)
+	signoff run signoff/cml_central.toml 2>&1 | tee $@.part
+	mv $@.part $@
+
+$(TSPC_OUT): $(EXTRACTED) $(INPUTS)
+	@if [ -f signoff/tspc.toml ]; then \
+	    signoff run signoff/tspc.toml 2>&1 | tee $@; \
+	else \
+	    echo "not run: the file is not written yet (issue 3)" > $@; \
+	fi
+
+# cml_core runs only after cml_central and tspc pass, and demo only after cml_core;
+# a configuration that is not run says why
+order: $(CENTRAL_OUT) $(TSPC_OUT)
+	@ended() { tail -n 1 "$$1" 2>/dev/null | cut -d ' ' -f 1-2; }; \
+	if [ "$$(ended $(CENTRAL_OUT))" != "SIGNOFF PASS" ] || [ "$$(ended $(TSPC_OUT))" != "SIGNOFF PASS" ]; then \
+	    echo "not run: signoff/cml_central.toml and signoff/tspc.toml have not both ended SIGNOFF PASS" > $(CORE_OUT); \
+	elif [ ! -f signoff/cml_core.toml ]; then \
+	    echo "not run: the file is not written yet" > $(CORE_OUT); \
+	else \
+	    signoff run signoff/cml_core.toml 2>&1 | tee $(CORE_OUT); \
+	fi; \
+	if [ "$$(ended $(CORE_OUT))" != "SIGNOFF PASS" ]; then \
+	    echo "not run: signoff/cml_core.toml has not ended SIGNOFF PASS" > $(DEMO_OUT); \
+	elif [ ! -f signoff/demo.toml ]; then \
+	    echo "not run: the file is not written yet" > $(DEMO_OUT); \
+	else \
+	    signoff run signoff/demo.toml 2>&1 | tee $(DEMO_OUT); \
+	fi; \
+	for name in cml_central tspc cml_core demo; do \
+	    echo "signoff/$$name.toml: $$(tail -n 1 build/signoff-$$name.out)"; \
+	done
+
+hand: $(CENTRAL_OUT)
+	bin/lutrim hand $(HAND_LOGS)
+
+build/cells.rst: $(CENTRAL_OUT)
+	bin/lutrim table $(SPEC) $@
+
+stages: $(CENTRAL_OUT)
+	@bin/lutrim stages $(CENTRAL_OUT) "build and extract=$$(cat build/stages/build 2>/dev/null)" \
+	    $$(test -f build/stages/tests && echo "tests=$$(cat build/stages/tests)")
 
 unit:
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	mkdir -p build/stages; echo "$$(( $$(date +%s) - start ))" > build/stages/tests; exit $$status
 
-# signoff exits 0 on OPEN and PARTIAL alike, so lutrim verdict reads its last line
-test: all unit
-	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_OUT)
+verdict: $(CENTRAL_OUT)
 	@echo "signoff/pending:"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
-	bin/lutrim verdict $(SIGNOFF_OUT)
+	bin/lutrim verdict $(CENTRAL_OUT)
+
+# simulates nothing that the main job has run
+test: job unit
+	@$(MAKE) --no-print-directory stages verdict
 
 clean:
 	rm -rf build

@@ -7,8 +7,8 @@ namespace eval ::lutrim::hand {
     variable vbe 0.86
     # how far a figure may lie from its check, as a share of the check
     variable tolerance {
-        tail_ma 0.10 swing_mv 0.10 power_mw 0.05 delay_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20
-        slower_edge 0.001
+        tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
+        delay_ps 0.25 delay_fo3_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
     }
     # a number as ngspice prints it
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -112,12 +112,12 @@ proc ::lutrim::hand::compare {label figure measured check {kind ""}} {
     }
     # a check of no size or the wrong sense, as from a tail current of the wrong sign, is off
     if {$check <= 0} {
-        return [list 0 [format "%-12s %-10s %10.4g  check %10.4g  (no positive check)  OFF" \
+        return [list 0 [format "%-16s %-13s %10.4g  check %10.4g  (no positive check)  OFF" \
             $label $figure $measured $check]]
     }
     set off [expr {($measured - $check) / $check}]
     set ok [expr {abs($off) <= $share}]
-    set line [format "%-12s %-10s %10.4g  check %10.4g  %+6.1f %%  (within %g %%)  %s" \
+    set line [format "%-16s %-13s %10.4g  check %10.4g  %+6.1f %%  (within %g %%)  %s" \
         $label $figure $measured $check [expr {100 * $off}] [expr {100 * $share}] \
         [expr {$ok ? "ok" : "OFF"}]]
     return [list $ok $line]
@@ -133,6 +133,21 @@ proc ::lutrim::hand::at_typical {log} {
     }
 }
 
+# which log each bench's checks need beside its own
+proc ::lutrim::hand::needs {bench} {
+    if {[regexp {^(cml_buf_[lmh])$} $bench]} {
+        return {}
+    }
+    if {[regexp {^(cml_buf_[lmh])_timing$} $bench -> cell]} {
+        return $cell
+    }
+    switch -- $bench {
+        ring_m - fmax_scan_m {return cml_buf_m_timing}
+        soa {return {}}
+    }
+    ::lutrim::fail "no checks for bench $bench"
+}
+
 # comparisons for logs keyed by bench name
 proc ::lutrim::hand::check {logs} {
     variable vbe
@@ -144,47 +159,63 @@ proc ::lutrim::hand::check {logs} {
         dict set read $bench $log
     }
     foreach bench [dict keys $read] {
-        if {$bench in {ring_m fmax_scan_m} && ![dict exists $read cml_buf_m]} {
-            ::lutrim::fail "$bench is a second simulation of cml_buf_m, whose log is not given"
-        }
-        if {![regexp {^(cml_buf_[lmh]|ring_m|fmax_scan_m|soa)$} $bench]} {
-            ::lutrim::fail "no checks for bench $bench"
+        foreach first [needs $bench] {
+            if {![dict exists $read $first]} {
+                ::lutrim::fail "$bench is checked against $first, whose log is not given"
+            }
         }
     }
 
     foreach bench [lsort [dict keys $read]] {
-        if {![string match cml_buf_* $bench]} {
-            continue
-        }
         set log [dict get $read $bench]
-        set sizes [cdl_sizes [::lutrim::path cells $bench.cdl]]
-        set r_load [rppd_ohm {*}[dict get $sizes load]]
-        set r_tail [rppd_ohm {*}[dict get $sizes tail]]
+        if {[regexp {^cml_buf_[lmh]$} $bench]} {
+            set sizes [cdl_sizes [::lutrim::path cells $bench.cdl]]
+            set r_load [rppd_ohm {*}[dict get $sizes load]]
+            set r_tail [rppd_ohm {*}[dict get $sizes tail]]
 
-        # tail current from the tail voltage: the on side's base sits at VCC
-        set tail [value $log tail_ma]
-        lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $vbe) / $r_tail}]]
-        # swing = I x R, on each output
-        foreach swing [values $log swing_mv] {
-            lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
+            # tail current from the tail voltage: the on side's base sits at VCC
+            set tail [value $log tail_ma]
+            lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $vbe) / $r_tail}]]
+            # swing = I x R, on each output
+            foreach swing [values $log swing_mv] {
+                lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
+            }
+            # the conducting HBT carries the whole tail, shared by its emitters
+            foreach emitter [values $log emitter_ma] {
+                lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
+            }
+        } elseif {[regexp {^(cml_buf_[lmh])_timing$} $bench -> cell]} {
+            set static [dict get $read $cell]
+            # the transient levels against the operating points, output by output
+            set dc [values $static swing_mv]
+            set tran [values $log swing_tran_mv]
+            if {[llength $dc] != [llength $tran]} {
+                ::lutrim::fail "$bench prints [llength $tran] transient swings and $cell [llength $dc] static ones"
+            }
+            foreach swing $tran level $dc {
+                lappend results [compare $bench swing_tran_mv $swing $level]
+            }
+            # power drawn from VCC alone: the tail current at VCC
+            lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * [value $static tail_ma]}]]
+            # delays are the slower edge
+            foreach {name prefix} {delay_ps delay delay_fo3_ps delay_fo3} {
+                set rise [value $log ${prefix}_rise_ps]
+                set fall [value $log ${prefix}_fall_ps]
+                lappend results [compare $bench $name [value $log $name] [expr {max($rise, $fall)}] slower_edge]
+            }
         }
-        # power drawn from VCC alone: the tail current at VCC
-        lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * $tail}]]
-        # delay_ps is the slower edge
-        set rise [value $log delay_rise_ps]
-        set fall [value $log delay_fall_ps]
-        lappend results [compare $bench delay_ps [value $log delay_ps] [expr {max($rise, $fall)}] slower_edge]
     }
 
     if {[dict exists $read ring_m]} {
-        set delay [value [dict get $read cml_buf_m] delay_ps]
-        set stage [value [dict get $read ring_m] ring_stage_ps]
-        lappend results [compare "cml_buf_m" delay_ps $delay $stage]
+        set timing [dict get $read cml_buf_m_timing]
+        set ring [dict get $read ring_m]
+        lappend results [compare cml_buf_m delay_ps [value $timing delay_ps] [value $ring ring_stage_ps]]
+        lappend results [compare cml_buf_m delay_fo3_ps [value $timing delay_fo3_ps] [value $ring ring_fo3_stage_ps]]
     }
     if {[dict exists $read fmax_scan_m]} {
-        set fmax [value [dict get $read cml_buf_m] fmax_ghz]
+        set fmax [value [dict get $read cml_buf_m_timing] fmax_ghz]
         set scan [value [dict get $read fmax_scan_m] fmax_scan_ghz]
-        lappend results [compare "cml_buf_m" fmax_ghz $fmax $scan]
+        lappend results [compare cml_buf_m fmax_ghz $fmax $scan]
     }
     if {[dict exists $read soa]} {
         # the off side's collector sits at VCC and the tail one VBE below the on side's base

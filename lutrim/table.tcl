@@ -1,16 +1,21 @@
+package require csv
+
 namespace eval ::lutrim::table {
     # most current through one emitter, in mA
     variable emitter_limit 1.0
-    # corner, its folder under a bench's runs, supply in V and temperature in C
+    # corner: supply in V and temperature in C of its own point
     variable corners {
-        tt {tt_temp_25_vdd_2.5 2.5 25}
-        ss {ss_temp_125_vdd_2.375 2.375 125}
-        fh {fh_temp_125_vdd_2.625 2.625 125}
+        tt {2.5 25}
+        ss {2.375 125}
+        fh {2.625 125}
     }
+    # temperatures and supplies that the swept rows visit at every corner
+    variable sweep {temp {-40 25 125} vdd {2.375 2.5 2.625}}
+    variable versions {l m h}
 }
 
-::lutrim::register table "table \[RUNS\] \[OUT\]" \
-    "write the cml_buf table from signoff sim runs (default build/signoff, build/cells.rst)"
+::lutrim::register table "table \[SPEC\] \[OUT\]" \
+    "write the cml_buf table from a signoff run's SPEC/values.csv (default build/signoff/cml_central/spec, build/cells.rst)"
 
 proc ::lutrim::table::lef_area {path} {
     set text [::lutrim::read_file LEF $path]
@@ -20,60 +25,138 @@ proc ::lutrim::table::lef_area {path} {
     return [expr {$width * $height}]
 }
 
-# the figures of one version at one corner
-proc ::lutrim::table::row {runs bench corner} {
+# "tt temp=25 vdd=2.5" or "tt", as {corner temp vdd} with empty temp and vdd for a corner alone
+proc ::lutrim::table::point {where} {
+    if {[regexp {^([a-z]+)$} $where -> corner]} {
+        return [list $corner {} {}]
+    }
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    if {![regexp "^(\[a-z\]+) temp=($number) vdd=($number)\$" $where -> corner temp vdd]} {
+        ::lutrim::fail "point '$where' is neither a corner nor 'CORNER temp=T vdd=V'"
+    }
+    return [list $corner $temp $vdd]
+}
+
+# the records of values.csv, as a dict from row name to a list of {where value}
+proc ::lutrim::table::read_values {path} {
+    set text [::lutrim::read_file "values file" $path]
+    set lines [split [string trimright $text \n] \n]
+    set header [lindex $lines 0]
+    if {$header ne "row,where,value,unit,netlist"} {
+        ::lutrim::fail "[::lutrim::relative $path]: header is '$header', not row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    set index 1
+    foreach line [lrange $lines 1 end] {
+        incr index
+        set fields [::csv::split $line]
+        if {[llength $fields] != 5} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: [llength $fields] fields, 5 expected"
+        }
+        lassign $fields row where value unit netlist
+        if {![::lutrim::hand::is_number $value]} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: $row has no number: $value"
+        }
+        if {$netlist ne "layout"} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: $row was simulated on the $netlist netlist, not the extracted layout"
+        }
+        point $where
+        dict lappend values $row [list $where [expr {double($value)}]]
+    }
+    return $values
+}
+
+proc ::lutrim::table::entries {values row} {
+    if {![dict exists $values $row]} {
+        ::lutrim::fail "no values of row $row"
+    }
+    return [dict get $values $row]
+}
+
+# the values of a row at a corner's own supply and temperature
+proc ::lutrim::table::at_corner {values row corner} {
     variable corners
     if {![dict exists $corners $corner]} {
         ::lutrim::fail "no corner $corner in the table"
     }
-    lassign [dict get $corners $corner] folder vdd temp
-    set path [file join $runs cml_central.sim.$bench spec $bench $folder run.log]
-    set log [::lutrim::hand::read_log $path]
-    lassign [dict get $log where] c v t
-    if {$c ne [expr {$corner eq "fh" ? "ff" : $corner}] || $v != $vdd || $t != $temp} {
-        ::lutrim::fail "[::lutrim::relative $path]: run at $c, $v V, $t C, not the $corner corner"
+    lassign [dict get $corners $corner] vdd temp
+    set found {}
+    foreach entry [entries $values $row] {
+        lassign $entry where value
+        lassign [point $where] c t v
+        if {$c eq $corner && $t ne "" && $t == $temp && $v == $vdd} {
+            lappend found $value
+        }
     }
-    # the smaller swing of the two outputs
-    set swings [lsort -real [::lutrim::hand::values $log swing_mv]]
-    set row [list [lindex $swings 0]]
-    foreach name {tail_ma delay_ps fmax_ghz power_mw} {
-        lappend row [::lutrim::hand::value $log $name]
+    if {[llength $found] == 0} {
+        ::lutrim::fail "row $row has no value at $corner, $temp C, $vdd V"
+    }
+    return $found
+}
+
+# the one value of a row run at a corner alone
+proc ::lutrim::table::at_plain {values row corner} {
+    set found {}
+    foreach entry [entries $values $row] {
+        lassign $entry where value
+        if {$where eq $corner} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        ::lutrim::fail "row $row has [llength $found] values at $corner, one expected"
+    }
+    return [lindex $found 0]
+}
+
+# the greatest value of a row, as {value where}, over the points whose corner is in corners;
+# every point of the sweep must be there
+proc ::lutrim::table::greatest {values row corners} {
+    variable sweep
+    set best {}
+    set seen {}
+    foreach entry [entries $values $row] {
+        lassign $entry where value
+        lassign [point $where] corner temp vdd
+        if {$corner ni $corners} {
+            continue
+        }
+        if {$temp eq ""} {
+            ::lutrim::fail "row $row has a value at $corner alone, where the sweep is expected"
+        }
+        lappend seen [list $corner [expr {double($temp)}] [expr {double($vdd)}]]
+        if {[llength $best] == 0 || $value > [lindex $best 0]} {
+            set best [list $value $where]
+        }
+    }
+    foreach corner $corners {
+        foreach temp [dict get $sweep temp] {
+            foreach vdd [dict get $sweep vdd] {
+                if {[list $corner [expr {double($temp)}] [expr {double($vdd)}]] ni $seen} {
+                    ::lutrim::fail "row $row has no value at $corner temp=$temp vdd=$vdd"
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# the figures of one version at one corner
+proc ::lutrim::table::row {values cell corner} {
+    set swing [lindex [lsort -real [at_corner $values ${cell}_swing $corner]] 0]
+    set tails [at_corner $values ${cell}_tail $corner]
+    if {[llength $tails] != 1} {
+        ::lutrim::fail "row ${cell}_tail has [llength $tails] values at the $corner corner's point, one expected"
+    }
+    set emitter [lindex [greatest $values ${cell}_emitter [list $corner]] 0]
+    set row [list $swing [lindex $tails 0] $emitter]
+    foreach name {delay delay_fo3 fmax power} {
+        lappend row [at_plain $values ${cell}_$name $corner]
     }
     return $row
 }
 
-proc ::lutrim::table::write {runs out} {
-    variable corners
-    set lines {}
-    lappend lines "cml_buf at the three corners"
-    lappend lines "============================"
-    lappend lines ""
-    lappend lines "Written by \`lutrim table\` from the runs of \`signoff sim\` on the extracted netlists."
-    lappend lines "Each corner is taken at its own supply and temperature: tt 2.5 V 25 C, ss 2.375 V 125 C"
-    lappend lines "(hbt, res and cap wcs), fh 2.625 V 125 C (ff, bcs). Swing is the smaller of the two"
-    lappend lines "outputs; emitter is the tail current over the emitters of one HBT; delay is the slower"
-    lappend lines "edge, fan-out of one identical buffer; fmax is the highest input frequency with 200 mV"
-    lappend lines "of output swing; power is drawn from VCC."
-    lappend lines ""
-    variable emitter_limit
-    set header [list cell corner "swing mV" "tail mA" "emitter mA" "delay ps" "fmax GHz" "power mW" "area um2"]
-    set rows {}
-    set over {}
-    foreach version {l m h} {
-        set bench cml_buf_$version
-        set area [lef_area [::lutrim::path lef $bench.lef]]
-        set nx [dict get [::lutrim::hand::cdl_sizes [::lutrim::path cells $bench.cdl]] nx]
-        foreach corner [dict keys $corners] {
-            lassign [row $runs $bench $corner] swing tail delay fmax power
-            set emitter [expr {$tail / $nx}]
-            if {$emitter > $emitter_limit} {
-                lappend over "$bench at $corner ([format %.3f $emitter] mA)"
-            }
-            lappend rows [list $bench $corner [format %.0f $swing] [format %.3f $tail] \
-                [format %.3f $emitter] [format %.2f $delay] [format %.1f $fmax] [format %.2f $power] \
-                [format %.1f $area]]
-        }
-    }
+proc ::lutrim::table::rst {header rows} {
     set widths {}
     foreach column $header {
         lappend widths [string length $column]
@@ -86,33 +169,85 @@ proc ::lutrim::table::write {runs out} {
         }
     }
     set rule [join [lmap width $widths {string repeat = $width}] " "]
-    lappend lines $rule
-    lappend lines [join [lmap column $header width $widths {format "%-*s" $width $column}] " "]
+    set lines [list $rule]
+    lappend lines [string trimright [join [lmap column $header width $widths {format "%-*s" $width $column}] " "]]
     lappend lines $rule
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] " "]]
     }
     lappend lines $rule
+    return $lines
+}
+
+proc ::lutrim::table::write {spec out} {
+    variable corners
+    variable versions
+    variable emitter_limit
+    set values [read_values [file join $spec values.csv]]
+
+    set rows {}
+    set currents {}
+    set worst {}
+    foreach version $versions {
+        set cell cml_buf_$version
+        set area [lef_area [::lutrim::path lef $cell.lef]]
+        foreach corner [dict keys $corners] {
+            lassign [row $values $cell $corner] swing tail emitter delay fo3 fmax power
+            lappend rows [list $cell $corner [format %.0f $swing] [format %.3f $tail] \
+                [format %.3f $emitter] [format %.2f $delay] [format %.2f $fo3] [format %.1f $fmax] \
+                [format %.2f $power] [format %.1f $area]]
+        }
+        lassign [greatest $values ${cell}_tail [dict keys $corners]] tail where
+        lappend currents [list $cell [format %.3f $tail] $where]
+        set emitter [greatest $values ${cell}_emitter [dict keys $corners]]
+        if {[llength $worst] == 0 || [lindex $emitter 0] > [lindex $worst 0]} {
+            set worst [list {*}$emitter $cell]
+        }
+    }
+    lassign $worst emitter where cell
+
+    set lines {}
+    lappend lines "cml_buf at the three corners"
+    lappend lines "============================"
+    lappend lines ""
+    lappend lines "Written by \`lutrim table\` from [::lutrim::relative [file join $spec values.csv]], the figures of"
+    lappend lines "\`signoff run\` on the extracted netlists. Swing and tail current are taken at each corner's"
+    lappend lines "own supply and temperature (tt 2.5 V 25 C, ss 2.375 V 125 C, fh 2.625 V 125 C); swing is the"
+    lappend lines "smaller of the two outputs. Emitter is the largest current through one emitter over the"
+    lappend lines "corner's nine points of temperature and supply. Delay is the slower edge at a fan-out of"
+    lappend lines "one identical buffer (fo1) and at the standard load of three cml_buf_m and 10 fF an output"
+    lappend lines "(fo3). fmax is the highest input frequency with 200 mV of output swing at fan-out one,"
+    lappend lines "and power is drawn from VCC while switching at 500 MHz."
+    lappend lines ""
+    lappend lines {*}[rst {cell corner "swing mV" "tail mA" "emitter mA" "fo1 ps" "fo3 ps" "fmax GHz" "power mW" "area um2"} $rows]
+    lappend lines ""
+    lappend lines "Largest tail current over the 27 swept points, which each cell's supply straps carry:"
+    lappend lines ""
+    lappend lines {*}[rst {cell "tail mA" "at"} $currents]
+    lappend lines ""
+    lappend lines [format "Largest current through one emitter over every swept point: %.3f mA, %s at %s." \
+        $emitter $cell $where]
     file mkdir [file dirname $out]
     set channel [open $out w]
     puts $channel [join $lines \n]
     close $channel
 
     # the table is written either way, so that the excess can be read in it
-    if {[llength $over] > 0} {
-        ::lutrim::fail "an emitter carries more than $emitter_limit mA: [join $over {, }]"
+    if {$emitter > $emitter_limit} {
+        ::lutrim::fail [format "an emitter carries more than %s mA: %.3f mA in %s at %s" \
+            $emitter_limit $emitter $cell $where]
     }
 }
 
 proc ::lutrim::command::table {args} {
     if {[llength $args] > 2} {
-        ::lutrim::fail "table takes at most a runs folder and an output file"
+        ::lutrim::fail "table takes at most a spec folder and an output file"
     }
-    set runs [expr {[llength $args] > 0 ? [lindex $args 0] : [::lutrim::path build signoff]}]
+    set spec [expr {[llength $args] > 0 ? [lindex $args 0] : [::lutrim::path build signoff cml_central spec]}]
     set out [expr {[llength $args] > 1 ? [lindex $args 1] : [::lutrim::path build cells.rst]}]
-    if {![file isdirectory $runs]} {
-        ::lutrim::fail "no runs folder [::lutrim::relative $runs]"
+    if {![file isdirectory $spec]} {
+        ::lutrim::fail "no spec folder [::lutrim::relative $spec]"
     }
-    ::lutrim::table::write $runs $out
+    ::lutrim::table::write $spec $out
     puts "wrote [::lutrim::relative $out]"
 }

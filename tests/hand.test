@@ -22,7 +22,10 @@ proc fixture {bench} {
 }
 
 proc all_fixtures {} {
-    lmap bench {cml_buf_l cml_buf_m cml_buf_h ring_m fmax_scan_m soa} {fixture $bench}
+    lmap bench {
+        cml_buf_l cml_buf_l_timing cml_buf_m cml_buf_m_timing cml_buf_h cml_buf_h_timing
+        ring_m fmax_scan_m soa
+    } {fixture $bench}
 }
 
 # a copy of a fixture with one line's value replaced
@@ -53,7 +56,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 23 comparisons, 0 off} {}}
+} -result {0 {lutrim hand: 39 comparisons, 0 off} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -77,39 +80,65 @@ test tail-doubled {a tail current twice (VCC - VBE) / R is off} -body {
     regexp {cml_buf_m +tail_ma .* OFF} $output
 } -result 1
 
+test emitter-doubled {an emitter current of twice the tail over Nx is off} -body {
+    lassign [hand [variant cml_buf_h emitter_ma 1.3402]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 2}
+
 test power-doubled {a power of twice VCC x I is off} -body {
-    lassign [hand [variant cml_buf_m power_mw 4.02]] status output
+    lassign [hand [fixture cml_buf_m] [variant cml_buf_m_timing power_mw 4.02]] status output
     list $status [llength [off_lines $output]]
 } -result {1 1}
 
+test tran-swing-halved {a transient swing of half the static one is off} -body {
+    lassign [hand [fixture cml_buf_l] [variant cml_buf_l_timing swing_tran_mv 145.4]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 2}
+
+test static-swing-swapped {static swings of the wrong sign, as from swapped outputs, are off} -body {
+    lassign [hand [variant cml_buf_m swing_mv -283.35] [fixture cml_buf_m_timing]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 4}
+
 test delay-faster-edge {delay_ps taken from the faster edge is off, rise slower} -body {
-    # the fixture's rise is 3.906 ps and its fall 3.761 ps
-    lassign [hand [variant cml_buf_m delay_ps 3.7608070000e+00]] status output
-    list $status [regexp {cml_buf_m +delay_ps +3.761 +check +3.906 .* OFF} $output]
+    # the fixture's rise is 3.921 ps and its fall 3.750 ps
+    lassign [hand [fixture cml_buf_m] [variant cml_buf_m_timing delay_ps 3.7498530000e+00]] status output
+    list $status [regexp {cml_buf_m_timing +delay_ps +3.75 +check +3.921 .* OFF} $output]
 } -result {1 1}
 
 test delay-faster-edge-fall {delay_ps taken from the faster edge is off, fall slower} -setup {
-    set text [sandbox::read [file join $fixtures cml_buf_m.log]]
+    set text [sandbox::read [file join $fixtures cml_buf_m_timing.log]]
     set text [string map {
-        "delay_rise_ps = 3.9060640000e+00" "delay_rise_ps = 3.7608070000e+00"
-        "delay_fall_ps = 3.7608070000e+00" "delay_fall_ps = 3.9060640000e+00"
+        "delay_rise_ps = 3.9205440000e+00" "delay_rise_ps = 3.7498530000e+00"
+        "delay_fall_ps = 3.7498530000e+00" "delay_fall_ps = 3.9205440000e+00"
     } $text]
     set fall_slower [file join $scratch fall_slower.log]
     sandbox::write $fall_slower $text
 } -body {
-    set right [hand cml_buf_m=$fall_slower]
-    sandbox::write $fall_slower [string map {"delay_ps = 3.9060640000e+00" "delay_ps = 3.7608070000e+00"} $text]
-    set wrong [hand cml_buf_m=$fall_slower]
-    list [lindex $right 0] [lindex $wrong 0] [regexp {delay_ps +3.761 +check +3.906 .* OFF} [lindex $wrong 1]]
+    set right [hand [fixture cml_buf_m] cml_buf_m_timing=$fall_slower]
+    sandbox::write $fall_slower [string map {"delay_ps = 3.9205440000e+00" "delay_ps = 3.7498530000e+00"} $text]
+    set wrong [hand [fixture cml_buf_m] cml_buf_m_timing=$fall_slower]
+    list [lindex $right 0] [lindex $wrong 0] [regexp {delay_ps +3.75 +check +3.921 .* OFF} [lindex $wrong 1]]
 } -result {0 1 1}
 
+test fo3-faster-edge {delay_fo3_ps taken from the faster edge is off} -body {
+    # the fixture's rise is 5.230 ps and its fall 5.097 ps
+    lassign [hand [fixture cml_buf_h] [variant cml_buf_h_timing delay_fo3_ps 5.0965540000e+00]] status output
+    list $status [regexp {cml_buf_h_timing +delay_fo3_ps +5.097 +check +5.23 .* OFF} $output]
+} -result {1 1}
+
 test ring-twice {a chain delay twice the ring's stage delay is off} -body {
-    lassign [hand [fixture cml_buf_m] [variant ring_m ring_stage_ps 1.95]] status output
-    list $status [regexp {cml_buf_m +delay_ps +3.906 +check +1.95 .* OFF} $output]
+    lassign [hand [fixture cml_buf_m] [fixture cml_buf_m_timing] [variant ring_m ring_stage_ps 1.95]] status output
+    list $status [regexp {cml_buf_m +delay_ps +3.921 +check +1.95 .* OFF} $output]
+} -result {1 1}
+
+test ring-fo3-half {a standard-load delay half the ring's is off} -body {
+    lassign [hand [fixture cml_buf_m] [fixture cml_buf_m_timing] [variant ring_m ring_fo3_stage_ps 19.6]] status output
+    list $status [regexp {cml_buf_m +delay_fo3_ps +9.787 +check +19.6 .* OFF} $output]
 } -result {1 1}
 
 test fmax-half {an fmax of half the scan's is off} -body {
-    lassign [hand [fixture cml_buf_m] [variant fmax_scan_m fmax_scan_ghz 96]] status output
+    lassign [hand [fixture cml_buf_m] [fixture cml_buf_m_timing] [variant fmax_scan_m fmax_scan_ghz 96]] status output
     list $status [regexp {fmax_ghz .* OFF} $output]
 } -result {1 1}
 
@@ -117,6 +146,13 @@ test vce-doubled {a VCE of twice VBE is off} -body {
     lassign [hand [variant soa vce_max_v 1.72]] status output
     list $status [llength [off_lines $output]]
 } -result {1 6}
+
+test tran-count {a timing log with another number of swings than the static one fails} -body {
+    set text [sandbox::read [file join $fixtures cml_buf_m_timing.log]]
+    set path [file join $scratch one_swing.log]
+    sandbox::write $path [regsub -line {^swing_tran_mv = 2.8269800000e\+02\n} $text ""]
+    hand [fixture cml_buf_m] cml_buf_m_timing=$path
+} -result {1 {lutrim: cml_buf_m_timing prints 1 transient swings and cml_buf_m 2 static ones}}
 
 # the limits, just inside and just past, both ways
 
@@ -168,7 +204,11 @@ test twice-printed {a figure printed twice where once is meant fails} -body {
 
 test ring-alone {a second simulation without its first fails} -body {
     hand [fixture ring_m]
-} -result {1 {lutrim: ring_m is a second simulation of cml_buf_m, whose log is not given}}
+} -result {1 {lutrim: ring_m is checked against cml_buf_m_timing, whose log is not given}}
+
+test timing-alone {a timing log without its static one fails} -body {
+    hand [fixture cml_buf_l_timing]
+} -result {1 {lutrim: cml_buf_l_timing is checked against cml_buf_l, whose log is not given}}
 
 test unknown-bench {a bench with no checks fails} -body {
     hand [fixture cml_buf_m] other=[file join $fixtures cml_buf_m.log]
@@ -189,15 +229,6 @@ test cdl-no-tail {a schematic without its tail resistor fails} -body {
 test cdl-sizes {the sizes of cml_buf_m come from its schematic} -body {
     ::lutrim::hand::cdl_sizes [file join $::sandbox::root cells cml_buf_m.cdl]
 } -result {load {1.0 1.10} load2 {1.0 1.10} tail {1.0 7.60} nx 1}
-
-# the three bench decks differ only in the cell's name
-test benches-alike {cml_buf_l and cml_buf_h are cml_buf_m with the name changed} -body {
-    set m [sandbox::read [file join $::sandbox::root benches cml_buf_m.sp]]
-    lmap version {l h} {
-        expr {[sandbox::read [file join $::sandbox::root benches cml_buf_$version.sp]] eq
-            [string map [list cml_buf_m cml_buf_$version] $m]}
-    }
-} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

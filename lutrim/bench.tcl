@@ -1,0 +1,151 @@
+namespace eval ::lutrim::bench {
+    # what signoff sets for a command bench
+    variable needs {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP}
+    # ngspice lines that void a run
+    variable failure {(?i)^\s*error|^\s*meas\S*\s.*failed|^warning from checkvalid|simulation interrupted|no simulations run|timestep too small}
+}
+
+::lutrim::register bench "bench TEMPLATE CELL" \
+    "write benches/TEMPLATE.sp for CELL into \$SIGNOFF_DIR, run ngspice there and print its log"
+
+proc ::lutrim::bench::environment {} {
+    variable needs
+    set found [dict create]
+    foreach name $needs {
+        if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+            ::lutrim::fail "$name is not set (bench runs as a signoff command bench)"
+        }
+        dict set found $name $::env($name)
+    }
+    return $found
+}
+
+# the names that a deck's x lines instantiate
+proc ::lutrim::bench::instantiated {text} {
+    set text [regsub -all {\n\+} $text " "]
+    set names {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x\S*\s} $line]} {
+            continue
+        }
+        set words [lmap word [lrange $line 1 end] {
+            if {[string first = $word] >= 0} continue
+            set word
+        }]
+        set name [lindex $words end]
+        if {$name ne "" && $name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc ::lutrim::bench::defined {text} {
+    set names {}
+    foreach {-> name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names $name
+    }
+    return $names
+}
+
+# @cell@ and every key of the version's sizing point
+proc ::lutrim::bench::fill {text cell} {
+    if {![regexp {^(.+)_([lmh])$} $cell -> base version]} {
+        ::lutrim::fail "cell $cell has no version suffix _l, _m or _h"
+    }
+    set values [dict create cell $cell]
+    dict for {key value} [::lutrim::layout::sizes $base $version] {
+        dict set values $key $value
+    }
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Za-z_][A-Za-z0-9_]*@} $text left]} {
+        ::lutrim::fail "no value for $left in the sizes of $cell"
+    }
+    return $text
+}
+
+proc ::lutrim::bench::deck {template cell settings} {
+    set text [::lutrim::read_file "bench template" $template]
+    set lines [split $text \n]
+    if {![string match "\\**" [lindex $lines 0]]} {
+        ::lutrim::fail "[::lutrim::relative $template] has no title line"
+    }
+    set body [fill [join [lrange $lines 1 end] \n] $cell]
+
+    set netlist [dict get $settings SIGNOFF_NETLIST]
+    set cells [defined [::lutrim::read_file netlist $netlist]]
+    if {$cell ni $cells} {
+        ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit $cell"
+    }
+
+    # cells around the one under test come from signoff extract's netlists
+    set includes [list [dict get $settings SIGNOFF_HEADER] $netlist]
+    foreach name [instantiated $body] {
+        if {$name in $cells} {
+            continue
+        }
+        set path [::lutrim::path build extracted $name.spice]
+        if {![file isfile $path]} {
+            ::lutrim::fail "no netlist of $name ([::lutrim::relative $path]); run signoff extract first"
+        }
+        lappend includes $path
+    }
+
+    set title [format "* run at %s, %s V, %s C (corner %s), %s from %s" \
+        [dict get $settings SIGNOFF_PROCESS] [dict get $settings SIGNOFF_VDD] \
+        [dict get $settings SIGNOFF_TEMP] [dict get $settings SIGNOFF_CORNER] \
+        $cell [::lutrim::relative $template]]
+    set out [list $title]
+    foreach path $includes {
+        lappend out ".include $path"
+    }
+    lappend out $body
+    return [join $out \n]
+}
+
+proc ::lutrim::bench::check_log {text} {
+    variable failure
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[regexp $failure $line]} {
+            ::lutrim::fail "ngspice log line $index: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^Circuit: } $text]} {
+        ::lutrim::fail "ngspice read no circuit"
+    }
+}
+
+proc ::lutrim::command::bench {args} {
+    if {[llength $args] != 2} {
+        ::lutrim::fail "bench takes a template name and a cell"
+    }
+    lassign $args name cell
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        ::lutrim::fail "bench template name '$name' is not a name"
+    }
+    set settings [::lutrim::bench::environment]
+    set template [::lutrim::path benches $name.sp]
+    set text [::lutrim::bench::deck $template $cell $settings]
+
+    set folder [dict get $settings SIGNOFF_DIR]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set log [file join $folder run.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+
+    set status [catch {exec ngspice -b $deck >& $log < /dev/null} message]
+    set output [expr {[file exists $log] ? [::lutrim::read_file "ngspice log" $log] : ""}]
+    puts -nonewline $output
+    if {$status} {
+        ::lutrim::fail "ngspice failed on [::lutrim::relative $deck]: [::lutrim::first_line $message]"
+    }
+    ::lutrim::bench::check_log $output
+}

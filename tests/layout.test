@@ -1,0 +1,45 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file normalize [info script]]] cases sandbox.tcl]
+
+namespace eval ::lutrim {}
+set ::lutrim::root $::sandbox::root
+set dir [file join $::sandbox::root lutrim]
+source [file join $dir pkgIndex.tcl]
+package require lutrim
+
+proc devices {sizes} {
+    list [catch {::lutrim::layout::devices $sizes} result] $result
+}
+
+test nx-range {Nx of 1 and 10 are drawn, 0 and 11 are refused} -body {
+    lmap nx {0 1 10 11} {
+        lindex [devices [list nx $nx]] 0
+    }
+} -result {1 0 0 1}
+
+test nx-just-past {the refusal names the range} -body {
+    devices {nx 11}
+} -result {1 {layout: nx 11 is outside 1 to 10}}
+
+test nx-not-integer {an Nx that is no whole number is refused} -body {
+    lmap nx {2.5 x {}} {lindex [devices [list nx $nx]] 0}
+} -result {1 1 1}
+
+test nx-device {Nx names the npn13G2 device and its parameter} -body {
+    devices {nx 3}
+} -result {0 {nx {npn13G2_nx3 npn13G2 Nx=3}}}
+
+test rppd-minimum {an rppd of 0.50 um is drawn and one of 0.49 um in either size is refused} -body {
+    list [lindex [devices {load_w 0.50 load_l 0.50}] 0] \
+        [lindex [devices {load_w 0.49 load_l 0.50}] 0] \
+        [lindex [devices {load_w 0.50 load_l 0.49}] 0]
+} -result {0 1 1}
+
+test rppd-no-length {a width without its length is refused} -body {
+    devices {tail_w 1.0}
+} -result {1 {layout: tail_w has no tail_l}}
+
+cleanupTests
