@@ -78,8 +78,7 @@ build/cells.rst: $(CENTRAL_OUT)
 	bin/lutrim table $(SPEC) $@
 
 stages: $(CENTRAL_OUT)
-	@bin/lutrim stages $(CENTRAL_OUT) "build and extract=$$(cat build/stages/build 2>/dev/null)" \
-	    $$(test -f build/stages/tests && echo "tests=$$(cat build/stages/tests)")
+	@bin/lutrim stages $(CENTRAL_OUT) "build and extract=$$(cat build/stages/build 2>/dev/null)" $(STAGE_TESTS)
 
 unit:
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
@@ -92,7 +91,7 @@ verdict: $(CENTRAL_OUT)
 
 # simulates nothing that the main job has run
 test: job unit
-	@$(MAKE) --no-print-directory stages verdict
+	@$(MAKE) --no-print-directory stages verdict STAGE_TESTS="tests=$$(cat build/stages/tests)"
 
 clean:
 	rm -rf build

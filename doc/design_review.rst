@@ -5,7 +5,9 @@ Two design reviews of the plan came before the first layout. The first
 (DR rows) looked at ordinary operation, limits and mode changes, and budgets,
 by reading, hand calculation and small schematic-level decks on the kit's
 models. The second (R2 rows) came from reading the plan and the
-specification alone, with nothing simulated. Each row names the failing case,
+specification alone, with nothing simulated. A third review (R3 rows) read the
+plan against the first measured cells, ``cml_buf`` in three versions, and
+their run costs. Each row names the failing case,
 its severity, the fix taken into the plan and the check or run that covers it.
 A row whose check is not built yet names the part that adds it and stands in
 ``signoff/pending``.
@@ -186,3 +188,101 @@ adds is written into the pending row of the part that will carry it.
        limits.
      - Not built yet. Pending with the core cells. No cell built so far
        holds a MOS device.
+
+Third review
+------------
+
+Each row was found by reading the plan beside the landed ``cml_buf`` work and
+its run times, with small schematic decks on the kit's models. The run named
+in the last column is the ``signoff run`` of ``make`` on 2026-12-22 at commit
+feb09a3, whose figures are in ``doc/cells.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - A transient bench costs about 1.4 s plus 0.27 s an HBT, each swept row
+       runs its bench at 27 points, and the Makefile ran every swept bench
+       twice, so the full library would need about 55 minutes of spec work
+       on eight cores.
+     - Swing from one operating point in each static state, transients only
+       for VCE, delay, fmax, toggle rate and ripple, each bench run once in
+       one ``signoff run``, the datasheet read from that run, and each CI
+       stage's time printed.
+     - ``make`` runs ``signoff run`` once and ``make test`` simulates nothing
+       again. The swept ``cml_buf`` bench holds two operating points and no
+       search, and the spec stage took 35 s against 54 s before, with the
+       standard-load delay and its ring added. ``lutrim stages`` prints each
+       stage's time. The VCE bench is still one deck for three versions
+       (pending row ``lutrim:bench:soa_split``).
+   * - R3-2
+     - A two-level resistor-tail tree holds the swing window by 1 to 3.5 %,
+       so a few mV of supply drop at ss, -40 C, 2.375 V take it under
+       200 mV.
+     - Each two-level cell centred on its own swept range, Nx of 2 or more
+       in lower pairs and followers, and a budget of 5 mV of VCC minus VEE for
+       the supply network.
+     - The budget is stated in ``doc/template.rst``. The two-level cells
+       come with issues 5 and 6 and the drop row with the rail study
+       (pending rows ``cml_central:spec:cml_and2_*_swing`` and
+       ``lutrim:study:rail``).
+   * - R3-3
+     - A two-level resistor tail carries 1.49 times its tt current at fh,
+       so m and h trees pass 1 mA an emitter, and with a compensated tail the
+       largest current sits at -40 C, 2.625 V, which the corners alone never
+       visit.
+     - Nx from the largest current over the sweep, and the emitter check
+       taken over every swept point.
+     - Rows ``cml_buf_X_emitter`` (at most 1 mA at all 27 points, both
+       input states) and ``lutrim table``, which fails above 1 mA and names
+       the point: 0.990 mA in ``cml_buf_m`` at fh, 125 C, 2.625 V. The
+       sizing loop's rule is pending (``lutrim:sizing:loop``).
+   * - R3-4
+     - Two followers with collectors on VCC put 1.92 V across the second,
+       and an MC pair switched at CMOS level puts 2.17 V across its off
+       device.
+     - Every path from VCC to a CMOS-level node split across at least two
+       devices, each under 1.6 V at every sweep point.
+     - Pending with ``cml2cmos`` and ``cml_div23``
+       (``lutrim:cells:cml2cmos``, ``lutrim:cells:cml_div23_*``).
+   * - R3-5
+     - ``cml_core`` would run while ``cml_central`` was only open, so core
+       cells would be reported before any two-level central cell existed.
+     - ``cml_core`` runs only after ``cml_central`` and ``tspc`` end SIGNOFF
+       PASS, and ``demo`` only after ``cml_core``. A configuration not run is
+       printed with its reason.
+     - The Makefile's ``order`` target, which prints each configuration's
+       last line or the reason it was not run, and the pending rows
+       ``lutrim:config:tspc``, ``lutrim:config:cml_core`` and
+       ``lutrim:config:demo``.
+   * - R3-6
+     - The ripple row measures resistor-tail dividers, so active tails, the
+       first lever, never reach the figure, and a supply filter within the
+       R3-2 budget would need about 11 pF of cmim.
+     - Measure the resistor-tail chain first, then move to the active-tail
+       dividers, with decoupling as the last lever.
+     - Pending with ``cml_div2_m`` (``cml_central:spec:chain_supply_ripple``,
+       issue 6).
+   * - R3-7
+     - A plain rppd tail moves about 170 ppm/K while VCC - 2 VBE moves about
+       3600 ppm/K, so temperature alone spends most of the swing window
+       (ratio 1.91 over the sweep).
+     - The two-level tail is rppd in series with rsil, about 35 % and 65 %,
+       which narrows the ratio to 1.56.
+     - Pending with the two-level cells (issues 5 and 6). The one-level
+       ``cml_buf`` keeps one material for loads and tail, and spans 1.27 in
+       the run above.
+   * - R3-8
+     - A 1.44 um Metal4 strap carries 2.88 mA, but two-level h cells draw up
+       to 6 mA at fh.
+     - Strap width set from each cell's largest current over the sweep at
+       the specification's density, with via stacks sized the same way.
+     - The strap rule in ``doc/template.rst`` with the largest swept tail
+       current of each ``cml_buf`` version: at most 2.471 mA
+       (``cml_buf_h``), 86 % of one strap. The current-density row is
+       pending with the rail study (``lutrim:study:rail``).

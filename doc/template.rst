@@ -38,8 +38,7 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
      - Design review DR-3: a 1.80 um rail carries only a few mA before Metal1
        reaches 1 mA/um, while a row of h cells draws tens of mA. Each cell
        therefore brings its own vertical VCC and VEE strap, landed on its rail
-       through a Via2 and Via3 stack. At 2 mA/um a strap carries 2.9 mA,
-       above the 2.47 mA that ``cml_buf_h`` draws at fh (``doc/cells.rst``).
+       through a Via2 and Via3 stack. The width follows the strap rule below.
        The straps sit on the pitch grid beside the cell's middle, 1.92 um
        apart at least. Their pitch in a row follows the rail study, which is
        not built yet (pending row ``lutrim:study:rail``).
@@ -72,3 +71,53 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
      - rppd, all vertical
      - Loads and tails run parallel to each other and the HBTs have one
        orientation, so matched pairs see the same gradients.
+
+Strap rule
+----------
+
+Each cell's VCC and VEE straps are as wide as its largest supply current over
+the whole sweep needs at the process specification's density (Metal2 to
+Metal5 2 mA/um, TopMetal1 15 mA/um), because every strap carries its own
+cell's current to the rails (design review R3-8). The largest current is taken
+over the 27 points of temperature and supply at every corner, not at the
+corners alone. A cell that needs more gets a wider or a second Metal4 strap, or
+TopMetal1, and its via stacks are sized the same way.
+
+A 1.44 um Metal4 strap carries 2.88 mA. ``cml_buf`` draws its whole supply
+current through its tail, and the largest tail current of each version over
+the sweep, from the table that ``lutrim table`` writes (run of 2026-12-22 at
+commit feb09a3, ``doc/cells.rst``), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Largest current
+     - At
+     - Share of one strap
+   * - cml_buf_l
+     - 0.385 mA
+     - fh, 125 C, 2.625 V
+     - 13 %
+   * - cml_buf_m
+     - 0.990 mA
+     - fh, 125 C, 2.625 V
+     - 34 %
+   * - cml_buf_h
+     - 2.471 mA
+     - fh, 125 C, 2.625 V
+     - 86 %
+
+Every ``cml_buf`` version meets the rule with one strap of each supply. The
+two-level cells draw about 1.49 times their tt current at fh, so
+``cml_and2_h`` and ``cml_latch_h`` (near 3 mA) and ``cml_div2_h`` (near 6 mA)
+need more than one Metal4 strap, which their layouts must bring.
+
+Supply-network budget
+---------------------
+
+Rails, straps and any supply filter may lose at most 5 mV of VCC minus VEE
+at ss, -40 C and 2.375 V, the point where the two-level swing sits closest to
+its 200 mV limit (design review R3-2). The one-level ``cml_buf`` has more
+room there (251.6 mV at its least), so the budget is set by the two-level
+cells. The rail study, which is not built yet, measures the drop against it.
