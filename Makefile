@@ -2,8 +2,6 @@ CELLS := cml_buf_l cml_buf_m cml_buf_h
 SPEC := build/signoff/cml_central/spec
 CENTRAL_OUT := build/signoff-cml_central.out
 TSPC_OUT := build/signoff-tspc.out
-CORE_OUT := build/signoff-cml_core.out
-DEMO_OUT := build/signoff-demo.out
 EXTRACTED := build/extracted/.stamp
 
 # logs at tt, 25 C, 2.5 V that lutrim hand compares with its hand calculations
@@ -53,20 +51,19 @@ $(TSPC_OUT): $(EXTRACTED) $(INPUTS)
 # a configuration that is not run says why
 order: $(CENTRAL_OUT) $(TSPC_OUT)
 	@ended() { tail -n 1 "$$1" 2>/dev/null | cut -d ' ' -f 1-2; }; \
-	if [ "$$(ended $(CENTRAL_OUT))" != "SIGNOFF PASS" ] || [ "$$(ended $(TSPC_OUT))" != "SIGNOFF PASS" ]; then \
-	    echo "not run: signoff/cml_central.toml and signoff/tspc.toml have not both ended SIGNOFF PASS" > $(CORE_OUT); \
-	elif [ ! -f signoff/cml_core.toml ]; then \
-	    echo "not run: the file is not written yet" > $(CORE_OUT); \
-	else \
-	    signoff run signoff/cml_core.toml 2>&1 | tee $(CORE_OUT); \
-	fi; \
-	if [ "$$(ended $(CORE_OUT))" != "SIGNOFF PASS" ]; then \
-	    echo "not run: signoff/cml_core.toml has not ended SIGNOFF PASS" > $(DEMO_OUT); \
-	elif [ ! -f signoff/demo.toml ]; then \
-	    echo "not run: the file is not written yet" > $(DEMO_OUT); \
-	else \
-	    signoff run signoff/demo.toml 2>&1 | tee $(DEMO_OUT); \
-	fi; \
+	for step in "cml_core:cml_central tspc" "demo:cml_core"; do \
+	    name=$${step%%:*}; out=build/signoff-$$name.out; waiting=""; \
+	    for before in $${step#*:}; do \
+	        [ "$$(ended build/signoff-$$before.out)" = "SIGNOFF PASS" ] || waiting="$$waiting signoff/$$before.toml"; \
+	    done; \
+	    if [ -n "$$waiting" ]; then \
+	        echo "not run: not yet SIGNOFF PASS:$$waiting" > $$out; \
+	    elif [ ! -f signoff/$$name.toml ]; then \
+	        echo "not run: the file is not written yet" > $$out; \
+	    else \
+	        signoff run signoff/$$name.toml 2>&1 | tee $$out; \
+	    fi; \
+	done; \
 	for name in cml_central tspc cml_core demo; do \
 	    echo "signoff/$$name.toml: $$(tail -n 1 build/signoff-$$name.out)"; \
 	done
