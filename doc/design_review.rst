@@ -216,8 +216,9 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        stage's time printed.
      - ``make`` runs ``signoff run`` once and ``make test`` simulates nothing
        again. The swept ``cml_buf`` bench holds two operating points and no
-       search, and the spec stage took 35 s against 54 s before, with the
-       standard-load delay and its ring added. ``lutrim stages`` prints each
+       search. The spec stage took 26 s in ``.ci/run`` on a clean clone at
+       commit e69fc9f, against 54 s in ``signoff run`` at commit 29c09e2,
+       with the standard-load delay and its ring added. ``lutrim stages`` prints each
        stage's time. The VCE bench is still one deck for three versions
        (pending row ``lutrim:bench:soa_split``).
    * - R3-2
