@@ -1,8 +1,10 @@
 CELLS := cml_buf_l cml_buf_m cml_buf_h
+ROW_CELLS := tspc_dff_1
 SPEC := build/signoff/cml_central/spec
 CENTRAL_OUT := build/signoff-cml_central.out
 TSPC_OUT := build/signoff-tspc.out
 EXTRACTED := build/extracted/.stamp
+LIBERTY := build/lib/.stamp
 
 # logs at tt, 25 C, 2.5 V that lutrim hand compares with its hand calculations
 TT_POINT := tt_temp_25_vdd_2.5
@@ -10,7 +12,8 @@ HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log
     $(cell)_timing=$(SPEC)/$(cell)_timing/tt/run.log) \
     soa=$(SPEC)/soa/$(TT_POINT)/run.log \
     ring_m=$(SPEC)/ring_m/tt/run.log \
-    fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log
+    fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log \
+    tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log
 
 SOURCES := $(wildcard bin/lutrim lutrim/*.tcl cells/* layout/* sizing/*)
 INPUTS := $(wildcard benches/* signoff/* lef/* tests/faults/*)
@@ -19,7 +22,7 @@ INPUTS := $(wildcard benches/* signoff/* lef/* tests/faults/*)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all job layout order hand stages test unit verdict clean
+.PHONY: all job layout liberty first order hand stages test unit verdict views clean
 
 # the main job: draw and extract the cells, one signoff run with every bench,
 # the hand checks and the datasheet table from that run, and each stage's time
@@ -31,21 +34,30 @@ layout: $(EXTRACTED)
 
 $(EXTRACTED): $(SOURCES)
 	@start=$$(date +%s); \
-	bin/lutrim build all && signoff extract signoff/cml_central.toml $(CELLS) || exit 1; \
+	bin/lutrim build all && signoff extract signoff/cml_central.toml $(CELLS) \
+	    && signoff extract signoff/tspc.toml $(ROW_CELLS) || exit 1; \
 	mkdir -p build/stages; echo "$$(( $$(date +%s) - start ))" > build/stages/build; \
 	touch $@
 
-# signoff exits 1 on FAIL; its output is kept either way and lutrim verdict reads it
-$(CENTRAL_OUT): $(EXTRACTED) $(INPUTS)
-	signoff run signoff/cml_central.toml 2>&1 | tee $@.part
-	mv $@.part $@
+# Liberty and Verilog of the row cells from their extracted netlists
+liberty: $(LIBERTY)
 
-$(TSPC_OUT): $(EXTRACTED) $(INPUTS)
-	@if [ -f signoff/tspc.toml ]; then \
-	    signoff run signoff/tspc.toml 2>&1 | tee $@; \
-	else \
-	    echo "not run: the file is not written yet (issue 3)" > $@; \
-	fi
+$(LIBERTY): $(EXTRACTED) lutrim/char.tcl
+	@start=$$(date +%s); \
+	bin/lutrim char all || exit 1; \
+	echo "$$(( $$(date +%s) - start ))" > build/stages/characterise; \
+	touch $@
+
+# the first stage: cml_central beside the TSPC library, which waits only for its Liberty;
+# signoff exits 1 on FAIL, and its output is kept either way for lutrim verdict
+first: $(CENTRAL_OUT) $(TSPC_OUT)
+
+$(CENTRAL_OUT) $(TSPC_OUT) &: $(EXTRACTED) $(INPUTS) lutrim/char.tcl
+	@signoff run signoff/cml_central.toml > $(CENTRAL_OUT).part 2>&1 & central=$$!; \
+	{ $(MAKE) --no-print-directory liberty && signoff run signoff/tspc.toml; } > $(TSPC_OUT).part 2>&1; \
+	wait $$central; \
+	cat $(CENTRAL_OUT).part $(TSPC_OUT).part; \
+	mv $(CENTRAL_OUT).part $(CENTRAL_OUT); mv $(TSPC_OUT).part $(TSPC_OUT)
 
 # cml_core runs only after cml_central and tspc pass, and demo only after cml_core;
 # a configuration that is not run says why
@@ -74,21 +86,30 @@ hand: $(CENTRAL_OUT)
 build/cells.rst: $(CENTRAL_OUT)
 	bin/lutrim table $(SPEC) $@
 
-stages: $(CENTRAL_OUT)
+stages: $(CENTRAL_OUT) $(TSPC_OUT)
+	@echo "signoff/cml_central.toml, with the stages outside signoff:"
 	@bin/lutrim stages $(CENTRAL_OUT) "build and extract=$$(cat build/stages/build 2>/dev/null)" $(STAGE_TESTS)
+	@echo "signoff/tspc.toml, run beside it, after lutrim char:"
+	@bin/lutrim stages $(TSPC_OUT) "characterise=$$(cat build/stages/characterise 2>/dev/null)"
 
 unit:
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	mkdir -p build/stages; echo "$$(( $$(date +%s) - start ))" > build/stages/tests; exit $$status
 
-verdict: $(CENTRAL_OUT)
+verdict: $(CENTRAL_OUT) $(TSPC_OUT)
 	@echo "signoff/pending:"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
-	bin/lutrim verdict $(CENTRAL_OUT)
+	bin/lutrim verdict $(CENTRAL_OUT) $(TSPC_OUT)
 
 # simulates nothing that the main job has run
 test: job unit
 	@$(MAKE) --no-print-directory stages verdict STAGE_TESTS="tests=$$(cat build/stages/tests)"
+
+# copies the rebuilt LEF, Liberty and Verilog of the row cells over the committed views
+views: $(LIBERTY)
+	cp build/lef/tspc_*.lef lef/
+	cp build/lib/lutrim_tspc_*.lib lib/
+	cp build/verilog/tspc_*.v cells/
 
 clean:
 	rm -rf build

@@ -43,9 +43,11 @@ def build(name, pcell, params, folder):
 
     # The kit's DRC deck finds an npn13G2 by its name text and its emitter by the text E on
     # Metal2 pin, so the device name and the terminal texts stay. Magic reads layer 63/0 as
-    # free text that names no net. Other texts, such as the emitter area note, go.
+    # free text that names no net. Other texts, such as the emitter area note, go, and so do
+    # all of a MOS, whose name text also lands on HeatTrans (51/0).
+    kept = () if pcell in ("nmos", "pmos") else (pcell, "C", "B", "E")
     for index in layout.layer_indexes():
-        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string not in (pcell, "C", "B", "E")]
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string not in kept]
         for shape in texts:
             top.shapes(index).erase(shape)
 

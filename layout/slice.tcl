@@ -22,7 +22,11 @@ proc slice::start {} {
     set job $::env(LUTRIM_LAYOUT)
     gds readonly true
     gds rescale false
+    # roles of one size share a device cell
     dict for {role name} [dict get $job names] {
+        if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+            continue
+        }
         set path [file join [dict get $job devices] $name.gds]
         if {![file readable $path]} {
             error "device $name has no GDS at $path"

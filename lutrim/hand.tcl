@@ -9,6 +9,7 @@ namespace eval ::lutrim::hand {
     variable tolerance {
         tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
         delay_ps 0.25 delay_fo3_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
+        fmin_mhz 0.20
     }
     # a number as ngspice prints it
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -16,6 +17,8 @@ namespace eval ::lutrim::hand {
     variable corner tt
     variable temp 25
     variable vdd 2.5
+    # where the tspc checks hold: corner fh, whose title line names its process, ff
+    variable leaky {ff 1.32 125}
 }
 
 ::lutrim::register hand "hand BENCH=LOG ..." \
@@ -123,13 +126,19 @@ proc ::lutrim::hand::compare {label figure measured check {kind ""}} {
     return [list $ok $line]
 }
 
-proc ::lutrim::hand::at_typical {log} {
+proc ::lutrim::hand::at_point {bench log} {
     variable corner
     variable temp
     variable vdd
+    variable leaky
+    set point [list $corner $vdd $temp]
+    if {$bench eq "tspc_fmin"} {
+        set point $leaky
+    }
+    lassign $point corner_needed vdd_needed temp_needed
     lassign [dict get $log where] c v t
-    if {$c ne $corner || $v != $vdd || $t != $temp} {
-        ::lutrim::fail "[::lutrim::relative [dict get $log path]]: run at $c, $v V, $t C; the checks hold at $corner, $vdd V, $temp C"
+    if {$c ne $corner_needed || $v != $vdd_needed || $t != $temp_needed} {
+        ::lutrim::fail "[::lutrim::relative [dict get $log path]]: run at $c, $v V, $t C; the checks hold at $corner_needed, $vdd_needed V, $temp_needed C"
     }
 }
 
@@ -143,7 +152,7 @@ proc ::lutrim::hand::needs {bench} {
     }
     switch -- $bench {
         ring_m - fmax_scan_m {return cml_buf_m_timing}
-        soa {return {}}
+        soa - tspc_fmin {return {}}
     }
     ::lutrim::fail "no checks for bench $bench"
 }
@@ -155,7 +164,7 @@ proc ::lutrim::hand::check {logs} {
     set results {}
     dict for {bench path} $logs {
         set log [read_log $path]
-        at_typical $log
+        at_point $bench $log
         dict set read $bench $log
     }
     foreach bench [dict keys $read] {
@@ -222,6 +231,13 @@ proc ::lutrim::hand::check {logs} {
         foreach vce [values [dict get $read soa] vce_max_v] {
             lappend results [compare soa vce_max_v $vce $vbe]
         }
+    }
+    if {[dict exists $read tspc_fmin]} {
+        # the bisection's fmin against 1 / (2 t_hold), t_hold being the shortest hold with the
+        # clock stopped. The two differ only in the phase before the failing one, by 2 to 4 %,
+        # and 20 % still catches a factor of 2 either way.
+        set log [dict get $read tspc_fmin]
+        lappend results [compare tspc_dff_1 fmin_mhz [value $log fmin_mhz] [value $log fmin_hold_mhz]]
     }
     return $results
 }

@@ -32,11 +32,26 @@ proc ::lutrim::layout::number {value} {
     return [string map {. p} [format %.2f $value]]
 }
 
-# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd.
+# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd, and
+# mnN or mpN, set to a width and a length, a thin-oxide nMOS or pMOS.
 proc ::lutrim::layout::devices {sizes} {
     set devices {}
     dict for {key value} $sizes {
-        if {$key eq "nx"} {
+        if {[regexp {^m([np])[0-9]+$} $key -> type]} {
+            if {![string is list $value] || [llength $value] != 2
+                    || ![string is double -strict [lindex $value 0]]
+                    || ![string is double -strict [lindex $value 1]]} {
+                error "layout: $key '$value' is no width and length in um"
+            }
+            lassign $value width length
+            foreach number [list $width $length] minimum {0.15 0.13} what {width length} {
+                if {$number < $minimum} {
+                    error "layout: $key $what $number is below the kit minimum of $minimum um"
+                }
+            }
+            set name ${type}mos_w[string map {. p} [format %g $width]]_l[string map {. p} [format %g $length]]
+            dict set devices $key [list $name ${type}mos w=[format %.3fu $width] l=[format %.3fu $length]]
+        } elseif {$key eq "nx"} {
             if {![string is integer -strict $value] || $value < 1 || $value > 10} {
                 error "layout: nx $value is outside 1 to 10"
             }
@@ -156,7 +171,9 @@ proc ::lutrim::layout::build {cell workdir} {
     set spec {}
     set names {}
     dict for {role device} $devices {
-        lappend spec [join $device " "]
+        if {[join $device " "] ni $spec} {
+            lappend spec [join $device " "]
+        }
         dict set names $role [lindex $device 0]
     }
 

@@ -43,8 +43,9 @@ proc ::lutrim::run {arguments} {
     command::$name {*}$words
 }
 
+# versions are l, m and h for cml_buf and numbers for the row cells
 proc ::lutrim::base_name {cell} {
-    regsub {_[lmh](_at)?$} $cell {} base
+    regsub {_([lmh]|[0-9]+)(_at)?$} $cell {} base
     return $base
 }
 

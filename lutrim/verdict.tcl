@@ -1,6 +1,6 @@
 # signoff exits 0 on OPEN and PARTIAL alike, so only its last line tells them apart
-::lutrim::register verdict "verdict FILE" \
-    "exit 0 only if the signoff output in FILE ends with SIGNOFF PASS or SIGNOFF OPEN"
+::lutrim::register verdict "verdict FILE ..." \
+    "exit 0 only if every signoff output given ends with SIGNOFF PASS or SIGNOFF OPEN"
 
 proc ::lutrim::verdict {path} {
     set text [::lutrim::read_file "signoff output" $path]
@@ -16,8 +16,26 @@ proc ::lutrim::verdict {path} {
 }
 
 proc ::lutrim::command::verdict {args} {
-    if {[llength $args] != 1} {
-        ::lutrim::fail "verdict takes one file"
+    if {[llength $args] == 0} {
+        ::lutrim::fail "verdict takes one or more files"
     }
-    puts "signoff verdict: [::lutrim::verdict [lindex $args 0]]"
+    # every file is read before any fails, so that all verdicts are printed
+    set failed {}
+    foreach path $args {
+        if {[catch {::lutrim::verdict $path} word]} {
+            if {[llength $args] == 1} {
+                ::lutrim::fail $word
+            }
+            lappend failed "[::lutrim::relative $path]: $word"
+            continue
+        }
+        if {[llength $args] == 1} {
+            puts "signoff verdict: $word"
+        } else {
+            puts "signoff verdict: $word ([::lutrim::relative $path])"
+        }
+    }
+    if {[llength $failed] > 0} {
+        ::lutrim::fail [join $failed "; "]
+    }
 }

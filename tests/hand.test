@@ -154,6 +154,35 @@ test tran-count {a timing log with another number of swings than the static one 
     hand [fixture cml_buf_m] cml_buf_m_timing=$path
 } -result {1 {lutrim: cml_buf_m_timing prints 1 transient swings and cml_buf_m 2 static ones}}
 
+# the lowest clock frequency of tspc_dff_1 at fh
+
+test tspc-fixture-holds {the committed fh run's fmin lies on its hold estimate} -body {
+    lassign [hand [fixture tspc_fmin]] status output
+    list $status [lindex [split $output \n] end] [off_lines $output]
+} -result {0 {lutrim hand: 1 comparisons, 0 off} {}}
+
+test tspc-fmin-high {an fmin 20.1 % above the hold estimate is off} -body {
+    lassign [hand tspc_fmin=[file join $cases tspc_fmin_high.log]] status output
+    list $status [regexp {tspc_dff_1 +fmin_mhz +2.083 +check +1.734 +\+20.1 % .* OFF} $output]
+} -result {1 1}
+
+test tspc-fmin-low {an fmin 20.1 % below the hold estimate is off} -body {
+    lassign [hand tspc_fmin=[file join $cases tspc_fmin_low.log]] status output
+    list $status [regexp {tspc_dff_1 +fmin_mhz +1.386 +check +1.734 +-20.1 % .* OFF} $output]
+} -result {1 1}
+
+test tspc-no-hold {a log without the hold estimate fails} -body {
+    hand tspc_fmin=[file join $cases tspc_fmin_no_hold.log]
+} -match glob -result {1 {lutrim: *tspc_fmin_no_hold.log: no figure fmin_hold_mhz}}
+
+test tspc-garbled {an fmin line with no number fails} -body {
+    hand tspc_fmin=[file join $cases tspc_fmin_garbled.log]
+} -match glob -result {1 {lutrim: *tspc_fmin_garbled.log:2: fmin_mhz has no number: 1.76l84}}
+
+test tspc-typical {a tt run is not checked against the fh hold estimate} -body {
+    hand tspc_fmin=[file join $cases tspc_fmin_tt.log]
+} -match glob -result {1 {lutrim: *tspc_fmin_tt.log: run at tt, 1.2 V, 25 C; the checks hold at ff, 1.32 V, 125 C}}
+
 # the limits, just inside and just past, both ways
 
 test compare-edges {a figure 10 % off passes and 10.1 % off fails, above and below} -body {

@@ -42,4 +42,18 @@ test rppd-no-length {a width without its length is refused} -body {
     devices {tail_w 1.0}
 } -result {1 {layout: tail_w has no tail_l}}
 
+test mos-device {mnN and mpN name a thin-oxide PCell and its size} -body {
+    list [devices {mn3 {0.42 0.13}}] [devices {mp7 {1.12 0.13}}]
+} -result {{0 {mn3 {nmos_w0p42_l0p13 nmos w=0.420u l=0.130u}}} {0 {mp7 {pmos_w1p12_l0p13 pmos w=1.120u l=0.130u}}}}
+
+test mos-minimum {a width of 0.15 um is drawn and one of 0.14 um is refused} -body {
+    list [lindex [devices {mn1 {0.15 0.13}}] 0] [devices {mn1 {0.14 0.13}}]
+} -result {0 {1 {layout: mn1 width 0.14 is below the kit minimum of 0.15 um}}}
+
+test mos-garbled {a size that is no width and length is refused} -body {
+    lmap size {0.42 {0.42 0.13 2} {wide 0.13} "0.42 \{"} {
+        lindex [devices [list mp2 $size]] 0
+    }
+} -result {1 1 1 1}
+
 cleanupTests

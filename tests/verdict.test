@@ -50,5 +50,36 @@ test verdict-missing {a missing output fails} -body {
     list $status [string match "lutrim: no signoff output *none*" $output]
 } -result {1 1}
 
+proc verdicts {args} {
+    set paths {}
+    foreach text $args {
+        set path [file join $::scratch out.[incr ::count]]
+        sandbox::write $path $text
+        lappend paths $path
+    }
+    set status [catch {exec [info nameofexecutable] $::lutrim verdict {*}$paths 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+test verdict-two {two outputs that end PASS and OPEN pass, and each is named} -body {
+    lassign [verdicts "SIGNOFF PASS cml_central\n" "SIGNOFF OPEN tspc\n"] status output
+    list $status [regexp -all {signoff verdict: (PASS|OPEN) \(} $output]
+} -result {0 2}
+
+test verdict-second-fails {a FAIL in the second of two outputs fails} -body {
+    lassign [verdicts "SIGNOFF OPEN cml_central\n" "SIGNOFF FAIL tspc\n"] status output
+    list $status [string match "*signoff verdict: OPEN*lutrim: *: signoff ended with 'SIGNOFF FAIL tspc'" $output]
+} -result {1 1}
+
+test verdict-first-fails {a FAIL in the first of two outputs fails, and the second is still read} -body {
+    lassign [verdicts "SIGNOFF FAIL cml_central\n" "SIGNOFF PASS tspc\n"] status output
+    list $status [string match "*signoff verdict: PASS*lutrim: *: signoff ended with 'SIGNOFF FAIL cml_central'" $output]
+} -result {1 1}
+
+test verdict-none {no file at all fails} -body {
+    lindex [verdicts] 0
+} -result 1
+
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,895 @@
+namespace eval ::lutrim::char {
+    # corners of the TSPC library, named as the kit names its own Liberty files
+    variable corners {
+        tt {process tt vdd 1.2 temp 25 library lutrim_tspc_typ_1p20V_25C}
+        ss {process ss vdd 1.08 temp 125 library lutrim_tspc_slow_1p08V_125C}
+    }
+    variable library_cells {tspc_dff_1}
+    # cell kinds: the pins each kind has, in the roles the benches drive
+    variable kinds {
+        tspc_dff_1 {kind dff clock CLK data D output Q power VDD ground VSS}
+    }
+
+    # grids of the kit's flip-flop tables: slews in ns (20 to 80 %), loads in pF
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable constraint_slews {0.0186 0.51636 1.263 2.5074}
+
+    # thresholds as shares of VDD, and the input ramp: a straight line from rail to rail
+    variable delay_threshold 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # a stored value is right when Q lies within this share of VDD of its rail
+    variable settled 0.1
+    # constraint search: offsets in ns between the D and CLK crossings, halved a fixed number of times
+    variable bracket {-1.5 1.5}
+    variable halvings 12
+    # time after the later edge at which Q is judged, ns
+    variable judge_after 1.0
+    # slew and load of the Verilog specify delays: index 2 of each axis
+    variable specify_point {1 1}
+    # largest time step of every transient, ps; 1 ps moves no delay by more than 0.5 ps
+    variable step_ps 10
+    # constraint tries only judge Q, and 20 ps moves no delay by more than 0.6 ps
+    variable constraint_step_ps 20
+    # pin capacitance and input energy are taken at this slew index
+    variable pin_slew 1
+    # fast edges that set a state and are not characterised, ns
+    variable fast 0.02
+
+    variable failure {(?i)^\s*error|^\s*meas\S*\s.*failed|^warning from checkvalid|simulation interrupted|no simulations run|timestep too small|undefined}
+}
+
+::lutrim::register char "char CELL ... | char all" \
+    "characterise row cells on their extracted netlists and write Liberty at tt and ss and the Verilog models"
+
+# ports of a subcircuit as the netlist orders them
+proc ::lutrim::char::ports {netlist cell} {
+    set text [::lutrim::read_file netlist $netlist]
+    set text [regsub -all {\n\+} $text " "]
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit $cell"
+    }
+    return [lmap port $ports {
+        if {[string first = $port] >= 0} continue
+        set port
+    }]
+}
+
+proc ::lutrim::char::kind {cell} {
+    variable kinds
+    if {![dict exists $kinds $cell]} {
+        ::lutrim::fail "no characterisation kind for $cell (known: [join [dict keys $kinds] {, }])"
+    }
+    return [dict get $kinds $cell]
+}
+
+proc ::lutrim::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        ::lutrim::fail "no characterisation corner $name (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc ::lutrim::char::ns {value} {
+    return [format %.6gn $value]
+}
+
+# one run's parameters as alterparam lines
+proc ::lutrim::char::alter {settings} {
+    set lines {}
+    dict for {name value} $settings {
+        lappend lines "alterparam $name = $value"
+    }
+    return $lines
+}
+
+# events that a run does not use lie after the end of every transient
+proc ::lutrim::char::events {settings} {
+    set defaults {c0 0 p1 0.1 p2 0.6 a1 1000 a2 1010 a3 1020 b1 1030 b2 1040 rc 0.02 rd 0.02 d0 0 d1 0 d2 0 load 0.001 stored 0}
+    set all [dict merge $defaults $settings]
+    set out {}
+    dict for {name value} $all {
+        if {$name in {c0 d0 d1 d2 stored}} {
+            dict set out $name $value
+        } elseif {$name eq "load"} {
+            dict set out $name [format %.6gp $value]
+        } else {
+            dict set out $name [ns $value]
+        }
+    }
+    return $out
+}
+
+proc ::lutrim::char::ramp {slew} {
+    variable slew_low
+    variable slew_high
+    return [expr {$slew / ($slew_high - $slew_low)}]
+}
+
+# the deck's fixed part: models, the cell, supplies, sources and the load
+proc ::lutrim::char::circuit {cell netlist corner} {
+    set kind [kind $cell]
+    set settings [corner $corner]
+    set ports [ports $netlist $cell]
+    set roles [dict create]
+    dict for {role pin} $kind {
+        if {$role ne "kind"} {
+            dict set roles $pin $role
+        }
+    }
+    set nodes [lmap port $ports {
+        if {![dict exists $roles $port]} {
+            ::lutrim::fail "port $port of $cell has no role in its characterisation kind"
+        }
+        dict get $roles $port
+    }]
+    foreach role {clock data output power ground} {
+        if {$role ni $nodes} {
+            ::lutrim::fail "$cell has no $role port in [::lutrim::relative $netlist]"
+        }
+    }
+
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set lines [list \
+        [format "* run at %s, %s v, %s c: characterisation of %s" [dict get $settings process] \
+            [dict get $settings vdd] [dict get $settings temp] $cell] \
+        ".lib $models mos_[dict get $settings process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = [dict get $settings vdd]" \
+        ".param fast = [ns [set [namespace current]::fast]]"]
+    dict for {name value} [events {}] {
+        lappend lines ".param $name = $value"
+    }
+    lappend lines \
+        "vpower power 0 {vdd}" \
+        "vground ground 0 0" \
+        "vclock clock 0 pwl(0 {c0*vdd} {p1} {c0*vdd} {p1+fast} {vdd} {p2} {vdd} {p2+fast} 0 {a1} 0 {a1+rc} {vdd} {a2} {vdd} {a2+rc} 0 {a3} 0 {a3+rc} {vdd})" \
+        "vdata data 0 pwl(0 {d0*vdd} {b1} {d0*vdd} {b1+rd} {d1*vdd} {b2} {d1*vdd} {b2+rd} {d2*vdd})" \
+        "xcell $nodes $cell" \
+        "cload output 0 {load}" \
+        ".nodeset v(output) = {stored*vdd}"
+    return $lines
+}
+
+# energy drawn from VDD, charge from a pin's source and the leakage at a window's end
+proc ::lutrim::char::window_measures {name from to} {
+    return [list \
+        "meas tran ${name}_energy integ supply_power from=[ns $from] to=[ns $to]" \
+        "meas tran ${name}_leak avg supply_power from=[ns [expr {$to - 0.1}]] to=[ns $to]"]
+}
+
+proc ::lutrim::char::run_lines {settings stop measures} {
+    variable step_ps
+    set lines [alter [events $settings]]
+    lappend lines "reset" "tran ${step_ps}p [ns $stop]" "let supply_power = -[volts 1] * i(vpower)"
+    return [concat $lines $measures]
+}
+
+proc ::lutrim::char::echo {args} {
+    set words [lrange $args 0 end-1]
+    set vector [lindex $args end]
+    return "echo \"result [join $words { }] = \$&$vector\""
+}
+
+# clock to output: Q rises on the first measured edge and falls on the second
+proc ::lutrim::char::delay_runs {} {
+    variable slews
+    variable loads
+    variable delay_threshold
+    variable slew_low
+    variable slew_high
+    set lines {}
+    set i 0
+    foreach slew $slews {
+        set rc [ramp $slew]
+        set j 0
+        foreach load $loads {
+            set settle [expr {1.0 + 12.0 * $load}]
+            set a1 1.2
+            set a2 [expr {$a1 + $rc + $settle}]
+            set b2 [expr {$a2 + $rc + 0.3}]
+            set a3 [expr {$b2 + 0.5}]
+            set stop [expr {$a3 + $rc + $settle}]
+            set settings [dict create d0 0 d1 1 d2 0 b1 0.8 b2 $b2 a1 $a1 a2 $a2 a3 $a3 rc $rc load $load]
+            set measures [list \
+                "meas tran cell_rise trig v(clock) val=[volts $delay_threshold] rise=2 targ v(output) val=[volts $delay_threshold] rise=1" \
+                "meas tran cell_fall trig v(clock) val=[volts $delay_threshold] rise=3 targ v(output) val=[volts $delay_threshold] fall=1" \
+                "meas tran rise_transition trig v(output) val=[volts $slew_low] rise=1 targ v(output) val=[volts $slew_high] rise=1" \
+                "meas tran fall_transition trig v(output) val=[volts $slew_high] fall=1 targ v(output) val=[volts $slew_low] fall=1"]
+            lappend measures {*}[window_measures rise $a1 $a2] {*}[window_measures fall $a3 $stop]
+            lappend measures \
+                "let rise_power = rise_energy - rise_leak * [ns [expr {$a2 - $a1}]] - [format %.6gp $load] * [volts 1] * [volts 1]" \
+                "let fall_power = fall_energy - fall_leak * [ns [expr {$stop - $a3}]]"
+            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                lappend measures [echo delay $i $j $name $name]
+            }
+            lappend lines {*}[run_lines $settings $stop $measures]
+            incr j
+        }
+        incr i
+    }
+    return $lines
+}
+
+# clock edges that leave Q as it is, with D and Q both low or both high
+proc ::lutrim::char::clock_runs {} {
+    variable slews
+    variable pin_slew
+    set lines {}
+    set i 0
+    foreach slew $slews {
+        set rc [ramp $slew]
+        foreach level {0 1} {
+            set a1 1.2
+            set a2 [expr {$a1 + $rc + 1.0}]
+            set stop [expr {$a2 + $rc + 1.0}]
+            set settings [dict create d0 $level d1 $level d2 $level a1 $a1 a2 $a2 rc $rc]
+            set measures [concat [window_measures clock_rise $a1 $a2] [window_measures clock_fall $a2 $stop]]
+            lappend measures \
+                "let clock_rise_power = clock_rise_energy - clock_rise_leak * [ns [expr {$a2 - $a1}]]" \
+                "let clock_fall_power = clock_fall_energy - clock_fall_leak * [ns [expr {$stop - $a2}]]" \
+                [echo clock $i $level rise_power clock_rise_power] \
+                [echo clock $i $level fall_power clock_fall_power]
+            if {$i == $pin_slew && $level == 0} {
+                lappend measures \
+                    "meas tran clock_rise_charge integ i(vclock) from=[ns $a1] to=[ns [expr {$a1 + $rc + 0.3}]]" \
+                    "meas tran clock_fall_charge integ i(vclock) from=[ns $a2] to=[ns [expr {$a2 + $rc + 0.3}]]" \
+                    "let rise_capacitance = -clock_rise_charge / [volts 1]" \
+                    "let fall_capacitance = clock_fall_charge / [volts 1]" \
+                    [echo pin clock rise_capacitance rise_capacitance] \
+                    [echo pin clock fall_capacitance fall_capacitance]
+            }
+            lappend lines {*}[run_lines $settings $stop $measures]
+        }
+        incr i
+    }
+    return $lines
+}
+
+# D edges with the clock held low, and held high after it captured a 0
+proc ::lutrim::char::data_runs {} {
+    variable slews
+    variable pin_slew
+    set lines {}
+    set i 0
+    foreach slew $slews {
+        set rd [ramp $slew]
+        foreach level {0 1} {
+            set b1 1.5
+            set b2 [expr {$b1 + $rd + 1.0}]
+            set stop [expr {$b2 + $rd + 1.0}]
+            set settings [dict create d0 0 d1 1 d2 0 b1 $b1 b2 $b2 rd $rd]
+            if {$level} {
+                dict set settings a1 0.9
+            }
+            set measures [concat [window_measures data_rise $b1 $b2] [window_measures data_fall $b2 $stop]]
+            lappend measures \
+                "let data_rise_power = data_rise_energy - data_rise_leak * [ns [expr {$b2 - $b1}]]" \
+                "let data_fall_power = data_fall_energy - data_fall_leak * [ns [expr {$stop - $b2}]]" \
+                [echo data $i $level rise_power data_rise_power] \
+                [echo data $i $level fall_power data_fall_power]
+            if {$i == $pin_slew && $level == 0} {
+                lappend measures \
+                    "meas tran data_rise_charge integ i(vdata) from=[ns $b1] to=[ns [expr {$b1 + $rd + 0.3}]]" \
+                    "meas tran data_fall_charge integ i(vdata) from=[ns $b2] to=[ns [expr {$b2 + $rd + 0.3}]]" \
+                    "let rise_capacitance = -data_rise_charge / [volts 1]" \
+                    "let fall_capacitance = data_fall_charge / [volts 1]" \
+                    [echo pin data rise_capacitance rise_capacitance] \
+                    [echo pin data fall_capacitance fall_capacitance]
+            }
+            lappend lines {*}[run_lines $settings $stop $measures]
+        }
+        incr i
+    }
+    return $lines
+}
+
+# Leakage in each state of CLK, D and the stored value, at the DC operating point. With the clock
+# stopped the floating nodes settle there, and in some states that point no longer holds Q.
+proc ::lutrim::char::leakage_runs {} {
+    set lines {}
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                lappend lines {*}[alter [events [dict create c0 $clock d0 $data stored $stored]]] \
+                    "reset" "op" \
+                    "let leakage = -[volts 1] * i(vpower)" \
+                    "let stored = v(output)" \
+                    [echo leakage $clock $data $stored power leakage] \
+                    [echo leakage $clock $data $stored output stored]
+            }
+        }
+    }
+    return $lines
+}
+
+# setup and hold: the D edge moves against the CLK edge, halving the span between
+# an offset that fails and one that works
+proc ::lutrim::char::constraint_runs {} {
+    variable constraint_slews
+    variable bracket
+    variable halvings
+    variable settled
+    lassign $bracket low high
+    set lines {}
+    set i 0
+    foreach data_slew $constraint_slews {
+        set rd [ramp $data_slew]
+        set j 0
+        foreach clock_slew $constraint_slews {
+            set rc [ramp $clock_slew]
+            foreach check {setup hold} {
+                foreach edge {rise fall} {
+                    set old [expr {$edge eq "rise" ? 0 : 1}]
+                    set new [expr {1 - $old}]
+                    # Setup works when Q takes the new value. Hold works when Q takes the old value
+                    # and keeps it, starting from the new one, because a Q that must change needs the longer hold.
+                    if {$check eq "setup"} {
+                        set wanted $new
+                        set sign -1
+                        set moved b1
+                        set start 0.8
+                        set settings [dict create d0 $old d1 $new d2 $new rc $rc rd $rd]
+                    } else {
+                        set wanted $old
+                        set sign 1
+                        set moved b2
+                        set start [expr {0.7 + $rd + 0.6}]
+                        set settings [dict create d0 $new b1 0.7 d1 $old d2 $new rc $rc rd $rd]
+                    }
+                    set test [expr {$wanted ? "output_now >= [volts [expr {1 - $settled}]]" : "output_now <= [volts $settled]"}]
+                    lappend lines {*}[alter [events $settings]]
+                    foreach end {low high} {
+                        lappend lines "set offset = [ns [set $end]]" {*}[trial $sign $rc $rd $moved $start] \
+                            "let works = 0" "if $test" "  let works = 1" "end" \
+                            [echo bound $check $edge $i $j $end works]
+                    }
+                    lappend lines "set low = [ns $low]" "set high = [ns $high]" "repeat $halvings" \
+                        "  let middle = (\$low + \$high) / 2" "  set offset = \"\$&middle\""
+                    foreach line [trial $sign $rc $rd $moved $start] {
+                        lappend lines "  $line"
+                    }
+                    lappend lines "  if $test" "    set high = \$offset" "  else" "    set low = \$offset" "  end" \
+                        "end" "echo \"result $check $edge $i $j = \$high\""
+                }
+            }
+            incr j
+        }
+        incr i
+    }
+    return $lines
+}
+
+# One try at the offset in the shell variable offset. The earlier of the two edges starts
+# at start, after the pulse that sets Q, and Q is judged a fixed time after the later one ends.
+proc ::lutrim::char::trial {sign rc rd moved start} {
+    variable judge_after
+    variable constraint_step_ps
+    return [list \
+        "let data_from = $sign * \$offset - [ns [expr {$rd / 2}]]" \
+        "let data_to = data_from + [ns $rd]" \
+        "let first = [ns [expr {-$rc / 2}]]" \
+        "if data_from < first" \
+        "  let first = data_from" \
+        "end" \
+        "let last = [ns [expr {$rc / 2}]]" \
+        "if data_to > last" \
+        "  let last = data_to" \
+        "end" \
+        "let shift = [ns $start] - first" \
+        "let clock_at = shift - [ns [expr {$rc / 2}]]" \
+        "let data_at = shift + data_from" \
+        "let judge_at = shift + last + [ns $judge_after]" \
+        "let stop_at = judge_at + 0.02n" \
+        "set clock_at = \"\$&clock_at\"" \
+        "set data_at = \"\$&data_at\"" \
+        "set judge_at = \"\$&judge_at\"" \
+        "set stop_at = \"\$&stop_at\"" \
+        "alterparam a1 = \$clock_at" \
+        "alterparam $moved = \$data_at" \
+        "reset" \
+        "tran ${constraint_step_ps}p \$stop_at" \
+        "meas tran output_now find v(output) at=\$judge_at"]
+}
+
+# a share of the corner's VDD, in volts
+proc ::lutrim::char::volts {share} {
+    variable vdd
+    return [format %.6g [expr {$share * $vdd}]]
+}
+
+proc ::lutrim::char::deck {cell netlist corner} {
+    variable vdd [dict get [corner $corner] vdd]
+    set lines [circuit $cell $netlist $corner]
+    lappend lines "" ".control" "set noaskquit" "set num_threads=1"
+    foreach part {delay_runs clock_runs data_runs leakage_runs constraint_runs} {
+        lappend lines {*}[$part]
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# every 'result KEY ... = VALUE' line of a log, after a scan for lines that void the run
+proc ::lutrim::char::read_results {path} {
+    variable failure
+    set text [::lutrim::read_file "characterisation log" $path]
+    set results [dict create]
+    set index 0
+    set circuit 0
+    foreach line [split $text \n] {
+        incr index
+        if {[regexp $failure $line]} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: [string trim $line]"
+        }
+        if {[string match "Circuit: *" $line]} {
+            set circuit 1
+        }
+        if {![string match "result *" $line]} {
+            continue
+        }
+        if {![regexp {^result ((?:[a-z_0-9]+ )+)= ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> key value]} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: unreadable result line: [string trim $line]"
+        }
+        set key [string trim $key]
+        if {[dict exists $results $key]} {
+            ::lutrim::fail "[::lutrim::relative $path]:$index: $key printed twice"
+        }
+        dict set results $key [expr {double($value)}]
+    }
+    if {!$circuit} {
+        ::lutrim::fail "[::lutrim::relative $path]: ngspice read no circuit"
+    }
+    return $results
+}
+
+proc ::lutrim::char::result {results args} {
+    set key [join $args " "]
+    if {![dict exists $results $key]} {
+        ::lutrim::fail "characterisation printed no $key"
+    }
+    return [dict get $results $key]
+}
+
+# checks on one corner's results before they become tables
+proc ::lutrim::char::check {results} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    variable bracket
+    variable settled
+    variable vdd
+
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        foreach i [indices $slews] {
+            set previous ""
+            foreach j [indices $loads] {
+                set value [result $results delay $i $j $name]
+                if {$value <= 0} {
+                    ::lutrim::fail "$name at slew $i, load $j is not positive ($value)"
+                }
+                if {$previous ne "" && $value < $previous} {
+                    ::lutrim::fail "$name falls from [format %.4g $previous] to [format %.4g $value] as the load grows at slew $i, load $j"
+                }
+                set previous $value
+            }
+        }
+    }
+
+    lassign $bracket low high
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            foreach i [indices $constraint_slews] {
+                foreach j [indices $constraint_slews] {
+                    set works [result $results bound $check $edge $i $j high]
+                    set fails [result $results bound $check $edge $i $j low]
+                    if {$works != 1 || $fails != 0} {
+                        ::lutrim::fail "$check $edge at slews $i, $j: the search bracket $low to $high ns does not hold a change from failing to working"
+                    }
+                    result $results $check $edge $i $j
+                }
+            }
+        }
+    }
+
+    foreach pin {clock data} {
+        foreach edge {rise fall} {
+            set value [result $results pin $pin ${edge}_capacitance]
+            if {$value <= 0} {
+                ::lutrim::fail "$pin $edge capacitance is not positive ($value)"
+            }
+        }
+    }
+
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                result $results leakage $clock $data $stored output
+                result $results leakage $clock $data $stored power
+            }
+        }
+    }
+}
+
+proc ::lutrim::char::indices {list} {
+    set out {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        lappend out $index
+    }
+    return $out
+}
+
+# Liberty writing
+
+proc ::lutrim::char::row {values} {
+    return "\"[join [lmap value $values {format %.6g $value}] {, }]\""
+}
+
+proc ::lutrim::char::table {indent group template results scale key index1 {index2 {}}} {
+    set lines [list "$indent$group ($template) \{"]
+    set rows {}
+    foreach i [indices $index1] {
+        if {[llength $index2] == 0} {
+            lappend rows [row [list [expr {$scale * [result $results {*}[string map [list @i $i] $key]]}]]]
+            continue
+        }
+        set values {}
+        foreach j [indices $index2] {
+            lappend values [expr {$scale * [result $results {*}[string map [list @i $i @j $j] $key]]}]
+        }
+        lappend rows [row $values]
+    }
+    if {[llength $index2] == 0} {
+        set rows [list [row [lmap row $rows {string trim $row \"}]]]
+    }
+    lappend lines "$indent  values ( \\"
+    set last [expr {[llength $rows] - 1}]
+    foreach r $rows index [indices $rows] {
+        lappend lines "$indent    $r[expr {$index < $last ? ", \\" : " \\"}]"
+    }
+    lappend lines "$indent  );" "$indent\}"
+    return $lines
+}
+
+proc ::lutrim::char::area {cell} {
+    set path [::lutrim::path build lef $cell.lef]
+    set text [::lutrim::read_file LEF $path]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        ::lutrim::fail "[::lutrim::relative $path] has no SIZE line"
+    }
+    return [expr {$width * $height}]
+}
+
+proc ::lutrim::char::leakage_lines {results} {
+    variable settled
+    variable vdd
+    set lines {}
+    set total 0.0
+    set count 0
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                set value [expr {1e12 * [result $results leakage $clock $data $stored power]}]
+                set total [expr {$total + $value}]
+                incr count
+                set when [join [list [expr {$clock ? "CLK" : "!CLK"}] [expr {$data ? "D" : "!D"}] \
+                    [expr {$stored ? "Q" : "!Q"}]] &]
+                set output [result $results leakage $clock $data $stored output]
+                if {abs($output - $stored * $vdd) > $settled * $vdd} {
+                    lappend lines "    /* the operating point of $when does not hold Q, so this is the point it settles to */"
+                }
+                lappend lines "    leakage_power () \{" "      value : [format %.6g $value];" \
+                    "      when : \"$when\";" "    \}"
+            }
+        }
+    }
+    return [linsert $lines 0 "    cell_leakage_power : [format %.6g [expr {$total / $count}]];"]
+}
+
+proc ::lutrim::char::dff_cell {cell kind results} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    set clock [dict get $kind clock]
+    set data [dict get $kind data]
+    set output [dict get $kind output]
+
+    set lines [list "  cell ($cell) \{" "    area : [format %.6g [area $cell]];"]
+    lappend lines {*}[leakage_lines $results]
+    lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" "      next_state : \"$data\";" "    \}"
+
+    # clock pin
+    set rise [result $results pin clock rise_capacitance]
+    set fall [result $results pin clock fall_capacitance]
+    lappend lines "    pin ($clock) \{" "      direction : input;" "      clock : true;" \
+        "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
+        "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
+        "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"
+    foreach level {0 1} when [list "!$data&!$output" "$data&$output"] {
+        lappend lines "      internal_power () \{" "        when : \"$when\";"
+        lappend lines {*}[table "        " rise_power passive_7 $results 1e12 "clock @i $level rise_power" $slews]
+        lappend lines {*}[table "        " fall_power passive_7 $results 1e12 "clock @i $level fall_power" $slews]
+        lappend lines "      \}"
+    }
+    lappend lines "    \}"
+
+    # data pin
+    set rise [result $results pin data rise_capacitance]
+    set fall [result $results pin data fall_capacitance]
+    lappend lines "    pin ($data) \{" "      direction : input;" \
+        "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
+        "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
+        "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"
+    foreach check {setup hold} {
+        lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : ${check}_rising;"
+        foreach edge {rise fall} {
+            lappend lines {*}[table "        " ${edge}_constraint constraint_4x4 $results 1e9 \
+                "$check $edge @i @j" $constraint_slews $constraint_slews]
+        }
+        lappend lines "      \}"
+    }
+    foreach level {0 1} when [list "!$clock" $clock] {
+        lappend lines "      internal_power () \{" "        when : \"$when\";"
+        lappend lines {*}[table "        " rise_power passive_7 $results 1e12 "data @i $level rise_power" $slews]
+        lappend lines {*}[table "        " fall_power passive_7 $results 1e12 "data @i $level fall_power" $slews]
+        lappend lines "      \}"
+    }
+    lappend lines "    \}"
+
+    # output pin
+    lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"IQ\";" \
+        "      max_capacitance : [lindex $loads end];" \
+        "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
+        "        timing_sense : non_unate;"
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines {*}[table "        " $name delay_7x7 $results 1e9 "delay @i @j $name" $slews $loads]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+    foreach name {rise_power fall_power} {
+        lappend lines {*}[table "        " $name power_7x7 $results 1e12 "delay @i @j $name" $slews $loads]
+    }
+    lappend lines "      \}" "    \}" "  \}"
+    return $lines
+}
+
+proc ::lutrim::char::liberty {corner cells} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    variable delay_threshold
+    variable slew_low
+    variable slew_high
+    variable settled
+    variable halvings
+    variable bracket
+    variable judge_after
+    set settings [corner $corner]
+    set name [dict get $settings library]
+    variable vdd [dict get $settings vdd]
+    set temp [dict get $settings temp]
+    set percent [format %g [expr {100 * $delay_threshold}]]
+    set low [format %g [expr {100 * $slew_low}]]
+    set high [format %g [expr {100 * $slew_high}]]
+
+    set lines [list \
+        "/* generated by lutrim char from the netlists that signoff extract writes; do not edit */" \
+        "/* inputs are straight ramps from rail to rail, so a ramp lasts the slew over [format %g [expr {$slew_high - $slew_low}]] */" \
+        "/* setup and hold: the D edge is moved by $halvings halvings between [lindex $bracket 0] and [lindex $bracket 1] ns from the CLK edge */" \
+        "/* until Q, $judge_after ns after the later edge's end, lies within [format %g [expr {100 * $settled}]] % of VDD of the value wanted */" \
+        "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it */" \
+        "/* leakage is the supply power at the DC operating point of each state, where a stopped clock leaves the cell */" \
+        "library ($name) \{" \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit (1,pf);" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  input_threshold_pct_rise : $percent;" \
+        "  input_threshold_pct_fall : $percent;" \
+        "  output_threshold_pct_rise : $percent;" \
+        "  output_threshold_pct_fall : $percent;" \
+        "  slew_lower_threshold_pct_rise : $low;" \
+        "  slew_lower_threshold_pct_fall : $low;" \
+        "  slew_upper_threshold_pct_rise : $high;" \
+        "  slew_upper_threshold_pct_fall : $high;" \
+        "  slew_derate_from_library : 1;" \
+        "  nom_process : 1;" \
+        "  nom_temperature : $temp;" \
+        "  nom_voltage : $vdd;" \
+        "  operating_conditions ($name) \{" \
+        "    process : 1;" \
+        "    temperature : $temp;" \
+        "    voltage : $vdd;" \
+        "  \}" \
+        "  default_operating_conditions : $name;" \
+        "  lu_table_template (delay_7x7) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([row $slews]);" \
+        "    index_2 ([row $loads]);" \
+        "  \}" \
+        "  lu_table_template (constraint_4x4) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    index_1 ([row $constraint_slews]);" \
+        "    index_2 ([row $constraint_slews]);" \
+        "  \}" \
+        "  power_lut_template (power_7x7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([row $slews]);" \
+        "    index_2 ([row $loads]);" \
+        "  \}" \
+        "  power_lut_template (passive_7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    index_1 ([row $slews]);" \
+        "  \}"]
+    dict for {cell results} $cells {
+        set kind [kind $cell]
+        lappend lines {*}[[dict get $kind kind]_cell $cell $kind $results]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# Verilog model with specify delays from the typical tables
+
+proc ::lutrim::char::larger {a b} {
+    return [expr {$a >= $b ? $a : $b}]
+}
+
+proc ::lutrim::char::verilog {cell results library} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    variable specify_point
+    set kind [kind $cell]
+    if {[dict get $kind kind] ne "dff"} {
+        ::lutrim::fail "no Verilog writer for the kind of $cell"
+    }
+    set clock [dict get $kind clock]
+    set data [dict get $kind data]
+    set output [dict get $kind output]
+    lassign $specify_point i j
+    set rise [expr {1e9 * [result $results delay $i $j cell_rise]}]
+    set fall [expr {1e9 * [result $results delay $i $j cell_fall]}]
+    # one setup and one hold for both D edges, so each takes the larger
+    set setup [expr {1e9 * [larger [result $results setup rise 0 0] [result $results setup fall 0 0]]}]
+    set hold [expr {1e9 * [larger [result $results hold rise 0 0] [result $results hold fall 0 0]]}]
+    return [join [list \
+        "// generated by lutrim char from the table of lib/$library.lib; do not edit" \
+        "// delays at a $clock slew of [lindex $slews $i] ns and a load of [lindex $loads $j] pF," \
+        "// setup and hold at $data and $clock slews of [lindex $constraint_slews 0] ns" \
+        "`timescale 1ns/1ps" \
+        "module $cell ($output, $clock, $data);" \
+        "    output $output;" \
+        "    input $clock;" \
+        "    input $data;" \
+        "    reg stored;" \
+        "" \
+        "    assign $output = stored;" \
+        "" \
+        "    always @(posedge $clock)" \
+        "        stored <= $data;" \
+        "" \
+        "    specify" \
+        "        (posedge $clock => ($output +: $data)) = ([format %.4f $rise], [format %.4f $fall]);" \
+        "        \$setuphold(posedge $clock, $data, [format %.4f $setup], [format %.4f $hold]);" \
+        "    endspecify" \
+        "endmodule"] \n]\n
+}
+
+# ngspice runs, one session for each corner and cell, side by side
+
+proc ::lutrim::char::start {deck log} {
+    # a pipe can't have its output redirected in Tcl, so the shell writes the log
+    set command [list sh -c {exec "$@" > "$0" 2>&1 < /dev/null} $log env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 \
+        SPICE_USERINIT_DIR=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice] \
+        ngspice -b $deck]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    return $channel
+}
+
+proc ::lutrim::char::finished {channel key} {
+    variable running
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict set running $key [expr {$status ? "ngspice failed: [::lutrim::first_line $message]" : "done"}]
+}
+
+proc ::lutrim::char::simulate {jobs} {
+    variable running [dict create]
+    dict for {key job} $jobs {
+        lassign $job deck log
+        dict set running $key running
+        set channel [start $deck $log]
+        fileevent $channel readable [list ::lutrim::char::finished $channel $key]
+    }
+    while {"running" in [dict values $running]} {
+        vwait ::lutrim::char::running
+    }
+    dict for {key state} $running {
+        if {$state ne "done"} {
+            lassign [dict get $jobs $key] deck log
+            ::lutrim::fail "$key: $state, see [::lutrim::relative $log]"
+        }
+    }
+}
+
+proc ::lutrim::char::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::lutrim::command::char {args} {
+    set cells $args
+    if {$cells eq "all"} {
+        set cells $::lutrim::char::library_cells
+    }
+    if {[llength $cells] == 0} {
+        ::lutrim::fail "char needs a cell name or all"
+    }
+    ::lutrim::kit::check
+    set corners [dict keys $::lutrim::char::corners]
+
+    set jobs [dict create]
+    foreach cell $cells {
+        ::lutrim::char::kind $cell
+        set netlist [::lutrim::path build extracted $cell.spice]
+        if {![file isfile $netlist]} {
+            ::lutrim::fail "no extracted netlist [::lutrim::relative $netlist]; run signoff extract first"
+        }
+        foreach corner $corners {
+            set folder [::lutrim::path build char $corner]
+            set deck [file join $folder $cell.sp]
+            ::lutrim::char::write $deck [::lutrim::char::deck $cell $netlist $corner]
+            dict set jobs "$cell at $corner" [list $deck [file join $folder $cell.log]]
+        }
+    }
+    ::lutrim::char::simulate $jobs
+
+    # results are kept per cell, so that a library is written from every cell's last run
+    foreach cell $cells {
+        foreach corner $corners {
+            set folder [::lutrim::path build char $corner]
+            set results [::lutrim::char::read_results [file join $folder $cell.log]]
+            set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
+            ::lutrim::char::check $results
+            ::lutrim::char::write [file join $folder $cell.results] $results\n
+        }
+    }
+
+    foreach corner $corners {
+        set folder [::lutrim::path build char $corner]
+        set library [dict get [::lutrim::char::corner $corner] library]
+        set found [dict create]
+        foreach cell $::lutrim::char::library_cells {
+            set path [file join $folder $cell.results]
+            dict set found $cell [string trim [::lutrim::read_file "results of $cell" $path]]
+        }
+        set lib [::lutrim::path build lib $library.lib]
+        ::lutrim::char::write $lib [::lutrim::char::liberty $corner $found]
+        puts "$corner: [::lutrim::relative $lib]"
+    }
+
+    set typical [dict get [::lutrim::char::corner tt] library]
+    foreach cell $cells {
+        set results [string trim [::lutrim::read_file "results of $cell" \
+            [::lutrim::path build char tt $cell.results]]]
+        set model [::lutrim::path build verilog $cell.v]
+        ::lutrim::char::write $model [::lutrim::char::verilog $cell $results $typical]
+        puts "$cell: [::lutrim::relative $model]"
+    }
+}

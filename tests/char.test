@@ -1,0 +1,246 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file normalize [info script]]] cases sandbox.tcl]
+
+namespace eval ::lutrim {}
+set ::lutrim::root $::sandbox::root
+set dir [file join $::sandbox::root lutrim]
+source [file join $dir pkgIndex.tcl]
+package require lutrim
+
+set saved [file join $::sandbox::root tests fixtures char tspc_dff_1_tt.log]
+set cases [file join $::sandbox::root tests cases char]
+set scratch [file join $::sandbox::root build tests char.[pid]]
+file mkdir $scratch
+
+proc fails {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [list 1 $message]
+    }
+    return [list 0 {}]
+}
+
+# the saved log with lines replaced (FROM TO ...), or dropped where TO is empty
+proc log_with {args} {
+    set lines {}
+    foreach line [split [sandbox::read $::saved] \n] {
+        foreach {from to} $args {
+            if {[string match $from $line]} {
+                set line $to
+                break
+            }
+        }
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    set path [file join $::scratch log.[incr ::count]]
+    sandbox::write $path [join $lines \n]\n
+    return $path
+}
+set count 0
+
+proc results {args} {
+    return [::lutrim::char::read_results [log_with {*}$args]]
+}
+
+proc checked {results} {
+    set ::lutrim::char::vdd 1.2
+    return [fails {::lutrim::char::check $results}]
+}
+
+set good [::lutrim::char::read_results $saved]
+
+# reading the log
+
+test char-saved {the saved tt log reads and passes every check} -body {
+    checked $good
+} -result {0 {}}
+
+test char-error-line {an ngspice error line voids the run} -body {
+    lindex [fails {results "result delay 0 0 cell_rise = *" "Error: no such vector cell_rise"}] 1
+} -match glob -result {*: Error: no such vector cell_rise}
+
+test char-failed-measure {a failed measure voids the run} -body {
+    lindex [fails {results "result pin data rise_capacitance = *" "meas tran data_rise_charge failed!"}] 1
+} -match glob -result {*meas tran data_rise_charge failed!}
+
+test char-garbled {a result line without a number fails} -body {
+    lindex [fails {results "result delay 3 3 cell_fall = *" "result delay 3 3 cell_fall = nan"}] 1
+} -match glob -result {*unreadable result line: result delay 3 3 cell_fall = nan}
+
+test char-twice {a result printed twice fails} -body {
+    lindex [fails {results "result leakage 0 0 0 power = *" "result delay 0 0 cell_rise = 1e-10"}] 1
+} -match glob -result {*delay 0 0 cell_rise printed twice}
+
+test char-no-circuit {a log in which ngspice read no circuit fails} -body {
+    lindex [fails {results "Circuit: *" ""}] 1
+} -match glob -result {*ngspice read no circuit}
+
+test char-missing-log {a missing log fails} -body {
+    lindex [fails {::lutrim::char::read_results [file join $scratch none.log]}] 1
+} -match glob -result {no characterisation log *none.log}
+
+test char-missing-result {a table entry that the log lacks fails} -body {
+    set results [results "result hold fall 2 3 = *" ""]
+    lindex [checked $results] 1
+} -result {characterisation printed no hold fall 2 3}
+
+# checks on the results
+
+test char-delay-flat {a delay that stays equal as the load grows passes} -body {
+    set results $good
+    dict set results "delay 2 4 cell_rise" [dict get $results "delay 2 3 cell_rise"]
+    checked $results
+} -result {0 {}}
+
+test char-delay-falls {a delay just below the one at the smaller load fails} -body {
+    set results $good
+    dict set results "delay 2 4 cell_rise" [expr {[dict get $results "delay 2 3 cell_rise"] * 0.999}]
+    lindex [checked $results] 1
+} -match glob -result {cell_rise falls from * as the load grows at slew 2, load 4}
+
+test char-delay-zero {a delay of zero fails} -body {
+    set results $good
+    dict set results "delay 0 0 fall_transition" 0.0
+    lindex [checked $results] 1
+} -result {fall_transition at slew 0, load 0 is not positive (0.0)}
+
+test char-bracket-low-works {a search whose failing end works fails} -body {
+    set results $good
+    dict set results "bound setup rise 1 2 low" 1.0
+    lindex [checked $results] 1
+} -match glob -result {setup rise at slews 1, 2: the search bracket * does not hold*}
+
+test char-bracket-high-fails {a search whose working end fails fails} -body {
+    set results $good
+    dict set results "bound hold fall 3 0 high" 0.0
+    lindex [checked $results] 1
+} -match glob -result {hold fall at slews 3, 0: the search bracket * does not hold*}
+
+test char-capacitance-zero {a pin capacitance of zero fails} -body {
+    set results $good
+    dict set results "pin clock fall_capacitance" 0.0
+    lindex [checked $results] 1
+} -result {clock fall capacitance is not positive (0.0)}
+
+# the deck
+
+test char-ports {the deck drives each port by its role} -body {
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/nonexistent"}]
+    set lines [::lutrim::char::circuit tspc_dff_1 [file join $cases ports.spice] tt]
+    lsearch -inline $lines "xcell *"
+} -result {xcell output clock data power ground tspc_dff_1}
+
+test char-extra-port {a port with no role fails} -body {
+    lindex [fails {::lutrim::char::circuit tspc_dff_1 [file join $cases extra_port.spice] tt}] 1
+} -result {port EN of tspc_dff_1 has no role in its characterisation kind}
+
+test char-no-subcircuit {a netlist without the cell fails} -body {
+    lindex [fails {::lutrim::char::circuit tspc_dff_1 [file join $cases ports.spice] nokit}] 1
+} -match glob -result {no characterisation corner nokit*}
+
+test char-unknown-cell {a cell with no characterisation kind fails} -body {
+    lindex [fails {::lutrim::char::kind tspc_nand2_1}] 1
+} -match glob -result {no characterisation kind for tspc_nand2_1*}
+
+test char-ramp {a ramp lasts the 20 to 80 % slew over 0.6} -body {
+    format %.4f [::lutrim::char::ramp 0.3]
+} -result 0.5000
+
+# Verilog: one setup and one hold for both D edges, each the larger
+
+proc specify {results} {
+    set text [::lutrim::char::verilog tspc_dff_1 $results lutrim_tspc_typ_1p20V_25C]
+    regexp {\$setuphold\(posedge CLK, D, ([-0-9.]+), ([-0-9.]+)\)} $text -> setup hold
+    regexp {\(posedge CLK => \(Q \+: D\)\) = \(([0-9.]+), ([0-9.]+)\)} $text -> rise fall
+    return [list $setup $hold $rise $fall]
+}
+
+test char-verilog-rise-larger {a setup larger for the rising D edge is taken} -body {
+    set results $good
+    dict set results "setup rise 0 0" 30e-12
+    dict set results "setup fall 0 0" 10e-12
+    lindex [specify $results] 0
+} -result 0.0300
+
+test char-verilog-fall-larger {a setup larger for the falling D edge is taken} -body {
+    set results $good
+    dict set results "setup rise 0 0" 10e-12
+    dict set results "setup fall 0 0" 30e-12
+    lindex [specify $results] 0
+} -result 0.0300
+
+test char-verilog-hold-both-orders {the larger hold is taken in either order} -body {
+    set results $good
+    dict set results "hold rise 0 0" 50e-12
+    dict set results "hold fall 0 0" 20e-12
+    set first [lindex [specify $results] 1]
+    dict set results "hold rise 0 0" 20e-12
+    dict set results "hold fall 0 0" 50e-12
+    list $first [lindex [specify $results] 1]
+} -result {0.0500 0.0500}
+
+test char-verilog-edges {the specify delays keep rise and fall apart} -body {
+    set results $good
+    dict set results "delay 1 1 cell_rise" 300e-12
+    dict set results "delay 1 1 cell_fall" 200e-12
+    lrange [specify $results] 2 3
+} -result {0.3000 0.2000}
+
+# Liberty: units and where each figure lands
+
+proc liberty {results} {
+    set root [sandbox::make char]
+    sandbox::write [file join $root build lef tspc_dff_1.lef] "MACRO tspc_dff_1\n  SIZE 7.68 BY 3.78 ;\nEND tspc_dff_1\n"
+    set saved_root $::lutrim::root
+    set ::lutrim::root $root
+    try {
+        return [::lutrim::char::liberty tt [dict create tspc_dff_1 $results]]
+    } finally {
+        set ::lutrim::root $saved_root
+        sandbox::remove $root
+    }
+}
+
+test char-liberty-units {area, capacitance, leakage and a delay carry the library's units} -body {
+    set results $good
+    dict set results "pin clock rise_capacitance" 2e-15
+    dict set results "pin clock fall_capacitance" 3e-15
+    dict set results "delay 0 0 cell_rise" 1.5e-10
+    dict set results "delay 0 0 cell_fall" 2.5e-10
+    set text [liberty $results]
+    regexp {area : ([0-9.]+);} $text -> area
+    regexp {pin \(CLK\) \{[^\}]*?capacitance : ([0-9.e-]+);} $text -> capacitance
+    regexp {cell_rise \(delay_7x7\) \{\s*values \( \\\s*"([0-9.e-]+),} $text -> rise
+    regexp {cell_fall \(delay_7x7\) \{\s*values \( \\\s*"([0-9.e-]+),} $text -> fall
+    list $area $capacitance $rise $fall
+} -result {29.0304 0.0025 0.15 0.25}
+
+test char-liberty-leakage {leakage is in pW, and the cell's figure is the mean of the eight states} -body {
+    set results $good
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                dict set results "leakage $clock $data $stored power" 1e-9
+            }
+        }
+    }
+    dict set results "leakage 1 1 1 power" 9e-9
+    regexp {cell_leakage_power : ([0-9.]+);} [liberty $results] -> mean
+    set mean
+} -result 2000
+
+test char-liberty-lost-state {a state whose operating point does not hold Q is marked} -body {
+    set results $good
+    dict set results "leakage 0 1 1 output" 0.0
+    dict set results "leakage 1 0 0 output" 0.0
+    set text [liberty $results]
+    list [string match {*operating point of !CLK&D&Q does not hold Q*} $text] \
+        [string match {*operating point of CLK&!D&!Q does not hold Q*} $text]
+} -result {1 0}
+
+file delete -force $scratch
+cleanupTests
