@@ -25,6 +25,10 @@ namespace eval ::lutrim::char {
     # constraint search: offsets in ns between the D and CLK crossings, halved a fixed number of times
     variable bracket {-1.5 1.5}
     variable halvings 12
+    # hold is searched first between these offsets below and above minus the setup, ns
+    variable guess_below 0.03
+    variable guess_above 0.05
+    variable guess_halvings 7
     # time after the later edge at which Q is judged, ns
     variable judge_after 1.0
     # slew and load of the Verilog specify delays: index 2 of each axis
@@ -313,6 +317,9 @@ proc ::lutrim::char::constraint_runs {} {
     variable constraint_slews
     variable bracket
     variable halvings
+    variable guess_below
+    variable guess_above
+    variable guess_halvings
     variable settled
     lassign $bracket low high
     set lines {}
@@ -343,18 +350,43 @@ proc ::lutrim::char::constraint_runs {} {
                     }
                     set test [expr {$wanted ? "output_now >= [volts [expr {1 - $settled}]]" : "output_now <= [volts $settled]"}]
                     lappend lines {*}[alter [events $settings]]
-                    foreach end {low high} {
-                        lappend lines "set offset = [ns [set $end]]" {*}[trial $sign $rc $rd $moved $start] \
-                            "let works = 0" "if $test" "  let works = 1" "end" \
-                            [echo bound $check $edge $i $j $end works]
+                    set tries [trial $sign $rc $rd $moved $start]
+                    set judge [list "let works = 0" "if $test" "  let works = 1" "end"]
+                    set ends [concat \
+                        [list "set offset = \$low"] $tries $judge [list "set low_works = \"\$&works\""] \
+                        [list "set offset = \$high"] $tries $judge [list "set high_works = \"\$&works\""]]
+                    lappend lines "set low = [ns $low]" "set high = [ns $high]" "set steps = $halvings"
+                    if {$check eq "hold"} {
+                        # hold lies a few ps above minus the setup of the same edge, so a narrow
+                        # bracket there is tried first and the full one only where it does not hold
+                        lappend lines \
+                            "let guess = -1 * \$setup_$edge - [ns $guess_below]" "set low = \"\$&guess\"" \
+                            "let guess = -1 * \$setup_$edge + [ns $guess_above]" "set high = \"\$&guess\"" \
+                            "set steps = $guess_halvings" \
+                            {*}$ends "set again = 0" \
+                            "if \$low_works = 1" "  set low = [ns $low]" "  set steps = $halvings" "  set again = 1" "end" \
+                            "if \$high_works = 0" "  set high = [ns $high]" "  set steps = $halvings" "  set again = 1" "end" \
+                            "if \$again = 1"
+                        foreach line $ends {
+                            lappend lines "  $line"
+                        }
+                        lappend lines "end"
+                    } else {
+                        lappend lines {*}$ends
                     }
-                    lappend lines "set low = [ns $low]" "set high = [ns $high]" "repeat $halvings" \
+                    lappend lines \
+                        "echo \"result bound $check $edge $i $j low = \$low_works\"" \
+                        "echo \"result bound $check $edge $i $j high = \$high_works\"" \
+                        "repeat \$steps" \
                         "  let middle = (\$low + \$high) / 2" "  set offset = \"\$&middle\""
-                    foreach line [trial $sign $rc $rd $moved $start] {
+                    foreach line $tries {
                         lappend lines "  $line"
                     }
                     lappend lines "  if $test" "    set high = \$offset" "  else" "    set low = \$offset" "  end" \
                         "end" "echo \"result $check $edge $i $j = \$high\""
+                    if {$check eq "setup"} {
+                        lappend lines "set setup_$edge = \$high"
+                    }
                 }
             }
             incr j
@@ -857,6 +889,10 @@ proc ::lutrim::command::char {args} {
             ::lutrim::char::write $deck [::lutrim::char::deck $cell $netlist $corner]
             dict set jobs "$cell at $corner" [list $deck [file join $folder $cell.log]]
         }
+        set folder [::lutrim::path build char tt]
+        set deck [file join $folder $cell.cross.sp]
+        ::lutrim::char::write $deck [::lutrim::char::cross_deck $cell $netlist]
+        dict set jobs "second simulation of $cell" [list $deck [file join $folder $cell.cross.log]]
     }
     ::lutrim::char::simulate $jobs
 
@@ -868,6 +904,19 @@ proc ::lutrim::command::char {args} {
             set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
             ::lutrim::char::check $results
             ::lutrim::char::write [file join $folder $cell.results] $results\n
+        }
+        set results [string trim [::lutrim::read_file "results of $cell" [::lutrim::path build char tt $cell.results]]]
+        set cross [::lutrim::char::read_results [::lutrim::path build char tt $cell.cross.log]]
+        set off 0
+        foreach check [::lutrim::char::cross_checks $results $cross] {
+            lassign $check ok line
+            puts "$cell: $line"
+            if {!$ok} {
+                incr off
+            }
+        }
+        if {$off} {
+            ::lutrim::fail "$cell: $off of the second simulation's figures lie off the tt tables"
         }
     }
 
@@ -884,6 +933,18 @@ proc ::lutrim::command::char {args} {
         puts "$corner: [::lutrim::relative $lib]"
     }
 
+    set rows {}
+    foreach cell $::lutrim::char::library_cells {
+        foreach corner $corners {
+            set results [string trim [::lutrim::read_file "results of $cell" \
+                [::lutrim::path build char $corner $cell.results]]]
+            lappend rows [::lutrim::char::datasheet_row $cell $corner $results]
+        }
+    }
+    set sheet [::lutrim::path build char datasheet.rst]
+    ::lutrim::char::write $sheet [::lutrim::char::datasheet $rows]
+    puts -nonewline [::lutrim::char::datasheet $rows]
+
     set typical [dict get [::lutrim::char::corner tt] library]
     foreach cell $cells {
         set results [string trim [::lutrim::read_file "results of $cell" \
@@ -892,4 +953,194 @@ proc ::lutrim::command::char {args} {
         ::lutrim::char::write $model [::lutrim::char::verilog $cell $results $typical]
         puts "$cell: [::lutrim::relative $model]"
     }
+}
+
+# Second simulation at tt: a free-running clock with D toggling every period. It shares no source,
+# time step or window with the characterisation runs.
+
+namespace eval ::lutrim::char {
+    # delays at slew index 1 and the heaviest load, where rise and fall differ by a fifth
+    variable cross_point {1 6}
+    variable cross_tolerance {delay 0.03 capacitance 0.10 energy 0.10}
+    variable cross_period 6.0
+}
+
+proc ::lutrim::char::cross_deck {cell netlist} {
+    variable slews
+    variable loads
+    variable cross_point
+    variable cross_period
+    variable vdd [dict get [corner tt] vdd]
+    set settings [corner tt]
+    set kind [kind $cell]
+    set ports [ports $netlist $cell]
+    set nodes [lmap port $ports {
+        set role ""
+        dict for {key pin} $kind {
+            if {$pin eq $port && $key ne "kind"} {
+                set role $key
+            }
+        }
+        if {$role eq ""} {
+            ::lutrim::fail "port $port of $cell has no role in its characterisation kind"
+        }
+        set role
+    }]
+    lassign $cross_point i j
+    set edge [ns [ramp [lindex $slews $i]]]
+    set period $cross_period
+    set half [expr {$period / 2}]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set lines [list \
+        "* run at tt, $vdd v, [dict get $settings temp] c: second simulation of $cell" \
+        ".lib $models mos_tt" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = $vdd" \
+        ".param load = [lindex $loads $j]p" \
+        "vpower power 0 {vdd}" \
+        "vground ground 0 0" \
+        "vclock clock 0 pulse(0 {vdd} 1n $edge $edge [ns [expr {$half - [ramp [lindex $slews $i]]}]] [ns $period])" \
+        "vdata data 0 pulse(0 {vdd} [ns [expr {1 + 1.5 * $period / 2}]] $edge $edge [ns [expr {$period - [ramp [lindex $slews $i]]}]] [ns [expr {2 * $period}]])" \
+        "xcell $nodes $cell" \
+        "cload output 0 {load}" \
+        "" ".control" "set noaskquit" "set num_threads=1"]
+
+    # the fourth and fifth rising clock edges, once the pattern repeats
+    set from [expr {1 + 3 * $period - 0.1}]
+    set to [expr {$from + 2 * $period}]
+    set stop [expr {$to + 0.2}]
+    lappend lines \
+        "tran 1p [ns $stop]" \
+        "meas tran rise trig v(clock) val=[volts 0.5] rise=4 targ v(output) val=[volts 0.5] rise=2" \
+        "meas tran fall trig v(clock) val=[volts 0.5] rise=5 targ v(output) val=[volts 0.5] fall=2" \
+        [echo cross delay rise rise] [echo cross delay fall fall] \
+        "alterparam load = [lindex $loads 0]p" "reset" \
+        "tran 1p [ns $stop]" \
+        "let supply_power = -[volts 1] * i(vpower)" \
+        "meas tran energy integ supply_power from=[ns $from] to=[ns $to]" \
+        [echo cross energy energy]
+
+    # charge from the clock source over its four edges, and from the D source over its two
+    set first_data [expr {1 + 0.75 * $period}]
+    while {$first_data < $from} {
+        set first_data [expr {$first_data + $period}]
+    }
+    set second_data [expr {$first_data + $period}]
+    lappend lines \
+        "let clock_current = abs(i(vclock))" \
+        "meas tran clock_charge integ clock_current from=[ns $from] to=[ns $to]" \
+        "let capacitance = clock_charge / (4 * [volts 1])" \
+        [echo cross capacitance clock capacitance] \
+        "meas tran data_first integ i(vdata) from=[ns $first_data] to=[ns [expr {$first_data + 1}]]" \
+        "meas tran data_second integ i(vdata) from=[ns $second_data] to=[ns [expr {$second_data + 1}]]" \
+        "let capacitance = (abs(data_first) + abs(data_second)) / (2 * [volts 1])" \
+        [echo cross capacitance data capacitance]
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# the second simulation's figures against the tables, as {ok line} pairs
+proc ::lutrim::char::cross_compare {label measured expected kind} {
+    variable cross_tolerance
+    set share [dict get $cross_tolerance $kind]
+    if {$expected <= 0} {
+        return [list 0 [format "%-28s %10.4g  table %10.4g  (no positive table value)  OFF" $label $measured $expected]]
+    }
+    set off [expr {($measured - $expected) / $expected}]
+    set ok [expr {abs($off) <= $share}]
+    return [list $ok [format "%-28s %10.4g  table %10.4g  %+6.1f %%  (within %g %%)  %s" \
+        $label $measured $expected [expr {100 * $off}] [expr {100 * $share}] [expr {$ok ? "ok" : "OFF"}]]]
+}
+
+proc ::lutrim::char::cross_checks {results cross} {
+    variable cross_point
+    variable loads
+    variable vdd [dict get [corner tt] vdd]
+    lassign $cross_point i j
+    set checks {}
+    foreach edge {rise fall} {
+        lappend checks [cross_compare "delay $edge, slew $i, load $j" \
+            [result $cross cross delay $edge] [result $results delay $i $j cell_$edge] delay]
+    }
+    # the charge of two rising and two falling edges over four swings against the mean of rise and fall
+    foreach pin {clock data} {
+        set table [expr {([result $results pin $pin rise_capacitance] + [result $results pin $pin fall_capacitance]) / 2}]
+        lappend checks [cross_compare "capacitance $pin" [result $cross cross capacitance $pin] $table capacitance]
+    }
+    # one period pair holds one event of each kind at the lightest load
+    set parts [list \
+        [result $results delay $i 0 rise_power] [result $results delay $i 0 fall_power] \
+        [result $results clock $i 1 fall_power] [result $results clock $i 0 fall_power] \
+        [result $results data $i 0 rise_power] [result $results data $i 0 fall_power] \
+        [expr {[lindex $loads 0] * 1e-12 * $vdd * $vdd}]]
+    set sum 0.0
+    foreach part $parts {
+        set sum [expr {$sum + $part}]
+    }
+    lappend checks [cross_compare "energy of two periods" [result $cross cross energy] $sum energy]
+    return $checks
+}
+
+# datasheet rows of the row cells, from the results that the Liberty files hold
+
+proc ::lutrim::char::between {x x0 x1 y0 y1} {
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc ::lutrim::char::datasheet_row {cell corner results} {
+    variable loads
+    variable slews
+    variable vdd [dict get [corner $corner] vdd]
+    set i 1
+    # a fan-out of one is the D pin of the same cell, between the first two loads
+    set fanout [expr {1e12 * ([result $results pin data rise_capacitance] + [result $results pin data fall_capacitance]) / 2}]
+    set delays {}
+    foreach name {cell_rise cell_fall} {
+        lappend delays [between $fanout [lindex $loads 0] [lindex $loads 1] \
+            [result $results delay $i 0 $name] [result $results delay $i 1 $name]]
+    }
+    set standard [larger [result $results delay $i 1 cell_rise] [result $results delay $i 1 cell_fall]]
+    set setup [larger [result $results setup rise 0 0] [result $results setup fall 0 0]]
+    set hold [larger [result $results hold rise 0 0] [result $results hold fall 0 0]]
+    set toggle [expr {([result $results delay $i 0 rise_power] + [result $results delay $i 0 fall_power] \
+        + [result $results clock $i 1 fall_power] + [result $results clock $i 0 fall_power]) / 2}]
+    set idle [expr {([result $results clock $i 0 rise_power] + [result $results clock $i 0 fall_power] \
+        + [result $results clock $i 1 rise_power] + [result $results clock $i 1 fall_power]) / 2}]
+    set powers {}
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                lappend powers [result $results leakage $clock $data $stored power]
+            }
+        }
+    }
+    set powers [lsort -real $powers]
+    return [list $cell $corner [format %.2f [area $cell]] \
+        [format %.0f [expr {1e12 * [larger {*}$delays]}]] [format %.0f [expr {1e12 * $standard}]] \
+        [format %.0f [expr {1e12 * $setup}]] [format %.0f [expr {1e12 * $hold}]] \
+        [format %.1f [expr {1e15 * $toggle}]] [format %.1f [expr {1e15 * $idle}]] \
+        [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.0f [expr {1e9 * [lindex $powers end]}]]]
+}
+
+proc ::lutrim::char::datasheet {rows} {
+    set header {cell corner {area um2} {FO1 ps} {23.4 fF ps} {setup ps} {hold ps} {toggle fJ} {idle fJ} {leak min nW} {leak max nW}}
+    set widths {}
+    foreach index [indices $header] {
+        set width [string length [lindex $header $index]]
+        foreach row $rows {
+            set width [expr {max($width, [string length [lindex $row $index]])}]
+        }
+        lappend widths $width
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    set lines [list $rule]
+    foreach row [concat [list $header] $rows] {
+        lappend lines [string trimright [join [lmap value $row width $widths {format %-${width}s $value}] " "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    return [join $lines \n]\n
 }

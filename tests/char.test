@@ -242,5 +242,72 @@ test char-liberty-lost-state {a state whose operating point does not hold Q is m
         [string match {*operating point of CLK&!D&!Q does not hold Q*} $text]
 } -result {1 0}
 
+# the second simulation against the tables
+
+# cross results that equal the tables exactly, with changes (KEY FACTOR ...)
+proc cross {args} {
+    set results $::good
+    set cross [dict create]
+    dict set cross "cross delay rise" [dict get $results "delay 1 6 cell_rise"]
+    dict set cross "cross delay fall" [dict get $results "delay 1 6 cell_fall"]
+    foreach pin {clock data} {
+        dict set cross "cross capacitance $pin" [expr {([dict get $results "pin $pin rise_capacitance"] + [dict get $results "pin $pin fall_capacitance"]) / 2}]
+    }
+    set sum [expr {1e-15 * 1.2 * 1.2}]
+    foreach key {"delay 1 0 rise_power" "delay 1 0 fall_power" "clock 1 1 fall_power" "clock 1 0 fall_power" "data 1 0 rise_power" "data 1 0 fall_power"} {
+        set sum [expr {$sum + [dict get $results $key]}]
+    }
+    dict set cross "cross energy" $sum
+    foreach {key factor} $args {
+        dict set cross $key [expr {[dict get $cross $key] * $factor}]
+    }
+    return $cross
+}
+
+proc offs {cross} {
+    set lines {}
+    foreach check [::lutrim::char::cross_checks $::good $cross] {
+        lassign $check ok line
+        if {!$ok} {
+            lappend lines [lindex $line 0]
+        }
+    }
+    return $lines
+}
+
+test char-cross-equal {figures equal to the tables pass} -body {
+    offs [cross]
+} -result {}
+
+test char-cross-delay-limit {a delay 2.9 % high passes and 3.1 % high or low fails} -body {
+    list [offs [cross "cross delay rise" 1.029]] [offs [cross "cross delay rise" 1.031]] [offs [cross "cross delay fall" 0.969]]
+} -result {{} delay delay}
+
+test char-cross-swapped {rise and fall swapped both fail} -body {
+    set cross [cross]
+    set rise [dict get $cross "cross delay rise"]
+    dict set cross "cross delay rise" [dict get $cross "cross delay fall"]
+    dict set cross "cross delay fall" $rise
+    offs $cross
+} -result {delay delay}
+
+test char-cross-capacitance {a pin capacitance 9 % low passes and 11 % low or twice as high fails} -body {
+    list [offs [cross "cross capacitance data" 0.91]] [offs [cross "cross capacitance data" 0.89]] [offs [cross "cross capacitance clock" 2.0]]
+} -result {{} capacitance capacitance}
+
+test char-cross-energy {an energy of half or twice the tables' sum fails} -body {
+    list [offs [cross "cross energy" 0.5]] [offs [cross "cross energy" 2.0]] [offs [cross "cross energy" 1.09]]
+} -result {energy energy {}}
+
+test char-cross-no-table {a table value of zero is off, not a pass} -body {
+    lindex [::lutrim::char::cross_compare "delay rise" 1e-10 0.0 delay] 0
+} -result 0
+
+test char-cross-missing {a second simulation that printed no energy fails} -body {
+    set cross [cross]
+    dict unset cross "cross energy"
+    lindex [fails {::lutrim::char::cross_checks $good $cross}] 1
+} -result {characterisation printed no cross energy}
+
 file delete -force $scratch
 cleanupTests
