@@ -22,6 +22,7 @@ xload y y_n z z_n vcc 0 vbias vdd_cmos @cell@
 
 .control
 set noaskquit
+set num_threads=1
 
 * A low; each op starts a new plot, so the levels are kept in shell variables
 op

@@ -37,6 +37,7 @@ cfan_n y3_n 0 10f
 
 .control
 set noaskquit
+set num_threads=1
 
 * At 500 MHz the input is high from 0.5 to 1.5 ns, then low until 2.5 ns.
 tran 0.5p 2.6n

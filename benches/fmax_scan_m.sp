@@ -22,6 +22,7 @@ xload y y_n z z_n vcc 0 vbias vdd_cmos cml_buf_m
 
 .control
 set noaskquit
+set num_threads=1
 set f_pass = 0
 set f_try = 10e9
 set going = 1

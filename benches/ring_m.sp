@@ -47,6 +47,7 @@ c5n m5 0 10f
 
 .control
 set noaskquit
+set num_threads=1
 tran 0.2p 1.2n
 let v_1 = v(p1) - v(n1)
 meas tran t_first when v_1=0 rise=10

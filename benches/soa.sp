@@ -24,6 +24,7 @@ xload_h y_h yn_h z_h zn_h vcc 0 vbias vdd_cmos cml_buf_h
 
 .control
 set noaskquit
+set num_threads=1
 tran 0.5p 0.5n
 let vce_l_q1 = v(yn_l) - v(xl.tail)
 let vce_l_q2 = v(y_l) - v(xl.tail)

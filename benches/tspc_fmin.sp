@@ -27,6 +27,7 @@ xdut q clk d vdd 0 tspc_dff_1
 
 .control
 set noaskquit
+set num_threads=1
 let band = 0.1 * vdd
 set band = "$&band"
 

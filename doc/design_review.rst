@@ -178,7 +178,11 @@ adds is written into the pending row of the part that will carry it.
        data at a clock several times faster.
      - An ff, 1.32 V, 125 C corner for the TSPC cells, and the lowest clock
        frequency taken there for both stored values and both D levels.
-     - Not built yet. Pending with ``tspc_dff_1`` (issue 3).
+     - Built. signoff/tspc.toml has the fh corner of its limits (ff, 1.32 V,
+       125 C), and benches/tspc_fmin.sp finds the lowest clock frequency of
+       ``tspc_dff_1`` there by bisection on the clock period, for both D
+       levels. ``lutrim hand`` compares it with the hold time of the
+       floating node with the clock stopped.
    * - R2-6
      - No row bounds the 1.32 V limit on lv MOS devices. A ``cml2cmos`` gate
        driven from one follower sees 1.865 V at 2.625 V and 125 C on bcs,

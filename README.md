@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script, extracts it with `signoff extract`, and runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). It then prints why signoff/tspc.toml, signoff/cml_core.toml and signoff/demo.toml were not run where they were not, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless signoff's last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git).
+`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists and `signoff run signoff/tspc.toml` judges them with their Liberty. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git).
 
 signoff is a tool this project needs and does not contain. Only its verdict `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed, with its reason, in signoff/pending, which also names every part of the plan not built yet.
 
@@ -41,7 +41,9 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | benches | benches/cml_buf.sp and cml_buf_timing.sp (one template each for the three versions), soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load, fmax, power; VCE |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, the other rows pending |
-| other CML cells, TSPC cells, prescaler | | pending, see signoff/pending |
+| tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
+| TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
+| other CML cells, tspc_div2_1, routed counter, prescaler | | pending, see signoff/pending |
 
 ## Command line
 
@@ -55,11 +57,12 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim bench TEMPLATE CELL` | run as a signoff command bench: fill benches/TEMPLATE.sp for CELL, run ngspice in `$SIGNOFF_DIR`, print its log |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf table from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst); fails if an emitter carries more than 1 mA anywhere in the sweep |
+| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice, one ngspice session a corner; writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst, and fails if the second simulation at tt disagrees with the tables |
 | `bin/lutrim stages OUTPUT [STAGE=SECONDS ...]` | the time of each CI stage, from a saved signoff output |
-| `bin/lutrim verdict FILE` | exit status 0 only if saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
-The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`). An array of abutted cells names its parts in sizing/CELL.tcl and is drawn from their built views, so `build all` draws arrays last. Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
+The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`, or a drive number such as `_1` for the row cells). An array of abutted cells names its parts in sizing/CELL.tcl and is drawn from their built views, so `build all` draws arrays last. Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. The committed LEF, Liberty and Verilog of the row cells must equal the rebuilt ones, which signoff's rebuilt check compares. After a change that moves them, `make views` copies the rebuilt views over the committed ones. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
 
 ## Benches
 
