@@ -1,6 +1,6 @@
 * tspc_dff_1: rising-edge true-single-phase-clock D flip-flop with a static output
 * CLK is buffered by two inverters (ckb, ck) so that a slow clock edge never opens
-* the n and p stages at once; X, Y and QB are the three TSPC stages; Q is buffered.
+* the n and p stages at once. X, Y and QB are the three TSPC stages, and Q is buffered.
 .SUBCKT tspc_dff_1 Q CLK D VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * clock buffer
@@ -16,6 +16,8 @@ MN3 X D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP5 Y ck VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MN4 Y X b VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN5 b ck VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* weak keeper on Y while QB is low, so a clock stopped high never leaves Y floating between the rails
+MP8 Y QB VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 * stage 3: QB takes !Y while CK is high and holds while CK is low
 MP6 QB Y VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MN6 QB ck c VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1

@@ -14,7 +14,7 @@ module tspc_dff_1 (Q, CLK, D);
         stored <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.2521, 0.2440);
-        $setuphold(posedge CLK, D, -0.0242, 0.0798);
+        (posedge CLK => (Q +: D)) = (0.2606, 0.2589);
+        $setuphold(posedge CLK, D, -0.0103, 0.0975);
     endspecify
 endmodule

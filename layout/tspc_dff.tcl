@@ -78,14 +78,14 @@ proc row::finish {} {
 slice::run {
     slice::start
     set cell [dict get $slice::job cell]
-    row::begin $cell 6.72
+    row::begin $cell 7.20
 
     # The wiring below is drawn around these sizes, so another version needs its own.
     set drawn {
         mn1 {0.42 0.13} mn2 {0.74 0.13} mn3 {0.42 0.13} mn4 {0.74 0.13}
         mn5 {0.74 0.13} mn6 {0.42 0.13} mn7 {0.42 0.13} mn8 {0.74 0.13}
         mp1 {0.64 0.13} mp2 {1.12 0.13} mp3 {0.84 0.13} mp4 {0.84 0.13}
-        mp5 {0.42 0.13} mp6 {0.84 0.13} mp7 {1.12 0.13}
+        mp5 {0.42 0.13} mp6 {0.84 0.13} mp7 {1.12 0.13} mp8 {0.15 0.13}
     }
     dict for {role size} $drawn {
         foreach wanted $size given [slice::size $role] {
@@ -97,30 +97,37 @@ slice::run {
 
     # nMOS above VSS, pMOS hung from VDD; a role and its diffusion's left edge
     foreach {role x} {
-        mn1 0 mn2 0.85 mn3 1.87 mn5 2.72 mn4 3.23 mn6 4.25 mn7 4.76 mn8 5.61
+        mn1 0 mn2 0.85 mn3 1.87 mn5 3.02 mn4 3.53 mn6 4.73 mn7 5.24 mn8 6.09
     } {
         slice::place $role [expr {$x + $row::offset}] 0.48
     }
     foreach {role x} {
-        mp1 0 mp2 0.85 mp4 1.87 mp3 2.38 mp5 3.23 mp6 4.76 mp7 5.61
+        mp1 0 mp2 0.85 mp4 1.87 mp3 2.38 mp5 3.53 mp6 5.24 mp7 6.09
     } {
         slice::place $role [expr {$x + $row::offset}] [expr {3.28 - [lindex [dict get $drawn $role] 0]}]
     }
 
+    # The keeper shares Y with MP5. Its contacts sit in 0.30 um pads, which hang lower
+    # than the top of MP5 so that the two contacts coincide. It stays within 0.36 um of
+    # MP6 to keep their pSD in one piece.
+    slice::place mp8 [expr {4.04 + $row::offset}] 2.92
+
     # Neighbours that share a supply are 0.04 um apart, so that their contacts keep
-    # their spacing, and the gap is filled with diffusion.
+    # their spacing, and the gap is filled with diffusion. Stage 2 sits 0.34 um from
+    # stage 1 to make room for D on a Metal2 track. Any wider, and the pSD of MP3 and
+    # MP5 would no longer overlap.
     row::rect ndiff 0.81 0.48 0.85 0.90
-    row::rect ndiff 2.68 0.48 2.72 0.90
-    row::rect ndiff 5.57 0.48 5.61 0.90
+    row::rect ndiff 2.68 0.48 3.02 0.90
+    row::rect ndiff 6.05 0.48 6.09 0.90
     row::rect pdiff 0.81 2.64 0.85 3.28
-    row::rect pdiff 3.19 2.86 3.23 3.28
-    row::rect pdiff 5.57 2.44 5.61 3.28
+    row::rect pdiff 3.19 2.86 3.53 3.28
+    row::rect pdiff 6.05 2.44 6.09 3.28
 
     # supplies
-    foreach {x1 x2} {0.58 1.08 2.45 2.95 5.34 5.84} {
+    foreach {x1 x2} {0.58 1.08 2.45 3.25 5.82 6.32} {
         row::rect m1 $x1 0 $x2 0.90
     }
-    foreach {x1 x2 y} {0.58 1.08 2.64 2.96 3.46 2.86 5.34 5.84 2.44} {
+    foreach {x1 x2 y} {0.58 1.08 2.64 2.96 3.76 2.86 4.51 5.01 2.86 5.82 6.32 2.44} {
         row::rect m1 $x1 $y $x2 $row::height
     }
 
@@ -145,7 +152,7 @@ slice::run {
     row::contact 2.45 1.16 h
     row::rect poly 2.21 1.30 2.85 1.43
     row::rect poly 2.72 1.30 2.85 2.36
-    row::rect m1 2.28 1.08 2.61 1.355
+    row::rect m1 2.28 1.08 2.91 1.355
     row::rect poly 2.21 1.98 2.34 2.36
     row::rect poly 2.21 1.98 2.38 2.28
     row::contact 2.38 2.13 v
@@ -153,57 +160,64 @@ slice::run {
     row::rect m1 2.28 1.875 2.515 2.26
 
     # second stage: ck on MN5 and MP5, X on MN4
-    row::rect poly 3.06 1.30 3.19 1.68
-    row::contact 3.18 1.53 h
-    row::via 3.18 1.53 h
-    row::rect m1 3.035 1.40 3.40 1.70
-    row::rect m1 2.10 1.535 2.855 1.695
-    row::rect m1 2.695 1.535 2.855 2.09
-    row::rect m1 2.695 1.93 3.60 2.09
-    row::rect poly 3.57 1.30 3.70 2.16
-    row::rect poly 3.52 1.86 3.70 2.16
-    row::contact 3.52 2.01 v
-    row::rect poly 3.57 2.35 3.70 2.78
-    row::rect poly 3.52 2.35 3.70 2.65
-    row::contact 3.52 2.50 v
-    row::via 3.525 2.50 v
-    row::rect m1 3.30 2.32 3.63 2.68
-    row::rect m1 3.81 1.22 3.97 2.86
-    row::via 3.89 3.00 v
+    row::rect poly 3.36 1.30 3.49 1.68
+    row::contact 3.48 1.53 h
+    row::via 3.48 1.53 h
+    row::rect m1 3.335 1.40 3.70 1.70
+    row::rect m1 2.10 1.535 3.155 1.695
+    row::rect m1 2.995 1.535 3.155 2.09
+    row::rect m1 2.995 1.93 3.90 2.09
+    row::rect poly 3.87 1.30 4.00 2.16
+    row::rect poly 3.82 1.86 4.00 2.16
+    row::contact 3.82 2.01 v
+    row::rect poly 3.87 2.35 4.00 2.78
+    row::rect poly 3.82 2.35 4.00 2.65
+    row::contact 3.82 2.50 v
+    row::via 3.825 2.50 v
+    row::rect m1 3.60 2.32 3.93 2.68
+    row::rect m1 4.11 1.22 4.27 2.86
+    row::via 4.19 3.00 v
 
     # third stage and output
-    row::rect m1 4.76 0.48 5.06 0.90
-    row::rect m1 4.32 0.90 4.48 1.24
-    row::rect m1 4.32 1.08 4.99 1.24
-    row::rect m1 4.83 1.08 4.99 2.44
-    row::rect poly 4.59 0.98 4.72 1.73
-    row::rect poly 4.545 1.43 4.72 1.73
-    row::contact 4.545 1.58 v
-    row::via 4.545 1.58 v
-    row::rect m1 4.36 1.435 4.65 1.78
-    row::rect poly 5.10 0.98 5.23 2.36
-    row::rect poly 5.10 1.78 5.38 2.08
-    row::contact 5.38 1.93 v
-    row::via 5.38 1.93 v
-    row::rect m1 5.17 1.785 5.485 2.20
-    row::rect m1 4.83 1.40 5.96 1.56
-    row::rect poly 5.95 1.30 6.08 2.08
-    row::rect poly 5.83 1.33 6.08 1.63
-    row::contact 5.83 1.48 h
-    row::rect m1 6.19 1.22 6.40 2.16
+    row::rect m1 5.24 0.48 5.54 0.90
+    row::rect m1 4.80 0.90 4.96 1.24
+    row::rect m1 4.80 1.08 5.47 1.24
+    row::rect m1 5.31 1.08 5.47 2.44
+    row::rect poly 5.07 0.98 5.20 1.73
+    row::rect poly 5.025 1.43 5.20 1.73
+    row::contact 5.025 1.58 v
+    row::via 5.025 1.58 v
+    row::rect m1 4.84 1.435 5.13 1.78
+    row::rect poly 5.58 0.98 5.71 2.36
+    row::rect poly 5.58 1.78 5.86 2.08
+    row::contact 5.86 1.93 v
+    row::via 5.86 1.93 v
+    row::rect m1 5.65 1.785 5.965 2.20
+    row::rect m1 5.31 1.40 6.44 1.56
+    row::rect poly 6.43 1.30 6.56 2.08
+    row::rect poly 6.31 1.33 6.56 1.63
+    row::contact 6.31 1.48 h
+    row::rect m1 6.67 1.22 6.88 2.16
+    row::rect m1 6.42 1.74 6.88 1.98
+
+    # keeper gate
+    row::rect poly 4.41 1.95 4.54 2.92
+    row::contact 4.54 2.10 v
+    row::rect m1 4.46 2.02 5.47 2.18
 
     # ck and Y on Metal2
-    row::rect m2 1.41 2.015 4.655 2.215
-    row::rect m2 3.08 1.385 3.28 2.215
-    row::rect m2 3.425 2.015 3.625 2.645
-    row::rect m2 4.445 1.435 4.645 2.215
-    row::rect m2 3.79 2.90 5.48 3.10
-    row::rect m2 5.28 1.785 5.48 3.10
+    row::rect m2 1.41 2.015 5.135 2.215
+    row::rect m2 3.38 1.385 3.58 2.215
+    row::rect m2 3.725 2.015 3.925 2.645
+    row::rect m2 4.925 1.435 5.125 2.215
+    row::rect m2 4.09 2.90 5.96 3.10
+    row::rect m2 5.76 1.785 5.96 3.10
 
-    # pins
-    slice::pin Q 1 m1 [expr {6.19 + $row::offset}] 1.22 [expr {6.40 + $row::offset}] 2.16 output signal
+    # D and Q each cover a Metal2 track (2.88 and 6.72 um from the cell's edge), so that
+    # a router can drop a Via1 on them.
+    slice::pin Q 1 m1 [expr {6.42 + $row::offset}] 1.74 [expr {6.88 + $row::offset}] 1.98 output signal
     slice::pin CLK 2 m1 [expr {0.48 + $row::offset}] 1.40 [expr {1.225 + $row::offset}] 1.62 input signal
-    slice::pin D 3 m1 [expr {2.28 + $row::offset}] 1.08 [expr {2.61 + $row::offset}] 1.355 input signal
+    slice::pin D 3 m1 [expr {2.28 + $row::offset}] 1.08 [expr {2.91 + $row::offset}] 1.355 input signal
     slice::pin VDD 4 m1 0 [expr {$row::height - 0.22}] $row::width [expr {$row::height + 0.22}] inout power
     slice::pin VSS 5 m1 0 -0.22 $row::width 0.22 inout ground
 

@@ -146,6 +146,14 @@ test char-unknown-cell {a cell with no characterisation kind fails} -body {
     lindex [fails {::lutrim::char::kind tspc_nand2_1}] 1
 } -match glob -result {no characterisation kind for tspc_nand2_1*}
 
+test char-judge {a try works only with Q within 10 % of VDD of the value wanted, 1.08 and 0.12 V at tt} -body {
+    set ::lutrim::char::vdd 1.2
+    set lines [::lutrim::char::constraint_runs]
+    list [expr {[llength [lsearch -all $lines "*if output_now >= 1.08"]] > 0}] \
+        [expr {[llength [lsearch -all $lines "*if output_now <= 0.12"]] > 0}] \
+        [llength [lsearch -all -regexp $lines {output_now [<>]= (?!1\.08$|0\.12$)}]]
+} -result {1 1 0}
+
 test char-ramp {a ramp lasts the 20 to 80 % slew over 0.6} -body {
     format %.4f [::lutrim::char::ramp 0.3]
 } -result 0.5000
