@@ -210,3 +210,144 @@ stage is driven by an equally loaded stage, so its input edge is slower.
 
 Not measured yet: the supply ripple of a chain (pending with ``cml_div2_m``)
 and mismatch.
+
+tspc_dff_1
+==========
+
+``tspc_dff_1`` is a rising-edge D flip-flop in true single-phase clock logic,
+drawn as a row cell on the kit's CoreSite with VDD and VSS rails on Metal1 as the
+kit's own cells draw them. CLK passes through two inverters (``ckb``, ``ck``), so
+that a slow clock edge never opens the p and n stages at the same time. Node
+``X`` follows the inverse of D while ``ck`` is low, ``Y`` is precharged high while
+``ck`` is low and evaluates on its rising edge, and ``QB`` takes the inverse of
+``Y`` while ``ck`` is high. An inverter drives Q, so the output is static. A weak
+pMOS (``MP8``, 0.15/0.13 um) holds ``Y`` high while ``QB`` is low, because with the
+clock stopped high and D high ``Y`` would otherwise settle between the rails and
+draw current through the third stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - D at the last rising edge of CLK
+
+The transistors come from the kit's generators, with sizes in
+``sizing/tspc_dff.tcl`` and the hand-written schematic ``cells/tspc_dff_1.cdl``.
+
+Characterisation
+----------------
+
+``bin/lutrim char all`` simulates the netlist that ``signoff extract`` writes, in
+one ngspice session for each corner, and writes
+``lib/lutrim_tspc_typ_1p20V_25C.lib`` (tt, 1.2 V, 25 C) and
+``lib/lutrim_tspc_slow_1p08V_125C.lib`` (ss, 1.08 V, 125 C). Inputs are straight
+ramps from rail to rail. Delays are taken at 50 % of VDD and slews between 20 and
+80 %, as in the kit's Liberty, and the tables use the kit's own flip-flop grid:
+seven clock slews from 18.6 ps to 2.51 ns by seven loads from 1 fF to 300 fF,
+and four by four slews for setup and hold.
+
+Setup and hold come from a search that halves the offset between the D and CLK
+edges twelve times between -1.5 and 1.5 ns. A try works when Q, 1 ns after the
+later edge has ended, lies within 10 % of VDD of the value wanted. Hold starts
+from the opposite stored value, because a Q that must change needs the longer
+hold. Energies are drawn from VDD, less leakage and the load's C V^2 where VDD
+charges it. Leakage is the supply power at the DC operating point of each state
+of CLK, D and Q, which is where a stopped clock leaves the cell. With the clock
+low that point does not hold Q = 1, and the Liberty marks those states.
+
+The Verilog model ``cells/tspc_dff_1.v`` is written from the typical tables. Its
+clock-to-Q delays are taken at a clock slew of 96.6 ps and 23.4 fF, and its setup
+and hold at the fastest slews, each the larger of the two D edges.
+
+Figures
+-------
+
+From ``bin/lutrim char all`` in the CI run of commit 37f1399 (.ci/run on a clean clone, 8 cores). FO1 is the
+slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
+``tspc_dff_1`` as load, and the next column the same at 23.4 fF. Setup and hold
+are the larger of the two D edges at the fastest slews. Toggle is the energy of
+one clock period in which Q changes, idle that of a period in which it does not,
+both at 1 fF. Leakage is the least and greatest of the eight states. The kit's
+``sg13g2_dfrbp_1`` (with reset and Q_N) is 52.62 um^2 in its own LEF, so
+``tspc_dff_1`` takes about half its area. The comparison of both cells after
+extraction comes with the routed counter.
+
+========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
+cell       corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW
+========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
+tspc_dff_1 tt     27.22    208    261        -10      98      29.0      22.0    0.23        6.32
+tspc_dff_1 ss     27.22    310    399        -15      153     23.2      17.7    1.20        1.80
+========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
+
+The lowest clock frequency at which the cell still holds both stored values for
+both D levels, on the fh corner (ff, 1.32 V, 125 C) of ``signoff/tspc.toml``, is
+@FMINFH@ MHz (``benches/tspc_fmin.sp``, a stretch row). The bench stores each value,
+moves D to either level 0.5 ns later and runs one clock period of equal high and
+low phases. Q must keep the stored value until the next rising edge and then take
+D. Leakage of the nodes that float in each phase sets the figure, so a clock
+stopped for longer than half such a period loses the stored value.
+``signoff sim signoff/tspc.toml tspc_fmin`` at the same commit gives 5.1 kHz at
+tt and 45.8 kHz at ss.
+
+Cross-checks
+------------
+
+``lutrim char`` runs a second simulation at tt that shares no source, window or
+time step with the tables: a free-running clock at 6 ns with D toggling every
+period. Its figures must lie within the stated share of the tables, or the
+command fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tables
+     - Second simulation
+     - Allowed
+     - Off
+   * - clock-to-Q rise, 96.6 ps, 300 fF
+     - 1023 ps
+     - 1023 ps
+     - 3 %
+     - 0.0 %
+   * - clock-to-Q fall, 96.6 ps, 300 fF
+     - 866 ps
+     - 866 ps
+     - 3 %
+     - 0.0 %
+   * - CLK capacitance, charge over four swings
+     - 2.535 fF
+     - 2.540 fF
+     - 10 %
+     - +0.2 %
+   * - D capacitance, charge over two swings
+     - 2.616 fF
+     - 2.633 fF
+     - 10 %
+     - +0.7 %
+   * - energy of two periods at 1 fF, sum of the six events and the load's C V^2
+     - 65.4 fJ
+     - 66.2 fJ
+     - 10 %
+     - +1.1 %
+
+At 300 fF the rising edge is 18 % slower than the falling one, so a swap of
+the two edges lies far outside 3 %.
+
+``lutrim hand`` compares the lowest clock frequency with the hold time of the
+floating node in one long run with the clock stopped, converted as one over
+twice the hold time (20 %): 1.535 MHz against 1.507 MHz, +1.9 %.
+
+signoff's arcs check simulates the same netlist again at one grid point of each
+table, the pin capacitances, the energies, three leakage states and each setup
+and hold, and passed every item of ``tspc_dff_1`` at tt and ss in the same run.

@@ -1120,7 +1120,7 @@ proc ::lutrim::char::datasheet_row {cell corner results} {
         [format %.0f [expr {1e12 * [larger {*}$delays]}]] [format %.0f [expr {1e12 * $standard}]] \
         [format %.0f [expr {1e12 * $setup}]] [format %.0f [expr {1e12 * $hold}]] \
         [format %.1f [expr {1e15 * $toggle}]] [format %.1f [expr {1e15 * $idle}]] \
-        [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.0f [expr {1e9 * [lindex $powers end]}]]]
+        [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.2f [expr {1e9 * [lindex $powers end]}]]]
 }
 
 proc ::lutrim::char::datasheet {rows} {
