@@ -272,7 +272,7 @@ and hold at the fastest slews, each the larger of the two D edges.
 Figures
 -------
 
-From ``bin/lutrim char all`` in the CI run of commit 37f1399 (.ci/run on a clean clone, 8 cores). FO1 is the
+From ``bin/lutrim char all`` in the CI run of commit 6f47748 (.ci/run on a clean clone, 8 cores). FO1 is the
 slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
 ``tspc_dff_1`` as load, and the next column the same at 23.4 fF. Setup and hold
 are the larger of the two D edges at the fastest slews. Toggle is the energy of
@@ -291,7 +291,7 @@ tspc_dff_1 ss     27.22    310    399        -15      153     23.2      17.7    
 
 The lowest clock frequency at which the cell still holds both stored values for
 both D levels, on the fh corner (ff, 1.32 V, 125 C) of ``signoff/tspc.toml``, is
-@FMINFH@ MHz (``benches/tspc_fmin.sp``, a stretch row). The bench stores each value,
+1.72 MHz (``benches/tspc_fmin.sp``, a stretch row). The bench stores each value,
 moves D to either level 0.5 ns later and runs one clock period of equal high and
 low phases. Q must keep the stored value until the next rising edge and then take
 D. Leakage of the nodes that float in each phase sets the figure, so a clock
@@ -346,7 +346,7 @@ the two edges lies far outside 3 %.
 
 ``lutrim hand`` compares the lowest clock frequency with the hold time of the
 floating node in one long run with the clock stopped, converted as one over
-twice the hold time (20 %): 1.535 MHz against 1.507 MHz, +1.9 %.
+twice the hold time (20 %): 1.723 MHz against 1.684 MHz, +2.3 %.
 
 signoff's arcs check simulates the same netlist again at one grid point of each
 table, the pin capacitances, the energies, three leakage states and each setup

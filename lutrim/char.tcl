@@ -113,18 +113,16 @@ proc ::lutrim::char::ramp {slew} {
     return [expr {$slew / ($slew_high - $slew_low)}]
 }
 
-# the deck's fixed part: models, the cell, supplies, sources and the load
-proc ::lutrim::char::circuit {cell netlist corner} {
+# the cell's ports in netlist order, each named by its role
+proc ::lutrim::char::nodes {cell netlist} {
     set kind [kind $cell]
-    set settings [corner $corner]
-    set ports [ports $netlist $cell]
     set roles [dict create]
     dict for {role pin} $kind {
         if {$role ne "kind"} {
             dict set roles $pin $role
         }
     }
-    set nodes [lmap port $ports {
+    set nodes [lmap port [ports $netlist $cell] {
         if {![dict exists $roles $port]} {
             ::lutrim::fail "port $port of $cell has no role in its characterisation kind"
         }
@@ -135,7 +133,13 @@ proc ::lutrim::char::circuit {cell netlist corner} {
             ::lutrim::fail "$cell has no $role port in [::lutrim::relative $netlist]"
         }
     }
+    return $nodes
+}
 
+# the deck's fixed part: models, the cell, supplies, sources and the load
+proc ::lutrim::char::circuit {cell netlist corner} {
+    set settings [corner $corner]
+    set nodes [nodes $cell $netlist]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     set lines [list \
         [format "* run at %s, %s v, %s c: characterisation of %s" [dict get $settings process] \
@@ -219,10 +223,31 @@ proc ::lutrim::char::delay_runs {} {
     return $lines
 }
 
+# Energy of an input's rising edge at first and falling edge at second, and at the slew of
+# pin capacitance also the charge its source gives over each edge.
+proc ::lutrim::char::edge_pair_measures {pin i level first second stop ramp} {
+    variable pin_slew
+    set measures [concat [window_measures ${pin}_rise $first $second] [window_measures ${pin}_fall $second $stop]]
+    lappend measures \
+        "let ${pin}_rise_power = ${pin}_rise_energy - ${pin}_rise_leak * [ns [expr {$second - $first}]]" \
+        "let ${pin}_fall_power = ${pin}_fall_energy - ${pin}_fall_leak * [ns [expr {$stop - $second}]]" \
+        [echo $pin $i $level rise_power ${pin}_rise_power] \
+        [echo $pin $i $level fall_power ${pin}_fall_power]
+    if {$i == $pin_slew && $level == 0} {
+        lappend measures \
+            "meas tran ${pin}_rise_charge integ i(v$pin) from=[ns $first] to=[ns [expr {$first + $ramp + 0.3}]]" \
+            "meas tran ${pin}_fall_charge integ i(v$pin) from=[ns $second] to=[ns [expr {$second + $ramp + 0.3}]]" \
+            "let rise_capacitance = -${pin}_rise_charge / [volts 1]" \
+            "let fall_capacitance = ${pin}_fall_charge / [volts 1]" \
+            [echo pin $pin rise_capacitance rise_capacitance] \
+            [echo pin $pin fall_capacitance fall_capacitance]
+    }
+    return $measures
+}
+
 # clock edges that leave Q as it is, with D and Q both low or both high
 proc ::lutrim::char::clock_runs {} {
     variable slews
-    variable pin_slew
     set lines {}
     set i 0
     foreach slew $slews {
@@ -232,21 +257,7 @@ proc ::lutrim::char::clock_runs {} {
             set a2 [expr {$a1 + $rc + 1.0}]
             set stop [expr {$a2 + $rc + 1.0}]
             set settings [dict create d0 $level d1 $level d2 $level a1 $a1 a2 $a2 rc $rc]
-            set measures [concat [window_measures clock_rise $a1 $a2] [window_measures clock_fall $a2 $stop]]
-            lappend measures \
-                "let clock_rise_power = clock_rise_energy - clock_rise_leak * [ns [expr {$a2 - $a1}]]" \
-                "let clock_fall_power = clock_fall_energy - clock_fall_leak * [ns [expr {$stop - $a2}]]" \
-                [echo clock $i $level rise_power clock_rise_power] \
-                [echo clock $i $level fall_power clock_fall_power]
-            if {$i == $pin_slew && $level == 0} {
-                lappend measures \
-                    "meas tran clock_rise_charge integ i(vclock) from=[ns $a1] to=[ns [expr {$a1 + $rc + 0.3}]]" \
-                    "meas tran clock_fall_charge integ i(vclock) from=[ns $a2] to=[ns [expr {$a2 + $rc + 0.3}]]" \
-                    "let rise_capacitance = -clock_rise_charge / [volts 1]" \
-                    "let fall_capacitance = clock_fall_charge / [volts 1]" \
-                    [echo pin clock rise_capacitance rise_capacitance] \
-                    [echo pin clock fall_capacitance fall_capacitance]
-            }
+            set measures [edge_pair_measures clock $i $level $a1 $a2 $stop $rc]
             lappend lines {*}[run_lines $settings $stop $measures]
         }
         incr i
@@ -257,7 +268,6 @@ proc ::lutrim::char::clock_runs {} {
 # D edges with the clock held low, and held high after it captured a 0
 proc ::lutrim::char::data_runs {} {
     variable slews
-    variable pin_slew
     set lines {}
     set i 0
     foreach slew $slews {
@@ -270,21 +280,7 @@ proc ::lutrim::char::data_runs {} {
             if {$level} {
                 dict set settings a1 0.9
             }
-            set measures [concat [window_measures data_rise $b1 $b2] [window_measures data_fall $b2 $stop]]
-            lappend measures \
-                "let data_rise_power = data_rise_energy - data_rise_leak * [ns [expr {$b2 - $b1}]]" \
-                "let data_fall_power = data_fall_energy - data_fall_leak * [ns [expr {$stop - $b2}]]" \
-                [echo data $i $level rise_power data_rise_power] \
-                [echo data $i $level fall_power data_fall_power]
-            if {$i == $pin_slew && $level == 0} {
-                lappend measures \
-                    "meas tran data_rise_charge integ i(vdata) from=[ns $b1] to=[ns [expr {$b1 + $rd + 0.3}]]" \
-                    "meas tran data_fall_charge integ i(vdata) from=[ns $b2] to=[ns [expr {$b2 + $rd + 0.3}]]" \
-                    "let rise_capacitance = -data_rise_charge / [volts 1]" \
-                    "let fall_capacitance = data_fall_charge / [volts 1]" \
-                    [echo pin data rise_capacitance rise_capacitance] \
-                    [echo pin data fall_capacitance fall_capacitance]
-            }
+            set measures [edge_pair_measures data $i $level $b1 $b2 $stop $rd]
             lappend lines {*}[run_lines $settings $stop $measures]
         }
         incr i
@@ -972,20 +968,7 @@ proc ::lutrim::char::cross_deck {cell netlist} {
     variable cross_period
     variable vdd [dict get [corner tt] vdd]
     set settings [corner tt]
-    set kind [kind $cell]
-    set ports [ports $netlist $cell]
-    set nodes [lmap port $ports {
-        set role ""
-        dict for {key pin} $kind {
-            if {$pin eq $port && $key ne "kind"} {
-                set role $key
-            }
-        }
-        if {$role eq ""} {
-            ::lutrim::fail "port $port of $cell has no role in its characterisation kind"
-        }
-        set role
-    }]
+    set nodes [nodes $cell $netlist]
     lassign $cross_point i j
     set edge [ns [ramp [lindex $slews $i]]]
     set period $cross_period
