@@ -262,8 +262,9 @@ later edge has ended, lies within 10 % of VDD of the value wanted. Hold starts
 from the opposite stored value, because a Q that must change needs the longer
 hold. Energies are drawn from VDD, less leakage and the load's C V^2 where VDD
 charges it. Leakage is the supply power at the DC operating point of each state
-of CLK, D and Q, which is where a stopped clock leaves the cell. With the clock
-low that point does not hold Q = 1, and the Liberty marks those states.
+of CLK, D and Q, which is where a stopped clock leaves the cell. In four of the
+eight states that point does not hold Q (Q = 1 with the clock low, and Q unlike D
+with the clock high), and the Liberty marks them.
 
 The Verilog model ``cells/tspc_dff_1.v`` is written from the typical tables. Its
 clock-to-Q delays are taken at a clock slew of 96.6 ps and 23.4 fF, and its setup
@@ -272,13 +273,13 @@ and hold at the fastest slews, each the larger of the two D edges.
 Figures
 -------
 
-From ``bin/lutrim char all`` in the CI run of commit 6f47748 (.ci/run on a clean clone, 8 cores). FO1 is the
-slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
+From ``bin/lutrim char all`` in the CI run of commit 6f47748 (.ci/run on a clean
+clone, 8 cores). FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
 ``tspc_dff_1`` as load, and the next column the same at 23.4 fF. Setup and hold
 are the larger of the two D edges at the fastest slews. Toggle is the energy of
 one clock period in which Q changes, idle that of a period in which it does not,
 both at 1 fF. Leakage is the least and greatest of the eight states. The kit's
-``sg13g2_dfrbp_1`` (with reset and Q_N) is 52.62 um^2 in its own LEF, so
+``sg13g2_dfrbp_1`` (with reset and Q_N) is 13.92 by 3.78 um in its LEF, so
 ``tspc_dff_1`` takes about half its area. The comparison of both cells after
 extraction comes with the routed counter.
 
@@ -299,12 +300,12 @@ stopped for longer than half such a period loses the stored value.
 ``signoff sim signoff/tspc.toml tspc_fmin`` at the same commit gives 5.1 kHz at
 tt and 45.8 kHz at ss.
 
-Cross-checks
-------------
+Second simulations
+------------------
 
 ``lutrim char`` runs a second simulation at tt that shares no source, window or
-time step with the tables: a free-running clock at 6 ns with D toggling every
-period. Its figures must lie within the stated share of the tables, or the
+time step with the tables: a free-running clock with a period of 6 ns and D
+toggling every period. Its figures must lie within the stated share of the tables, or the
 command fails.
 
 .. list-table::

@@ -31,11 +31,12 @@ namespace eval ::lutrim::char {
     variable guess_halvings 7
     # time after the later edge at which Q is judged, ns
     variable judge_after 1.0
-    # slew and load of the Verilog specify delays: index 2 of each axis
+    # slew and load of the Verilog specify delays: the second entry of each axis
     variable specify_point {1 1}
-    # largest time step of every transient, ps; 1 ps moves no delay by more than 0.5 ps
+    # Largest time step of every transient, ps. Against 1 ps at three grid points of the
+    # schematic, 10 ps moved delays and slews by at most 0.3 ps and 20 ps by at most 0.6 ps,
+    # which is close enough for tries that only judge Q.
     variable step_ps 10
-    # constraint tries only judge Q, and 20 ps moves no delay by more than 0.6 ps
     variable constraint_step_ps 20
     # pin capacitance and input energy are taken at this slew index
     variable pin_slew 1
