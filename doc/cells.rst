@@ -257,7 +257,9 @@ seven clock slews from 18.6 ps to 2.51 ns by seven loads from 1 fF to 300 fF,
 and four by four slews for setup and hold.
 
 Setup and hold come from a search that halves the offset between the D and CLK
-edges twelve times between -1.5 and 1.5 ns. A try works when Q, 1 ns after the
+edges twelve times between -1.5 and 1.5 ns. Hold is first searched seven times
+between 30 ps below and 50 ps above minus the setup of the same edge, and over the
+whole span only where that narrow one does not hold the change. A try works when Q, 1 ns after the
 later edge has ended, lies within 10 % of VDD of the value wanted. Hold starts
 from the opposite stored value, because a Q that must change needs the longer
 hold. Energies are drawn from VDD, less leakage and the load's C V^2 where VDD

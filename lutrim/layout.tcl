@@ -49,7 +49,7 @@ proc ::lutrim::layout::devices {sizes} {
                     error "layout: $key $what $number is below the kit minimum of $minimum um"
                 }
             }
-            set name ${type}mos_w[string map {. p} [format %g $width]]_l[string map {. p} [format %g $length]]
+            set name ${type}mos_w[number $width]_l[number $length]
             dict set devices $key [list $name ${type}mos w=[format %.3fu $width] l=[format %.3fu $length]]
         } elseif {$key eq "nx"} {
             if {![string is integer -strict $value] || $value < 1 || $value > 10} {
