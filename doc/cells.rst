@@ -282,8 +282,8 @@ are the larger of the two D edges at the fastest slews. Toggle is the energy of
 one clock period in which Q changes, idle that of a period in which it does not,
 both at 1 fF. Leakage is the least and greatest of the eight states. The kit's
 ``sg13g2_dfrbp_1`` (with reset and Q_N) is 13.92 by 3.78 um in its LEF, so
-``tspc_dff_1`` takes about half its area. The comparison of both cells after
-extraction comes with the routed counter.
+``tspc_dff_1`` takes about half its area. Both cells are compared after
+extraction, on one testbench, in *tspc_dff_1 against the kit's sg13g2_dfrbp_1*.
 
 ========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
 cell       corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW
@@ -354,3 +354,100 @@ twice the hold time (20 %): 1.723 MHz against 1.684 MHz, +2.3 %.
 signoff's arcs check simulates the same netlist again at one grid point of each
 table, the pin capacitances, the energies, three leakage states and each setup
 and hold, and passed every item of ``tspc_dff_1`` at tt and ss in the same run.
+
+tspc_counter
+============
+
+``tspc_counter`` is the pulse-swallow counter of the demonstrator, placed and
+routed as a block of its own so that the TSPC sign-off does not wait for the CML
+prescaler (design review DR-1). It is clocked by the prescaler's output and
+divides by N = 2P + S, where P = N[4:1] is the program count and S = N[0] the
+swallow count. With prescaler moduli of 2 and 3 every N is reached with S at 0 or
+1, so the swallow counter is one flip-flop: it holds MC high for the first
+prescaler cycle of each output period, which then lasts three input periods
+instead of two. The source is ``flow/counter/tspc_counter.v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - prescaler output, rising edges counted
+   * - N[4:0]
+     - input
+     - division value; codes 4 to 31 divide by 4 to 31, codes 0 and 1 by 32 and 33; codes 2 and 3 are outside the range and leave FOUT high
+   * - MC
+     - output
+     - modulus control of the prescaler, high for one count in each output period when N is odd
+   * - FOUT
+     - output
+     - one clock period high in every N input periods of the prescaler
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground, on straps of TopMetal1
+
+The program counter is a ring of 16 ``tspc_dff_1`` that one token walks down. The
+token enters at position P - 1 (P = 0 counts as 16) and reloads the ring when it
+reaches position 0. The reload select drives every position, so position 0 has
+four copies and four complement copies, each pair driving four positions, and
+every position selects between the reload and the shift with two levels of kit
+NAND2 gates. These gates are instantiated in the source, because synthesis
+otherwise merged the static decode of N into the select path, which cost about
+80 ps in the flow's timing. A complement copy takes the inverse of its partner's
+next state from one AOI gate on the same inputs, so the two never agree, and
+position 1 has a second flip-flop that feeds the complement copies. A 1 shifts in at the top of the ring, so an empty ring fills
+and reloads within 16 clocks and the counter starts without a reset. The
+division value is taken as static: a new value takes effect at the first reload
+that its decode reaches in time, and the period in between may lie between the
+old and the new length.
+
+The block holds 26 ``tspc_dff_1`` and 94 kit cells (1428 um2 of cells in a
+core of 55 % utilisation). ``flow/counter/config.mk``
+runs OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with the committed
+LEF and Liberty of ``tspc_dff_1`` and its GDS from ``build/gds``. The block has
+its own power grid (``flow/counter/pdn.tcl``): Metal1 rails and TopMetal1
+straps without a ring. The clock tree uses ``sg13g2_buf_16``, the ports are not
+buffered, and the flow's timing repair after clock-tree synthesis and global
+routing is skipped, because its rebuffering of the select nets made them slower
+in the flow's own timing. The prescaler samples MC two input periods after its
+output edge, one clock period at the divide-by-2 modulus, so MC comes straight
+from a flip-flop.
+
+Checks
+------
+
+signoff's routed check on ``signoff/tspc.toml`` reads the block's ODB and GDS,
+finds ``tspc_dff_1`` in it as drawn, and passes the kit's DRC deck and LVS. Its
+item for ``tspc_div2_1`` stays open until that cell is drawn.
+
+``bin/lutrim counter logic`` simulates the routed gate-level netlist in Icarus
+Verilog with the kit's cell models and the generated model of ``tspc_dff_1``,
+every flip-flop starting from a value of a fixed random sequence, behind the same
+ideal prescaler at 1 GHz. It steps N from 33 down to 4, each value for two output
+periods, and fails unless every second period has exactly N input periods.
+
+``bin/lutrim counter extract`` extracts the routed GDS flat in Magic with wiring
+capacitance and no resistance, and ``benches/tspc_counter.sp`` runs on that
+netlist through ``bin/lutrim counter bench``, a command bench of
+``signoff/tspc.toml``. The prescaler is an ideal 2/3 divider of XSPICE gates: MC
+is sampled at the input edge two input periods after the divider's rising
+output, and a high MC adds one input period. Its output drives CLK with 40 ps
+ramps. After a start-up of 50 input periods the division value steps down by one
+on every falling FOUT, each value held for two output periods, and only the
+second period of each value is judged. A period is right when it spans exactly N
+input periods, within a quarter period. The sweep from 33 down to 4 runs at the
+design input frequency (5 GHz at tt, 3 GHz at ss) in six sessions side by side.
+Two more runs raise the input frequency from 0.6 to 1.4 times the design
+frequency after the start-up, one with N stepping between 5 and 4 (a reload
+every second clock) and one between 33 and 32 (the token passes every
+position). The highest clock is half the input frequency at the first wrong
+period of either run. The full range is judged only at the design frequency.
+
+signoff runs the bench but does not take its figures, because its command benches
+must read the extracted netlist of a library cell and the counter is a routed
+block. ``bin/lutrim counter judge``, run by ``make test``, judges the figures of
+the same run instead, and a miss passes as open only where ``signoff/pending``
+lists it.

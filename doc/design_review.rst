@@ -34,7 +34,10 @@ First review
      - The routed block of ``signoff/tspc.toml`` is the counter alone, with
        the prescaler output and MC as ports. The demonstrator has its own
        configuration, ``signoff/demo.toml``.
-     - Pending: the routed counter block (issue 4).
+     - Built. ``signoff/tspc.toml``'s routed check passes on the counter of
+       ``flow/counter``, with ``tspc_dff_1`` and kit cells and no CML cell.
+       Its item for ``tspc_div2_1`` stands in ``signoff/pending`` until that
+       cell is drawn.
    * - DR-2
      - Supply ripple of a resistor-tail chain was 11 % at 5 GHz and 18.5 %
        for one divider at 10 GHz, above the 10 % limit. A two-level resistor

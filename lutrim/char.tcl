@@ -8,7 +8,16 @@ namespace eval ::lutrim::char {
     # cell kinds: the pins each kind has, in the roles the benches drive
     variable kinds {
         tspc_dff_1 {kind dff clock CLK data D output Q power VDD ground VSS}
+        sg13g2_dfrbp_1 {kind dff clock CLK data D output Q power VDD ground VSS tied_high RESET_B unloaded Q_N state net5}
     }
+    # Keys that name no pin. A static cell names the inner node that follows Q (state), because
+    # the operating point of a latch keeps whatever value it lands on and ignores a nodeset on Q alone.
+    variable not_pins {kind state}
+    variable required {clock data output power ground}
+    # roles whose pin goes to a node of another role; every other role is a node of its own name
+    variable ties {tied_high power}
+    # cells that are not in the library take their area from the kit's LEF
+    variable kit_lef {ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
 
     # grids of the kit's flip-flop tables: slews in ns (20 to 80 %), loads in pF
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
@@ -114,23 +123,37 @@ proc ::lutrim::char::ramp {slew} {
     return [expr {$slew / ($slew_high - $slew_low)}]
 }
 
-# the cell's ports in netlist order, each named by its role
+# the cell's ports in netlist order, each named by the deck node of its role
 proc ::lutrim::char::nodes {cell netlist} {
+    variable required
+    variable ties
+    variable not_pins
     set kind [kind $cell]
-    set roles [dict create]
-    dict for {role pin} $kind {
-        if {$role ne "kind"} {
-            dict set roles $pin $role
+    foreach role $required {
+        if {![dict exists $kind $role]} {
+            ::lutrim::fail "the characterisation kind of $cell names no $role pin"
         }
     }
-    set nodes [lmap port [ports $netlist $cell] {
+    set roles [dict create]
+    dict for {role pin} $kind {
+        if {$role in $not_pins} {
+            continue
+        }
+        if {[dict exists $roles $pin]} {
+            ::lutrim::fail "pin $pin of $cell has two roles, [dict get $roles $pin] and $role"
+        }
+        dict set roles $pin $role
+    }
+    set ports [ports $netlist $cell]
+    set nodes [lmap port $ports {
         if {![dict exists $roles $port]} {
             ::lutrim::fail "port $port of $cell has no role in its characterisation kind"
         }
-        dict get $roles $port
+        set role [dict get $roles $port]
+        expr {[dict exists $ties $role] ? [dict get $ties $role] : $role}
     }]
-    foreach role {clock data output power ground} {
-        if {$role ni $nodes} {
+    dict for {pin role} $roles {
+        if {$pin ni $ports} {
             ::lutrim::fail "$cell has no $role port in [::lutrim::relative $netlist]"
         }
     }
@@ -161,6 +184,10 @@ proc ::lutrim::char::circuit {cell netlist corner} {
         "xcell $nodes $cell" \
         "cload output 0 {load}" \
         ".nodeset v(output) = {stored*vdd}"
+    set kind [kind $cell]
+    if {[dict exists $kind state]} {
+        lappend lines ".nodeset v(xcell.[dict get $kind state]) = {stored*vdd}"
+    }
     return $lines
 }
 
@@ -204,11 +231,15 @@ proc ::lutrim::char::delay_runs {} {
             set a3 [expr {$b2 + 0.5}]
             set stop [expr {$a3 + $rc + $settle}]
             set settings [dict create d0 0 d1 1 d2 0 b1 0.8 b2 $b2 a1 $a1 a2 $a2 a3 $a3 rc $rc load $load]
+            # Q is counted only from each measured clock edge on, because a cell whose operating
+            # point leaves Q high has one more falling edge at the pulse that sets it
+            set rising "td=[ns $a1] rise=1"
+            set falling "td=[ns $a3] fall=1"
             set measures [list \
-                "meas tran cell_rise trig v(clock) val=[volts $delay_threshold] rise=2 targ v(output) val=[volts $delay_threshold] rise=1" \
-                "meas tran cell_fall trig v(clock) val=[volts $delay_threshold] rise=3 targ v(output) val=[volts $delay_threshold] fall=1" \
-                "meas tran rise_transition trig v(output) val=[volts $slew_low] rise=1 targ v(output) val=[volts $slew_high] rise=1" \
-                "meas tran fall_transition trig v(output) val=[volts $slew_high] fall=1 targ v(output) val=[volts $slew_low] fall=1"]
+                "meas tran cell_rise trig v(clock) val=[volts $delay_threshold] rise=2 targ v(output) val=[volts $delay_threshold] $rising" \
+                "meas tran cell_fall trig v(clock) val=[volts $delay_threshold] rise=3 targ v(output) val=[volts $delay_threshold] $falling" \
+                "meas tran rise_transition trig v(output) val=[volts $slew_low] $rising targ v(output) val=[volts $slew_high] $rising" \
+                "meas tran fall_transition trig v(output) val=[volts $slew_high] $falling targ v(output) val=[volts $slew_low] $falling"]
             lappend measures {*}[window_measures rise $a1 $a2] {*}[window_measures fall $a3 $stop]
             lappend measures \
                 "let rise_power = rise_energy - rise_leak * [ns [expr {$a2 - $a1}]] - [format %.6gp $load] * [volts 1] * [volts 1]" \
@@ -584,10 +615,29 @@ proc ::lutrim::char::table {indent group template results scale key index1 {inde
 }
 
 proc ::lutrim::char::area {cell} {
-    set path [::lutrim::path build lef $cell.lef]
+    variable library_cells
+    variable kit_lef
+    if {$cell in $library_cells} {
+        set path [::lutrim::path build lef $cell.lef]
+    } else {
+        if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+            ::lutrim::fail "PDK_ROOT is not set, so the kit's LEF of $cell cannot be read"
+        }
+        set path [file join $::env(PDK_ROOT) {*}$kit_lef]
+    }
     set text [::lutrim::read_file LEF $path]
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        ::lutrim::fail "[::lutrim::relative $path] has no SIZE line"
+
+    # the kit's LEF holds every cell, so the SIZE is taken inside the cell's own MACRO
+    if {![regexp -line "^\\s*MACRO\\s+$cell\\s*\$" $text found]} {
+        ::lutrim::fail "[::lutrim::relative $path] has no MACRO $cell"
+    }
+    set text [string range $text [string first $found $text] end]
+    if {![regexp -line "^\\s*END\\s+$cell\\s*\$" $text last]} {
+        ::lutrim::fail "[::lutrim::relative $path] has no END $cell"
+    }
+    set text [string range $text 0 [string first $last $text]]
+    if {![regexp {\ySIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        ::lutrim::fail "[::lutrim::relative $path] has no SIZE line for $cell"
     }
     return [expr {$width * $height}]
 }
@@ -859,6 +909,29 @@ proc ::lutrim::char::simulate {jobs} {
     }
 }
 
+# the run as the comparison names it: command, date and the commit of lutrim's own code
+proc ::lutrim::char::record {command} {
+    set date [clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M UTC"]
+    set root [::lutrim::path]
+    if {[auto_execok git] eq ""} {
+        set commit "unknown (git not found)"
+    } elseif {[catch {exec git -C $root rev-parse --show-toplevel 2>@1} top]
+            || [file normalize $top] ne [file normalize $root]} {
+        set commit "unknown ([::lutrim::relative $root] is not the top of a git work tree)"
+    } elseif {[catch {exec git -C $root rev-parse --short HEAD 2>@1} head]} {
+        set commit "unknown ([::lutrim::first_line $head])"
+    } elseif {[catch {exec git -C $root status --porcelain --untracked-files=all -- bin lutrim 2>@1} status]} {
+        set commit "$head, changes unknown ([::lutrim::first_line $status])"
+    } else {
+        set changed [lsort [lmap line [split [string trimright $status \n] \n] {string range $line 3 end}]]
+        set commit $head
+        if {[llength $changed] > 0} {
+            append commit " with uncommitted changes to [join $changed {, }]"
+        }
+    }
+    return [list command $command date $date commit $commit]
+}
+
 proc ::lutrim::char::write {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -876,6 +949,7 @@ proc ::lutrim::command::char {args} {
     }
     ::lutrim::kit::check
     set corners [dict keys $::lutrim::char::corners]
+    set record [::lutrim::char::record "bin/lutrim char [join $args]"]
 
     set jobs [dict create]
     foreach cell $cells {
@@ -905,6 +979,7 @@ proc ::lutrim::command::char {args} {
             set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
             ::lutrim::char::check $results
             ::lutrim::char::write [file join $folder $cell.results] $results\n
+            ::lutrim::char::write [file join $folder $cell.run] $record\n
         }
         set results [string trim [::lutrim::read_file "results of $cell" [::lutrim::path build char tt $cell.results]]]
         set cross [::lutrim::char::read_results [::lutrim::path build char tt $cell.cross.log]]
@@ -919,6 +994,19 @@ proc ::lutrim::command::char {args} {
         if {$off} {
             ::lutrim::fail "$cell: $off of the second simulation's figures lie off the tt tables"
         }
+    }
+
+    # only library cells go into the Liberty, the datasheet and a Verilog model
+    set members {}
+    foreach cell $cells {
+        if {$cell in $::lutrim::char::library_cells} {
+            lappend members $cell
+        } else {
+            puts "$cell: not a library cell, so results only: [::lutrim::relative [::lutrim::path build char]]/CORNER/$cell.results"
+        }
+    }
+    if {[llength $members] == 0} {
+        return
     }
 
     foreach corner $corners {
@@ -947,7 +1035,7 @@ proc ::lutrim::command::char {args} {
     puts -nonewline [::lutrim::char::datasheet $rows]
 
     set typical [dict get [::lutrim::char::corner tt] library]
-    foreach cell $cells {
+    foreach cell $members {
         set results [string trim [::lutrim::read_file "results of $cell" \
             [::lutrim::path build char tt $cell.results]]]
         set model [::lutrim::path build verilog $cell.v]
@@ -994,14 +1082,17 @@ proc ::lutrim::char::cross_deck {cell netlist} {
         "cload output 0 {load}" \
         "" ".control" "set noaskquit" "set num_threads=1"]
 
-    # the fourth and fifth rising clock edges, once the pattern repeats
-    set from [expr {1 + 3 * $period - 0.1}]
+    # The fourth and fifth rising clock edges, once the pattern repeats. Q is counted only from
+    # each edge on, because the operating point at the start leaves some cells with Q high.
+    set fourth [expr {1 + 3 * $period}]
+    set fifth [expr {$fourth + $period}]
+    set from [expr {$fourth - 0.1}]
     set to [expr {$from + 2 * $period}]
     set stop [expr {$to + 0.2}]
     lappend lines \
         "tran 1p [ns $stop]" \
-        "meas tran rise trig v(clock) val=[volts 0.5] rise=4 targ v(output) val=[volts 0.5] rise=2" \
-        "meas tran fall trig v(clock) val=[volts 0.5] rise=5 targ v(output) val=[volts 0.5] fall=2" \
+        "meas tran rise trig v(clock) val=[volts 0.5] rise=4 targ v(output) val=[volts 0.5] td=[ns $fourth] rise=1" \
+        "meas tran fall trig v(clock) val=[volts 0.5] rise=5 targ v(output) val=[volts 0.5] td=[ns $fifth] fall=1" \
         [echo cross delay rise rise] [echo cross delay fall fall] \
         "alterparam load = [lindex $loads 0]p" "reset" \
         "tran 1p [ns $stop]" \
@@ -1111,8 +1202,17 @@ proc ::lutrim::char::datasheet_row {cell corner results} {
         [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.2f [expr {1e9 * [lindex $powers end]}]]]
 }
 
+namespace eval ::lutrim::char {
+    variable datasheet_header {cell corner {area um2} {FO1 ps} {23.4 fF ps} {setup ps} {hold ps} {toggle fJ} {idle fJ} {leak min nW} {leak max nW}}
+}
+
 proc ::lutrim::char::datasheet {rows} {
-    set header {cell corner {area um2} {FO1 ps} {23.4 fF ps} {setup ps} {hold ps} {toggle fJ} {idle fJ} {leak min nW} {leak max nW}}
+    variable datasheet_header
+    return [grid $datasheet_header $rows]
+}
+
+# a reStructuredText simple table
+proc ::lutrim::char::grid {header rows} {
     set widths {}
     foreach index [indices $header] {
         set width [string length [lindex $header $index]]

@@ -9,7 +9,7 @@ namespace eval ::lutrim::hand {
     variable tolerance {
         tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
         delay_ps 0.25 delay_fo3_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
-        fmin_mhz 0.20
+        fmin_mhz 0.20 clock_max_mhz 0.15
     }
     # a number as ngspice prints it
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -19,6 +19,8 @@ namespace eval ::lutrim::hand {
     variable vdd 2.5
     # where the tspc checks hold: corner fh, whose title line names its process, ff
     variable leaky {ff 1.32 125}
+    # where the counter's checks hold: tt at VDD
+    variable typical_cmos {tt 1.2 25}
 }
 
 ::lutrim::register hand "hand BENCH=LOG ..." \
@@ -131,9 +133,12 @@ proc ::lutrim::hand::at_point {bench log} {
     variable temp
     variable vdd
     variable leaky
+    variable typical_cmos
     set point [list $corner $vdd $temp]
     if {$bench eq "tspc_fmin"} {
         set point $leaky
+    } elseif {$bench eq "tspc_counter"} {
+        set point $typical_cmos
     }
     lassign $point corner_needed vdd_needed temp_needed
     lassign [dict get $log where] c v t
@@ -153,6 +158,7 @@ proc ::lutrim::hand::needs {bench} {
     switch -- $bench {
         ring_m - fmax_scan_m {return cml_buf_m_timing}
         soa - tspc_fmin {return {}}
+        tspc_counter {return counter_sta}
     }
     ::lutrim::fail "no checks for bench $bench"
 }
@@ -162,6 +168,12 @@ proc ::lutrim::hand::check {logs} {
     variable vbe
     variable vdd
     set results {}
+    # the flow's timing report is no ngspice log
+    set sta ""
+    if {[dict exists $logs counter_sta]} {
+        set sta [sta_fmax [dict get $logs counter_sta]]
+        set logs [dict remove $logs counter_sta]
+    }
     dict for {bench path} $logs {
         set log [read_log $path]
         at_point $bench $log
@@ -169,7 +181,7 @@ proc ::lutrim::hand::check {logs} {
     }
     foreach bench [dict keys $read] {
         foreach first [needs $bench] {
-            if {![dict exists $read $first]} {
+            if {$first eq "counter_sta" ? $sta eq "" : ![dict exists $read $first]} {
                 ::lutrim::fail "$bench is checked against $first, whose log is not given"
             }
         }
@@ -239,7 +251,25 @@ proc ::lutrim::hand::check {logs} {
         set log [dict get $read tspc_fmin]
         lappend results [compare tspc_dff_1 fmin_mhz [value $log fmin_mhz] [value $log fmin_hold_mhz]]
     }
+    if {[dict exists $read tspc_counter]} {
+        # the highest clock of the rising-frequency run against the routed block's static
+        # timing on the same Liberty; 15 % catches a factor of 2, such as the prescaler's
+        # input frequency taken for the counter's clock
+        set log [dict get $read tspc_counter]
+        lappend results [compare tspc_counter clock_max_mhz [value $log clock_max_mhz] $sta]
+    }
     return $results
+}
+
+# fmax of the one clock in an OpenSTA report_clock_min_period
+proc ::lutrim::hand::sta_fmax {path} {
+    variable number
+    set text [::lutrim::read_file "timing report" $path]
+    set found [regexp -all -inline -line "^\\s*\\S+\\s+period_min\\s*=\\s*$number\\s+fmax\\s*=\\s*($number)\\s*\$" $text]
+    if {[llength $found] != 2} {
+        ::lutrim::fail "[::lutrim::relative $path]: [expr {[llength $found] / 2}] lines 'CLOCK period_min = X fmax = Y', one expected"
+    }
+    return [expr {double([lindex $found 1])}]
 }
 
 proc ::lutrim::command::hand {args} {

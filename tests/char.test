@@ -146,6 +146,94 @@ test char-unknown-cell {a cell with no characterisation kind fails} -body {
     lindex [fails {::lutrim::char::kind tspc_nand2_1}] 1
 } -match glob -result {no characterisation kind for tspc_nand2_1*}
 
+# the kit's flip-flop: RESET_B tied high, Q_N left open, and no Liberty or Verilog
+
+test char-kit-nodes {RESET_B goes to the supply node and Q_N to a node of its own} -body {
+    set lines [::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_ports.spice] tt]
+    lsearch -inline $lines "xcell *"
+} -result {xcell output unloaded clock data power power ground sg13g2_dfrbp_1}
+
+test char-kit-state {the operating point of the kit cell is steered by the node that holds Q, and that of tspc_dff_1 by Q alone} -body {
+    set kit [::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_ports.spice] tt]
+    set tspc [::lutrim::char::circuit tspc_dff_1 [file join $cases ports.spice] tt]
+    list [lsearch -all -inline $kit ".nodeset *"] [lsearch -all -inline $tspc ".nodeset *"]
+} -result {{{.nodeset v(output) = {stored*vdd}} {.nodeset v(xcell.net5) = {stored*vdd}}} {{.nodeset v(output) = {stored*vdd}}}}
+
+test char-kit-cross-nodes {the second simulation instantiates the kit cell the same way} -body {
+    set lines [split [::lutrim::char::cross_deck sg13g2_dfrbp_1 [file join $cases kit_ports.spice]] \n]
+    lsearch -inline $lines "xcell *"
+} -result {xcell output unloaded clock data power power ground sg13g2_dfrbp_1}
+
+test char-kit-extra-port {a kit port with no role fails} -body {
+    lindex [fails {::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_extra_port.spice] tt}] 1
+} -result {port SCE of sg13g2_dfrbp_1 has no role in its characterisation kind}
+
+test char-kit-no-tied-port {a netlist without the pin that the kind ties high fails} -body {
+    lindex [fails {::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_no_reset.spice] tt}] 1
+} -result {sg13g2_dfrbp_1 has no tied_high port in tests/cases/char/kit_no_reset.spice}
+
+test char-two-roles {a pin with two roles fails} -setup {
+    set saved $::lutrim::char::kinds
+    dict set ::lutrim::char::kinds sg13g2_dfrbp_1 {kind dff clock CLK data D output Q power VDD ground VSS tied_high RESET_B unloaded Q}
+} -body {
+    lindex [fails {::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_ports.spice] tt}] 1
+} -cleanup {
+    set ::lutrim::char::kinds $saved
+} -result {pin Q of sg13g2_dfrbp_1 has two roles, output and unloaded}
+
+test char-kind-no-clock {a kind without a clock pin fails} -setup {
+    set saved $::lutrim::char::kinds
+    dict set ::lutrim::char::kinds sg13g2_dfrbp_1 {kind dff data D output Q power VDD ground VSS tied_high RESET_B unloaded Q_N}
+} -body {
+    lindex [fails {::lutrim::char::circuit sg13g2_dfrbp_1 [file join $cases kit_ports.spice] tt}] 1
+} -cleanup {
+    set ::lutrim::char::kinds $saved
+} -result {the characterisation kind of sg13g2_dfrbp_1 names no clock pin}
+
+test char-cross-from-edge {the second simulation counts Q only from the fourth and fifth clock edges} -body {
+    set lines [split [::lutrim::char::cross_deck tspc_dff_1 [file join $cases ports.spice]] \n]
+    lmap name {rise fall} {
+        regexp -inline {targ .*} [lsearch -inline $lines "meas tran $name *"]
+    }
+} -result {{{targ v(output) val=0.6 td=19n rise=1}} {{targ v(output) val=0.6 td=25n fall=1}}}
+
+# a kit at PDK_ROOT with only the LEF
+proc kit_area {cell} {
+    set pdk [file join $::scratch pdk]
+    set folder [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lef]
+    file mkdir $folder
+    file copy -force [file join $::cases kit.lef] [file join $folder sg13g2_stdcell.lef]
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) $pdk
+    try {
+        return [::lutrim::char::area $cell]
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
+test char-kit-area {a kit cell's area is the SIZE of its own MACRO, not of a neighbour} -body {
+    list [format %.4f [kit_area sg13g2_dfrbp_1]] [format %.4f [kit_area sg13g2_inv_1]]
+} -result {52.6176 5.4432}
+
+test char-kit-no-size {a kit MACRO without SIZE fails rather than taking the next one's} -body {
+    lindex [fails {kit_area sg13g2_nosize_1}] 1
+} -match glob -result {*sg13g2_stdcell.lef has no SIZE line for sg13g2_nosize_1}
+
+test char-kit-no-macro {a cell that the kit's LEF lacks fails} -body {
+    lindex [fails {kit_area sg13g2_dfrbp_4}] 1
+} -match glob -result {*sg13g2_stdcell.lef has no MACRO sg13g2_dfrbp_4}
+
+test char-kit-no-pdk {a kit cell's area without PDK_ROOT fails} -setup {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+} -body {
+    lindex [fails {::lutrim::char::area sg13g2_dfrbp_1}] 1
+} -cleanup {
+    array set ::env $saved
+} -result {PDK_ROOT is not set, so the kit's LEF of sg13g2_dfrbp_1 cannot be read}
+
 test char-judge {a try works only with Q within 10 % of VDD of the value wanted, 1.08 and 0.12 V at tt} -body {
     set ::lutrim::char::vdd 1.2
     set lines [::lutrim::char::constraint_runs]
@@ -249,6 +337,67 @@ test char-liberty-lost-state {a state whose operating point does not hold Q is m
     list [string match {*operating point of !CLK&D&Q does not hold Q*} $text] \
         [string match {*operating point of CLK&!D&!Q does not hold Q*} $text]
 } -result {1 0}
+
+# the whole command, with a stand-in for ngspice that prints the saved tt results for every deck
+
+proc char_copy {} {
+    set copy [sandbox::make char]
+    file mkdir [file join $copy build extracted]
+    file copy [file join $::cases ports.spice] [file join $copy build extracted tspc_dff_1.spice]
+    file copy [file join $::cases kit_ports.spice] [file join $copy build extracted sg13g2_dfrbp_1.spice]
+    sandbox::write [file join $copy build lef tspc_dff_1.lef] "MACRO tspc_dff_1\n  SIZE 7.20 BY 3.78 ;\nEND tspc_dff_1\n"
+    set kit [file join $copy pdk ihp-sg13g2]
+    foreach file {libs.tech/magic/ihp-sg13g2.tech libs.tech/magic/ihp-sg13g2.magicrc} {
+        sandbox::write [file join $kit $file] ""
+    }
+    file mkdir [file join $kit libs.tech klayout python sg13g2_pycell_lib]
+    return $copy
+}
+
+proc char_run {copy args} {
+    return [sandbox::run $copy -env [list PDK_ROOT [file join $copy pdk]] \
+        -path [list [file join $::sandbox::cases char-ngspice] [file join $::sandbox::cases working-tools]] char {*}$args]
+}
+
+test char-command-kit {the kit cell gets results and a run record, but no Liberty entry or Verilog model} -setup {
+    set copy [char_copy]
+} -body {
+    set result [char_run $copy tspc_dff_1 sg13g2_dfrbp_1]
+    set typical [sandbox::read [file join $copy build lib lutrim_tspc_typ_1p20V_25C.lib]]
+    set record [string trim [sandbox::read [file join $copy build char ss sg13g2_dfrbp_1.run]]]
+    list [dict get $result status] [dict get $result stderr] \
+        [lsort [glob -tails -directory [file join $copy build verilog] *]] \
+        [regexp -all -inline {cell \([a-z0-9_]+\)} $typical] \
+        [lsort [glob -tails -directory [file join $copy build char ss] *.results *.run]] \
+        [dict get $record command] [string match "unknown (*is not the top of a git work tree)" [dict get $record commit]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {0 {} tspc_dff_1.v {{cell (tspc_dff_1)}} {sg13g2_dfrbp_1.results sg13g2_dfrbp_1.run tspc_dff_1.results tspc_dff_1.run} {bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1} 1}
+
+test char-command-same-library {the Liberty and Verilog of tspc_dff_1 are the same with the kit cell beside it} -setup {
+    set copy [char_copy]
+} -body {
+    set files {build/lib/lutrim_tspc_typ_1p20V_25C.lib build/lib/lutrim_tspc_slow_1p08V_125C.lib build/verilog/tspc_dff_1.v build/char/datasheet.rst}
+    char_run $copy tspc_dff_1
+    set alone [lmap file $files {sandbox::read [file join $copy $file]}]
+    file delete -force [file join $copy build lib] [file join $copy build verilog]
+    char_run $copy tspc_dff_1 sg13g2_dfrbp_1
+    set both [lmap file $files {sandbox::read [file join $copy $file]}]
+    expr {$alone eq $both}
+} -cleanup {
+    sandbox::remove $copy
+} -result 1
+
+test char-command-kit-alone {the kit cell alone writes no Liberty, datasheet or Verilog} -setup {
+    set copy [char_copy]
+} -body {
+    set result [char_run $copy sg13g2_dfrbp_1]
+    list [dict get $result status] [lindex [split [string trim [dict get $result stdout]] \n] end] \
+        [file exists [file join $copy build lib]] [file exists [file join $copy build verilog]] \
+        [file exists [file join $copy build char datasheet.rst]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {0 {sg13g2_dfrbp_1: not a library cell, so results only: build/char/CORNER/sg13g2_dfrbp_1.results} 0 0 0}
 
 # the second simulation against the tables
 

@@ -260,4 +260,31 @@ test cdl-sizes {the sizes of cml_buf_m come from its schematic} -body {
 } -result {load {1.0 1.10} load2 {1.0 1.10} tail {1.0 7.60} nx 1}
 
 file delete -force $scratch
+test counter-clock-holds {the rising run's highest clock within 15 % of the flow's static timing} -body {
+    lassign [hand tspc_counter=[file join $cases tspc_counter.log] counter_sta=[file join $cases counter_sta.rpt]] status output
+    list $status [regexp {tspc_counter +clock_max_mhz +2450 +check +2400 +\+2.1 % .* ok} $output]
+} -result {0 1}
+
+test counter-clock-high {a highest clock 15.1 % above the static timing is off} -body {
+    lassign [hand tspc_counter=[file join $cases tspc_counter_high.log] counter_sta=[file join $cases counter_sta.rpt]] status output
+    list $status [regexp {tspc_counter +clock_max_mhz +2762 +check +2400 +\+15.1 % .* OFF} $output]
+} -result {1 1}
+
+test counter-clock-low {a highest clock 15.1 % below the static timing is off} -body {
+    lassign [hand tspc_counter=[file join $cases tspc_counter_low.log] counter_sta=[file join $cases counter_sta.rpt]] status output
+    list $status [regexp {tspc_counter +clock_max_mhz +2038 +check +2400 +-15.1 % .* OFF} $output]
+} -result {1 1}
+
+test counter-sta-missing {the counter's log without the timing report fails} -body {
+    hand tspc_counter=[file join $cases tspc_counter.log]
+} -result {1 {lutrim: tspc_counter is checked against counter_sta, whose log is not given}}
+
+test counter-sta-none {a timing report without a period line fails} -body {
+    hand tspc_counter=[file join $cases tspc_counter.log] counter_sta=[file join $cases counter_sta_none.rpt]
+} -match glob -result {1 {lutrim: *counter_sta_none.rpt: 0 lines 'CLOCK period_min = X fmax = Y', one expected}}
+
+test counter-sta-two {a timing report with two clocks fails} -body {
+    hand tspc_counter=[file join $cases tspc_counter.log] counter_sta=[file join $cases counter_sta_two.rpt]
+} -match glob -result {1 {lutrim: *counter_sta_two.rpt: 2 lines 'CLOCK period_min = X fmax = Y', one expected}}
+
 cleanupTests

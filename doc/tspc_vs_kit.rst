@@ -1,0 +1,160 @@
+tspc_dff_1 against the kit's sg13g2_dfrbp_1
+===========================================
+
+``tspc_dff_1`` is a rising-edge D flip-flop in true single-phase clock logic with
+16 transistors. CLK passes through two inverters (``ckb``, ``ck``) to three
+clocked stages whose inner nodes float in part of each clock phase, so the stored
+value is held as charge and leaks away when the clock stops. A weak pMOS keeps
+one of these nodes (``Y``) high, and an inverter drives Q.
+
+The kit's ``sg13g2_dfrbp_1`` is a static master-slave flip-flop with 34
+transistors. CLK also passes through two inverters (``clkneg``, ``clkpos``),
+which drive transmission gates into a master and a slave latch. Each latch closes
+its own feedback loop in the phase in which it holds, so every node is driven at
+all times and the cell keeps its value with the clock stopped. RESET_B (active
+low) clears both latches, and Q and Q_N are driven by separate inverters. Reset
+and Q_N have no counterpart in ``tspc_dff_1``, and they account for part of the
+difference in area.
+
+Testbench
+---------
+
+Both cells are simulated on the netlists that ``signoff extract`` writes from
+their layouts, by the decks of ``bin/lutrim char``. The sources, the slew and load
+grids, the thresholds and the searches are those of the ``tspc_dff_1`` Liberty,
+described in the Characterisation part of the ``tspc_dff_1`` section of the cell
+datasheets. The kit cell is connected as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Connection in the testbench
+   * - CLK
+     - input
+     - clock source, as for ``tspc_dff_1``
+   * - D
+     - input
+     - data source, as for ``tspc_dff_1``
+   * - RESET_B
+     - input
+     - the VDD node, so reset is never asserted and its gate current is part of the supply current
+   * - Q
+     - output
+     - the load capacitor, as for ``tspc_dff_1``
+   * - Q_N
+     - output
+     - left open
+   * - VDD, VSS
+     - supply
+     - 1.2 V at tt, 1.08 V at ss, and ground
+
+A nodeset on Q alone does not steer the operating point of a latch, so the kit
+cell's deck also sets its slave node (``net5``, the kit schematic's name, which
+follows Q) to the stored value. Without it the operating point left Q high at the
+start of the delay runs, and the measures caught the edge that clears it. The
+delay measures now also count Q only from their own clock edge. The Liberty,
+Verilog model and datasheet rows of ``tspc_dff_1`` from the run below are
+identical to the committed ones.
+
+The columns are those of the ``tspc_dff_1`` datasheet, computed by the same code.
+FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of
+another cell of the same type as load (2.6 fF for ``tspc_dff_1``, 2.0 fF for
+``sg13g2_dfrbp_1``), and the next column the same at 23.4 fF. Setup and hold are
+the larger of the two D edges at the fastest slews (18.6 ps). Toggle is the
+energy of one clock period in which Q changes and idle that of a period in which
+it does not, both at 1 fF. Leakage is the least and greatest supply power at the
+DC operating points of the eight states of CLK, D and the stored value. fmin is
+the lowest clock frequency at which ``tspc_dff_1`` still holds both stored values
+for both D levels.
+
+Figures
+-------
+
+The rows come from ``bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1``, run on
+2026-12-22 at 22:07 UTC at commit 9e555ac with uncommitted changes to
+``lutrim/char.tcl`` and ``lutrim/compare.tcl`` (the changes that add the kit
+cell and this table) and to ``lutrim/counter.tcl`` (loaded by the package but
+not called by ``char``). The kit cell's netlist was written by ``signoff extract
+signoff/tspc.toml sg13g2_dfrbp_1`` at 21:46 UTC. That of ``tspc_dff_1`` was the
+one already in ``build/extracted`` (20:53 UTC), which gives the committed Liberty
+unchanged. fmin is ``fmin_mhz`` of signoff's ``tspc_fmin`` bench, from ``signoff
+sim signoff/tspc.toml tspc_fmin --corner fh`` (ff, 1.32 V, 125 C) at 21:49 UTC on
+the extracted netlist, and its log was given to ``bin/lutrim compare tspc_dff_1
+sg13g2_dfrbp_1 build/signoff/tspc.sim.tspc_fmin/spec/tspc_fmin/fh/run.log``, which
+wrote the table at 22:16 UTC. ngspice 45 ran one thread for each session.
+
+============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
+cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C
+============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
+tspc_dff_1     tt     27.22    208    261        -10      98      29.0      22.0    0.23        6.32        1.72 MHz
+sg13g2_dfrbp_1 tt     52.62    197    259        119      -84     38.9      21.4    0.46        0.59        static
+tspc_dff_1     ss     27.22    310    399        -15      153     23.2      17.7    1.20        1.80        1.72 MHz
+sg13g2_dfrbp_1 ss     52.62    296    390        194      -137    31.6      17.3    2.26        3.14        static
+============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
+
+The second simulation at tt (a free-running clock) agreed with the kit cell's
+tables within 1.7 %, as it did for ``tspc_dff_1`` within 1.1 %.
+
+Reading the figures
+-------------------
+
+``tspc_dff_1`` takes 52 % of the kit cell's area, with less than half its
+transistors and without reset or Q_N.
+
+At the standard load both cells are equally fast, 261 against 259 ps at tt and
+399 against 390 ps at ss. At FO1 the kit cell is 11 ps faster at tt, of which
+its lighter D pin (2.0 fF against 2.6 fF) accounts for about 2 ps. The sampling
+windows lie on opposite sides of the clock edge. At tt ``tspc_dff_1`` needs D
+stable from 10 ps to 98 ps after the edge, and the kit cell from 119 ps to 84 ps
+before it. The window, setup plus hold, is 88 ps wide for ``tspc_dff_1`` and 35 ps
+for the kit cell. The hold of ``tspc_dff_1`` is shorter than its fastest
+clock-to-Q (154 ps at 1 fF and the fastest slew, 249 ps against a hold of 153 ps
+at ss), so a chain of ``tspc_dff_1`` with no logic between them meets hold
+without clock skew.
+
+``tspc_dff_1`` needs 25 % less energy per clock period in which Q changes (29.0
+against 38.9 fJ at tt). In a period in which Q does not change both draw about the
+same (22.0 and 21.4 fJ), because in both the clock inverters and the clocked
+stages switch on every edge.
+
+At ss (125 C) ``tspc_dff_1`` leaks less than the kit cell in
+every state (1.20 to 1.80 nW against 2.26 to 3.14 nW). At tt its greatest
+figure, 6.32 nW with the clock low, is the operating point that a clock stopped
+low leaves it at once the stored value is lost (that point does not depend on the
+stored value), and not the supply current while it holds data.
+
+The price of the dynamic stages is a lowest clock frequency. At ff, 1.32 V and
+125 C, the leakiest point, ``tspc_dff_1`` loses its stored value below 1.72 MHz,
+so a clock stopped for longer than about half such a period (0.3 us) loses it.
+The kit cell holds data at any clock frequency and with the clock stopped. A
+design that gates or stops its clock must either use the kit cell there or write
+the state again after the clock restarts.
+
+Not compared
+------------
+
+- Reset and Q_N. ``tspc_dff_1`` has neither, so the kit cell's clear timing,
+  recovery and removal and the timing of Q_N were not simulated. Q_N was left
+  unloaded.
+- Minimum pulse width and the highest clock frequency. ``lutrim char`` measures
+  neither for any cell.
+- The kit cell's behaviour with the clock stopped. It follows from the static
+  latches and was not simulated, because signoff's ``tspc_fmin`` bench
+  instantiates only ``tspc_dff_1``.
+- The fh corner outside fmin, and mismatch. Both cells were characterised at tt
+  and ss only, without samples.
+- The kit cell's own Liberty. It uses the same thresholds (50 %, 20 to 80 %) and
+  grids, and its setup at the fastest slews, 115 ps at tt, lies within 5 ps of
+  the table's 119 ps. Its clock-to-Q at 23.4 fF is 287 ps at tt, 11 % above this
+  testbench's 259 ps, and its hold is about 50 ps less negative. Its input
+  waveform and hold criterion are not stated in the kit, so these differences
+  were not pursued, and the table compares both cells on lutrim's own testbench
+  only.
+- Leakage in every held state. The operating point is the only leakage method
+  of the testbench. For ``tspc_dff_1`` it does not depend on the stored value at
+  all. For the kit cell at tt the state with the clock high, D low and Q low
+  settles with Q high, so that state's figure belongs to Q high. The kit's own
+  typical Liberty gives 518 to 652 pW with RESET_B high, against 0.46 to 0.59 nW
+  here.

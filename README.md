@@ -16,19 +16,21 @@ The `signoff` command judges what lutrim builds: DRC, LVS against the schematic,
 | KLayout 0.30 | device PCells of the kit |
 | netgen | LVS |
 | ngspice 45 | testbenches and characterisation |
+| OpenROAD-flow-scripts with Yosys and OpenROAD | places and routes the counter block, found at `$FLOW_HOME` |
+| Icarus Verilog | simulates the routed counter's netlist |
 | signoff | sign-off of every view, needed by the project |
 | IHP SG13G2 PDK | found at `$PDK_ROOT/ihp-sg13g2` |
 
 ## Set-up
 
-On a fresh machine with these tools and `PDK_ROOT` set, two commands are needed:
+On a fresh machine with these tools and `PDK_ROOT` and `FLOW_HOME` set, two commands are needed:
 
 ```
 make
 make test
 ```
 
-`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists and `signoff run signoff/tspc.toml` judges them with their Liberty. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git).
+`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, OpenROAD-flow-scripts places and routes the counter block of flow/counter, which `lutrim counter extract` extracts and `lutrim counter logic` simulates, and `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter, and runs the counter bench. `lutrim char sg13g2_dfrbp_1` characterises the kit's flip-flop beside all of this, and `lutrim compare` writes the table of doc/tspc_vs_kit.rst to build/char/compare.rst. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN` and `lutrim counter judge` finds every figure of the counter bench met or listed. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog).
 
 signoff is a tool this project needs and does not contain. Only its verdict `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed, with its reason, in signoff/pending, which also names every part of the plan not built yet.
 
@@ -43,7 +45,9 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
-| other CML cells, tspc_div2_1, routed counter, prescaler | | pending, see signoff/pending |
+| tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss, figures from one run |
+| tspc_counter | flow/counter, lutrim/counter.tcl, benches/tspc_counter.sp | pulse-swallow counter of 25 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, clean in signoff's routed check; figures in doc/cells.rst |
+| other CML cells, tspc_div2_1, prescaler | | pending, see signoff/pending |
 
 ## Command line
 
@@ -55,9 +59,15 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim build all` | the same for every buildable cell |
 | `bin/lutrim cells` | the buildable cells, one a line |
 | `bin/lutrim bench TEMPLATE CELL` | run as a signoff command bench: fill benches/TEMPLATE.sp for CELL, run ngspice in `$SIGNOFF_DIR`, print its log |
+| `bin/lutrim counter extract` | build/counter/tspc_counter.spice: the routed counter (build/counter/6_final.gds) extracted flat by Magic with wiring capacitance |
+| `bin/lutrim counter logic` | the routed netlist (build/counter/tspc_counter.v) in Icarus Verilog behind an ideal 2/3 prescaler; fails unless every N from 4 to 33 divides |
+| `bin/lutrim counter bench` | run as a signoff command bench: benches/tspc_counter.sp on the extracted counter at the corner's design frequency, in sessions side by side |
+| `bin/lutrim counter judge` | the counter bench's figures of the last tspc run at tt and ss against the design frequency; a miss passes only where signoff/pending lists it as lutrim:counter:ITEM |
+| `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb and 6_final.gds to build/counter, extracts and simulates it |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf table from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst); fails if an emitter carries more than 1 mA anywhere in the sweep |
-| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice, one ngspice session a corner; writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst, and fails if the second simulation at tt disagrees with the tables |
+| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice, one ngspice session a corner; writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst, and fails if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
+| `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.rst: the datasheet rows of two characterised cells at tt and ss and the run that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
 | `bin/lutrim stages OUTPUT [STAGE=SECONDS ...]` | the time of each CI stage, from a saved signoff output |
 | `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
