@@ -19,7 +19,7 @@ HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log
     fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log \
     tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log \
     tspc_counter=build/signoff/tspc/spec/tspc_counter/tt/command.log \
-    counter_sta=$(COUNTER_RESULTS:results/%=reports/%)/6_finish.rpt
+    counter_sta=$(subst /results/,/reports/,$(COUNTER_RESULTS))/6_finish.rpt
 
 SOURCES := $(wildcard bin/lutrim lutrim/*.tcl cells/* layout/* sizing/*)
 INPUTS := $(wildcard benches/* signoff/* lef/* tests/faults/*)
@@ -54,8 +54,8 @@ $(LIBERTY): $(EXTRACTED) lutrim/char.tcl
 	echo "$$(( $$(date +%s) - start ))" > build/stages/characterise; \
 	touch $@
 
-# the counter block placed and routed on the committed row-cell views, then extracted;
-# the flow's own make runs without this make's flags
+# the counter block placed and routed on the committed row-cell views, then extracted and its
+# routed netlist simulated; the flow's own make runs without this make's flags
 counter: $(COUNTER)
 
 $(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcard lib/lutrim_tspc_*.lib) lutrim/counter.tcl
@@ -66,8 +66,9 @@ $(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcar
 	( cd build/counter/flow && env MAKEFLAGS= MAKELEVEL= TMPDIR=/tmp make -f "$$FLOW_HOME/Makefile" \
 	    DESIGN_CONFIG=$(CURDIR)/flow/counter/config.mk ) > build/counter/flow.log 2>&1 \
 	    || { tail -n 20 build/counter/flow.log; echo "the counter flow failed, see build/counter/flow.log"; exit 1; }; \
-	cp $(COUNTER_RESULTS)/6_final.odb $(COUNTER_RESULTS)/6_final.gds build/counter/ || exit 1; \
-	bin/lutrim counter extract || exit 1; \
+	cp $(COUNTER_RESULTS)/6_final.odb $(COUNTER_RESULTS)/6_final.gds build/counter/ \
+	    && cp $(COUNTER_RESULTS)/6_final.v build/counter/tspc_counter.v || exit 1; \
+	bin/lutrim counter extract && bin/lutrim counter logic || exit 1; \
 	echo "$$(( $$(date +%s) - start ))" > build/stages/counter; \
 	touch $@
 

@@ -4,10 +4,12 @@
 .option klu
 .param f0 = @f0@
 .param slope = @slope@
+.param jump = @jump@
 .param ramp = @ramp@
 
-* input clock at f0, whose frequency rises at slope Hz/s after ramp
-bin fin 0 v = 0.5 + 0.5 * tanh(5 * sin(2 * pi * (f0 * time + 0.5 * slope * max(time - ramp, 0) * max(time - ramp, 0))))
+* input clock at f0, whose frequency steps up by jump and then rises at slope Hz/s after ramp
+bin fin 0 v = 0.5 + 0.5 * tanh(5 * sin(2 * pi * (f0 * time + jump * max(time - ramp, 0)
++ + 0.5 * slope * max(time - ramp, 0) * max(time - ramp, 0))))
 
 * ideal 2/3 prescaler: MC is sampled at the input edge that ends a divide-by-2 cycle, two input
 * periods after the output's rising edge, and a high MC adds one input period

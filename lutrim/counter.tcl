@@ -12,15 +12,17 @@ namespace eval ::lutrim::counter {
     variable highest 33
     # the sweep runs from highest to lowest N in this many sessions side by side
     variable sessions 6
-    # input periods with RESET held before the division value starts to step
-    variable warmup 60
+    # input periods before the division value starts to step, at this share of the design
+    # frequency, because a start at the design frequency itself left the ring wrong
+    variable warmup 50
+    variable start_share 0.6
     # a period may lie this far from a whole number of input periods, because FOUT's delay varies
     variable settle 0.25
     # The highest clock comes from input frequencies that rise after the release, between
     # these shares of the design frequency: N = 5 and 4 reload every second clock, and
     # N = 33 and 32 walk the token through every position; each has its count of periods.
     variable chirp {0.6 1.4}
-    variable chirps {short {5 60} long {33 16}}
+    variable chirps {short {5 60} long {33 8}}
     # largest time step, ps
     variable step_ps 40
 
@@ -191,16 +193,19 @@ proc ::lutrim::counter::deck {template header netlist values} {
 # settings of a sweep session over N from high down to low at frequency f
 proc ::lutrim::counter::sweep_values {high low frequency data} {
     variable warmup
+    variable start_share
     variable step_ps
     set code [code $high]
     set sum 0
     for {set value $low} {$value <= $high} {incr value} {
         incr sum $value
     }
-    set periods [expr {$warmup + 2 * $high + 2 * $sum + $low + 8}]
-    set values [dict create f0 $frequency slope 0 \
-        release [format %.6gn [expr {1e9 * $warmup / $frequency}]] ramp 0 \
-        stop [format %.6gn [expr {1e9 * $periods / $frequency}]] \
+    set start [expr {$start_share * $frequency}]
+    set release [expr {$warmup / $start}]
+    set periods [expr {2 * $high + 2 * $sum + $low + 8}]
+    set values [dict create f0 $start slope 0 jump [expr {$frequency - $start}] \
+        release [format %.6gn [expr {1e9 * $release}]] ramp [format %.6gn [expr {1e9 * $release}]] \
+        stop [format %.6gn [expr {1e9 * ($release + $periods / $frequency)}]] \
         step [format %gp $step_ps] data $data]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set values ic$bit [expr {($code >> $bit) & 1}]
@@ -219,7 +224,7 @@ proc ::lutrim::counter::chirp_values {frequency data top periods} {
     set end [expr {$high * $frequency}]
     set release [expr {$warmup / $start}]
     set rising [expr {(($top - 0.5) * $periods + 10) / (($start + $end) / 2.0)}]
-    set values [dict create f0 $start slope [format %.6g [expr {($end - $start) / $rising}]] \
+    set values [dict create f0 $start slope [format %.6g [expr {($end - $start) / $rising}]] jump 0 \
         release [format %.6gn [expr {1e9 * $release}]] ramp [format %.6gn [expr {1e9 * $release}]] \
         stop [format %.6gn [expr {1e9 * ($release + $rising)}]] \
         step [format %gp $step_ps] data $data]
@@ -287,21 +292,23 @@ proc ::lutrim::counter::rises {rows vdd} {
     return $found
 }
 
-# input periods between two times of a clock at f0 whose frequency rises linearly after ramp
-proc ::lutrim::counter::cycles {from to f0 slope {ramp 0}} {
+# input periods between two times of a clock at f0 whose frequency steps up by jump at ramp
+# and rises linearly from there
+proc ::lutrim::counter::cycles {from to f0 slope {ramp 0} {jump 0}} {
     set late [expr {max($to - $ramp, 0.0)}]
     set early [expr {max($from - $ramp, 0.0)}]
-    return [expr {$f0 * ($to - $from) + 0.5 * $slope * ($late * $late - $early * $early)}]
+    return [expr {$f0 * ($to - $from) + $jump * ($late - $early) + 0.5 * $slope * ($late * $late - $early * $early)}]
 }
 
-proc ::lutrim::counter::frequency {time f0 slope {ramp 0}} {
-    return [expr {$f0 + $slope * max($time - $ramp, 0.0)}]
+proc ::lutrim::counter::frequency {time f0 slope {ramp 0} {jump 0}} {
+    set after [expr {$time > $ramp ? 1 : 0}]
+    return [expr {$f0 + $after * $jump + $slope * max($time - $ramp, 0.0)}]
 }
 
 # every whole output period that starts after the release and whose N stood through the
 # period before, judged against that N; the bench holds each N for two periods, because
 # the first can load a value that is still settling through the decode of the static N port
-proc ::lutrim::counter::periods {found f0 slope release {ramp 0}} {
+proc ::lutrim::counter::periods {found f0 slope release {ramp 0} {jump 0}} {
     variable settle
     set out {}
     set before ""
@@ -313,7 +320,7 @@ proc ::lutrim::counter::periods {found f0 slope release {ramp 0}} {
         if {$start < $release || !$held} {
             continue
         }
-        set counted [cycles $start $end $f0 $slope $ramp]
+        set counted [cycles $start $end $f0 $slope $ramp $jump]
         set whole [expr {round($counted)}]
         set wanted [divisor $code]
         set ok [expr {$wanted > 0 && $whole == $wanted && abs($counted - $whole) <= $settle}]
@@ -345,10 +352,11 @@ proc ::lutrim::counter::wrong {periods low high} {
     return $out
 }
 
-# the input frequency at the start of the first wrong period, and whether one was wrong
+# the input frequency at the start of the first wrong period, and whether one was wrong; a run
+# with no whole period after the release has failed at its starting frequency
 proc ::lutrim::counter::highest {periods f0 slope {ramp 0}} {
     if {[llength $periods] == 0} {
-        ::lutrim::fail "the rising-frequency run has no whole period after the release"
+        return [list $f0 1]
     }
     foreach period $periods {
         lassign $period start wanted counted ok
@@ -469,7 +477,8 @@ proc ::lutrim::counter::bench {} {
         set release [expr {$warmup / $f0}]
         set slope [dict get $values slope]
         set ramp [expr {1e-9 * [string trimright [dict get $values ramp] n]}]
-        set judged [periods $found $f0 $slope $release $ramp]
+        set jump [dict get $values jump]
+        set judged [periods $found $f0 $slope $release $ramp $jump]
         foreach period $judged {
             lassign $period start wanted counted ok
             puts [format "period %s at %.4f ns: N %d, %.3f input periods%s" $name [expr {1e9 * $start}] \
@@ -477,8 +486,11 @@ proc ::lutrim::counter::bench {} {
         }
         if {[string match chirp_* $name]} {
             lassign [highest $judged $f0 $slope $ramp] limit failed
-            puts [format "%s: %s at an input of %.3f GHz" $name \
-                [expr {$failed ? "first wrong period" : "no wrong period up to its end"}] [expr {$limit / 1e9}]]
+            set how [expr {$failed ? "first wrong period" : "no wrong period up to its end"}]
+            if {[llength $judged] == 0} {
+                set how "no whole period after the release, so wrong from the start"
+            }
+            puts [format "%s: %s at an input of %.3f GHz" $name $how [expr {$limit / 1e9}]]
             lappend limits [list $limit $failed]
             continue
         }

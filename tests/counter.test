@@ -134,6 +134,17 @@ test counter-cycles-ramp {by hand: 1 GHz, rising 1 GHz/ns from 1 ns, gives 3 + 2
         [format %.3g [::lutrim::counter::frequency 0.5e-9 1e9 1e18 1e-9]]
 } -result {5.000 3e+09 1e+09}
 
+test counter-cycles-jump {by hand: 1 GHz stepping up by 1 GHz at 1 ns gives 3 + 2 periods over 0 to 3 ns} -body {
+    list [format %.3f [::lutrim::counter::cycles 0 3e-9 1e9 0 1e-9 1e9]] \
+        [format %.3g [::lutrim::counter::frequency 2e-9 1e9 0 1e-9 1e9]] \
+        [format %.3g [::lutrim::counter::frequency 0.5e-9 1e9 0 1e-9 1e9]]
+} -result {5.000 2e+09 1e+09}
+
+test counter-sweep-jump {a sweep starts at 0.6 of the design frequency and steps up to it at the release} -body {
+    set values [::lutrim::counter::sweep_values 33 29 5e9 data.txt]
+    list [dict get $values f0] [dict get $values jump] [dict get $values release] [dict get $values ramp]
+} -result {3000000000.0 2000000000.0 16.6667n 16.6667n}
+
 test counter-right {a period of exactly N input periods is right} -body {
     judged [::lutrim::counter::periods {{-1e-9 5} {0 5} {1e-9 5}} 5e9 0 0]
 } -result 1
@@ -180,9 +191,9 @@ test counter-highest-none {a run with no wrong period gives its last start, mark
     list [format %.3g [lindex $limit 0]] [lindex $limit 1]
 } -result {6e+09 0}
 
-test counter-highest-empty {a run with no judged period fails} -body {
-    fails {::lutrim::counter::highest {} 4e9 1e18}
-} -result {1 {the rising-frequency run has no whole period after the release}}
+test counter-highest-empty {a run with no judged period has failed at its starting frequency} -body {
+    ::lutrim::counter::highest {} 4e9 1e18 2e-9
+} -result {4e9 1}
 
 # supply current
 
