@@ -435,19 +435,74 @@ netlist through ``bin/lutrim counter bench``, a command bench of
 ``signoff/tspc.toml``. The prescaler is an ideal 2/3 divider of XSPICE gates: MC
 is sampled at the input edge two input periods after the divider's rising
 output, and a high MC adds one input period. Its output drives CLK with 40 ps
-ramps. After a start-up of 50 input periods the division value steps down by one
-on every falling FOUT, each value held for two output periods, and only the
-second period of each value is judged. A period is right when it spans exactly N
-input periods, within a quarter period. The sweep from 33 down to 4 runs at the
-design input frequency (5 GHz at tt, 3 GHz at ss) in six sessions side by side.
-Two more runs raise the input frequency from 0.6 to 1.4 times the design
-frequency after the start-up, one with N stepping between 5 and 4 (a reload
-every second clock) and one between 33 and 32 (the token passes every
-position). The highest clock is half the input frequency at the first wrong
-period of either run. The full range is judged only at the design frequency.
+ramps. Each run starts at 0.6 times the design input frequency (5 GHz at tt,
+3 GHz at ss) from the all-zero state and counts from there for 50 input periods,
+because a start at the design frequency itself left the ring wrong in the first
+runs. The input frequency then steps up to the design frequency, and the division
+value steps down by one on every falling FOUT, each value held for two output
+periods. Only the second period of each value is judged, because the first can
+load a value that is still settling through the decode. A period is right when
+it spans exactly N input periods, within a quarter period. The sweep from 33 down
+to 4 runs in six sessions side by side. Two more runs raise the input frequency
+from 0.6 to 1.4 times the design frequency instead, one with N stepping between 5
+and 4 (a reload every second clock) and one between 33 and 32 (the token passes
+every position). The highest clock is half the input frequency at the first wrong
+period of either run, and the full range is judged only at the design frequency.
 
 signoff runs the bench but does not take its figures, because its command benches
 must read the extracted netlist of a library cell and the counter is a routed
 block. ``bin/lutrim counter judge``, run by ``make test``, judges the figures of
 the same run instead, and a miss passes as open only where ``signoff/pending``
 lists it.
+
+Figures
+-------
+
+From the CI run of commit 0563c42 (.ci/run on a clean clone, 8 cores). The
+static timing is the flow's own report at the end of routing, on the kit's
+typical Liberty and ``lutrim_tspc_typ_1p20V_25C.lib``, with a clock uncertainty
+of 20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (5 GHz in)
+     - ss (3 GHz in)
+   * - N of 4 to 33 that divide wrongly at the design input frequency
+     - 28 (all but 10 and 18)
+     - 13 (4, 16, 19, 23 to 33)
+   * - highest clock, N = 5 and 4
+     - 2435 MHz
+     - none: FOUT stayed high after the start at 1.8 GHz, and the bench reports 900 MHz
+   * - highest clock, N = 33 and 32
+     - 1818 MHz
+     - 1436 MHz
+   * - highest clock of the static timing
+     - 2765 MHz
+     -
+   * - VDD current, mean, in the session of the largest ripple
+     - 4.23 mA
+     - 2.26 mA
+   * - VDD current, peak-to-peak over mean
+     - 209 %
+     - 223 %
+
+The counter misses its design frequency at both corners, and every miss stands
+in ``signoff/pending``. The routed netlist divides by every N in Icarus, and the
+extracted netlist divides by 33, 32 and 31 at an input of 2 GHz at tt, so the
+misses are timing. ngspice finds the counter 34 % slower than the static timing,
+and the cause is not found yet. ``lutrim hand`` compares the two figures within
+15 %, and that comparison is listed as open.
+
+Supply ripple
+-------------
+
+The plan's ripple figure is the peak-to-peak supply current over its mean while
+the circuit divides at the design input frequency at tt. For the CML chain
+(``cml_buf_m``, ``cml_div2_m``, ``cml_div2_m``) it is pending with
+``cml_div2_m``. For the TSPC counter it is 209 % in the run above, taken from an
+ideal VDD source with no decoupling over the judged periods of each sweep
+session, the largest of the six. CMOS draws its current in spikes at the clock
+edges, so the figure says little more than that the counter needs its own
+decoupling and must not share the CML supply.

@@ -510,6 +510,9 @@ proc ::lutrim::counter::bench {} {
         puts "note: no rising-frequency run met a wrong period, so clock_max_mhz is a lower bound"
     }
     puts [format "clock_max_mhz = %.1f" [expr {$limit / 2e6}]]
+    if {[llength $spread] == 0} {
+        ::lutrim::fail "no sweep session has a judged period, so the supply current was not measured"
+    }
     set worst [lindex [lsort -real -decreasing -index 0 $spread] 0]
     puts [format "supply_ripple_pct = %.1f" [lindex $worst 0]]
     puts [format "supply_mean_ua = %.2f" [expr {1e6 * [lindex $worst 1]}]]

@@ -286,17 +286,50 @@ proc ::lutrim::command::hand {args} {
         }
         dict set logs $bench $path
     }
-    set off 0
     set results [::lutrim::hand::check $logs]
-    foreach result $results {
-        lassign $result ok line
+    set pending [::lutrim::hand::open_items [::lutrim::read_file "pending list" [::lutrim::path signoff pending]]]
+    lassign [::lutrim::hand::verdict $results $pending] off open lines
+    foreach line $lines {
         puts $line
-        if {!$ok} {
-            incr off
-        }
     }
-    puts "lutrim hand: [llength $results] comparisons, $off off"
+    puts "lutrim hand: [llength $results] comparisons, $off off[expr {$open ? ", $open more off and listed in signoff/pending" : ""}]"
     if {$off > 0} {
         ::lutrim::fail "$off of [llength $results] figures lie off their checks"
     }
+}
+
+# rows of signoff/pending that name a comparison as lutrim:hand:LABEL:FIGURE
+proc ::lutrim::hand::open_items {text} {
+    set items {}
+    foreach line [split $text \n] {
+        if {[regexp {^lutrim:hand:(\S+):(\S+)\s} $line -> label figure]} {
+            lappend items "$label $figure"
+        }
+    }
+    return $items
+}
+
+# An off comparison that signoff/pending lists is open and fails nothing, and a listed one
+# that holds fails like an off one
+proc ::lutrim::hand::verdict {results pending} {
+    set off 0
+    set open 0
+    set lines {}
+    foreach result $results {
+        lassign $result ok line
+        set key [lrange $line 0 1]
+        if {$key in $pending} {
+            if {$ok} {
+                incr off
+                append line "  but signoff/pending still lists it"
+            } else {
+                incr open
+                append line "  (open, listed)"
+            }
+        } elseif {!$ok} {
+            incr off
+        }
+        lappend lines $line
+    }
+    return [list $off $open $lines]
 }

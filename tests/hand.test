@@ -260,20 +260,37 @@ test cdl-sizes {the sizes of cml_buf_m come from its schematic} -body {
 } -result {load {1.0 1.10} load2 {1.0 1.10} tail {1.0 7.60} nx 1}
 
 file delete -force $scratch
+# the counter's comparison, judged in this interpreter against a pending list of the test's own
+proc counter_verdict {log pending} {
+    set results [::lutrim::hand::check [dict create tspc_counter [file join $::cases $log] \
+        counter_sta [file join $::cases counter_sta.rpt]]]
+    lassign [::lutrim::hand::verdict $results $pending] off open lines
+    return [list $off $open [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 0 5]]
+}
+
 test counter-clock-holds {the rising run's highest clock within 15 % of the flow's static timing} -body {
-    lassign [hand tspc_counter=[file join $cases tspc_counter.log] counter_sta=[file join $cases counter_sta.rpt]] status output
-    list $status [regexp {tspc_counter +clock_max_mhz +2450 +check +2400 +\+2.1 % .* ok} $output]
-} -result {0 1}
+    counter_verdict tspc_counter.log {}
+} -result {0 0 {tspc_counter clock_max_mhz 2450 check 2400 +2.1}}
 
 test counter-clock-high {a highest clock 15.1 % above the static timing is off} -body {
-    lassign [hand tspc_counter=[file join $cases tspc_counter_high.log] counter_sta=[file join $cases counter_sta.rpt]] status output
-    list $status [regexp {tspc_counter +clock_max_mhz +2762 +check +2400 +\+15.1 % .* OFF} $output]
-} -result {1 1}
+    counter_verdict tspc_counter_high.log {}
+} -result {1 0 {tspc_counter clock_max_mhz 2762 check 2400 +15.1}}
 
 test counter-clock-low {a highest clock 15.1 % below the static timing is off} -body {
-    lassign [hand tspc_counter=[file join $cases tspc_counter_low.log] counter_sta=[file join $cases counter_sta.rpt]] status output
-    list $status [regexp {tspc_counter +clock_max_mhz +2038 +check +2400 +-15.1 % .* OFF} $output]
-} -result {1 1}
+    counter_verdict tspc_counter_low.log {}
+} -result {1 0 {tspc_counter clock_max_mhz 2038 check 2400 -15.1}}
+
+test counter-clock-listed {an off comparison that signoff/pending lists is open} -body {
+    counter_verdict tspc_counter_low.log {{tspc_counter clock_max_mhz}}
+} -result {0 1 {tspc_counter clock_max_mhz 2038 check 2400 -15.1}}
+
+test counter-clock-stale {a listed comparison that holds fails} -body {
+    counter_verdict tspc_counter.log {{tspc_counter clock_max_mhz}}
+} -result {1 0 {tspc_counter clock_max_mhz 2450 check 2400 +2.1}}
+
+test hand-open-items {pending rows under lutrim:hand are read as label and figure} -body {
+    ::lutrim::hand::open_items "lutrim:hand:tspc_counter:clock_max_mhz  reason\nlutrim:counter:clock_tt  x\n"
+} -result {{tspc_counter clock_max_mhz}}
 
 test counter-sta-missing {the counter's log without the timing report fails} -body {
     hand tspc_counter=[file join $cases tspc_counter.log]
