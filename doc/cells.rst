@@ -458,7 +458,7 @@ lists it.
 Figures
 -------
 
-From the CI run of commit 0563c42 (.ci/run on a clean clone, 8 cores). The
+From the CI run of commit 6e43878 (.ci/run on a clean clone, 8 cores). The
 static timing is the flow's own report at the end of routing, on the kit's
 typical Liberty and ``lutrim_tspc_typ_1p20V_25C.lib``, with a clock uncertainty
 of 20 ps.
@@ -471,7 +471,7 @@ of 20 ps.
      - ss (3 GHz in)
    * - N of 4 to 33 that divide wrongly at the design input frequency
      - 28 (all but 10 and 18)
-     - 13 (4, 16, 19, 23 to 33)
+     - 12 (4, 21, 23, 25 to 33)
    * - highest clock, N = 5 and 4
      - 2435 MHz
      - none: FOUT stayed high after the start at 1.8 GHz, and the bench reports 900 MHz
@@ -482,18 +482,21 @@ of 20 ps.
      - 2765 MHz
      -
    * - VDD current, mean, in the session of the largest ripple
-     - 4.23 mA
-     - 2.26 mA
+     - 4.25 mA
+     - 2.25 mA
    * - VDD current, peak-to-peak over mean
-     - 209 %
-     - 223 %
+     - 210 %
+     - 224 %
 
 The counter misses its design frequency at both corners, and every miss stands
 in ``signoff/pending``. The routed netlist divides by every N in Icarus, and the
 extracted netlist divides by 33, 32 and 31 at an input of 2 GHz at tt, so the
 misses are timing. ngspice finds the counter 34 % slower than the static timing,
 and the cause is not found yet. ``lutrim hand`` compares the two figures within
-15 %, and that comparison is listed as open.
+15 %, and that comparison is listed as open. The run of commit 0563c42, on the
+same sources of the block, found 13 wrong N at ss (4, 16, 19, 23 to 33) and a
+ripple of 208.8 % at tt, so the routed block or its simulation does not repeat
+exactly from run to run.
 
 Supply ripple
 -------------
@@ -501,7 +504,7 @@ Supply ripple
 The plan's ripple figure is the peak-to-peak supply current over its mean while
 the circuit divides at the design input frequency at tt. For the CML chain
 (``cml_buf_m``, ``cml_div2_m``, ``cml_div2_m``) it is pending with
-``cml_div2_m``. For the TSPC counter it is 209 % in the run above, taken from an
+``cml_div2_m``. For the TSPC counter it is 210 % in the run above, taken from an
 ideal VDD source with no decoupling over the judged periods of each sweep
 session, the largest of the six. CMOS draws its current in spikes at the clock
 edges, so the figure says little more than that the counter needs its own

@@ -72,7 +72,11 @@ for both D levels.
 Figures
 -------
 
-The rows come from ``bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1``, run on
+The CI run of commit 6e43878 (.ci/run on a clean clone, 2026-12-23) wrote the
+same rows to ``build/char/compare.rst`` with ``bin/lutrim char all``,
+``bin/lutrim char sg13g2_dfrbp_1`` and ``bin/lutrim compare``, fmin from that
+run's own ``tspc_fmin`` log. The rows were first written by ``bin/lutrim char
+tspc_dff_1 sg13g2_dfrbp_1``, run on
 2026-12-22 at 22:07 UTC at commit 9e555ac with uncommitted changes to
 ``lutrim/char.tcl`` and ``lutrim/compare.tcl`` (the changes that add the kit
 cell and this table) and to ``lutrim/counter.tcl`` (loaded by the package but

@@ -107,12 +107,15 @@ proc ::lutrim::bench::deck {template cell settings} {
     return [join $out \n]
 }
 
-proc ::lutrim::bench::check_log {text} {
+proc ::lutrim::bench::check_log {text {pattern ""}} {
     variable failure
+    if {$pattern eq ""} {
+        set pattern $failure
+    }
     set index 0
     foreach line [split $text \n] {
         incr index
-        if {[regexp $failure $line]} {
+        if {[regexp $pattern $line]} {
             ::lutrim::fail "ngspice log line $index: [string trim $line]"
         }
     }

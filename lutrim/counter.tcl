@@ -404,16 +404,7 @@ proc ::lutrim::counter::ripple {rows from to} {
 
 proc ::lutrim::counter::check_log {text} {
     variable failure
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        if {[regexp $failure $line]} {
-            ::lutrim::fail "ngspice log line $index: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^Circuit: } $text]} {
-        ::lutrim::fail "ngspice read no circuit"
-    }
+    ::lutrim::bench::check_log $text $failure
 }
 
 proc ::lutrim::counter::bench {} {
