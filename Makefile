@@ -73,15 +73,16 @@ $(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcar
 	touch $@
 
 # the first stage: cml_central beside the TSPC library, which waits for its Liberty and the
-# routed counter; signoff exits 1 on FAIL, and its output is kept either way for lutrim verdict
+# routed counter; signoff exits 1 on FAIL, and its output is kept either way for lutrim verdict.
+# The inner runs call make by name, because a line that names $(MAKE) runs even under make -n.
 first: $(CENTRAL_OUT) $(TSPC_OUT)
 
 $(CENTRAL_OUT) $(TSPC_OUT) &: $(EXTRACTED) $(INPUTS) lutrim/char.tcl lutrim/counter.tcl $(wildcard flow/counter/*)
 	@signoff run signoff/cml_central.toml > $(CENTRAL_OUT).part 2>&1 & central=$$!; \
 	{ start=$$(date +%s); bin/lutrim char $(KIT_FLOP); echo $$? > build/char-kit.status; \
 	  echo "$$(( $$(date +%s) - start ))" > build/stages/kit; } > build/char-kit.out 2>&1 & kit=$$!; \
-	{ $(MAKE) --no-print-directory liberty & liberty=$$!; \
-	  $(MAKE) --no-print-directory counter; routed=$$?; \
+	{ make --no-print-directory liberty & liberty=$$!; \
+	  make --no-print-directory counter; routed=$$?; \
 	  wait $$liberty && [ $$routed -eq 0 ] && signoff run signoff/tspc.toml; } > $(TSPC_OUT).part 2>&1; \
 	wait $$central $$kit; \
 	cat $(CENTRAL_OUT).part $(TSPC_OUT).part; \
