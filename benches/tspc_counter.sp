@@ -5,7 +5,7 @@
 .param f0 = @f0@
 .param slope = @slope@
 .param jump = @jump@
-.param ramp = @ramp@
+.param ramp = @release@
 
 * input clock at f0, whose frequency steps up by jump and then rises at slope Hz/s after ramp
 bin fin 0 v = 0.5 + 0.5 * tanh(5 * sin(2 * pi * (f0 * time + jump * max(time - ramp, 0)
@@ -58,5 +58,8 @@ xcounter clk n0 n1 n2 n3 n4 mc fout vdd vss tspc_counter
 set num_threads=1
 tran 10p @stop@ 0 @step@ uic
 wrdata @data@ v(fout) v(n0) v(n1) v(n2) v(n3) v(n4) i(vpower)
+* ngspice's own mean and spread of the supply current, which lutrim compares with its own
+meas tran supply_mean avg i(vpower) from=@release@ to=@stop@
+meas tran supply_pp pp i(vpower) from=@release@ to=@stop@
 .endc
 .end

@@ -448,6 +448,9 @@ from 0.6 to 1.4 times the design frequency instead, one with N stepping between 
 and 4 (a reload every second clock) and one between 33 and 32 (the token passes
 every position). The highest clock is half the input frequency at the first wrong
 period of either run, and the full range is judged only at the design frequency.
+In every sweep session the mean and peak-to-peak supply current that lutrim
+computes from the waveform after the start-up must agree within 1 % with
+ngspice's own avg and pp measures over the same window, or the bench fails.
 
 signoff runs the bench but does not take its figures, because its command benches
 must read the extracted netlist of a library cell and the counter is a routed

@@ -204,7 +204,7 @@ proc ::lutrim::counter::sweep_values {high low frequency data} {
     set release [expr {$warmup / $start}]
     set periods [expr {2 * $high + 2 * $sum + $low + 8}]
     set values [dict create f0 $start slope 0 jump [expr {$frequency - $start}] \
-        release [format %.6gn [expr {1e9 * $release}]] ramp [format %.6gn [expr {1e9 * $release}]] \
+        release [format %.6gn [expr {1e9 * $release}]] \
         stop [format %.6gn [expr {1e9 * ($release + $periods / $frequency)}]] \
         step [format %gp $step_ps] data $data]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -225,7 +225,7 @@ proc ::lutrim::counter::chirp_values {frequency data top periods} {
     set release [expr {$warmup / $start}]
     set rising [expr {(($top - 0.5) * $periods + 10) / (($start + $end) / 2.0)}]
     set values [dict create f0 $start slope [format %.6g [expr {($end - $start) / $rising}]] jump 0 \
-        release [format %.6gn [expr {1e9 * $release}]] ramp [format %.6gn [expr {1e9 * $release}]] \
+        release [format %.6gn [expr {1e9 * $release}]] \
         stop [format %.6gn [expr {1e9 * ($release + $rising)}]] \
         step [format %gp $step_ps] data $data]
     set code [code $top]
@@ -402,13 +402,50 @@ proc ::lutrim::counter::ripple {rows from to} {
     return [list [expr {100.0 * ($high - $low) / $mean}] $mean]
 }
 
+# a time as the decks write it, such as 16.6667n
+proc ::lutrim::counter::seconds {text} {
+    if {![regexp {^([0-9.eE+-]+)n$} $text -> value] || ![string is double -strict $value]} {
+        ::lutrim::fail "'$text' is no time in ns"
+    }
+    return [expr {1e-9 * $value}]
+}
+
+# lutrim's mean and peak-to-peak supply current over the run after the start-up against
+# ngspice's own avg and pp of the same current over the same window, within a share
+namespace eval ::lutrim::counter {
+    variable supply_tolerance 0.01
+}
+
+proc ::lutrim::counter::supply_check {rows log from to} {
+    variable supply_tolerance
+    set measured [dict create]
+    foreach name {supply_mean supply_pp} {
+        set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $log]
+        if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+            ::lutrim::fail "the ngspice log has no single number $name"
+        }
+        dict set measured $name [lindex $values 1]
+    }
+    lassign [ripple $rows $from $to] percent mean
+    set spread [expr {$percent * $mean / 100.0}]
+    # the source delivers the supply current, so ngspice gives it a negative sign
+    set other_mean [expr {-[dict get $measured supply_mean]}]
+    set other_spread [dict get $measured supply_pp]
+    set ok [expr {$other_mean > 0 && $other_spread > 0
+        && abs($mean - $other_mean) <= $supply_tolerance * $other_mean
+        && abs($spread - $other_spread) <= $supply_tolerance * $other_spread}]
+    set line [format "supply current mean %.4g mA against ngspice %.4g mA, peak-to-peak %.4g mA against %.4g mA (within %g %%)%s" \
+        [expr {1e3 * $mean}] [expr {1e3 * $other_mean}] [expr {1e3 * $spread}] [expr {1e3 * $other_spread}] \
+        [expr {100 * $supply_tolerance}] [expr {$ok ? "" : ", OFF"}]]
+    return [list $ok $line]
+}
+
 proc ::lutrim::counter::check_log {text} {
     variable failure
     ::lutrim::bench::check_log $text $failure
 }
 
 proc ::lutrim::counter::bench {} {
-    variable warmup
     variable chirps
     variable design
     variable netlist
@@ -465,18 +502,18 @@ proc ::lutrim::counter::bench {} {
         set rows [read_wave [dict get $values data]]
         set found [rises $rows $vdd]
         set f0 [dict get $values f0]
-        set release [expr {$warmup / $f0}]
         set slope [dict get $values slope]
-        set ramp [expr {1e-9 * [string trimright [dict get $values ramp] n]}]
         set jump [dict get $values jump]
-        set judged [periods $found $f0 $slope $release $ramp $jump]
+        # the frequency changes where the start-up ends
+        set release [seconds [dict get $values release]]
+        set judged [periods $found $f0 $slope $release $release $jump]
         foreach period $judged {
             lassign $period start wanted counted ok
             puts [format "period %s at %.4f ns: N %d, %.3f input periods%s" $name [expr {1e9 * $start}] \
                 $wanted $counted [expr {$ok ? "" : " (wrong)"}]]
         }
         if {[string match chirp_* $name]} {
-            lassign [highest $judged $f0 $slope $ramp] limit failed
+            lassign [highest $judged $f0 $slope $release] limit failed
             set how [expr {$failed ? "first wrong period" : "no wrong period up to its end"}]
             if {[llength $judged] == 0} {
                 set how "no whole period after the release, so wrong from the start"
@@ -486,6 +523,12 @@ proc ::lutrim::counter::bench {} {
             continue
         }
         lappend all {*}$judged
+        lassign [supply_check $rows [::lutrim::read_file "ngspice log" [lindex [dict get $jobs $name] 1]] \
+            $release [seconds [dict get $values stop]]] ok line
+        puts "$name: $line"
+        if {!$ok} {
+            ::lutrim::fail "$name: lutrim's supply current disagrees with ngspice's own"
+        }
         if {[llength $judged] > 0} {
             lassign [ripple $rows [lindex $judged 0 0] [lindex $found end 0]] percent mean
             lappend spread [list $percent $mean]

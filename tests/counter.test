@@ -142,8 +142,12 @@ test counter-cycles-jump {by hand: 1 GHz stepping up by 1 GHz at 1 ns gives 3 + 
 
 test counter-sweep-jump {a sweep starts at 0.6 of the design frequency and steps up to it at the release} -body {
     set values [::lutrim::counter::sweep_values 33 29 5e9 data.txt]
-    list [dict get $values f0] [dict get $values jump] [dict get $values release] [dict get $values ramp]
-} -result {3000000000.0 2000000000.0 16.6667n 16.6667n}
+    list [dict get $values f0] [dict get $values jump] [dict get $values release] [dict exists $values ramp]
+} -result {3000000000.0 2000000000.0 16.6667n 0}
+
+test counter-seconds {a deck's time in ns reads as seconds, and anything else fails} -body {
+    list [::lutrim::counter::seconds 16.6667n] [lindex [fails {::lutrim::counter::seconds 16.6667}] 1]
+} -result {1.66667e-8 {'16.6667' is no time in ns}}
 
 test counter-right {a period of exactly N input periods is right} -body {
     judged [::lutrim::counter::periods {{-1e-9 5} {0 5} {1e-9 5}} 5e9 0 0]
@@ -212,6 +216,27 @@ test counter-ripple-sign {a supply that delivers no current fails} -body {
     set rows [lmap row [::lutrim::counter::read_wave [file join $cases wave.txt]] {lreplace $row 7 7 0}]
     fails {::lutrim::counter::ripple $rows 0 3e-9}
 } -result {1 {the counter draws no mean supply current}}
+
+# lutrim's supply current against ngspice's own, on the case's 1 to 3 mA between 0.9 and 1.5 ns
+
+proc supply {mean spread} {
+    set rows [::lutrim::counter::read_wave [file join $::cases wave.txt]]
+    set log "Circuit: * x\nsupply_mean         =  $mean from=  9.0e-10 to=  1.5e-09\nsupply_pp           =  $spread from=  9.0e-10 to=  1.5e-09\n"
+    lindex [::lutrim::counter::supply_check $rows $log 0.9e-9 1.5e-9] 0
+}
+
+test counter-supply-agrees {means and spreads within 1 % agree, and 1.1 % off in either does not} -body {
+    list [supply -2.0e-3 2.0e-3] [supply -2.018e-3 1.982e-3] [supply -2.022e-3 2.0e-3] [supply -2.0e-3 1.978e-3]
+} -result {1 1 0 0}
+
+test counter-supply-sign {a mean of the wrong sign does not agree} -body {
+    supply 2.0e-3 2.0e-3
+} -result 0
+
+test counter-supply-missing {a log without ngspice's spread fails} -body {
+    set rows [::lutrim::counter::read_wave [file join $::cases wave.txt]]
+    fails {::lutrim::counter::supply_check $rows "supply_mean = -2e-3\n" 0.9e-9 1.5e-9}
+} -result {1 {the ngspice log has no single number supply_pp}}
 
 # ngspice logs
 
