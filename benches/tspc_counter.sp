@@ -1,65 +1,47 @@
-* tspc_counter divides by N behind an ideal 2/3 prescaler
+* tspc_counter divides by N behind an ideal 2/3 prescaler with exact edges
 .include @header@
 .include @netlist@
 .option klu
-.param f0 = @f0@
-.param slope = @slope@
-.param jump = @jump@
-.param ramp = @release@
 
-* input clock at f0, whose frequency steps up by jump and then rises at slope Hz/s after ramp
-bin fin 0 v = 0.5 + 0.5 * tanh(5 * sin(2 * pi * (f0 * time + jump * max(time - ramp, 0)
-+ + 0.5 * slope * max(time - ramp, 0) * max(time - ramp, 0))))
+* input clock and N port as timed events, so every edge falls where the schedule puts it
+ainput [fin_d] input_clock
+.model input_clock d_source(input_file = "@clock@")
+adivision [b0 b1 b2 b3 b4] division
+.model division d_source(input_file = "@division@")
 
 * ideal 2/3 prescaler: MC is sampled at the input edge that ends a divide-by-2 cycle, two input
 * periods after the output's rising edge, and a high MC adds one input period
-aconvert [fin mc fout release] [fin_d mc_d fout_d release_d] to_digital
+amc [mc] [mc_d] to_digital
 .model to_digital adc_bridge(in_low = {vdd / 2 - 1m} in_high = {vdd / 2 + 1m} rise_delay = 1e-12 fall_delay = 1e-12)
-azero zero_d low
-.model low d_pulldown(load = 0)
-aone one_d high
-.model high d_pullup(load = 0)
 aswallow [second mc_d] extend and_gate
 anext [first extend] first_d nor_gate
+azero zero_d low
+.model low d_pulldown(load = 0)
 afirst first_d fin_d zero_d zero_d first first_n flop
 asecond first fin_d zero_d zero_d second second_n flop
-aclock [first] [clk] to_clock
 .model and_gate d_and(rise_delay = 1e-12 fall_delay = 1e-12)
 .model nor_gate d_nor(rise_delay = 1e-12 fall_delay = 1e-12)
 .model flop d_dff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12)
-.model to_clock dac_bridge(out_low = 0 out_high = {vdd} t_rise = 40p t_fall = 40p)
 
-* the counter starts on its own; after the release a count steps down on each falling FOUT,
-* and N is that count halved, so every N is held for two output periods
-vrelease release 0 pwl(0 0 @release@ 0 {@release@ + 20p} {vdd})
-afell fout_d fell inverter
-astep [fell release_d] step and_gate
-.model inverter d_inverter(rise_delay = 1e-12 fall_delay = 1e-12)
-ahalf one_d step zero_d zero_d half half_n half_bit
-abit0 @count0@ half zero_d zero_d b0 b0_n bit0
-abit1 @count1@ b0 zero_d zero_d b1 b1_n bit1
-abit2 @count2@ b1 zero_d zero_d b2 b2_n bit2
-abit3 @count3@ b2 zero_d zero_d b3 b3_n bit3
-abit4 @count4@ b3 zero_d zero_d b4 b4_n bit4
-.model half_bit d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = 1)
-.model bit0 d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = @ic0@)
-.model bit1 d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = @ic1@)
-.model bit2 d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = @ic2@)
-.model bit3 d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = @ic3@)
-.model bit4 d_tff(clk_delay = 1e-12 rise_delay = 1e-12 fall_delay = 1e-12 ic = @ic4@)
-aword [b0 b1 b2 b3 b4] [n0 n1 n2 n3 n4] to_word
-.model to_word dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50p t_fall = 50p)
+* the prescaler's CMOS output and the N port swing to VDD, also while it ramps
+aclock [first b0 b1 b2 b3 b4] [clk_unit n0_unit n1_unit n2_unit n3_unit n4_unit] to_unit
+.model to_unit dac_bridge(out_low = 0 out_high = 1 t_rise = 40p t_fall = 40p)
+bclk clk 0 v = v(clk_unit) * v(vdd)
+bn0 n0 0 v = v(n0_unit) * v(vdd)
+bn1 n1 0 v = v(n1_unit) * v(vdd)
+bn2 n2 0 v = v(n2_unit) * v(vdd)
+bn3 n3 0 v = v(n3_unit) * v(vdd)
+bn4 n4 0 v = v(n4_unit) * v(vdd)
 
-vpower vdd 0 pwl(0 0 0.5n {vdd})
-vground vss 0 0
-xcounter clk n0 n1 n2 n3 n4 mc fout vdd vss tspc_counter
+vpower vdd 0 pwl(0 0 @ramp@ {vdd})
+@instance@
 
 .control
 set num_threads=1
 tran 10p @stop@ 0 @step@ uic
-wrdata @data@ v(fout) v(n0) v(n1) v(n2) v(n3) v(n4) i(vpower)
+wrdata @data@ v(fout) v(clk) i(vpower)
 * ngspice's own mean and spread of the supply current, which lutrim compares with its own
-meas tran supply_mean avg i(vpower) from=@release@ to=@stop@
-meas tran supply_pp pp i(vpower) from=@release@ to=@stop@
+meas tran supply_mean avg i(vpower) from=@from@ to=@to@
+meas tran supply_pp pp i(vpower) from=@from@ to=@to@
 .endc
 .end

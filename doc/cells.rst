@@ -429,34 +429,56 @@ every flip-flop starting from a value of a fixed random sequence, behind the sam
 ideal prescaler at 1 GHz. It steps N from 33 down to 4, each value for two output
 periods, and fails unless every second period has exactly N input periods.
 
-``bin/lutrim counter extract`` extracts the routed GDS flat in Magic with wiring
-capacitance and no resistance, and ``benches/tspc_counter.sp`` runs on that
-netlist through ``bin/lutrim counter bench``, a command bench of
-``signoff/tspc.toml``. The prescaler is an ideal 2/3 divider of XSPICE gates: MC
-is sampled at the input edge two input periods after the divider's rising
-output, and a high MC adds one input period. Its output drives CLK with 40 ps
-ramps. Each run starts at 0.6 times the design input frequency (5 GHz at tt,
-3 GHz at ss) from the all-zero state and counts from there for 50 input periods,
-because a start at the design frequency itself left the ring wrong in the first
-runs. The input frequency then steps up to the design frequency, and the division
-value steps down by one on every falling FOUT, each value held for two output
-periods. Only the second period of each value is judged, because the first can
-load a value that is still settling through the decode. A period is right when
-it spans exactly N input periods, within a quarter period. The sweep from 33 down
-to 4 runs in six sessions side by side. Two more runs raise the input frequency
-from 0.6 to 1.4 times the design frequency instead, one with N stepping between 5
-and 4 (a reload every second clock) and one between 33 and 32 (the token passes
-every position). The highest clock is half the input frequency at the first wrong
-period of either run, and the full range is judged only at the design frequency.
-In every sweep session the mean and peak-to-peak supply current that lutrim
-computes from the waveform after the start-up must agree within 1 % with
+``signoff/tspc.toml`` also lists the routed counter as a block cell
+(``row = false``). ``make counter`` writes its schematic from the routed
+database with OpenROAD ``write_cdl``, on the kit's ``sg13g2_stdcell.cdl`` and
+``cells/tspc_dff_1.cdl``, with the ports in the order of the ``.subckt`` line,
+and its LEF with ``write_abstract_lef``. signoff extracts the block, matches it
+in LVS and hands its netlist to the counter bench, which stands in for the logic
+check, because 26 flip-flops without reset have no defined start.
+
+The gate-level timing run is the same Icarus testbench, compiled with
+``-gspecify`` and annotated with the SDF that OpenSTA writes for the routed block
+with its SPEF at tt and ss. The delays are first derated by arc class
+(flip-flop clock-to-Q, kit gates, clock tree) by the factors of
+``runs/counter_derate.csv``, so that the gate-level timing is never the
+optimistic one. Icarus applies no SDF timing check, so the counter clock runs at
+the design period less the largest setup time of the SDF, and every N from 33
+to 4 must divide. Any SDF message fails the run, and a second run at 0.85 of the
+derated static minimum period must divide wrongly, or the delays did not act.
+
+``benches/tspc_counter.sp`` runs through ``bin/lutrim counter bench``, a command
+bench of ``signoff/tspc.toml`` that reads signoff's own netlist of the block. The
+prescaler is a 2/3 divider of XSPICE gates whose input clock is a list of events
+at exact times, so every CLK edge lies 22.00 ps after its input edge (the bench
+fails if any lies more than 1 ps off). MC is sampled at the input edge two input
+periods after the divider's rising output, and a high MC adds one input period.
+The divider output drives CLK with 40 ps ramps, and the N port steps at an input
+edge. A period of FOUT is judged when N stood at the rising edge before it, at its
+own start and at its end, and it is right when it spans exactly N input periods,
+within a quarter period. Each corner has two sessions:
+
+* the power-up run, in which VDD ramps up over 1 ns while the input already runs
+  at the design frequency (5 GHz at tt, 3 GHz at ss). N stands at 4 for 60
+  input periods, then at 5, 4, 5 and 4, and then at the worst N of the last
+  full-range run;
+* the search, which holds the input at fixed steps of 0.9, 1.0, 1.05 up to 1.3
+  times the design frequency, each step with N at 5 and 4 (a reload every
+  second clock). The highest clock is half the input frequency of the last step
+  below the first one with a wrong or unseen period.
+
+A change of N that does not follow a reload can leave one irregular period of up
+to a whole pass of the ring, so each worst N, and each N of the full-range run,
+stands 33 input periods longer. In the power-up run the mean and peak-to-peak
+supply current that lutrim computes from the waveform must agree within 1 % with
 ngspice's own avg and pp measures over the same window, or the bench fails.
 
-signoff runs the bench but does not take its figures, because its command benches
-must read the extracted netlist of a library cell and the counter is a routed
-block. ``bin/lutrim counter judge``, run by ``make test``, judges the figures of
-the same run instead, and a miss passes as open only where ``signoff/pending``
-lists it.
+``make counter-range`` runs every N from 33 down to 4 at the design frequency
+at tt and ss, on the netlist and model header of the last tspc run, in six
+sessions a corner. Its report, ``runs/tspc_counter_range.csv``, gives the
+periods judged and the largest stray from a whole count for each N, and the
+bench takes the wrong or unseen N from it, the lowest two, or else the N that
+strayed furthest. It is not part of CI.
 
 Figures
 -------

@@ -1,131 +1,36 @@
 namespace eval ::lutrim::counter {
-    variable top tspc_counter
-    variable gds {build counter 6_final.gds}
-    variable netlist {build counter tspc_counter.spice}
-    # the block's ports as the bench connects them; Magic names the bus bits N[0] to N[4]
-    variable ports {CLK N[0] N[1] N[2] N[3] N[4] MC FOUT VDD VSS}
-
     # design input frequency of the demonstrator at each corner, Hz
     variable design {tt 5e9 ss 3e9}
     # every N of the range; codes 0 and 1 of the N port divide by 32 and 33
     variable lowest 4
     variable highest 33
-    # the sweep runs from highest to lowest N in this many sessions side by side
-    variable sessions 6
-    # input periods before the division value starts to step, at this share of the design
-    # frequency, because a start at the design frequency itself left the ring wrong
-    variable warmup 50
-    variable start_share 0.6
+    # VDD rises from 0 over this time while the input clock already runs at full rate
+    variable ramp_ns 1.0
+    # input periods after the start before the first N is judged, so the ring has filled
+    variable settle 60
     # a period may lie this far from a whole number of input periods, because FOUT's delay varies
-    variable settle 0.25
-    # The highest clock comes from input frequencies that rise after the release, between
-    # these shares of the design frequency: N = 5 and 4 reload every second clock, and
-    # N = 33 and 32 walk the token through every position; each has its count of periods.
-    variable chirp {0.6 1.4}
-    variable chirps {short {5 60} long {33 8}}
+    variable tolerance 0.25
+    # the highest clock: input frequency steps as shares of the design frequency, each with
+    # N = 5 and 4, which reload every second clock; the first step below the design frequency
+    # keeps a limit near it from failing the lowest step
+    variable steps {0.9 1.0 1.05 1.1 1.15 1.2 1.25 1.3}
+    variable step_values {5 4}
+    # the power-up run judges these N before it takes the worst N of the full-range run
+    variable powerup_values {5 4 5 4}
+    # the full-range run writes this report, which names the worst N at each corner
+    variable report {runs tspc_counter_range.csv}
+    variable worst_count 2
+    variable range_sessions 6
     # largest time step, ps
     variable step_ps 40
+    # CLK edges may lie this far from their input edge's own delay, ps
+    variable edge_spread_ps 1.0
 
     variable failure {(?i)^\s*error|simulation interrupted|no simulations run|timestep too small|undefined|fatal}
 }
 
-::lutrim::register counter "counter extract | counter logic | counter bench | counter judge" \
-    "extract the routed TSPC counter, simulate its routed netlist in Icarus, run its bench as a signoff command bench, or judge that bench's figures"
-
-# routed block to a flat netlist with wiring capacitance
-proc ::lutrim::counter::extract {} {
-    variable top
-    variable gds
-    variable netlist
-    variable ports
-    set kit [::lutrim::kit::check]
-    set layout [::lutrim::path {*}$gds]
-    if {![file isfile $layout]} {
-        ::lutrim::fail "no routed counter [::lutrim::relative $layout]; run the counter flow first"
-    }
-    set folder [::lutrim::path build counter extract]
-    file delete -force $folder
-    file mkdir $folder
-    set script [file join $folder extract.tcl]
-    set channel [open $script w]
-    puts $channel [join [list \
-        "crashbackups stop" \
-        "drc off" \
-        "gds readonly true" \
-        "gds read [file normalize $layout]" \
-        "load $top" \
-        "select top cell" \
-        "expand" \
-        "flatten flat" \
-        "load flat" \
-        "select top cell" \
-        "extract do local" \
-        "extract no resistance" \
-        "extract do aliases" \
-        "extract all" \
-        "ext2spice lvs" \
-        "ext2spice hierarchy off" \
-        "ext2spice subcircuit top on" \
-        "ext2spice cthresh 0" \
-        "ext2spice -o flat.spice" \
-        "quit -noprompt"] \n]
-    close $channel
-
-    set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
-    set log [file join $folder extract.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile $script >& $log < /dev/null} message]
-    cd $here
-    if {$status} {
-        ::lutrim::fail "Magic failed on the counter: [::lutrim::first_line $message], see [::lutrim::relative $log]"
-    }
-    set text [rename_ports [::lutrim::read_file "extracted counter" [file join $folder flat.spice]]]
-    set path [::lutrim::path {*}$netlist]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "counter: [devices $text] devices, [capacitors $text] capacitors in [::lutrim::relative $path]"
-}
-
-# the flat cell becomes the block, with the ports in the bench's order and plain bus names
-proc ::lutrim::counter::rename_ports {text} {
-    variable top
-    variable ports
-    if {![regexp -line {^\.subckt flat (.*)$} $text -> found]} {
-        ::lutrim::fail "the extracted counter has no subcircuit flat"
-    }
-    set found [string trim $found]
-    foreach port $ports {
-        if {$port ni $found} {
-            ::lutrim::fail "the extracted counter has no port $port"
-        }
-    }
-    foreach port $found {
-        if {$port ni $ports} {
-            ::lutrim::fail "the extracted counter has a port $port that the bench does not drive"
-        }
-    }
-    set names [lmap port $ports {spice_name $port}]
-    set text [regsub -line {^\.subckt flat .*$} $text ".subckt $top [join $names]"]
-    set text [regsub -all {N\[([0-9])\]} $text {N_\1}]
-    if {[devices $text] == 0} {
-        ::lutrim::fail "the extracted counter holds no transistor"
-    }
-    return $text
-}
-
-proc ::lutrim::counter::spice_name {port} {
-    return [regsub {^N\[([0-9])\]$} $port {N_\1}]
-}
-
-proc ::lutrim::counter::devices {text} {
-    return [regexp -all -line -nocase {^x\S*\s.*\ssg13_lv_[np]mos\s} $text]
-}
-
-proc ::lutrim::counter::capacitors {text} {
-    return [regexp -all -line -nocase {^c\S*\s} $text]
-}
+::lutrim::register counter "counter bench | counter range | counter logic" \
+    "run the counter bench as a signoff command bench, run every N on the tspc run's netlist, or simulate the routed netlist in Icarus"
 
 # N from a code of the N port, or 0 where the code lies outside the range
 proc ::lutrim::counter::divisor {code} {
@@ -142,154 +47,245 @@ proc ::lutrim::counter::code {value} {
     return [expr {$value % 32}]
 }
 
-# the sweep's sessions: ranges of N from the top down, with near equal sums of N
-proc ::lutrim::counter::ranges {} {
-    variable lowest
+# Stimulus schedule. A segment holds one input frequency and one N for a count of input
+# periods, and starts at an input rising edge; kind names what the segment is judged for.
+
+proc ::lutrim::counter::segment {frequency value periods kind} {
+    return [dict create frequency $frequency value $value periods $periods kind $kind]
+}
+
+# input periods that N must stand so that at least one whole period is judged after a change
+# from the value before: one period of the old N to reload, one to stand, one to judge, and
+# spare periods for an irregular one
+proc ::lutrim::counter::hold {before value {spare 0}} {
+    return [expr {$before + $spare + 2 * $value + 4}]
+}
+
+proc ::lutrim::counter::sequence {frequency values first kind {spare 0}} {
+    set segments {}
+    set before $first
+    foreach value $values {
+        lappend segments [segment $frequency $value [hold $before $value $spare] $kind]
+        set before $value
+    }
+    return $segments
+}
+
+# A change of N at an input edge that does not follow a reload can leave one irregular
+# period, up to a whole pass of the ring, before the new N is loaded. The full-range run and
+# the worst N leave room for it; N = 5 and 4 differ only in N[0].
+proc ::lutrim::counter::spare {} {
     variable highest
-    variable sessions
-    set total 0
-    for {set value $lowest} {$value <= $highest} {incr value} {
-        incr total $value
-    }
-    set share [expr {double($total) / $sessions}]
-    set ranges {}
-    set top $highest
-    set sum 0
-    for {set value $highest} {$value >= $lowest} {incr value -1} {
-        incr sum $value
-        if {$sum >= $share && [llength $ranges] < $sessions - 1 && $value > $lowest} {
-            lappend ranges [list $top $value]
-            set top [expr {$value - 1}]
-            set sum 0
-        }
-    }
-    lappend ranges [list $top $lowest]
-    return $ranges
+    return $highest
 }
 
-# one deck's values: start and end frequency, the first code and whether the upper bits step
-proc ::lutrim::counter::fill {template values} {
-    set map {}
-    dict for {key value} $values {
-        lappend map @$key@ $value
-    }
-    set text [string map $map $template]
-    if {[regexp {@[a-z_0-9]+@} $text left]} {
-        ::lutrim::fail "no value for $left in the counter bench"
-    }
-    return $text
+# power-up at the design frequency with N at 4 and 5, then the worst N of the full-range run
+proc ::lutrim::counter::powerup_schedule {frequency worst} {
+    variable settle
+    variable powerup_values
+    set segments [list [segment $frequency [lindex $powerup_values end] $settle settle]]
+    lappend segments {*}[sequence $frequency $powerup_values [lindex $powerup_values end] powerup]
+    lappend segments {*}[sequence $frequency $worst [lindex $powerup_values end] worst [spare]]
+    return $segments
 }
 
-proc ::lutrim::counter::deck {template header netlist values} {
-    set lines [split $template \n]
-    if {![string match "\\**" [lindex $lines 0]]} {
-        ::lutrim::fail "the counter bench has no title line"
-    }
-    dict set values header $header
-    dict set values netlist $netlist
-    return [fill $template $values]
-}
-
-# settings of a sweep session over N from high down to low at frequency f
-proc ::lutrim::counter::sweep_values {high low frequency data} {
-    variable warmup
-    variable start_share
-    variable step_ps
-    set code [code $high]
-    set sum 0
-    for {set value $low} {$value <= $high} {incr value} {
-        incr sum $value
-    }
-    set start [expr {$start_share * $frequency}]
-    set release [expr {$warmup / $start}]
-    set periods [expr {2 * $high + 2 * $sum + $low + 8}]
-    set values [dict create f0 $start slope 0 jump [expr {$frequency - $start}] \
-        release [format %.6gn [expr {1e9 * $release}]] \
-        stop [format %.6gn [expr {1e9 * ($release + $periods / $frequency)}]] \
-        step [format %gp $step_ps] data $data]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        dict set values ic$bit [expr {($code >> $bit) & 1}]
-        dict set values count$bit one_d
-    }
-    return $values
-}
-
-# settings of a rising-frequency run, in which N steps between an odd value and the even one below
-proc ::lutrim::counter::chirp_values {frequency data top periods} {
-    variable warmup
-    variable chirp
-    variable step_ps
-    lassign $chirp low high
-    set start [expr {$low * $frequency}]
-    set end [expr {$high * $frequency}]
-    set release [expr {$warmup / $start}]
-    set rising [expr {(($top - 0.5) * $periods + 10) / (($start + $end) / 2.0)}]
-    set values [dict create f0 $start slope [format %.6g [expr {($end - $start) / $rising}]] jump 0 \
-        release [format %.6gn [expr {1e9 * $release}]] \
-        stop [format %.6gn [expr {1e9 * ($release + $rising)}]] \
-        step [format %gp $step_ps] data $data]
-    set code [code $top]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        dict set values ic$bit [expr {($code >> $bit) & 1}]
-        dict set values count$bit [expr {$bit == 0 ? "one_d" : "zero_d"}]
-    }
-    return $values
-}
-
-# columns: time, FOUT, N[0] to N[4], the supply current
-proc ::lutrim::counter::read_wave {path} {
-    set text [::lutrim::read_file "counter waveform" $path]
-    set rows {}
+# rising input frequency in steps, N at 5 and 4 in each
+proc ::lutrim::counter::search_schedule {frequency} {
+    variable settle
+    variable steps
+    variable step_values
+    set first [expr {[lindex $steps 0] * $frequency}]
+    set segments [list [segment $first [lindex $step_values end] $settle settle]]
     set index 0
-    foreach line [split $text \n] {
+    foreach share $steps {
+        lappend segments {*}[sequence [expr {$share * $frequency}] $step_values [lindex $step_values end] step$index]
         incr index
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 14} {
-            ::lutrim::fail "[::lutrim::relative $path] line $index has [llength $words] columns, not 14"
-        }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                ::lutrim::fail "[::lutrim::relative $path] line $index holds '$word', not a number"
-            }
-        }
-        set row [list [lindex $words 0]]
-        foreach column {1 3 5 7 9 11 13} {
-            lappend row [lindex $words $column]
-        }
-        lappend rows $row
     }
-    if {[llength $rows] < 2} {
-        ::lutrim::fail "[::lutrim::relative $path] holds no waveform"
-    }
-    return $rows
+    return $segments
 }
 
-# each rising FOUT crossing of half the supply, with the N code on the port at that time
-proc ::lutrim::counter::rises {rows vdd} {
-    set half [expr {$vdd / 2.0}]
-    set found {}
-    set previous {}
-    foreach row $rows {
-        lassign $row time fout
-        if {$previous ne ""} {
-            lassign $previous before level
-            if {$level < $half && $fout >= $half} {
-                set at [expr {$before + ($half - $level) * ($time - $before) / ($fout - $level)}]
-                set code 0
-                foreach bit {0 1 2 3 4} {
-                    if {[lindex $row [expr {2 + $bit}]] > $half} {
-                        incr code [expr {1 << $bit}]
-                    }
-                }
-                lappend found [list $at $code]
-            }
+# every N from the top down at one frequency, for the full-range run
+proc ::lutrim::counter::range_schedule {frequency values} {
+    variable settle
+    set segments [list [segment $frequency [lindex $values 0] $settle settle]]
+    lappend segments {*}[sequence $frequency $values [lindex $values 0] range [spare]]
+    return $segments
+}
+
+# the input rising edges and the start and end of every segment, in seconds
+proc ::lutrim::counter::timeline {segments} {
+    set rises {}
+    set starts {}
+    set time 0.0
+    set count 0
+    foreach segment $segments {
+        set frequency [dict get $segment frequency]
+        set periods [dict get $segment periods]
+        if {!($frequency > 0) || $periods < 1} {
+            ::lutrim::fail "a counter segment needs a frequency and at least one period"
         }
-        set previous [list $time $fout]
+        lappend starts $time
+        for {set index 0} {$index < $periods} {incr index} {
+            # from a count of periods, so that long runs gather no rounding
+            lappend rises $time
+            incr count
+            set time [expr {[lindex $starts end] + ($index + 1) / double($frequency)}]
+        }
+    }
+    return [list $rises $starts $time]
+}
+
+proc ::lutrim::counter::nanoseconds {seconds} {
+    return [format %.6fn [expr {1e9 * $seconds}]]
+}
+
+# d_source events of the input clock: high at each rise, low half a period later
+proc ::lutrim::counter::clock_events {rises end} {
+    set lines [list "* input clock of the counter bench, written by lutrim counter"]
+    foreach rise $rises next [concat [lrange $rises 1 end] [list $end]] {
+        lappend lines "[nanoseconds $rise] 1s" "[nanoseconds [expr {($rise + $next) / 2.0}]] 0s"
+    }
+    return [join $lines \n]\n
+}
+
+# d_source events of the N port, bit 0 first, at the start of every segment
+proc ::lutrim::counter::division_events {segments starts} {
+    set lines [list "* N port of the counter bench, written by lutrim counter"]
+    foreach segment $segments start $starts {
+        set code [code [dict get $segment value]]
+        set bits {}
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend bits [expr {($code >> $bit) & 1}]s
+        }
+        lappend lines "[nanoseconds $start] [join $bits]"
+    }
+    return [join $lines \n]\n
+}
+
+# index of the segment that holds a time
+proc ::lutrim::counter::segment_at {starts time} {
+    set found -1
+    foreach start $starts {
+        if {$start > $time} {
+            break
+        }
+        incr found
     }
     return $found
+}
+
+# a time in input periods from the first edge, with the fraction across the period that holds it
+proc ::lutrim::counter::position {rises end time} {
+    set low 0
+    set high [llength $rises]
+    if {$time < [lindex $rises 0] || $time >= $end} {
+        ::lutrim::fail "time [format %.6g $time] s lies outside the input clock"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rises $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set start [lindex $rises $low]
+    set next [expr {$low + 1 < [llength $rises] ? [lindex $rises [expr {$low + 1}]] : $end}]
+    return [expr {$low + ($time - $start) / ($next - $start)}]
+}
+
+# Every whole output period after the settle segment whose N stood through the period before
+# and through the period itself, judged against that N, because a change of N[0] shortly
+# after a reload still moves MC. A record is start, segment index, N, counted input
+# periods, right.
+proc ::lutrim::counter::judge_periods {found segments timeline} {
+    variable tolerance
+    lassign $timeline rises starts end
+    set first [lindex $starts 1]
+    set out {}
+    set before ""
+    foreach start [lrange $found 0 end-1] next [lrange $found 1 end] {
+        set index [segment_at $starts $start]
+        set value [dict get [lindex $segments $index] value]
+        set held [expr {$before ne "" && $value == $before}]
+        set before $value
+        if {$first eq "" || $start < $first || !$held || $next >= $end} {
+            continue
+        }
+        if {[dict get [lindex $segments [segment_at $starts $next]] value] != $value} {
+            continue
+        }
+        set counted [expr {[position $rises $end $next] - [position $rises $end $start]}]
+        set ok [expr {round($counted) == $value && abs($counted - $value) <= $tolerance}]
+        lappend out [list $start $index $value $counted $ok]
+    }
+    return $out
+}
+
+# each segment's verdict: right, wrong, or unseen where no period of it was judged
+proc ::lutrim::counter::verdicts {segments periods} {
+    set states [lrepeat [llength $segments] unseen]
+    foreach period $periods {
+        lassign $period start index value counted ok
+        if {!$ok} {
+            lset states $index wrong
+        } elseif {[lindex $states $index] eq "unseen"} {
+            lset states $index right
+        }
+    }
+    return $states
+}
+
+# the N of the segments of one kind that were not divided right
+proc ::lutrim::counter::missed {segments states kind} {
+    set out {}
+    foreach segment $segments state $states {
+        if {[dict get $segment kind] eq $kind && $state ne "right"} {
+            set value [dict get $segment value]
+            if {$value ni $out} {
+                lappend out $value
+            }
+        }
+    }
+    return $out
+}
+
+# the highest step frequency below the first step with a segment not divided right, and
+# whether a step failed at all; a search whose lowest step fails has found no limit
+proc ::lutrim::counter::highest {segments states} {
+    set steps [dict create]
+    foreach segment $segments state $states {
+        set kind [dict get $segment kind]
+        if {![regexp {^step([0-9]+)$} $kind -> index]} {
+            continue
+        }
+        set ok [expr {$state eq "right"}]
+        if {[dict exists $steps $index]} {
+            set ok [expr {$ok && [lindex [dict get $steps $index] 1]}]
+        }
+        dict set steps $index [list [dict get $segment frequency] $ok]
+    }
+    if {[dict size $steps] == 0} {
+        ::lutrim::fail "the search schedule holds no step"
+    }
+    set last ""
+    foreach index [lsort -integer [dict keys $steps]] {
+        lassign [dict get $steps $index] frequency ok
+        if {!$ok} {
+            if {$last eq ""} {
+                ::lutrim::fail [format "the lowest step of the search (%.4g GHz) already fails, so the highest clock lies below it" [expr {$frequency / 1e9}]]
+            }
+            return [list $last 1]
+        }
+        set last $frequency
+    }
+    return [list $last 0]
+}
+
+# The Icarus runs of lutrim/gate.tcl judge their periods at one input frequency
+namespace eval ::lutrim::counter {
+    # input periods of the Icarus runs before the first judged period
+    variable warmup 50
 }
 
 # input periods between two times of a clock at f0 whose frequency steps up by jump at ramp
@@ -300,16 +296,11 @@ proc ::lutrim::counter::cycles {from to f0 slope {ramp 0} {jump 0}} {
     return [expr {$f0 * ($to - $from) + $jump * ($late - $early) + 0.5 * $slope * ($late * $late - $early * $early)}]
 }
 
-proc ::lutrim::counter::frequency {time f0 slope {ramp 0} {jump 0}} {
-    set after [expr {$time > $ramp ? 1 : 0}]
-    return [expr {$f0 + $after * $jump + $slope * max($time - $ramp, 0.0)}]
-}
-
 # every whole output period that starts after the release and whose N stood through the
 # period before, judged against that N; the bench holds each N for two periods, because
 # the first can load a value that is still settling through the decode of the static N port
 proc ::lutrim::counter::periods {found f0 slope release {ramp 0} {jump 0}} {
-    variable settle
+    variable tolerance
     set out {}
     set before ""
     foreach first [lrange $found 0 end-1] second [lrange $found 1 end] {
@@ -323,7 +314,7 @@ proc ::lutrim::counter::periods {found f0 slope release {ramp 0} {jump 0}} {
         set counted [cycles $start $end $f0 $slope $ramp $jump]
         set whole [expr {round($counted)}]
         set wanted [divisor $code]
-        set ok [expr {$wanted > 0 && $whole == $wanted && abs($counted - $whole) <= $settle}]
+        set ok [expr {$wanted > 0 && $whole == $wanted && abs($counted - $whole) <= $tolerance}]
         lappend out [list $start $wanted $counted $ok]
     }
     return $out
@@ -352,19 +343,78 @@ proc ::lutrim::counter::wrong {periods low high} {
     return $out
 }
 
-# the input frequency at the start of the first wrong period, and whether one was wrong; a run
-# with no whole period after the release has failed at its starting frequency
-proc ::lutrim::counter::highest {periods f0 slope {ramp 0}} {
-    if {[llength $periods] == 0} {
-        return [list $f0 1]
-    }
-    foreach period $periods {
-        lassign $period start wanted counted ok
-        if {!$ok} {
-            return [list [frequency $start $f0 $slope $ramp] 1]
+# columns of wrdata: time and value of FOUT, CLK and the supply current
+proc ::lutrim::counter::read_wave {path} {
+    set text [::lutrim::read_file "counter waveform" $path]
+    set rows {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
         }
+        if {[llength $words] != 6} {
+            ::lutrim::fail "[::lutrim::relative $path] line $index has [llength $words] columns, not 6"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                ::lutrim::fail "[::lutrim::relative $path] line $index holds '$word', not a number"
+            }
+        }
+        lappend rows [list [lindex $words 0] [lindex $words 1] [lindex $words 3] [lindex $words 5]]
     }
-    return [list [frequency [lindex $periods end 0] $f0 $slope $ramp] 0]
+    if {[llength $rows] < 2} {
+        ::lutrim::fail "[::lutrim::relative $path] holds no waveform"
+    }
+    return $rows
+}
+
+# rising crossings of a level by one column of the rows
+proc ::lutrim::counter::rises {rows column level} {
+    set found {}
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne ""} {
+            lassign $previous before old
+            if {$old < $level && $value >= $level} {
+                lappend found [expr {$before + ($level - $old) * ($time - $before) / ($value - $old)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $found
+}
+
+# The prescaler model must put every CLK edge at the same delay after its input edge; the
+# first bench turned edges into events only at analog time points, which moved them by up
+# to 50 ps. Returns the least and greatest delay of the CLK rises after a time.
+proc ::lutrim::counter::edge_delays {clock rises after} {
+    variable edge_spread_ps
+    set delays {}
+    foreach time $clock {
+        if {$time < $after} {
+            continue
+        }
+        set index [expr {[lsearch -real -sorted -bisect $rises $time]}]
+        if {$index < 0} {
+            ::lutrim::fail "a CLK edge at [format %.6g $time] s comes before the first input edge"
+        }
+        lappend delays [expr {$time - [lindex $rises $index]}]
+    }
+    if {[llength $delays] < 2} {
+        ::lutrim::fail "the counter bench saw no CLK edges after [format %.6g $after] s"
+    }
+    set sorted [lsort -real $delays]
+    set least [lindex $sorted 0]
+    set greatest [lindex $sorted end]
+    if {1e12 * ($greatest - $least) > $edge_spread_ps} {
+        ::lutrim::fail [format "CLK edges lie %.2f to %.2f ps after their input edges, more than %g ps apart" \
+            [expr {1e12 * $least}] [expr {1e12 * $greatest}] $edge_spread_ps]
+    }
+    return [list $least $greatest [llength $delays]]
 }
 
 # peak-to-peak supply current over its mean, between two times
@@ -375,7 +425,7 @@ proc ::lutrim::counter::ripple {rows from to} {
     set previous {}
     foreach row $rows {
         set time [lindex $row 0]
-        set current [expr {-[lindex $row 7]}]
+        set current [expr {-[lindex $row 3]}]
         if {$time < $from || $time > $to} {
             set previous {}
             continue
@@ -402,16 +452,8 @@ proc ::lutrim::counter::ripple {rows from to} {
     return [list [expr {100.0 * ($high - $low) / $mean}] $mean]
 }
 
-# a time as the decks write it, such as 16.6667n
-proc ::lutrim::counter::seconds {text} {
-    if {![regexp {^([0-9.eE+-]+)n$} $text -> value] || ![string is double -strict $value]} {
-        ::lutrim::fail "'$text' is no time in ns"
-    }
-    return [expr {1e-9 * $value}]
-}
-
-# lutrim's mean and peak-to-peak supply current over the run after the start-up against
-# ngspice's own avg and pp of the same current over the same window, within a share
+# lutrim's mean and peak-to-peak supply current against ngspice's own avg and pp of the same
+# current over the same window, within a share
 namespace eval ::lutrim::counter {
     variable supply_tolerance 0.01
 }
@@ -445,12 +487,145 @@ proc ::lutrim::counter::check_log {text} {
     ::lutrim::bench::check_log $text $failure
 }
 
+# the instance line, with the deck's nodes in the port order of the netlist's subcircuit
+proc ::lutrim::counter::instance {netlist} {
+    set text [::lutrim::read_file "counter netlist" $netlist]
+    if {![regexp -line -nocase {^\.subckt\s+tspc_counter\s+(.*)$} $text -> ports]} {
+        ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit tspc_counter"
+    }
+    set nodes {CLK clk FOUT fout MC mc N[0] n0 N[1] n1 N[2] n2 N[3] n3 N[4] n4 VDD vdd VSS 0}
+    set line xcounter
+    foreach port [string trim $ports] {
+        if {![dict exists $nodes $port]} {
+            ::lutrim::fail "the counter has a port $port that the bench does not drive"
+        }
+        append line " [dict get $nodes $port]"
+        dict unset nodes $port
+    }
+    if {[dict size $nodes] > 0} {
+        ::lutrim::fail "the counter has no port [lindex [dict keys $nodes] 0]"
+    }
+    return "$line tspc_counter"
+}
+
+proc ::lutrim::counter::fill {template values} {
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $template]
+    if {[regexp {@[a-z_0-9]+@} $text left]} {
+        ::lutrim::fail "no value for $left in the counter bench"
+    }
+    return $text
+}
+
+# one session's deck and its event files in a folder; the supply current is judged between
+# two times
+proc ::lutrim::counter::write_session {folder name segments header netlist from to} {
+    variable ramp_ns
+    variable step_ps
+    set template [::lutrim::read_file "counter bench" [::lutrim::path benches tspc_counter.sp]]
+    if {![string match "\\**" [lindex [split $template \n] 0]]} {
+        ::lutrim::fail "the counter bench has no title line"
+    }
+    set timeline [timeline $segments]
+    lassign $timeline rises starts end
+    set clock [file join $folder $name.clock]
+    set division [file join $folder $name.division]
+    ::lutrim::char::write $clock [clock_events $rises $end]
+    ::lutrim::char::write $division [division_events $segments $starts]
+    set values [dict create header $header netlist $netlist instance [instance $netlist] \
+        clock [file normalize $clock] division [file normalize $division] \
+        ramp [format %gn $ramp_ns] step [format %gp $step_ps] stop [nanoseconds $end] \
+        from [nanoseconds $from] to [nanoseconds $to] data [file normalize [file join $folder $name.txt]]]
+    set deck [file join $folder $name.sp]
+    ::lutrim::char::write $deck [fill $template $values]
+    return [list $deck [file join $folder $name.log] [file join $folder $name.txt] $timeline]
+}
+
+# the window of the segments of one kind
+proc ::lutrim::counter::window {segments timeline kind} {
+    lassign $timeline rises starts end
+    set from ""
+    set to ""
+    foreach segment $segments start $starts next [concat [lrange $starts 1 end] [list $end]] {
+        if {[dict get $segment kind] eq $kind} {
+            if {$from eq ""} {
+                set from $start
+            }
+            set to $next
+        }
+    }
+    if {$from eq ""} {
+        ::lutrim::fail "the schedule holds no segment of kind $kind"
+    }
+    return [list $from $to]
+}
+
+# reads one finished session: the judged periods and each segment's verdict
+proc ::lutrim::counter::read_session {name job segments vdd} {
+    variable ramp_ns
+    lassign $job deck log data timeline
+    check_log [::lutrim::read_file "ngspice log" $log]
+    set rows [read_wave $data]
+    lassign $timeline rises starts end
+    set found [rises $rows 1 [expr {$vdd / 2.0}]]
+    lassign [edge_delays [rises $rows 2 [expr {$vdd / 2.0}]] $rises [expr {2e-9 * $ramp_ns}]] least greatest count
+    puts [format "%s: %d CLK rises %.2f to %.2f ps after their input edges" $name $count \
+        [expr {1e12 * $least}] [expr {1e12 * $greatest}]]
+    set periods [judge_periods $found $segments $timeline]
+    foreach period $periods {
+        lassign $period start index value counted ok
+        set segment [lindex $segments $index]
+        puts [format "period %s at %.4f ns: %s, %.3f GHz, N %d, %.3f input periods%s" $name [expr {1e9 * $start}] \
+            [dict get $segment kind] [expr {[dict get $segment frequency] / 1e9}] $value $counted \
+            [expr {$ok ? "" : " (wrong)"}]]
+    }
+    return [list $rows [verdicts $segments $periods]]
+}
+
+# the worst N at a corner from the full-range report: the wrong ones, lowest first, or where
+# none was wrong the one whose periods strayed furthest from a whole count
+proc ::lutrim::counter::worst {text corner} {
+    variable worst_count
+    set rows {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
+        }
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "corner"} {
+            continue
+        }
+        if {[llength $fields] != 5} {
+            ::lutrim::fail "full-range report line $index has [llength $fields] fields, not 5"
+        }
+        lassign $fields where value periods stray state
+        if {![string is integer -strict $value] || ![string is integer -strict $periods]
+                || ![string is double -strict $stray] || $state ni {right wrong unseen}} {
+            ::lutrim::fail "full-range report line $index is garbled: $line"
+        }
+        if {$where eq $corner} {
+            lappend rows [list $value $stray $state]
+        }
+    }
+    if {[llength $rows] == 0} {
+        ::lutrim::fail "the full-range report has no row at $corner"
+    }
+    set wrong [lsort -integer [lmap row $rows {expr {[lindex $row 2] ne "right" ? [lindex $row 0] : [continue]}}]]
+    if {[llength $wrong] > 0} {
+        return [lrange $wrong 0 [expr {$worst_count - 1}]]
+    }
+    set strays [lsort -real -decreasing -index 1 [lsort -integer -index 0 $rows]]
+    return [list [lindex $strays 0 0]]
+}
+
 proc ::lutrim::counter::bench {} {
-    variable chirps
     variable design
-    variable netlist
-    variable lowest
-    variable highest
+    variable report
     set settings [::lutrim::bench::environment]
     set corner [dict get $settings SIGNOFF_CORNER]
     if {![dict exists $design $corner]} {
@@ -458,343 +633,174 @@ proc ::lutrim::counter::bench {} {
     }
     set frequency [dict get $design $corner]
     set vdd [dict get $settings SIGNOFF_VDD]
-    set circuit [::lutrim::path {*}$netlist]
-    if {![file isfile $circuit]} {
-        ::lutrim::fail "no extracted counter [::lutrim::relative $circuit]; run lutrim counter extract first"
-    }
-    set template [::lutrim::read_file "counter bench" [::lutrim::path benches tspc_counter.sp]]
-    puts [format "Circuit: * run at %s, %s v, %s c: tspc_counter, routed and extracted" \
-        [dict get $settings SIGNOFF_PROCESS] $vdd [dict get $settings SIGNOFF_TEMP]]
+    set netlist [dict get $settings SIGNOFF_NETLIST]
     set header [dict get $settings SIGNOFF_HEADER]
     set folder [dict get $settings SIGNOFF_DIR]
     file mkdir $folder
+    puts [format "Circuit: * run at %s, %s v, %s c: tspc_counter from %s" \
+        [dict get $settings SIGNOFF_PROCESS] $vdd [dict get $settings SIGNOFF_TEMP] $netlist]
 
-    # the sweep from the top down, so that P has at least three clocks to settle after a step
+    set path [::lutrim::path {*}$report]
+    set worst [worst [::lutrim::read_file "full-range report" $path] $corner]
+    puts "worst N of the full-range run ([::lutrim::relative $path]) at $corner: [join $worst {, }]"
+
+    set schedules [dict create powerup [powerup_schedule $frequency $worst] search [search_schedule $frequency]]
     set jobs [dict create]
-    set runs [dict create]
-    foreach range [ranges] {
-        lassign $range high low
-        set name sweep_${high}_$low
-        set values [sweep_values $high $low $frequency [file join $folder $name.txt]]
-        dict set runs $name [list $values $high $low]
-        set deck [file join $folder $name.sp]
-        ::lutrim::char::write $deck [deck $template $header $circuit $values]
-        dict set jobs $name [list $deck [file join $folder $name.log]]
+    dict for {name segments} $schedules {
+        set window [window $segments [timeline $segments] [expr {$name eq "powerup" ? "powerup" : "step0"}]]
+        dict set jobs $name [write_session $folder $name $segments $header $netlist {*}$window]
     }
-    dict for {kind setting} $chirps {
-        lassign $setting top periods
-        set name chirp_$kind
-        set values [chirp_values $frequency [file join $folder $name.txt] $top $periods]
-        dict set runs $name [list $values $top [expr {$top - 1}]]
-        ::lutrim::char::write [file join $folder $name.sp] [deck $template $header $circuit $values]
-        dict set jobs $name [list [file join $folder $name.sp] [file join $folder $name.log]]
-    }
-    ::lutrim::char::simulate $jobs
+    ::lutrim::char::simulate [dict map {name job} $jobs {lrange $job 0 1}]
 
-    set all {}
-    set spread {}
-    set limits {}
+    set states [dict create]
     dict for {name job} $jobs {
-        check_log [::lutrim::read_file "ngspice log" [lindex $job 1]]
-    }
-    dict for {name run} $runs {
-        lassign $run values high low
-        set rows [read_wave [dict get $values data]]
-        set found [rises $rows $vdd]
-        set f0 [dict get $values f0]
-        set slope [dict get $values slope]
-        set jump [dict get $values jump]
-        # the frequency changes where the start-up ends
-        set release [seconds [dict get $values release]]
-        set judged [periods $found $f0 $slope $release $release $jump]
-        foreach period $judged {
-            lassign $period start wanted counted ok
-            puts [format "period %s at %.4f ns: N %d, %.3f input periods%s" $name [expr {1e9 * $start}] \
-                $wanted $counted [expr {$ok ? "" : " (wrong)"}]]
-        }
-        if {[string match chirp_* $name]} {
-            lassign [highest $judged $f0 $slope $release] limit failed
-            set how [expr {$failed ? "first wrong period" : "no wrong period up to its end"}]
-            if {[llength $judged] == 0} {
-                set how "no whole period after the release, so wrong from the start"
+        lassign [read_session $name $job [dict get $schedules $name] $vdd] rows verdict
+        dict set states $name $verdict
+        if {$name eq "powerup"} {
+            lassign [window [dict get $schedules $name] [lindex $job 3] powerup] from to
+            lassign [supply_check $rows [::lutrim::read_file "ngspice log" [lindex $job 1]] $from $to] ok line
+            puts "$name: $line"
+            if {!$ok} {
+                ::lutrim::fail "$name: lutrim's supply current disagrees with ngspice's own"
             }
-            puts [format "%s: %s at an input of %.3f GHz" $name $how [expr {$limit / 1e9}]]
-            lappend limits [list $limit $failed]
+            lassign [ripple $rows $from $to] percent mean
+        }
+    }
+
+    set segments [dict get $schedules powerup]
+    set verdict [dict get $states powerup]
+    set powerup [missed $segments $verdict powerup]
+    set wrong [missed $segments $verdict worst]
+    puts "after the power-up at the design frequency, divided wrongly or not seen: N [expr {[llength $powerup] ? [join $powerup {, }] : {none}}]"
+    puts "worst N of the full-range run divided wrongly or not seen: N [expr {[llength $wrong] ? [join $wrong {, }] : {none}}]"
+    lassign [highest [dict get $schedules search] [dict get $states search]] limit failed
+    if {!$failed} {
+        puts "note: no step of the search failed, so clock_max_mhz is a lower bound"
+    }
+    puts "powerup_wrong = [llength $powerup]"
+    puts "wrong = [llength $wrong]"
+    puts [format "design_clock_mhz = %.1f" [expr {$frequency / 2e6}]]
+    puts [format "clock_max_mhz = %.1f" [expr {$limit / 2e6}]]
+    puts [format "supply_ripple_pct = %.1f" $percent]
+    puts [format "supply_mean_ua = %.2f" [expr {1e6 * $mean}]]
+}
+
+# The full-range run: every N from the top down at the design frequency, at tt and ss, on the
+# header and netlist of the last tspc signoff run, in sessions side by side. It is no part
+# of CI; its report names the worst N that the bench takes.
+proc ::lutrim::counter::range_values {} {
+    variable lowest
+    variable highest
+    variable range_sessions
+    set total 0
+    for {set value $lowest} {$value <= $highest} {incr value} {
+        incr total $value
+    }
+    set share [expr {double($total) / $range_sessions}]
+    set ranges {}
+    set current {}
+    set sum 0
+    for {set value $highest} {$value >= $lowest} {incr value -1} {
+        lappend current $value
+        incr sum $value
+        if {$sum >= $share && [llength $ranges] < $range_sessions - 1} {
+            lappend ranges $current
+            set current {}
+            set sum 0
+        }
+    }
+    if {[llength $current]} {
+        lappend ranges $current
+    }
+    return $ranges
+}
+
+# a report row for every N: periods judged, the largest stray from the whole count, verdict
+proc ::lutrim::counter::range_rows {corner segments periods states} {
+    set rows {}
+    foreach segment $segments state $states {
+        if {[dict get $segment kind] ne "range"} {
             continue
         }
-        lappend all {*}$judged
-        lassign [supply_check $rows [::lutrim::read_file "ngspice log" [lindex [dict get $jobs $name] 1]] \
-            $release [seconds [dict get $values stop]]] ok line
-        puts "$name: $line"
-        if {!$ok} {
-            ::lutrim::fail "$name: lutrim's supply current disagrees with ngspice's own"
+        set value [dict get $segment value]
+        set count 0
+        set stray 0.0
+        foreach period $periods {
+            lassign $period start index judged counted ok
+            if {$judged == $value && [dict get [lindex $segments $index] kind] eq "range"} {
+                incr count
+                set stray [expr {max($stray, abs($counted - $value))}]
+            }
         }
-        if {[llength $judged] > 0} {
-            lassign [ripple $rows [lindex $judged 0 0] [lindex $found end 0]] percent mean
-            lappend spread [list $percent $mean]
-        }
+        lappend rows [format "%s,%d,%d,%.3f,%s" $corner $value $count $stray $state]
     }
+    return $rows
+}
 
-    set missed [wrong $all $lowest $highest]
-    puts "divided wrongly or not seen: N [expr {[llength $missed] ? [join $missed {, }] : {none}}]"
-    puts "wrong = [llength $missed]"
-    puts [format "design_clock_mhz = %.1f" [expr {$frequency / 2e6}]]
-    lassign [lindex [lsort -real -index 0 $limits] 0] limit failed
-    if {!$failed} {
-        puts "note: no rising-frequency run met a wrong period, so clock_max_mhz is a lower bound"
+proc ::lutrim::counter::range {} {
+    variable design
+    variable report
+    ::lutrim::kit::check
+    set jobs [dict create]
+    set schedules [dict create]
+    foreach corner {tt ss} {
+        set source [::lutrim::path build signoff tspc spec tspc_counter $corner]
+        set header [file join $source header.spice]
+        set netlist [file join $source cells.spice]
+        foreach path [list $header $netlist] {
+            if {![file isfile $path]} {
+                ::lutrim::fail "no [::lutrim::relative $path]; run signoff on signoff/tspc.toml first"
+            }
+        }
+        set folder [::lutrim::path build counter range $corner]
+        file delete -force $folder
+        file mkdir $folder
+        set frequency [dict get $design $corner]
+        foreach values [range_values] {
+            set name $corner.[lindex $values 0]_[lindex $values end]
+            set segments [range_schedule $frequency $values]
+            dict set schedules $name [list $corner $segments]
+            set window [window $segments [timeline $segments] range]
+            dict set jobs $name [write_session $folder $name $segments $header $netlist {*}$window]
+        }
     }
-    puts [format "clock_max_mhz = %.1f" [expr {$limit / 2e6}]]
-    if {[llength $spread] == 0} {
-        ::lutrim::fail "no sweep session has a judged period, so the supply current was not measured"
+    ::lutrim::char::simulate [dict map {name job} $jobs {lrange $job 0 1}]
+
+    set vdd {tt 1.2 ss 1.08}
+    set rows {}
+    dict for {name job} $jobs {
+        lassign [dict get $schedules $name] corner segments
+        set periods [judge_periods [rises [read_wave [lindex $job 2]] 1 [expr {[dict get $vdd $corner] / 2.0}]] \
+            $segments [lindex $job 3]]
+        lassign [read_session $name $job $segments [dict get $vdd $corner]] rows_read states
+        lappend rows {*}[range_rows $corner $segments $periods $states]
     }
-    set worst [lindex [lsort -real -decreasing -index 0 $spread] 0]
-    puts [format "supply_ripple_pct = %.1f" [lindex $worst 0]]
-    puts [format "supply_mean_ua = %.2f" [expr {1e6 * [lindex $worst 1]}]]
+    set record [::lutrim::char::record "bin/lutrim counter range"]
+    set lines [list "# written by [dict get $record command] at commit [dict get $record commit], [dict get $record date]," \
+        "# on the netlist and header of signoff's tspc run; each N held at the design frequency (5 GHz tt, 3 GHz ss)" \
+        "corner,n,periods,stray,verdict"]
+    lappend lines {*}[lsort -dictionary $rows]
+    set path [::lutrim::path {*}$report]
+    ::lutrim::char::write $path [join $lines \n]\n
+    foreach corner {tt ss} {
+        puts "worst N at $corner: [join [worst [join $lines \n] $corner] {, }]"
+    }
+    puts "wrote [::lutrim::relative $path]"
 }
 
 proc ::lutrim::command::counter {args} {
     switch -- [lindex $args 0] {
-        extract {
-            ::lutrim::counter::extract
+        bench {
+            ::lutrim::counter::bench
+        }
+        range {
+            ::lutrim::counter::range
         }
         logic {
             ::lutrim::counter::logic
         }
-        bench {
-            ::lutrim::counter::bench
-        }
-        judge {
-            ::lutrim::counter::verdict
-        }
         default {
-            ::lutrim::fail "counter takes extract, logic, bench or judge"
+            ::lutrim::fail "counter takes bench, range or logic"
         }
-    }
-}
-
-# Second simulation of the function: the routed netlist in Icarus Verilog with the kit's cell
-# models and the generated tspc_dff_1 model, every flip-flop starting from a random value
-namespace eval ::lutrim::counter {
-    variable routed {build counter tspc_counter.v}
-    # input period of the logic run, ps: slow enough that only the function counts
-    variable logic_period 1000
-    variable logic_seed 7
-}
-
-proc ::lutrim::counter::testbench {netlist} {
-    variable lowest
-    variable highest
-    variable warmup
-    variable logic_period
-    variable logic_seed
-    set names {}
-    foreach {whole name} [regexp -all -inline -line {^\s*tspc_dff_1\s+(\\\S+\s|\S+)} $netlist] {
-        lappend names [string trim $name]
-    }
-    if {[llength $names] == 0} {
-        ::lutrim::fail "the routed counter holds no tspc_dff_1"
-    }
-    set release [expr {$warmup * $logic_period}]
-    set count [expr {2 * ($highest - $lowest) + 1}]
-    set lines [list \
-        "`timescale 1ps/1ps" \
-        "module bench;" \
-        "    reg fin = 0;" \
-        "    always #[expr {$logic_period / 2}] fin = ~fin;" \
-        "" \
-        "    // ideal 2/3 prescaler, MC sampled two input periods after its rising output" \
-        "    reg first = 0, second = 0;" \
-        "    wire mc, fout;" \
-        "    always @(posedge fin) begin" \
-        "        first <= ~(first | (second & mc));" \
-        "        second <= first;" \
-        "    end" \
-        "" \
-        "    // N from $highest down to $lowest, each held for two output periods after the release" \
-        "    integer step = 0;" \
-        "    always @(negedge fout) if (\$time > $release && step < $count) step <= step + 1;" \
-        "    wire \[5:0\] value = $highest - step / 2;" \
-        "    wire \[4:0\] n = value\[4:0\];" \
-        "" \
-        "    tspc_counter dut (.CLK(first), .N(n), .MC(mc), .FOUT(fout));" \
-        "" \
-        "    integer edges = 0;" \
-        "    always @(posedge fin) edges = edges + 1;" \
-        "    always @(posedge fout) if (\$time > 0) \$display(\"rise %0d %0d\", edges, n);" \
-        "" \
-        "    integer seed = $logic_seed;" \
-        "    initial begin"]
-    foreach name $names {
-        set reference [expr {[string match \\\\* $name] ? "$name " : $name}]
-        lappend lines "        dut.$reference.stored = \$random(seed);"
-    }
-    set sum 0
-    for {set value $lowest} {$value <= $highest} {incr value} {
-        incr sum $value
-    }
-    set stop [expr {($warmup + 2 * $sum + 4 * $highest) * $logic_period}]
-    lappend lines \
-        "        #$stop \$finish;" \
-        "    end" \
-        "endmodule"
-    return [join $lines \n]\n
-}
-
-# rises as "rise EDGE CODE" lines, in input periods, to the rise list that periods judges
-proc ::lutrim::counter::logic_rises {text} {
-    variable logic_period
-    set found {}
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        if {[string trim $line] eq "" || [string match "*\$finish called*" $line]} {
-            continue
-        }
-        if {![regexp {^rise ([0-9]+) ([0-9]+)$} [string trim $line] -> edge code]} {
-            ::lutrim::fail "logic run line $index is not a rise: [string trim $line]"
-        }
-        lappend found [list [expr {$edge * $logic_period * 1e-12}] $code]
-    }
-    if {[llength $found] < 2} {
-        ::lutrim::fail "the logic run printed no whole period"
-    }
-    return $found
-}
-
-proc ::lutrim::counter::logic {} {
-    variable routed
-    variable lowest
-    variable highest
-    variable warmup
-    variable logic_period
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            ::lutrim::fail "$tool not found on PATH"
-        }
-    }
-    ::lutrim::kit::check
-    set path [::lutrim::path {*}$routed]
-    set netlist [::lutrim::read_file "routed counter netlist" $path]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
-    set folder [::lutrim::path build counter logic]
-    file mkdir $folder
-    set bench [file join $folder bench.v]
-    ::lutrim::char::write $bench [testbench $netlist]
-    set program [file join $folder bench.vvp]
-    if {[catch {exec iverilog -g2012 -o $program $bench $path [::lutrim::path cells tspc_dff_1.v] \
-            [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] 2>@1} message]} {
-        ::lutrim::fail "iverilog failed on the routed counter: [::lutrim::first_line $message]"
-    }
-    if {[catch {exec vvp -n $program 2>@1} output]} {
-        ::lutrim::fail "vvp failed on the routed counter: [::lutrim::first_line $output]"
-    }
-    ::lutrim::char::write [file join $folder run.log] $output\n
-    set release [expr {$warmup * $logic_period * 1e-12}]
-    set judged [periods [logic_rises $output] [expr {1e12 / $logic_period}] 0 $release]
-    set missed [wrong $judged $lowest $highest]
-    puts "counter logic: [llength $judged] periods judged in the routed netlist, wrong N: [expr {[llength $missed] ? [join $missed { }] : {none}}]"
-    if {[llength $missed]} {
-        ::lutrim::fail "the routed counter's netlist divides wrongly by N = [join $missed {, }]"
-    }
-}
-
-# The counter bench's figures, judged by lutrim against the design frequency, because signoff
-# takes a command bench's figures only from the netlist of a library cell. A miss passes as
-# open only with a row lutrim:counter:ITEM in signoff/pending.
-namespace eval ::lutrim::counter {
-    variable judged_corners {tt ss}
-}
-
-proc ::lutrim::counter::figures {path} {
-    set text [::lutrim::read_file "counter bench log" $path]
-    set found [dict create]
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            ::lutrim::fail "[::lutrim::relative $path] line $index: $name is not a number: $value"
-        }
-        if {[dict exists $found $name]} {
-            ::lutrim::fail "[::lutrim::relative $path]: $name printed twice"
-        }
-        dict set found $name $value
-    }
-    foreach name {wrong design_clock_mhz clock_max_mhz supply_ripple_pct} {
-        if {![dict exists $found $name]} {
-            ::lutrim::fail "[::lutrim::relative $path]: no figure $name"
-        }
-    }
-    return $found
-}
-
-# rows of signoff/pending that name lutrim:counter items
-proc ::lutrim::counter::open_items {text} {
-    set items {}
-    foreach line [split $text \n] {
-        if {[regexp {^lutrim:counter:(\S+)\s} $line -> item]} {
-            lappend items $item
-        }
-    }
-    return $items
-}
-
-# one line and a state (pass, open or fail) for each item of each corner's log
-proc ::lutrim::counter::judge {logs pending} {
-    set lines {}
-    set failed 0
-    set seen {}
-    dict for {corner path} $logs {
-        set found [figures $path]
-        set wrong [dict get $found wrong]
-        set clock [dict get $found clock_max_mhz]
-        set design [dict get $found design_clock_mhz]
-        foreach {item ok text} [list \
-                divides_$corner [expr {$wrong == 0}] "$wrong N of the range divided wrongly at the design frequency" \
-                clock_$corner [expr {$clock >= $design}] [format "highest clock %.1f MHz against %.1f MHz" $clock $design]] {
-            lappend seen $item
-            if {$ok} {
-                set state PASS
-                if {$item in $pending} {
-                    set state FAIL
-                    set text "$text, but signoff/pending still lists it"
-                }
-            } elseif {$item in $pending} {
-                set state OPEN
-            } else {
-                set state FAIL
-            }
-            if {$state eq "FAIL"} {
-                incr failed
-            }
-            lappend lines [format "%-5s %-12s %s" $state $item $text]
-        }
-        lappend lines [format "      ripple_$corner   supply current peak-to-peak %.1f %% of its mean" \
-            [dict get $found supply_ripple_pct]]
-    }
-    foreach item $pending {
-        if {$item ni $seen} {
-            lappend lines "FAIL  $item signoff/pending lists an item that the counter bench does not have"
-            incr failed
-        }
-    }
-    return [list $failed $lines]
-}
-
-proc ::lutrim::counter::verdict {} {
-    variable judged_corners
-    set logs [dict create]
-    foreach corner $judged_corners {
-        dict set logs $corner [::lutrim::path build signoff tspc spec tspc_counter $corner command.log]
-    }
-    set pending [open_items [::lutrim::read_file "pending list" [::lutrim::path signoff pending]]]
-    lassign [judge $logs $pending] failed lines
-    foreach line $lines {
-        puts $line
-    }
-    if {$failed} {
-        ::lutrim::fail "$failed of the counter bench's items failed"
     }
 }

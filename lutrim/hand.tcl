@@ -252,9 +252,9 @@ proc ::lutrim::hand::check {logs} {
         lappend results [compare tspc_dff_1 fmin_mhz [value $log fmin_mhz] [value $log fmin_hold_mhz]]
     }
     if {[dict exists $read tspc_counter]} {
-        # the highest clock of the rising-frequency run against the routed block's static
-        # timing on the same Liberty; 15 % catches a factor of 2, such as the prescaler's
-        # input frequency taken for the counter's clock
+        # the highest clock of the step search against the routed block's static timing with
+        # its SDF derated by arc class (lutrim counter sdf); 15 % catches a factor of 2, such
+        # as the prescaler's input frequency taken for the counter's clock
         set log [dict get $read tspc_counter]
         lappend results [compare tspc_counter clock_max_mhz [value $log clock_max_mhz] $sta]
     }

@@ -7,18 +7,35 @@ namespace eval ::lutrim::stages {
         "routed block" {routed}
         "faults" {faults}
     }
+    # a whole make test on eight cores, in seconds
+    variable budget {wall 900 cpu 3600 cores 8}
 }
 
-::lutrim::register stages "stages SIGNOFF_OUTPUT \[STAGE=SECONDS ...\]" \
-    "print the time of each CI stage from a saved signoff output and the stages timed outside it"
+::lutrim::register stages "stages OUTPUT TIME \[STAGE=TIME ...\]" \
+    "wall and CPU seconds (TIME, 'WALL CPU') of the stages outside signoff and of a signoff run by check group"
+::lutrim::register budget "budget WALL CPU CORES" \
+    "wall and CPU seconds of a whole make test beside the CI budget"
 
-# seconds by group, from the lines 'WORD  GROUP  ..., N s' of a signoff output
+# {wall cpu} from 'WALL CPU', as the Makefile writes build/stages/NAME
+proc ::lutrim::stages::read_time {what text} {
+    set number {[0-9]+(?:\.[0-9]+)?}
+    if {![regexp "^\\s*($number)\\s+($number)\\s*\$" $text -> wall cpu]} {
+        ::lutrim::fail "$what: no wall and CPU seconds in '$text'"
+    }
+    return [list $wall $cpu]
+}
+
+# the run's name and seconds by group, from the lines 'WORD  GROUP  ..., N s' of a signoff output
 proc ::lutrim::stages::read_groups {path} {
     set text [::lutrim::read_file "signoff output" $path]
+    set name ""
     set seconds [dict create]
     set index 0
     foreach line [split $text \n] {
         incr index
+        if {$name eq "" && [regexp {^signoff \S+: (\S+) \(} $line -> name]} {
+            continue
+        }
         if {![regexp {^(PASS|OPEN|FAIL|N/A|ERROR)\s+(\S+)\s+(.*)$} $line -> word group rest]} {
             continue
         }
@@ -33,7 +50,10 @@ proc ::lutrim::stages::read_groups {path} {
             ::lutrim::fail "[::lutrim::relative $path]:$index: $group $word with no time"
         }
     }
-    return $seconds
+    if {$name eq ""} {
+        ::lutrim::fail "[::lutrim::relative $path]: no line 'signoff VERSION: NAME (...)'"
+    }
+    return [list $name $seconds]
 }
 
 proc ::lutrim::stages::sum {seconds} {
@@ -62,20 +82,63 @@ proc ::lutrim::stages::sum {seconds} {
     return $stages
 }
 
+proc ::lutrim::stages::line {label wall cpu} {
+    return [format "%-38s %6.0f s wall %7.0f s CPU" $label $wall $cpu]
+}
+
 proc ::lutrim::command::stages {args} {
-    if {[llength $args] == 0} {
-        ::lutrim::fail "stages needs a saved signoff output"
+    if {[llength $args] < 2} {
+        ::lutrim::fail "stages needs a saved signoff output and the wall and CPU seconds of its run"
     }
-    set args [lassign $args path]
+    set args [lassign $args path run]
     set outside {}
     foreach word $args {
-        if {![regexp {^([^=]+)=([0-9]+)$} $word -> stage time]} {
-            ::lutrim::fail "stages takes STAGE=SECONDS, not '$word'"
+        if {![regexp {^([^=]+)=(.*)$} $word -> stage time]} {
+            ::lutrim::fail "stages takes STAGE='WALL CPU', not '$word'"
         }
-        lappend outside $stage $time
+        lappend outside $stage [::lutrim::stages::read_time "stage $stage" $time]
     }
-    set stages [concat $outside [::lutrim::stages::sum [::lutrim::stages::read_groups $path]]]
-    foreach {stage time} $stages {
-        puts [format "stage %-28s %5d s" $stage $time]
+    lassign [::lutrim::stages::read_groups $path] name seconds
+    set run [::lutrim::stages::read_time "signoff run $name" $run]
+    set inside [::lutrim::stages::sum $seconds]
+
+    foreach {stage time} $outside {
+        puts [::lutrim::stages::line "stage $stage" {*}$time]
     }
+    puts [::lutrim::stages::line "signoff run $name" {*}$run]
+    # signoff runs its check groups side by side and times each only by the clock
+    foreach {stage wall} $inside {
+        puts [format "  %-36s %6.0f s wall, CPU not given by signoff" $stage $wall]
+    }
+}
+
+proc ::lutrim::command::budget {args} {
+    variable ::lutrim::stages::budget
+    if {[llength $args] != 3} {
+        ::lutrim::fail "budget needs the wall and CPU seconds of make test and the number of cores"
+    }
+    lassign $args wall cpu cores
+    lassign [::lutrim::stages::read_time "make test" "$wall $cpu"] wall cpu
+    if {![regexp {^[1-9][0-9]*$} $cores]} {
+        ::lutrim::fail "budget needs a number of cores, not '$cores'"
+    }
+
+    puts [format "%s (%.1f min, %.1f CPU-min on %d cores)" [::lutrim::stages::line "make test" $wall $cpu] \
+        [expr {$wall / 60.0}] [expr {$cpu / 60.0}] $cores]
+    puts [format "%s (%.0f min, %.0f CPU-min on %d cores)" \
+        [::lutrim::stages::line "budget" [dict get $budget wall] [dict get $budget cpu]] \
+        [expr {[dict get $budget wall] / 60.0}] [expr {[dict get $budget cpu] / 60.0}] [dict get $budget cores]]
+
+    set over {}
+    if {$cores == [dict get $budget cores] && $wall > [dict get $budget wall]} {
+        lappend over wall
+    }
+    if {$cpu > [dict get $budget cpu]} {
+        lappend over CPU
+    }
+    set verdict [expr {[llength $over] ? "over its budget in [join $over { and }] time" : "within its budget"}]
+    if {$cores != [dict get $budget cores]} {
+        append verdict ", with wall time not judged on $cores cores"
+    }
+    puts "make test is $verdict"
 }

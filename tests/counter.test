@@ -27,36 +27,14 @@ proc scratch_file {name text} {
     return $path
 }
 
-# a period record: start, wanted N, counted input periods, judged right
-proc judged {records} {
-    return [lmap record $records {lindex $record 3}]
+# a segment list and its timeline, for judging periods by hand
+proc schedule {args} {
+    set segments {}
+    foreach {frequency value periods kind} $args {
+        lappend segments [::lutrim::counter::segment $frequency $value $periods $kind]
+    }
+    return $segments
 }
-
-# extracted netlist
-
-test counter-ports {the flat cell becomes tspc_counter with the bench's port order} -body {
-    set text [::lutrim::counter::rename_ports [sandbox::read [file join $cases flat.spice]]]
-    list [regexp -inline -line {^\.subckt .*$} $text] [regexp -all {N\[} $text] [regexp -all {N_0} $text]
-} -result {{{.subckt tspc_counter CLK N_0 N_1 N_2 N_3 N_4 MC FOUT VDD VSS}} 0 2}
-
-test counter-port-missing {a netlist without MC fails} -body {
-    set text [string map {" MC " " "} [sandbox::read [file join $cases flat.spice]]]
-    fails {::lutrim::counter::rename_ports $text}
-} -result {1 {the extracted counter has no port MC}}
-
-test counter-port-extra {a port that the bench does not drive fails} -body {
-    set text [string map {" VSS\n" " VSS RESET\n"} [sandbox::read [file join $cases flat.spice]]]
-    fails {::lutrim::counter::rename_ports $text}
-} -result {1 {the extracted counter has a port RESET that the bench does not drive}}
-
-test counter-no-subcircuit {a netlist without the flat cell fails} -body {
-    fails {::lutrim::counter::rename_ports "* empty\n.end\n"}
-} -result {1 {the extracted counter has no subcircuit flat}}
-
-test counter-no-device {a netlist with no transistor fails} -body {
-    set text [regsub -all -line {^X.*$} [sandbox::read [file join $cases flat.spice]] ""]
-    fails {::lutrim::counter::rename_ports $text}
-} -result {1 {the extracted counter holds no transistor}}
 
 # the range of N
 
@@ -64,49 +42,160 @@ test counter-divisor {codes 0 and 1 divide by 32 and 33, codes 2 and 3 lie outsi
     lmap code {0 1 2 3 4 31} {::lutrim::counter::divisor $code}
 } -result {32 33 0 0 4 31}
 
-test counter-ranges {the sessions cover 33 down to 4 once, each from its top down} -body {
-    set ranges [::lutrim::counter::ranges]
-    set values {}
-    foreach range $ranges {
-        lassign $range high low
-        for {set value $high} {$value >= $low} {incr value -1} {
-            lappend values $value
-        }
-    }
+test counter-range-values {the full-range sessions cover 33 down to 4 once, each from its top down} -body {
+    set ranges [::lutrim::counter::range_values]
+    set values [concat {*}$ranges]
     list [llength $ranges] [lindex $values 0] [lindex $values end] [llength $values] \
-        [llength [lsort -unique $values]]
-} -result {6 33 4 30 30}
+        [llength [lsort -unique $values]] [expr {$values eq [lsort -integer -decreasing $values]}]
+} -result {6 33 4 30 30 1}
 
-test counter-sweep-start {a session starts with the code of its top N on the port} -body {
-    set values [::lutrim::counter::sweep_values 33 29 5e9 data.txt]
-    list [dict get $values ic0] [dict get $values ic1] [dict get $values ic4] [dict get $values count3]
-} -result {1 0 0 one_d}
+# schedules
 
-test counter-chirp-start {a rising run starts at its odd N and steps N[0] only} -body {
-    set short [::lutrim::counter::chirp_values 5e9 data.txt 5 60]
-    set long [::lutrim::counter::chirp_values 5e9 data.txt 33 16]
-    list [dict get $short ic0] [dict get $short ic2] [dict get $short count0] [dict get $short count1] \
-        [dict get $short f0] [dict get $long ic0] [dict get $long ic1] [dict get $long ic4]
-} -result {1 1 one_d zero_d 3000000000.0 1 0 0}
+test counter-hold {by hand: N stands one old period, two of its own and four more} -body {
+    list [::lutrim::counter::hold 5 4] [::lutrim::counter::hold 4 33] [::lutrim::counter::hold 33 4]
+} -result {17 74 45}
+
+test counter-powerup-schedule {settle at 4, then 5, 4, 5, 4 and the worst N with 33 spare periods, all at the design frequency} -body {
+    set segments [::lutrim::counter::powerup_schedule 5e9 {9 27}]
+    lmap segment $segments {
+        list [dict get $segment kind] [dict get $segment value] [dict get $segment periods] [dict get $segment frequency]
+    }
+} -result {{settle 4 60 5e9} {powerup 5 18 5e9} {powerup 4 17 5e9} {powerup 5 18 5e9} {powerup 4 17 5e9} {worst 9 59 5e9} {worst 27 100 5e9}}
+
+test counter-search-schedule {eight steps from 0.9 to 1.3 of the design frequency, N = 5 and 4 in each} -body {
+    set segments [::lutrim::counter::search_schedule 4e9]
+    set steps {}
+    foreach segment [lrange $segments 1 end] {
+        lappend steps [dict get $segment kind]:[format %.3g [expr {[dict get $segment frequency] / 1e9}]]:[dict get $segment value]
+    }
+    list [dict get [lindex $segments 0] kind] [format %.3g [dict get [lindex $segments 0] frequency]] [llength $steps] \
+        [lindex $steps 0] [lindex $steps 1] [lindex $steps end]
+} -result {settle 3.6e+09 16 step0:3.6:5 step0:3.6:4 step7:5.2:4}
+
+test counter-timeline {by hand: 3 periods at 1 GHz, then 2 at 2 GHz, each change at an input edge} -body {
+    lassign [::lutrim::counter::timeline [schedule 1e9 5 3 settle 2e9 4 2 range]] rises starts end
+    list [lmap rise $rises {format %.2f [expr {1e9 * $rise}]}] [lmap start $starts {format %.2f [expr {1e9 * $start}]}] \
+        [format %.2f [expr {1e9 * $end}]]
+} -result {{0.00 1.00 2.00 3.00 3.50} {0.00 3.00} 4.00}
+
+test counter-timeline-garbled {a segment without frequency or periods fails} -body {
+    list [fails {::lutrim::counter::timeline [schedule 0 5 3 settle]}] \
+        [fails {::lutrim::counter::timeline [schedule 1e9 5 0 settle]}]
+} -result {{1 {a counter segment needs a frequency and at least one period}} {1 {a counter segment needs a frequency and at least one period}}}
+
+test counter-events {the input clock falls half way to the next rise, and the N port steps at each segment} -body {
+    set segments [schedule 1e9 33 2 settle 2e9 4 1 range]
+    lassign [::lutrim::counter::timeline $segments] rises starts end
+    list [lrange [split [::lutrim::counter::clock_events $rises $end] \n] 1 end-1] \
+        [lrange [split [::lutrim::counter::division_events $segments $starts] \n] 1 end-1]
+} -result {{{0.000000n 1s} {0.500000n 0s} {1.000000n 1s} {1.500000n 0s} {2.000000n 1s} {2.250000n 0s}} {{0.000000n 1s 0s 0s 0s 0s} {2.000000n 0s 0s 1s 0s 0s}}}
+
+test counter-position {by hand: half way through the fourth period, and across the step of frequency} -body {
+    lassign [::lutrim::counter::timeline [schedule 1e9 5 3 settle 2e9 4 2 range]] rises starts end
+    list [format %.3f [::lutrim::counter::position $rises $end 3.25e-9]] [::lutrim::counter::position $rises $end 2.5e-9] \
+        [fails {::lutrim::counter::position $rises $end 4.0e-9}] [fails {::lutrim::counter::position $rises $end -1e-12}]
+} -match glob -result {3.500 2.5 {1 {time 4e-09 s lies outside the input clock}} {1 {time -1e-12 s lies outside the input clock}}}
+
+# judging periods: 1 GHz input, a settle of 10 periods at N = 4, then N = 5 for 30 periods
+
+proc judge {rises {second 5}} {
+    set segments [schedule 1e9 4 10 settle 1e9 5 15 powerup 1e9 $second 15 powerup]
+    set timeline [::lutrim::counter::timeline $segments]
+    return [lmap period [::lutrim::counter::judge_periods [lmap rise $rises {expr {1e-9 * $rise}}] $segments $timeline] {
+        lassign $period start index value counted ok
+        list [format %.1f [expr {1e9 * $start}]] $index $value [format %.2f $counted] $ok
+    }]
+}
+
+test counter-right {periods of exactly N input periods are right; the first after a change is not judged} -body {
+    judge {6.5 10.5 15.5 20.5 25.5}
+} -result {{15.5 1 5 5.00 1} {20.5 1 5 5.00 1}}
+
+test counter-wrong-n {a period one input period short is wrong} -body {
+    judge {10.5 15.5 19.5 24.5}
+} -result {{15.5 1 5 4.00 0} {19.5 1 5 5.00 1}}
+
+test counter-tolerance {a period 0.24 input periods off passes and one 0.26 off fails, either way} -body {
+    list [judge {10.5 15.5 20.74}] [judge {10.5 15.5 20.26}] [judge {10.5 15.5 20.76}] [judge {10.5 15.5 20.24}]
+} -result {{{15.5 1 5 5.24 1}} {{15.5 1 5 4.76 1}} {{15.5 1 5 5.26 0}} {{15.5 1 5 4.74 0}}}
+
+test counter-settle-not-judged {periods that start in the settle segment are not judged} -body {
+    judge {1.5 5.5 9.5}
+} -result {}
+
+test counter-changed-within {a period during which N changes is not judged} -body {
+    judge {10.5 15.5 20.5 25.5 30.5} 4
+} -result {{15.5 1 5 5.00 1}}
+
+test counter-verdicts {a segment is wrong if any period of it is, in either order, and unseen with none} -body {
+    set segments [schedule 1e9 4 10 settle 1e9 5 15 powerup 1e9 4 15 powerup]
+    list [::lutrim::counter::verdicts $segments {{1 1 5 5 1} {2 1 5 4 0}}] \
+        [::lutrim::counter::verdicts $segments {{2 1 5 4 0} {1 1 5 5 1}}] \
+        [::lutrim::counter::missed $segments [::lutrim::counter::verdicts $segments {{1 1 5 5 1}}] powerup]
+} -result {{unseen wrong unseen} {unseen wrong unseen} 4}
+
+# the highest clock of the search
+
+proc steps {states} {
+    set segments [schedule 1e9 4 10 settle 1e9 5 18 step0 1e9 4 17 step0 2e9 5 18 step1 2e9 4 17 step1 3e9 5 18 step2 3e9 4 17 step2]
+    ::lutrim::counter::highest $segments [concat unseen $states]
+}
+
+test counter-highest {the limit is the step below the first failing one, whichever step fails first} -body {
+    list [steps {right right right wrong right right}] [steps {right right right right wrong right}] \
+        [steps {right right right right right unseen}]
+} -result {{1e9 1} {2e9 1} {2e9 1}}
+
+test counter-highest-none {a search with no failing step gives its last step, marked as not reached} -body {
+    steps {right right right right right right}
+} -result {3e9 0}
+
+test counter-highest-lowest {a search whose lowest step fails has found no limit} -body {
+    fails {steps {right wrong right right right right}}
+} -result {1 {the lowest step of the search (1 GHz) already fails, so the highest clock lies below it}}
+
+# the worst N of the full-range report
+
+test counter-worst-wrong {the wrong and unseen N, lowest first and at most two} -body {
+    ::lutrim::counter::worst [sandbox::read [file join $cases range.csv]] tt
+} -result {5 9}
+
+test counter-worst-order {the same N whatever the order of the report's rows} -body {
+    set lines [split [string trim [sandbox::read [file join $cases range.csv]]] \n]
+    ::lutrim::counter::worst [join [lreverse $lines] \n] tt
+} -result {5 9}
+
+test counter-worst-stray {with no wrong N, the one that strayed furthest, in either order} -body {
+    set text [sandbox::read [file join $cases range.csv]]
+    set swapped [string map {ss,27,1,0.031 ss,27,1,0.010 ss,33,2,0.012 ss,33,2,0.032} $text]
+    list [::lutrim::counter::worst $text ss] [::lutrim::counter::worst $swapped ss]
+} -result {27 33}
+
+test counter-worst-garbled {a garbled line, a short line and a missing corner fail} -body {
+    list [lindex [fails {::lutrim::counter::worst "tt,4,two,0.1,right\n" tt}] 1] \
+        [lindex [fails {::lutrim::counter::worst "tt,4,2,0.1\n" tt}] 1] \
+        [lindex [fails {::lutrim::counter::worst "tt,4,2,0.1,maybe\n" tt}] 1] \
+        [lindex [fails {::lutrim::counter::worst [sandbox::read [file join $cases range.csv]] fh}] 1]
+} -result {{full-range report line 1 is garbled: tt,4,two,0.1,right} {full-range report line 1 has 4 fields, not 5} {full-range report line 1 is garbled: tt,4,2,0.1,maybe} {the full-range report has no row at fh}}
 
 # the waveform
 
-test counter-wave {a waveform reads into time, FOUT, five N bits and the current} -body {
+test counter-wave {a waveform reads into time, FOUT, CLK and the supply current} -body {
     set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
     list [llength $rows] [llength [lindex $rows 0]]
-} -result {9 8}
+} -result {9 4}
 
 test counter-wave-missing {a missing waveform fails} -body {
     lindex [fails {::lutrim::counter::read_wave [file join $scratch none.txt]}] 1
 } -match glob -result {no counter waveform *none.txt}
 
 test counter-wave-columns {a line with a column missing fails} -body {
-    set path [scratch_file short.txt "0 0 0 0 0 0 0 0 0 0 0 0 0\n1 1 1 1 1 1 1 1 1 1 1 1 1 1\n"]
+    set path [scratch_file short.txt "0 0 0 0 0\n1 1 1 1 1 1\n"]
     lindex [fails {::lutrim::counter::read_wave $path}] 1
-} -match glob -result {*line 1 has 13 columns, not 14}
+} -match glob -result {*line 1 has 5 columns, not 6}
 
 test counter-wave-garbled {a word that is not a number fails} -body {
-    set path [scratch_file garbled.txt "0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1 1 1 1 1 1 1 nan? 1 1 1 1 1 1\n"]
+    set path [scratch_file garbled.txt "0 0 0 0 0 0\n1 1 1 nan? 1 1\n"]
     lindex [fails {::lutrim::counter::read_wave $path}] 1
 } -match glob -result {*line 2 holds 'nan?', not a number}
 
@@ -115,89 +204,28 @@ test counter-wave-empty {an empty waveform fails} -body {
     lindex [fails {::lutrim::counter::read_wave $path}] 1
 } -match glob -result {*holds no waveform}
 
-test counter-rises {rising FOUT crossings at half the supply, with the code on the port} -body {
+test counter-rises {rising FOUT crossings at half the supply, by hand} -body {
     set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
-    lmap rise [::lutrim::counter::rises $rows 1.2] {
-        list [format %.3f [expr {1e9 * [lindex $rise 0]}]] [lindex $rise 1]
-    }
-} -result {{1.000 5} {2.000 5} {3.000 4}}
+    lmap rise [::lutrim::counter::rises $rows 1 0.6] {format %.3f [expr {1e9 * $rise}]}
+} -result {1.000 2.000 3.000}
 
-# judging periods
+# the prescaler model's edges
 
-test counter-cycles {input periods of a rising clock, by hand: 1 GHz rising 1 GHz/ns over 0 to 2 ns} -body {
-    format %.3f [::lutrim::counter::cycles 0 2e-9 1e9 1e18]
-} -result 4.000
+test counter-edges {CLK edges 22 ps after their input edges pass, and the count is of edges after the ramp} -body {
+    lassign [::lutrim::counter::edge_delays {0.5e-9 1.022e-9 2.022e-9 3.022e-9} {0 1e-9 2e-9 3e-9} 1e-9] least greatest count
+    list [format %.1f [expr {1e12 * $least}]] [format %.1f [expr {1e12 * $greatest}]] $count
+} -result {22.0 22.0 3}
 
-test counter-cycles-ramp {by hand: 1 GHz, rising 1 GHz/ns from 1 ns, gives 3 + 2 periods over 0 to 3 ns} -body {
-    list [format %.3f [::lutrim::counter::cycles 0 3e-9 1e9 1e18 1e-9]] \
-        [format %.3g [::lutrim::counter::frequency 3e-9 1e9 1e18 1e-9]] \
-        [format %.3g [::lutrim::counter::frequency 0.5e-9 1e9 1e18 1e-9]]
-} -result {5.000 3e+09 1e+09}
+test counter-edges-spread {edges 0.9 ps apart pass, 1.1 ps apart fail, in either order} -body {
+    list [lindex [::lutrim::counter::edge_delays {1.022e-9 2.0229e-9} {0 1e-9 2e-9} 1e-9] 2] \
+        [lindex [fails {::lutrim::counter::edge_delays {1.022e-9 2.0231e-9} {0 1e-9 2e-9} 1e-9}] 1] \
+        [lindex [fails {::lutrim::counter::edge_delays {1.0231e-9 2.022e-9} {0 1e-9 2e-9} 1e-9}] 1]
+} -result {2 {CLK edges lie 22.00 to 23.10 ps after their input edges, more than 1 ps apart} {CLK edges lie 22.00 to 23.10 ps after their input edges, more than 1 ps apart}}
 
-test counter-cycles-jump {by hand: 1 GHz stepping up by 1 GHz at 1 ns gives 3 + 2 periods over 0 to 3 ns} -body {
-    list [format %.3f [::lutrim::counter::cycles 0 3e-9 1e9 0 1e-9 1e9]] \
-        [format %.3g [::lutrim::counter::frequency 2e-9 1e9 0 1e-9 1e9]] \
-        [format %.3g [::lutrim::counter::frequency 0.5e-9 1e9 0 1e-9 1e9]]
-} -result {5.000 2e+09 1e+09}
-
-test counter-sweep-jump {a sweep starts at 0.6 of the design frequency and steps up to it at the release} -body {
-    set values [::lutrim::counter::sweep_values 33 29 5e9 data.txt]
-    list [dict get $values f0] [dict get $values jump] [dict get $values release] [dict exists $values ramp]
-} -result {3000000000.0 2000000000.0 16.6667n 0}
-
-test counter-seconds {a deck's time in ns reads as seconds, and anything else fails} -body {
-    list [::lutrim::counter::seconds 16.6667n] [lindex [fails {::lutrim::counter::seconds 16.6667}] 1]
-} -result {1.66667e-8 {'16.6667' is no time in ns}}
-
-test counter-right {a period of exactly N input periods is right} -body {
-    judged [::lutrim::counter::periods {{-1e-9 5} {0 5} {1e-9 5}} 5e9 0 0]
-} -result 1
-
-test counter-wrong-n {a period one input period long is wrong} -body {
-    judged [::lutrim::counter::periods {{-1e-9 5} {0 5} {1.2e-9 5}} 5e9 0 0]
-} -result 0
-
-test counter-settle {a period 0.24 input periods off passes and one 0.26 off fails} -body {
-    set inside [::lutrim::counter::periods [list {-1e-9 5} {0 5} [list [expr {5.24 / 5e9}] 5]] 5e9 0 0]
-    set outside [::lutrim::counter::periods [list {-1e-9 5} {0 5} [list [expr {5.26 / 5e9}] 5]] 5e9 0 0]
-    set below [::lutrim::counter::periods [list {-1e-9 5} {0 5} [list [expr {4.74 / 5e9}] 5]] 5e9 0 0]
-    concat [judged $inside] [judged $outside] [judged $below]
-} -result {1 0 0}
-
-test counter-outside {a period loaded with a code outside the range is wrong} -body {
-    judged [::lutrim::counter::periods {{-0.4e-9 2} {0 2} {0.4e-9 2}} 5e9 0 0]
-} -result 0
-
-test counter-release {periods that start before the release are not judged} -body {
-    llength [::lutrim::counter::periods {{0 5} {1e-9 5} {2e-9 5} {3e-9 5}} 5e9 0 0.5e-9]
-} -result 2
-
-test counter-held {a period whose N changed at its start is not judged, whatever its length} -body {
-    set records [::lutrim::counter::periods {{0 6} {1.2e-9 5} {2.2e-9 5} {3.2e-9 4} {4.0e-9 4} {4.8e-9 4}} 5e9 0 0]
-    lmap record $records {list [lindex $record 1] [lindex $record 3]}
-} -result {{5 1} {4 1}}
-
-test counter-wrong-list {an N is wrong if any period of it is wrong, in either order, or if none was seen} -body {
-    set good {0 6 6.0 1}
-    set bad {0 6 7.0 0}
-    set five {0 5 5.0 1}
-    list [::lutrim::counter::wrong [list $good $bad $five] 5 7] [::lutrim::counter::wrong [list $bad $good $five] 5 7]
-} -result {{6 7} {6 7}}
-
-test counter-highest {the rising run's limit is the frequency at the first wrong period, in either order} -body {
-    set first [::lutrim::counter::highest {{1e-9 5 5.0 1} {2e-9 4 5.0 0} {3e-9 5 6.0 0}} 4e9 1e18]
-    set second [::lutrim::counter::highest {{1e-9 5 5.0 0} {2e-9 4 4.0 1} {3e-9 5 5.0 1}} 4e9 1e18]
-    list [format %.3g [lindex $first 0]] [lindex $first 1] [format %.3g [lindex $second 0]] [lindex $second 1]
-} -result {6e+09 1 5e+09 1}
-
-test counter-highest-none {a run with no wrong period gives its last start, marked as not reached} -body {
-    set limit [::lutrim::counter::highest {{1e-9 5 5.0 1} {2e-9 4 4.0 1}} 4e9 1e18]
-    list [format %.3g [lindex $limit 0]] [lindex $limit 1]
-} -result {6e+09 0}
-
-test counter-highest-empty {a run with no judged period has failed at its starting frequency} -body {
-    ::lutrim::counter::highest {} 4e9 1e18 2e-9
-} -result {4e9 1}
+test counter-edges-missing {no CLK edge after the ramp, or one before the first input edge, fails} -body {
+    list [fails {::lutrim::counter::edge_delays {0.5e-9} {0 1e-9} 1e-9}] \
+        [lindex [fails {::lutrim::counter::edge_delays {1e-9 2e-9} {1.5e-9 2.5e-9} 0}] 1]
+} -result {{1 {the counter bench saw no CLK edges after 1e-09 s}} {a CLK edge at 1e-09 s comes before the first input edge}}
 
 # supply current
 
@@ -213,7 +241,7 @@ test counter-ripple-empty {a window with no sample fails} -body {
 } -match glob -result {no supply current between *}
 
 test counter-ripple-sign {a supply that delivers no current fails} -body {
-    set rows [lmap row [::lutrim::counter::read_wave [file join $cases wave.txt]] {lreplace $row 7 7 0}]
+    set rows [lmap row [::lutrim::counter::read_wave [file join $cases wave.txt]] {lreplace $row 3 3 0}]
     fails {::lutrim::counter::ripple $rows 0 3e-9}
 } -result {1 {the counter draws no mean supply current}}
 
@@ -238,7 +266,37 @@ test counter-supply-missing {a log without ngspice's spread fails} -body {
     fails {::lutrim::counter::supply_check $rows "supply_mean = -2e-3\n" 0.9e-9 1.5e-9}
 } -result {1 {the ngspice log has no single number supply_pp}}
 
-# ngspice logs
+# the instance of signoff's netlist
+
+test counter-instance {the deck's nodes follow the netlist's port order} -body {
+    ::lutrim::counter::instance [file join $cases block.spice]
+} -result {xcounter clk fout mc n0 n1 n2 n3 n4 0 vdd tspc_counter}
+
+test counter-instance-ports {a port the bench does not drive, a missing port and no subcircuit fail} -body {
+    set text [sandbox::read [file join $cases block.spice]]
+    list [lindex [fails {::lutrim::counter::instance [scratch_file extra.spice [string map {" VDD\n" " VDD RESET\n"} $text]]}] 1] \
+        [lindex [fails {::lutrim::counter::instance [scratch_file short.spice [string map {" MC " " "} $text]]}] 1] \
+        [lindex [fails {::lutrim::counter::instance [scratch_file other.spice [string map {tspc_counter flat} $text]]}] 1]
+} -match glob -result {{the counter has a port RESET that the bench does not drive} {the counter has no port MC} {*holds no subcircuit tspc_counter}}
+
+# the Icarus runs' judgement, at one input frequency
+
+test counter-logic-tolerance {a period 0.24 input periods off passes and one 0.26 off fails, either way} -body {
+    set found {}
+    set time 0.0
+    foreach count {5 5 5.24 5 4.76 5 5.26 5 4.74} {
+        lappend found [list $time 5]
+        set time [expr {$time + $count * 1e-9}]
+    }
+    lappend found [list $time 5]
+    lmap period [::lutrim::counter::periods $found 1e9 0 0] {lindex $period 3}
+} -result {1 1 1 1 1 0 1 0}
+
+test counter-logic-wrong {N never seen and N divided wrongly once are both listed} -body {
+    ::lutrim::counter::wrong {{0 4 4 1} {1 5 5 1} {2 5 6 0} {3 7 7 1}} 4 7
+} -result {5 6}
+
+# ngspice logs and the bench's settings
 
 test counter-log-error {an error line in a log fails} -body {
     lindex [fails {::lutrim::counter::check_log "Circuit: * x\nError: no such vector\n"}] 1
@@ -261,83 +319,6 @@ test counter-bench-corner {a corner with no design frequency fails} -body {
     array set ::env $saved
     set result
 } -result {1 {no design frequency of the counter at corner fh}}
-
-# the second simulation of the function
-
-test counter-logic-rises {rises read as times in seconds with the code on the port} -body {
-    ::lutrim::counter::logic_rises "rise 10 5\nrise 15 5\n"
-} -result {{1e-8 5} {1.5e-8 5}}
-
-test counter-logic-garbled {a line that is not a rise fails} -body {
-    lindex [fails {::lutrim::counter::logic_rises "rise 10 5\nrise 15 x\n"}] 1
-} -result {logic run line 2 is not a rise: rise 15 x}
-
-test counter-logic-short {a run with fewer than two rises fails} -body {
-    fails {::lutrim::counter::logic_rises "rise 10 5\n"}
-} -result {1 {the logic run printed no whole period}}
-
-test counter-logic-no-flop {a netlist without tspc_dff_1 fails} -body {
-    fails {::lutrim::counter::testbench "module tspc_counter; endmodule\n"}
-} -result {1 {the routed counter holds no tspc_dff_1}}
-
-test counter-logic-routed {the saved routed netlist divides by every N in Icarus} -body {
-    set ::lutrim::counter::routed {tests fixtures counter tspc_counter.v}
-    fails {::lutrim::counter::logic}
-} -output {*wrong N: none*} -match glob -result {0 {}}
-
-test counter-logic-no-swallow {a netlist whose swallow gate ignores N[0] fails at every odd N} -body {
-    set text [sandbox::read [file join $::sandbox::root tests fixtures counter tspc_counter.v]]
-    set count [regsub {\.B\(N\[0\]\)} $text {.B(1'b0)} text]
-    scratch_file broken.v $text
-    set ::lutrim::counter::routed [list build tests counter.[pid] broken.v]
-    list $count [lindex [fails {::lutrim::counter::logic}] 1]
-} -output {*} -match glob -result {1 {the routed counter's netlist divides wrongly by N = 5, 7, 9, *, 33}}
-
-# lutrim's own judgement of the bench's figures
-
-proc bench_log {name wrong clock {extra ""}} {
-    scratch_file $name "Circuit: * run at tt, 1.2 v, 25 c: tspc_counter\nwrong = $wrong\ndesign_clock_mhz = 2500.0\nclock_max_mhz = $clock\nsupply_ripple_pct = 196.0\n$extra"
-}
-
-test counter-judge-pass {no wrong N and a highest clock equal to the design clock pass} -body {
-    lindex [::lutrim::counter::judge [dict create tt [bench_log a.log 0 2500.0]] {}] 0
-} -result 0
-
-test counter-judge-limits {one wrong N, or a clock 0.1 MHz short, fails} -body {
-    list [lindex [::lutrim::counter::judge [dict create tt [bench_log b.log 1 2600.0]] {}] 0] \
-        [lindex [::lutrim::counter::judge [dict create tt [bench_log c.log 0 2499.9]] {}] 0]
-} -result {1 1}
-
-test counter-judge-open {a miss that signoff/pending lists is open} -body {
-    lassign [::lutrim::counter::judge [dict create tt [bench_log d.log 3 2400.0]] {divides_tt clock_tt}] failed lines
-    list $failed [lmap line $lines {lindex $line 0}]
-} -result {0 {OPEN OPEN ripple_tt}}
-
-test counter-judge-stale {a listed item that passes fails, and so does an item the bench lacks} -body {
-    lassign [::lutrim::counter::judge [dict create tt [bench_log e.log 0 2600.0]] {clock_tt divides_ff}] failed lines
-    list $failed [lmap line $lines {lindex $line 0}]
-} -result {2 {PASS FAIL ripple_tt FAIL}}
-
-test counter-judge-missing {a log without the highest clock fails} -body {
-    set path [scratch_file f.log "wrong = 0\ndesign_clock_mhz = 2500\nsupply_ripple_pct = 1\n"]
-    lindex [fails {::lutrim::counter::figures $path}] 1
-} -match glob -result {*f.log: no figure clock_max_mhz}
-
-test counter-judge-twice {a figure printed twice fails} -body {
-    lindex [fails {::lutrim::counter::figures [bench_log g.log 0 2500.0 "wrong = 0\n"]}] 1
-} -match glob -result {*g.log: wrong printed twice}
-
-test counter-judge-garbled {a figure that is not a number fails} -body {
-    lindex [fails {::lutrim::counter::figures [bench_log h.log 0 25O0.0]}] 1
-} -match glob -result {*h.log line 4: clock_max_mhz is not a number: 25O0.0}
-
-test counter-judge-no-log {a missing log fails} -body {
-    lindex [fails {::lutrim::counter::figures [file join $::scratch none.log]}] 1
-} -match glob -result {no counter bench log *none.log}
-
-test counter-open-items {pending rows under lutrim:counter are read, others are not} -body {
-    ::lutrim::counter::open_items "lutrim:counter:clock_tt   reason\ntspc:spec:x  y\n# lutrim:counter:divides_ss  z\n"
-} -result clock_tt
 
 file delete -force $scratch
 cleanupTests

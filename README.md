@@ -30,7 +30,9 @@ make
 make test
 ```
 
-`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, OpenROAD-flow-scripts places and routes the counter block of flow/counter, which `lutrim counter extract` extracts and `lutrim counter logic` simulates, and `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter, and runs the counter bench. `lutrim char sg13g2_dfrbp_1` characterises the kit's flip-flop beside all of this, and `lutrim compare` writes the table of doc/tspc_vs_kit.rst to build/char/compare.rst. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN` and `lutrim counter judge` finds every figure of the counter bench met or listed. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog).
+`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, and OpenROAD-flow-scripts places and routes the counter block of flow/counter. `make counter` writes the block's schematic and LEF from the routed database, extracts it with `signoff extract`, simulates its routed netlist in Icarus for function and again with derated SDF delays for timing. `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter as a block cell, and runs the counter bench on signoff's own netlist of it. `lutrim kitcheck` compares the tspc_dff_1 rows of the committed comparison with the kit's flip-flop (runs/tspc_vs_kit.csv) with this run. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the wall and CPU time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog), and fails when `make test` takes more than 60 CPU-minutes, or more than 15 minutes on 8 cores.
+
+Two make targets are not part of CI, because they simulate for long and their results are committed as short reports. `make counter-range` runs every N of the counter at the design frequency at tt and ss on the netlist of the last tspc run and writes runs/tspc_counter_range.csv, whose worst N the counter bench takes. `make kit` characterises the kit's sg13g2_dfrbp_1 beside tspc_dff_1 and writes runs/tspc_vs_kit.csv, the source of doc/tspc_vs_kit.rst. `bin/lutrim counter paths` compares the slowest path of the routed counter in ngspice with OpenSTA and writes the derate factors of the gate-level timing run to runs/counter_derate.csv.
 
 signoff is a tool this project needs and does not contain. Only its verdict `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed, with its reason, in signoff/pending, which also names every part of the plan not built yet.
 
@@ -45,8 +47,8 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
-| tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss, figures from one run |
-| tspc_counter | flow/counter, lutrim/counter.tcl, benches/tspc_counter.sp | pulse-swallow counter of 25 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, clean in signoff's routed check; figures in doc/cells.rst |
+| tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
+| tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; figures in doc/cells.rst |
 | other CML cells, tspc_div2_1, prescaler | | pending, see signoff/pending |
 
 ## Command line
@@ -59,16 +61,20 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim build all` | the same for every buildable cell |
 | `bin/lutrim cells` | the buildable cells, one a line |
 | `bin/lutrim bench TEMPLATE CELL` | run as a signoff command bench: fill benches/TEMPLATE.sp for CELL, run ngspice in `$SIGNOFF_DIR`, print its log |
-| `bin/lutrim counter extract` | build/counter/tspc_counter.spice: the routed counter (build/counter/6_final.gds) extracted flat by Magic with wiring capacitance |
 | `bin/lutrim counter logic` | the routed netlist (build/counter/tspc_counter.v) in Icarus Verilog behind an ideal 2/3 prescaler; fails unless every N from 4 to 33 divides |
-| `bin/lutrim counter bench` | run as a signoff command bench: benches/tspc_counter.sp on the extracted counter at the corner's design frequency, in sessions side by side |
-| `bin/lutrim counter judge` | the counter bench's figures of the last tspc run at tt and ss against the design frequency; a miss passes only where signoff/pending lists it as lutrim:counter:ITEM |
-| `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb and 6_final.gds to build/counter, extracts and simulates it |
+| `bin/lutrim counter paths` | the slowest path of the routed counter at tt and ss in ngspice on build/extracted/tspc_counter.spice against OpenSTA, with each kit gate of the path alone; writes runs/counter_paths.csv and the factors by arc class (flop clock-to-Q, kit gates, clock tree) to runs/counter_derate.csv |
+| `bin/lutrim counter sdf` | build/counter/tspc_counter_CORNER.sdf: OpenSTA's SDF of the routed counter scaled by the committed factors, with its static minimum period |
+| `bin/lutrim counter timing` | the Icarus run again with `-gspecify` and the derated SDF at every N, the clock at the design period less the largest setup; fails on any SDF message, on a wrong N not listed as lutrim:timing:CORNER, and unless a run at 0.85 of the derated minimum period divides wrongly |
+| `bin/lutrim counter bench` | run as a signoff command bench on `$SIGNOFF_NETLIST`: a power-up run at the design frequency with N at 5 and 4 and the worst N of runs/tspc_counter_range.csv, and a search of the highest clock in fixed input-frequency steps, behind a 2/3 prescaler model with exact edges |
+| `bin/lutrim counter range` | every N from 33 down to 4 at the design frequency at tt and ss on the netlist and header of the last tspc run, in six sessions a corner; writes runs/tspc_counter_range.csv |
+| `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb, 6_final.gds and the routed netlist to build/counter, writes the schematic tspc_counter.cdl and LEF from the database, extracts it with `signoff extract` and runs `counter logic`, `counter sdf` and `counter timing` |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf table from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst); fails if an emitter carries more than 1 mA anywhere in the sweep |
 | `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice, one ngspice session a corner; writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst, and fails if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
-| `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.rst: the datasheet rows of two characterised cells at tt and ss and the run that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
-| `bin/lutrim stages OUTPUT [STAGE=SECONDS ...]` | the time of each CI stage, from a saved signoff output |
+| `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
+| `bin/lutrim kitcheck REPORT [FMIN_LOG]` | the rows of lutrim's own cells in a committed comparison against this run's results; fails where one differs by more than 1 % (a time by more than 1 % and 0.5 ps) |
+| `bin/lutrim stages OUTPUT TIME [STAGE=TIME ...]` | the wall and CPU seconds (TIME, 'WALL CPU') of each CI stage, and the wall time of each check group of a saved signoff output |
+| `bin/lutrim budget WALL CPU CORES` | the wall and CPU seconds of a whole `make test` beside the CI budget; fails when over it |
 | `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
