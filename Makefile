@@ -66,11 +66,13 @@ $(LIBERTY): $(EXTRACTED) lutrim/char.tcl
 	$(call stage_time,characterise); \
 	touch $@
 
-# the counter block placed and routed on the committed row-cell views, then extracted and its
-# routed netlist simulated; the flow's own make runs without this make's flags
+# the counter block placed and routed on the committed row-cell views, its schematic and LEF
+# written for signoff's block cell, extracted, and its routed netlist simulated for function and
+# with derated SDF delays; the flow's own make runs without this make's flags
 counter: $(COUNTER)
 
-$(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcard lib/lutrim_tspc_*.lib) lutrim/counter.tcl
+$(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcard lib/lutrim_tspc_*.lib) lutrim/counter.tcl \
+    lutrim/gate.tcl lutrim/timing.tcl runs/counter_derate.csv
 	@start=$$(date +%s); \
 	if [ -z "$$FLOW_HOME" ] || [ ! -f "$$FLOW_HOME/Makefile" ]; then \
 	    echo "FLOW_HOME does not name OpenROAD-flow-scripts' flow folder"; exit 1; fi; \

@@ -72,22 +72,22 @@ for both D levels.
 Figures
 -------
 
-The CI run of commit 6e43878 (.ci/run on a clean clone, 2026-12-23) wrote the
-same rows to ``build/char/compare.rst`` with ``bin/lutrim char all``,
-``bin/lutrim char sg13g2_dfrbp_1`` and ``bin/lutrim compare``, fmin from that
-run's own ``tspc_fmin`` log. The rows were first written by ``bin/lutrim char
-tspc_dff_1 sg13g2_dfrbp_1``, run on
-2026-12-22 at 22:07 UTC at commit 9e555ac with uncommitted changes to
-``lutrim/char.tcl`` and ``lutrim/compare.tcl`` (the changes that add the kit
-cell and this table) and to ``lutrim/counter.tcl`` (loaded by the package but
-not called by ``char``). The kit cell's netlist was written by ``signoff extract
-signoff/tspc.toml sg13g2_dfrbp_1`` at 21:46 UTC. That of ``tspc_dff_1`` was the
-one already in ``build/extracted`` (20:53 UTC), which gives the committed Liberty
-unchanged. fmin is ``fmin_mhz`` of signoff's ``tspc_fmin`` bench, from ``signoff
-sim signoff/tspc.toml tspc_fmin --corner fh`` (ff, 1.32 V, 125 C) at 21:49 UTC on
-the extracted netlist, and its log was given to ``bin/lutrim compare tspc_dff_1
-sg13g2_dfrbp_1 build/signoff/tspc.sim.tspc_fmin/spec/tspc_fmin/fh/run.log``, which
-wrote the table at 22:16 UTC. ngspice 45 ran one thread for each session.
+The rows come from ``make kit`` on 2026-12-23, which ran ``bin/lutrim char all``
+at 04:11 UTC (commit b2d110e with uncommitted changes to lutrim/compare.tcl,
+lutrim/counter.tcl, lutrim/gate.tcl, lutrim/hand.tcl, lutrim/stages.tcl and
+lutrim/timing.tcl, none of which ``char`` calls), ``signoff extract
+signoff/tspc.toml sg13g2_dfrbp_1``, ``bin/lutrim char sg13g2_dfrbp_1`` at 04:17 UTC
+(commit f9b69de) and ``bin/lutrim compare``, with fmin from the ``tspc_fmin`` log of
+the ``signoff run signoff/tspc.toml`` written at 04:03 UTC (ff, 1.32 V, 125 C).
+ngspice 45 ran one thread for each session. The target writes every figure of
+the table to ``runs/tspc_vs_kit.csv``, which names these runs, and the table below
+is ``build/char/compare.rst`` of the same run. The figures are equal to those of
+the CI run of commit 6e43878, which characterised both cells inside CI.
+
+The kit cell is characterised only by ``make kit``. ``make test`` characterises
+``tspc_dff_1`` alone, and ``bin/lutrim kitcheck`` fails CI when a ``tspc_dff_1``
+row of ``runs/tspc_vs_kit.csv`` differs from that run by more than 1 %, or a time
+by more than 1 % and 0.5 ps.
 
 ============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
 cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C
