@@ -480,13 +480,78 @@ periods judged and the largest stray from a whole count for each N, and the
 bench takes the wrong or unseen N from it, the lowest two, or else the N that
 strayed furthest. It is not part of CI.
 
+Static timing against ngspice
+-----------------------------
+
+``bin/lutrim counter paths`` takes the slowest path of the routed block at the
+design period from OpenSTA, with the block's SPEF and a 10 ps ramp at CLK, and
+simulates the same path in ngspice on signoff's netlist of the block, with CLK
+driven by the same ramp and N at 32, so that every reload switches the path.
+Each kit gate of the path is also simulated alone with OpenSTA's input slew and
+load. The run of commit 91b60cf wrote ``runs/counter_paths.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc (path exit[0].flop_n to stage[1].copy.flop)
+     - tt ngspice
+     - tt OpenSTA
+     - ss ngspice
+     - ss OpenSTA
+   * - clock to the launching flip-flop
+     - 115.7 ps
+     - 144.4 ps
+     - 183.2 ps
+     - 217.9 ps
+   * - clock-to-Q of ``tspc_dff_1``
+     - 230.2 ps
+     - 233.2 ps
+     - 370.2 ps
+     - 371.4 ps
+   * - NAND2 shift, A to Y (alone in ngspice)
+     - 60.8 ps (58.1 ps)
+     - 54.0 ps
+     - 102.0 ps (93.2 ps)
+     - 87.1 ps
+   * - NAND2 pick, B to Y (alone in ngspice)
+     - 68.2 ps (71.1 ps)
+     - 70.1 ps
+     - 112.4 ps (116.3 ps)
+     - 114.8 ps
+   * - clock to the capturing flip-flop
+     - 117.1 ps
+     - 141.5 ps
+     - 185.3 ps
+     - 213.9 ps
+
+The clock-to-Q of ``tspc_dff_1`` agrees within 1.3 %, because its Liberty is
+characterised on the same extracted netlist and models. The first NAND2 is
+12.6 % (tt) and 17.1 % (ss) slower in ngspice. Alone, with OpenSTA's own slew and
+load, it is still 7.6 % and 7.0 % slower, which is the gap between the kit's
+NAND2 Liberty and its transistor models at that point. The rest comes from its
+input edge, which is slower in ngspice (49.7 against 39.9 ps at tt), and from
+the wiring capacitance of its output, 2.2 fF in signoff's extraction against
+0.5 fF in the SPEF. The second NAND2 agrees within 3 %. The clock tree is 15 to
+20 % faster in ngspice, with the wiring of the clock nets at 18 to 23 fF in the
+extraction against 6 to 9 fF in the SPEF, so the cause lies in the Liberty of
+the clock buffers and was not pursued further. Launch and capture share the
+tree, and the skew between them is 1.4 ps in ngspice and -2.9 ps in OpenSTA.
+
+The SDF of the gate-level timing run is derated by class with the largest
+ratio of ngspice to OpenSTA in each class, and never by less than 1, so that the
+gate-level timing is never the optimistic one (``runs/counter_derate.csv``): kit
+gates by 1.126 at tt and 1.171 at ss, clock-to-Q of ``tspc_dff_1`` and the clock
+tree by 1. The derated static minimum period is 368.0 ps at tt (2717 MHz) and
+604.7 ps at ss (1654 MHz), against design periods of 400 and 667 ps.
+
 Figures
 -------
 
-From the CI run of commit 6e43878 (.ci/run on a clean clone, 8 cores). The
-static timing is the flow's own report at the end of routing, on the kit's
-typical Liberty and ``lutrim_tspc_typ_1p20V_25C.lib``, with a clock uncertainty
-of 20 ps.
+The counter bench's figures are from ``signoff run signoff/tspc.toml`` at commit
+3964a5b (2026-12-23, 04:41 UTC, 8 cores), whose counter sessions took 352 s. The
+full-range figures are from ``make counter-range`` at commit f9b69de
+(``runs/tspc_counter_range.csv``, 04:31 UTC, 1096 s and 117 CPU-minutes), and
+the gate-level and static figures from ``make counter`` at the same code.
 
 .. list-table::
    :header-rows: 1
@@ -494,34 +559,47 @@ of 20 ps.
    * - Figure
      - tt (5 GHz in)
      - ss (3 GHz in)
-   * - N of 4 to 33 that divide wrongly at the design input frequency
-     - 28 (all but 10 and 18)
-     - 12 (4, 21, 23, 25 to 33)
-   * - highest clock, N = 5 and 4
-     - 2435 MHz
-     - none: FOUT stayed high after the start at 1.8 GHz, and the bench reports 900 MHz
-   * - highest clock, N = 33 and 32
-     - 1818 MHz
-     - 1436 MHz
-   * - highest clock of the static timing
-     - 2765 MHz
-     -
-   * - VDD current, mean, in the session of the largest ripple
-     - 4.25 mA
-     - 2.25 mA
-   * - VDD current, peak-to-peak over mean
-     - 210 %
-     - 224 %
+   * - N of 4 to 33 that divide wrongly at the design input frequency (full-range run)
+     - none
+     - none
+   * - periods judged for each N (full-range run)
+     - 2 to 11
+     - 2 to 11
+   * - largest stray of a period from a whole count of input periods (full-range run)
+     - 0.005 (N = 13, 28, 31)
+     - 0.005 (N = 6, 26, 27)
+   * - N of 5 and 4 that divide wrongly after the power-up
+     - none
+     - none
+   * - worst N of the full-range run, after the power-up
+     - 13, right
+     - 6, right
+   * - highest clock, N = 5 and 4, steps of 0.05 of the design frequency
+     - 2875 MHz (5.75 GHz right, 6.0 GHz wrong)
+     - 1650 MHz (3.3 GHz right, 3.45 GHz wrong)
+   * - highest clock of the derated static timing
+     - 2717 MHz
+     - 1654 MHz
+   * - N that divide wrongly in the gate-level timing run at the design period less setup
+     - none (400.0 ps)
+     - none (665.3 ps)
+   * - N that divide wrongly at 0.85 of the derated static minimum period
+     - all 30 (312.8 ps)
+     - all 30 (514.0 ps)
+   * - VDD current in the power-up run, mean
+     - 3.84 mA
+     - 2.05 mA
+   * - VDD current in the power-up run, peak-to-peak over mean
+     - 189.6 %
+     - 211.8 %
 
-The counter misses its design frequency at both corners, and every miss stands
-in ``signoff/pending``. The routed netlist divides by every N in Icarus, and the
-extracted netlist divides by 33, 32 and 31 at an input of 2 GHz at tt, so the
-misses are timing. ngspice finds the counter 34 % slower than the static timing,
-and the cause is not found yet. ``lutrim hand`` compares the two figures within
-15 %, and that comparison is listed as open. The run of commit 0563c42, on the
-same sources of the block, found 13 wrong N at ss (4, 16, 19, 23 to 33) and a
-ripple of 208.8 % at tt, so the routed block or its simulation does not repeat
-exactly from run to run.
+The counter divides by every N at its design frequency at both corners, also
+when it starts from the VDD ramp at full rate. The highest clock of ngspice lies
+5.8 % above the derated static timing at tt and 0.2 % below it at ss, and ``lutrim
+hand`` holds the two within 15 %. Every CLK edge of every session lies 22.00 ps
+after its input edge. The extracted netlist of the block is the same in every
+run of ``signoff extract`` and of signoff's own pex, apart from its comment
+lines, so runs of the same sources give the same figures.
 
 Supply ripple
 -------------
@@ -529,8 +607,8 @@ Supply ripple
 The plan's ripple figure is the peak-to-peak supply current over its mean while
 the circuit divides at the design input frequency at tt. For the CML chain
 (``cml_buf_m``, ``cml_div2_m``, ``cml_div2_m``) it is pending with
-``cml_div2_m``. For the TSPC counter it is 210 % in the run above, taken from an
-ideal VDD source with no decoupling over the judged periods of each sweep
-session, the largest of the six. CMOS draws its current in spikes at the clock
+``cml_div2_m``. For the TSPC counter it is 189.6 % at tt in the run above, taken
+from an ideal VDD source with no decoupling over the power-up run's periods with
+N at 5 and 4. CMOS draws its current in spikes at the clock
 edges, so the figure says little more than that the counter needs its own
 decoupling and must not share the CML supply.
