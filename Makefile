@@ -159,7 +159,7 @@ build/cells.rst: $(CENTRAL_OUT)
 stages: $(CENTRAL_OUT) $(TSPC_OUT)
 	@echo "signoff/cml_central.toml, with the stages outside signoff:"
 	@bin/lutrim stages $(CENTRAL_OUT) "$$(cat build/stages/cml_central 2>/dev/null)" \
-	    "build and extract=$$(cat build/stages/build 2>/dev/null)" $(STAGE_TESTS)
+	    "build and extract=$$(cat build/stages/build 2>/dev/null)" $(if $(STAGE_TESTS),"$(STAGE_TESTS)")
 	@echo "signoff/tspc.toml, run beside it, after lutrim char and the counter flow side by side:"
 	@bin/lutrim stages $(TSPC_OUT) "$$(cat build/stages/tspc 2>/dev/null)" \
 	    "characterise=$$(cat build/stages/characterise 2>/dev/null)" \

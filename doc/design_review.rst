@@ -7,7 +7,8 @@ by reading, hand calculation and small schematic-level decks on the kit's
 models. The second (R2 rows) came from reading the plan and the
 specification alone, with nothing simulated. A third review (R3 rows) read the
 plan against the first measured cells, ``cml_buf`` in three versions, and
-their run costs. Each row names the failing case,
+their run costs, and a fourth (R4 rows) ran the landed TSPC library and routed
+counter. Each row names the failing case,
 its severity, the fix taken into the plan and the check or run that covers it.
 A row whose check is not built yet names the part that adds it and stands in
 ``signoff/pending``.
@@ -294,3 +295,82 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        current of each ``cml_buf`` version: at most 2.471 mA
        (``cml_buf_h``), 86 % of one strap. The current-density row is
        pending with the rail study (``lutrim:study:rail``).
+
+Fourth review
+-------------
+
+The fourth review (R4 rows) ran a clean clone of the landed TSPC work with an
+empty HOME, reran the counter flow in two copies, simulated the extracted
+counter at fixed input frequencies and tried a scratch signoff configuration.
+The runs named in the last column are described in the counter part of
+``doc/cells.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - The counter bench's three 'tool:' rows said that signoff could not take
+       its figures, but a scratch configuration that listed the routed
+       counter as a block cell passed drc, lvs (830 devices, 10 ports) and
+       pex (734 fF) and took the figure of a bench that read
+       ``$SIGNOFF_NETLIST``.
+     - ``tspc_counter`` is a block cell of ``signoff/tspc.toml`` with a
+       schematic that ``make counter`` writes with OpenROAD ``write_cdl``,
+       LEF and Verilog in ``build/counter`` outside the rebuilt globs, and its
+       bench standing in for logic. ``lutrim counter extract`` and the three
+       rows are gone.
+     - signoff's drc, lvs and pex items of ``tspc_counter`` and the counter
+       rows of its spec check, in the ``signoff run signoff/tspc.toml`` at
+       commit 3964a5b and in the CI run of commit ff7e42d.
+   * - R4-2
+     - The ideal prescaler moved CLK edges by 23 to 50 ps, and the settle
+       criterion of the rising-frequency runs judged a right division by 33
+       wrong, so the bench reported 1818 MHz where the counter first failed
+       near 2435 MHz.
+     - The prescaler's input clock is a list of events at exact times, the
+       search holds fixed frequency steps changed at an input edge, and a
+       period is judged only where N stood through it and the period before.
+     - The bench's own check that every CLK edge lies 22.00 ps after its
+       input edge within 1 ps, ``tests/counter.test``, and the same figures in the two runs of the previous row.
+   * - R4-3
+     - On the reload path OpenSTA was faster than ngspice by arc class, so the
+       gate-level timing would have been the optimistic one.
+     - ``lutrim counter paths`` measures the slowest path at the design period
+       in ngspice on signoff's netlist beside OpenSTA with the SPEF, and each
+       kit gate of it alone, and derates the SDF by class: kit gates by 1.126 at tt and 1.171 at ss, clock-to-Q and clock tree by 1.
+     - ``runs/counter_paths.csv`` and ``runs/counter_derate.csv``, the timing
+       tests in ``tests/timing.test``, and ``lutrim hand``, which compares the
+       highest clock of the bench with the derated static timing within 15 %
+       (2875 MHz against 2717 MHz at tt in the first run of row R4-1).
+   * - R4-4
+     - Icarus applies no SDF timing check, and without ``-gspecify`` it skips
+       ``$sdf_annotate`` with only a warning, so a zero-delay run passed all 30
+       N.
+     - ``lutrim counter timing`` compiles with ``-gspecify``, fails on any SDF
+       message, clocks the counter at the design period less the largest
+       setup, and needs a run at 0.85 of the derated static minimum period to
+       divide wrongly.
+     - ``make counter`` in every CI run (no wrong N at 400.0 and 665.3 ps, every N wrong at 312.8 and 514.0 ps) and ``tests/timing.test``.
+   * - R4-5
+     - The counter was never started at full rate while VDD rose, though the
+       demonstrator does so.
+     - One run a corner ramps VDD over 1 ns with the input already at the
+       design frequency, N at 4, then 5, 4, 5, 4, then the worst N of the
+       full-range run.
+     - The row ``tspc_counter_powerup`` at tt and ss (no wrong N at either corner in both runs of row R4-1).
+   * - R4-6
+     - CI took 1018 s and 113 CPU-minutes on 8 cores, 90 of them in the
+       counter bench's 16 sessions and 13 in the kit flip-flop's
+       characterisation.
+     - Two counter sessions a corner, the full-range run as ``make
+       counter-range``, the kit comparison as ``make kit`` with a committed
+       report that ``lutrim kitcheck`` holds within 1 % or 0.5 ps, and
+       ``lutrim budget`` in ``.ci/run``, which fails over 60 CPU-minutes, or
+       over 15 minutes on 8 cores.
+     - The wall and CPU times that CI prints for each stage and for the whole
+       ``make test`` (@CI@).

@@ -33,7 +33,9 @@ proc ::lutrim::stages::read_groups {path} {
     set index 0
     foreach line [split $text \n] {
         incr index
-        if {$name eq "" && [regexp {^signoff \S+: (\S+) \(} $line -> name]} {
+        # what the run's shell printed before signoff's own first line is no check group
+        if {$name eq ""} {
+            regexp {^signoff \S+: (\S+) \(} $line -> name
             continue
         }
         if {![regexp {^(PASS|OPEN|FAIL|N/A|ERROR)\s+(\S+)\s+(.*)$} $line -> word group rest]} {

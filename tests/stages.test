@@ -61,6 +61,12 @@ test stages-after-make {signoff's lines after the output of the inner makes are 
     lindex [split [lindex [stages $path "5 6" "characterise=1 2"] 1] \n] 1
 } -result {signoff run cml_central                     5 s wall       6 s CPU}
 
+test stages-before-signoff {a verdict-like line of the counter's timing run before signoff's first line is no group} -body {
+    set path [file join $scratch before.out]
+    sandbox::write $path "PASS tt: clock 400.0 ps, wrong N: none\nOPEN ss: clock 665.3 ps, wrong N: 7\n[sandbox::read $saved]"
+    lindex [split [lindex [stages $path "5 6"] 1] \n] 1
+} -result {  drawn checks and logic                   18 s wall, CPU not given by signoff}
+
 test stages-no-time {a group that ran but gives no time fails} -body {
     stages [output_with {OPEN  spec *} {OPEN  spec         7 of 17 items passed}] "1 1"
 } -match glob -result {1 {lutrim: *:*: spec OPEN with no time}}

@@ -44,7 +44,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | benches | benches/cml_buf.sp and cml_buf_timing.sp (one template each for the three versions), soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load, fmax, power; VCE |
-| design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, the other rows pending |
+| design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
 | tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
