@@ -551,7 +551,9 @@ The counter bench's figures are from ``signoff run signoff/tspc.toml`` at commit
 3964a5b (2026-12-23, 04:41 UTC, 8 cores), whose counter sessions took 352 s. The
 full-range figures are from ``make counter-range`` at commit f9b69de
 (``runs/tspc_counter_range.csv``, 04:31 UTC, 1096 s and 117 CPU-minutes), and
-the gate-level and static figures from ``make counter`` at the same code.
+the gate-level and static figures from ``make counter`` at the same code. The CI
+run of commit 68397b1 (.ci/run on a clean clone, 8 cores) gave every figure of
+the bench and of the gate-level run the same.
 
 .. list-table::
    :header-rows: 1

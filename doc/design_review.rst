@@ -326,7 +326,7 @@ The runs named in the last column are described in the counter part of
        rows are gone.
      - signoff's drc, lvs and pex items of ``tspc_counter`` and the counter
        rows of its spec check, in the ``signoff run signoff/tspc.toml`` at
-       commit 3964a5b and in the CI run of commit ff7e42d.
+       commit 3964a5b and in the CI run of commit 68397b1.
    * - R4-2
      - The ideal prescaler moved CLK edges by 23 to 50 ps, and the settle
        criterion of the rising-frequency runs judged a right division by 33
@@ -373,4 +373,8 @@ The runs named in the last column are described in the counter part of
        ``lutrim budget`` in ``.ci/run``, which fails over 60 CPU-minutes, or
        over 15 minutes on 8 cores.
      - The wall and CPU times that CI prints for each stage and for the whole
-       ``make test`` (@CI@).
+       ``make test``: 624 s and 33.1 CPU-minutes in the CI run of commit
+       68397b1, of which the counter's ngspice sessions took 18.0
+       CPU-minutes. The stage budgets that are still missed stand in
+       ``signoff/pending`` (``lutrim:ci:tspc_liberty_time``,
+       ``lutrim:ci:routed_counter_time``).
