@@ -29,8 +29,8 @@ namespace eval ::lutrim::counter {
     variable failure {(?i)^\s*error|simulation interrupted|no simulations run|timestep too small|undefined|fatal}
 }
 
-::lutrim::register counter "counter bench | counter range | counter logic" \
-    "run the counter bench as a signoff command bench, run every N on the tspc run's netlist, or simulate the routed netlist in Icarus"
+::lutrim::register counter "counter bench | counter range | counter logic | counter paths | counter sdf | counter timing" \
+    "run the counter bench as a signoff command bench, run every N on the tspc run's netlist, simulate the routed netlist in Icarus, compare its slowest path with OpenSTA, derate its SDF, or run it with that SDF"
 
 # N from a code of the N port, or 0 where the code lies outside the range
 proc ::lutrim::counter::divisor {code} {
@@ -358,7 +358,7 @@ proc ::lutrim::counter::read_wave {path} {
             ::lutrim::fail "[::lutrim::relative $path] line $index has [llength $words] columns, not 6"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![::lutrim::hand::is_number $word]} {
                 ::lutrim::fail "[::lutrim::relative $path] line $index holds '$word', not a number"
             }
         }
@@ -582,7 +582,7 @@ proc ::lutrim::counter::read_session {name job segments vdd} {
             [dict get $segment kind] [expr {[dict get $segment frequency] / 1e9}] $value $counted \
             [expr {$ok ? "" : " (wrong)"}]]
     }
-    return [list $rows [verdicts $segments $periods]]
+    return [list $rows [verdicts $segments $periods] $periods]
 }
 
 # the worst N at a corner from the full-range report: the wrong ones, lowest first, or where
@@ -770,9 +770,7 @@ proc ::lutrim::counter::range {} {
     set rows {}
     dict for {name job} $jobs {
         lassign [dict get $schedules $name] corner segments
-        set periods [judge_periods [rises [read_wave [lindex $job 2]] 1 [expr {[dict get $vdd $corner] / 2.0}]] \
-            $segments [lindex $job 3]]
-        lassign [read_session $name $job $segments [dict get $vdd $corner]] rows_read states
+        lassign [read_session $name $job $segments [dict get $vdd $corner]] wave states periods
         lappend rows {*}[range_rows $corner $segments $periods $states]
     }
     set record [::lutrim::char::record "bin/lutrim counter range"]
@@ -799,8 +797,17 @@ proc ::lutrim::command::counter {args} {
         logic {
             ::lutrim::counter::logic
         }
+        paths {
+            ::lutrim::timing::paths
+        }
+        sdf {
+            ::lutrim::timing::sdf
+        }
+        timing {
+            ::lutrim::counter::timing
+        }
         default {
-            ::lutrim::fail "counter takes bench, range or logic"
+            ::lutrim::fail "counter takes bench, range, logic, paths, sdf or timing"
         }
     }
 }

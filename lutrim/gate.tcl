@@ -115,22 +115,9 @@ proc ::lutrim::counter::logic {} {
         }
     }
     ::lutrim::kit::check
-    set path [::lutrim::path {*}$routed]
-    set netlist [::lutrim::read_file "routed counter netlist" $path]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     set folder [::lutrim::path build counter logic]
     file mkdir $folder
-    set bench [file join $folder bench.v]
-    ::lutrim::char::write $bench [testbench $netlist]
-    set program [file join $folder bench.vvp]
-    if {[catch {exec iverilog -g2012 -o $program $bench $path [::lutrim::path cells tspc_dff_1.v] \
-            [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] 2>@1} message]} {
-        ::lutrim::fail "iverilog failed on the routed counter: [::lutrim::first_line $message]"
-    }
-    if {[catch {exec vvp -n $program 2>@1} output]} {
-        ::lutrim::fail "vvp failed on the routed counter: [::lutrim::first_line $output]"
-    }
-    ::lutrim::char::write [file join $folder run.log] $output\n
+    set output [gate_run $folder run [::lutrim::path {*}$routed] $logic_period ""]
     set release [expr {$warmup * $logic_period * 1e-12}]
     set judged [periods [logic_rises $output] [expr {1e12 / $logic_period}] 0 $release]
     set missed [wrong $judged $lowest $highest]
@@ -269,30 +256,5 @@ proc ::lutrim::counter::timing {} {
     }
     if {$failed} {
         ::lutrim::fail "$failed of the gate-level timing items failed"
-    }
-}
-
-# paths, sdf and timing join the counter command, whose other words lutrim/counter.tcl serves
-if {[info commands ::lutrim::counter::served] eq ""} {
-    rename ::lutrim::command::counter ::lutrim::counter::served
-    dict with ::lutrim::commands {
-        lset counter 0 "[lindex $counter 0] | counter paths | counter sdf | counter timing"
-    }
-}
-
-proc ::lutrim::command::counter {args} {
-    switch -- [lindex $args 0] {
-        paths {
-            ::lutrim::timing::paths
-        }
-        sdf {
-            ::lutrim::timing::sdf
-        }
-        timing {
-            ::lutrim::counter::timing
-        }
-        default {
-            ::lutrim::counter::served {*}$args
-        }
     }
 }

@@ -350,11 +350,6 @@ proc ::lutrim::timing::gate_deck {corner cell pin edge slew load data} {
 }
 
 # Tcl takes nan and inf for doubles and then compares them as strings, so inputs accept
-# plain decimal numbers only
-proc ::lutrim::timing::number {word} {
-    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]
-}
-
 # columns of wrdata: a time and a value for each vector, read as a time list and value lists
 proc ::lutrim::timing::read_data {path count} {
     set text [::lutrim::read_file "ngspice data" $path]
@@ -371,7 +366,7 @@ proc ::lutrim::timing::read_data {path count} {
             ::lutrim::fail "[::lutrim::relative $path] line $index has [llength $words] columns, not [expr {2 * $count}]"
         }
         foreach word $words {
-            if {![number $word]} {
+            if {![::lutrim::hand::is_number $word]} {
                 ::lutrim::fail "[::lutrim::relative $path] line $index holds '$word', not a number"
             }
         }
@@ -528,7 +523,7 @@ proc ::lutrim::timing::factors {rows} {
         if {$class ni $classes} {
             continue
         }
-        if {![number $spice] || ![number $sta] || $sta <= 0} {
+        if {![::lutrim::hand::is_number $spice] || ![::lutrim::hand::is_number $sta] || $sta <= 0} {
             ::lutrim::fail "arc $name at $corner has no positive delays: '$spice' and '$sta'"
         }
         set ratio [expr {double($spice) / $sta}]
@@ -746,7 +741,7 @@ proc ::lutrim::timing::sdf_value {node} {
         if {$field eq ""} {
             continue
         }
-        if {![number $field]} {
+        if {![::lutrim::hand::is_number $field]} {
             ::lutrim::fail "SDF: '[lindex $node 1 1]' holds '$field', not a number"
         }
         lappend numbers $field
@@ -1089,7 +1084,7 @@ proc ::lutrim::timing::read_derate {path} {
         if {$class ni $classes} {
             ::lutrim::fail "[::lutrim::relative $path] line $index: unknown class '$class'"
         }
-        if {![number $factor]} {
+        if {![::lutrim::hand::is_number $factor]} {
             ::lutrim::fail "[::lutrim::relative $path] line $index: factor '$factor' is not a number"
         }
         if {$factor < 1.0} {

@@ -199,6 +199,11 @@ test counter-wave-garbled {a word that is not a number fails} -body {
     lindex [fails {::lutrim::counter::read_wave $path}] 1
 } -match glob -result {*line 2 holds 'nan?', not a number}
 
+test counter-wave-not-finite {nan and inf, which Tcl takes as doubles, fail} -body {
+    list [lindex [fails {::lutrim::counter::read_wave [scratch_file nan.txt "0 0 0 0 0 0\n1 1 1 nan 1 1\n"]}] 1] \
+        [lindex [fails {::lutrim::counter::read_wave [scratch_file inf.txt "0 0 0 0 0 0\n1 inf 1 1 1 1\n"]}] 1]
+} -match glob -result {{*line 2 holds 'nan', not a number} {*line 2 holds 'inf', not a number}}
+
 test counter-wave-empty {an empty waveform fails} -body {
     set path [scratch_file empty.txt "\n"]
     lindex [fails {::lutrim::counter::read_wave $path}] 1

@@ -232,12 +232,31 @@ test timing-wire-caps {each capacitor counts on both of its nodes, and a value w
     list [lsort -stride 2 $caps] [fails {::lutrim::timing::wire_caps "Cw0 00 CLK 9.89f\n"}]
 } -result {{00 9.89e-18 clk 1.989e-17 n_0 1e-17} {1 {capacitor 'Cw0 00 CLK 9.89f' has no value in farad}}}
 
+# three nets of a SPEF in OpenROAD's form, the escapes as it writes them
+set spef {*SPEF "ieee 1481-1999"
+*DESIGN "tspc_counter"
+*NAME_MAP
+*1 CLK
+*2 stage\[1\]\.next
+*3 last_n\[0\]
+
+*D_NET *1 0.00645313
+*CONN
+*END
+
+*D_NET *2 0.0052
+*END
+
+*D_NET *3 0.0197
+*END
+}
+
 test timing-spef-caps {each net's total by its name, with the escapes dropped} -body {
-    ::lutrim::timing::spef_caps [case block.spef]
+    ::lutrim::timing::spef_caps $spef
 } -result {CLK 0.00645313 {stage[1].next} 0.0052 {last_n[0]} 0.0197}
 
 test timing-spef-garbled {a net with no name, a garbled total and a file with no net fail} -body {
-    set text [case block.spef]
+    set text $spef
     list [fails {::lutrim::timing::spef_caps [string map {"*D_NET *3" "*D_NET *9"} $text]}] \
         [fails {::lutrim::timing::spef_caps [string map {0.0197 0.0197pF} $text]}] \
         [fails {::lutrim::timing::spef_caps "*NAME_MAP\n*1 CLK\n"}]
