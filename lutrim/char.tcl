@@ -47,8 +47,24 @@ namespace eval ::lutrim::char {
     # which is close enough for tries that only judge Q.
     variable step_ps 10
     variable constraint_step_ps 20
+    # pulse width search: from 1 ps above the clock ramp to this much above that, ns, and the
+    # time between a D edge and the next clock edge of a pulse run
+    variable pulse_span 2.0
+    variable pulse_margin 1.0
     # pin capacitance and input energy are taken at this slew index
     variable pin_slew 1
+    # Time that Q is given after a clock edge in the delay runs, in ns and in ns per pF of load.
+    # An energy window ends there and takes the leakage from its last 0.1 ns, so Q must have
+    # stopped charging by then. At ss, slew index 0 and 300 fF, 12 ns/pF left Q 21 mV short
+    # and gave a rise energy of -32.7 fJ; 30 ns/pF gave 12.68 fJ, and 60 and 120 ns/pF both 12.75 fJ.
+    variable settle {1.0 60.0}
+    # A window has settled when the supply power of its last two tenths of a ns differs by
+    # less than this share of its energy over the window's length, or by less than the floor in J.
+    variable tail_share 0.01
+    variable tail_floor 1e-17
+    # the energy of an output edge at the heaviest load lies within this factor of that at
+    # the lightest, because the cell's own part changes little with load
+    variable load_energy_factor 1.5
     # fast edges that set a state and are not characterised, ns
     variable fast 0.02
 
@@ -191,11 +207,14 @@ proc ::lutrim::char::circuit {cell netlist corner} {
     return $lines
 }
 
-# energy drawn from VDD, charge from a pin's source and the leakage at a window's end
+# Energy drawn from VDD over a window and the leakage at its end, and how much the supply
+# power still moved over the window's last 0.2 ns, scaled to the window's length
 proc ::lutrim::char::window_measures {name from to} {
     return [list \
         "meas tran ${name}_energy integ supply_power from=[ns $from] to=[ns $to]" \
-        "meas tran ${name}_leak avg supply_power from=[ns [expr {$to - 0.1}]] to=[ns $to]"]
+        "meas tran ${name}_leak avg supply_power from=[ns [expr {$to - 0.1}]] to=[ns $to]" \
+        "meas tran ${name}_before avg supply_power from=[ns [expr {$to - 0.2}]] to=[ns [expr {$to - 0.1}]]" \
+        "let ${name}_tail = abs(${name}_before - ${name}_leak) * [ns [expr {$to - $from}]]"]
 }
 
 proc ::lutrim::char::run_lines {settings stop measures} {
@@ -218,18 +237,20 @@ proc ::lutrim::char::delay_runs {} {
     variable delay_threshold
     variable slew_low
     variable slew_high
+    variable settle
+    lassign $settle base per_pf
     set lines {}
     set i 0
     foreach slew $slews {
         set rc [ramp $slew]
         set j 0
         foreach load $loads {
-            set settle [expr {1.0 + 12.0 * $load}]
+            set wait [expr {$base + $per_pf * $load}]
             set a1 1.2
-            set a2 [expr {$a1 + $rc + $settle}]
+            set a2 [expr {$a1 + $rc + $wait}]
             set b2 [expr {$a2 + $rc + 0.3}]
             set a3 [expr {$b2 + 0.5}]
-            set stop [expr {$a3 + $rc + $settle}]
+            set stop [expr {$a3 + $rc + $wait}]
             set settings [dict create d0 0 d1 1 d2 0 b1 0.8 b2 $b2 a1 $a1 a2 $a2 a3 $a3 rc $rc load $load]
             # Q is counted only from each measured clock edge on, because a cell whose operating
             # point leaves Q high has one more falling edge at the pulse that sets it
@@ -244,7 +265,7 @@ proc ::lutrim::char::delay_runs {} {
             lappend measures \
                 "let rise_power = rise_energy - rise_leak * [ns [expr {$a2 - $a1}]] - [format %.6gp $load] * [volts 1] * [volts 1]" \
                 "let fall_power = fall_energy - fall_leak * [ns [expr {$stop - $a3}]]"
-            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_tail fall_tail} {
                 lappend measures [echo delay $i $j $name $name]
             }
             lappend lines {*}[run_lines $settings $stop $measures]
@@ -264,7 +285,9 @@ proc ::lutrim::char::edge_pair_measures {pin i level first second stop ramp} {
         "let ${pin}_rise_power = ${pin}_rise_energy - ${pin}_rise_leak * [ns [expr {$second - $first}]]" \
         "let ${pin}_fall_power = ${pin}_fall_energy - ${pin}_fall_leak * [ns [expr {$stop - $second}]]" \
         [echo $pin $i $level rise_power ${pin}_rise_power] \
-        [echo $pin $i $level fall_power ${pin}_fall_power]
+        [echo $pin $i $level fall_power ${pin}_fall_power] \
+        [echo $pin $i $level rise_tail ${pin}_rise_tail] \
+        [echo $pin $i $level fall_tail ${pin}_fall_tail]
     if {$i == $pin_slew && $level == 0} {
         lappend measures \
             "meas tran ${pin}_rise_charge integ i(v$pin) from=[ns $first] to=[ns [expr {$first + $ramp + 0.3}]]" \
@@ -341,7 +364,7 @@ proc ::lutrim::char::leakage_runs {} {
 
 # setup and hold: the D edge moves against the CLK edge, halving the span between
 # an offset that fails and one that works
-proc ::lutrim::char::constraint_runs {} {
+proc ::lutrim::char::constraint_runs {{only ""}} {
     variable constraint_slews
     variable bracket
     variable halvings
@@ -353,6 +376,10 @@ proc ::lutrim::char::constraint_runs {} {
     set lines {}
     set i 0
     foreach data_slew $constraint_slews {
+        if {$only ne "" && $i != $only} {
+            incr i
+            continue
+        }
         set rd [ramp $data_slew]
         set j 0
         foreach clock_slew $constraint_slews {
@@ -424,6 +451,78 @@ proc ::lutrim::char::constraint_runs {} {
     return $lines
 }
 
+# Least high and low phase of CLK. A high pulse follows a D edge by a margin and must take
+# the new D into Q. A low pulse follows a D edge that came while CLK was high and must let the
+# next rising edge take it. The width, between the 50 % crossings, is halved between one that
+# fails and one that works, by the judge of setup and hold. A pulse is never narrower than its
+# own ramp, so the search starts 1 ps above it, and where the cell works there that is the figure.
+proc ::lutrim::char::pulse_runs {} {
+    variable constraint_slews
+    variable halvings
+    variable settled
+    variable pulse_span
+    variable pulse_margin
+    variable judge_after
+    variable constraint_step_ps
+    set rd [ramp [lindex $constraint_slews 0]]
+    set lines {}
+    set j 0
+    foreach clock_slew $constraint_slews {
+        set rc [ramp $clock_slew]
+        set low [expr {$rc + 0.001}]
+        set high [expr {$low + $pulse_span}]
+        foreach phase {high low} {
+            foreach edge {rise fall} {
+                set old [expr {$edge eq "rise" ? 0 : 1}]
+                set new [expr {1 - $old}]
+                if {$phase eq "high"} {
+                    # D moves, then CLK rises at a1 and falls again at a2
+                    set b1 0.9
+                    set start [expr {$b1 + $rd + $pulse_margin}]
+                    set settings [dict create d0 $old b1 $b1 d1 $new d2 $new a1 $start rc $rc rd $rd]
+                    set moved a2
+                } else {
+                    # CLK rises at a1 and takes the old D again, D moves while CLK is high,
+                    # then CLK falls at a2 and rises again at a3
+                    set a1 1.2
+                    set b1 [expr {$a1 + $rc + $pulse_margin}]
+                    set start [expr {$b1 + $rd + $pulse_margin}]
+                    set settings [dict create d0 $old b1 $b1 d1 $new d2 $new a1 $a1 a2 $start rc $rc rd $rd]
+                    set moved a3
+                }
+                set test [expr {$new ? "output_now >= [volts [expr {1 - $settled}]]" : "output_now <= [volts $settled]"}]
+                set tries [list \
+                    "let moved_at = [ns $start] + \$offset" \
+                    "let judge_at = moved_at + [ns [expr {$rc + $judge_after}]]" \
+                    "let stop_at = judge_at + 0.02n" \
+                    "set moved_at = \"\$&moved_at\"" \
+                    "set judge_at = \"\$&judge_at\"" \
+                    "set stop_at = \"\$&stop_at\"" \
+                    "alterparam $moved = \$moved_at" \
+                    "reset" \
+                    "tran ${constraint_step_ps}p \$stop_at" \
+                    "meas tran output_now find v(output) at=\$judge_at"]
+                set judge [list "let works = 0" "if $test" "  let works = 1" "end"]
+                lappend lines {*}[alter [events $settings]] \
+                    "set low = [ns $low]" "set high = [ns $high]" "set steps = $halvings" \
+                    "set offset = \$low" {*}$tries {*}$judge "set low_works = \"\$&works\"" \
+                    "set offset = \$high" {*}$tries {*}$judge "set high_works = \"\$&works\"" \
+                    "if \$low_works = 1" "  set high = \$low" "  set steps = 0" "end" \
+                    "echo \"result bound pulse $phase $edge $j high = \$high_works\"" \
+                    "repeat \$steps" \
+                    "  let middle = (\$low + \$high) / 2" "  set offset = \"\$&middle\""
+                foreach line $tries {
+                    lappend lines "  $line"
+                }
+                lappend lines "  if $test" "    set high = \$offset" "  else" "    set low = \$offset" "  end" \
+                    "end" "echo \"result pulse $phase $edge $j = \$high\""
+            }
+        }
+        incr j
+    }
+    return $lines
+}
+
 # One try at the offset in the shell variable offset. The earlier of the two edges starts
 # at start, after the pulse that sets Q, and Q is judged a fixed time after the later one ends.
 proc ::lutrim::char::trial {sign rc rd moved start} {
@@ -462,12 +561,33 @@ proc ::lutrim::char::volts {share} {
     return [format %.6g [expr {$share * $vdd}]]
 }
 
-proc ::lutrim::char::deck {cell netlist corner} {
+# The runs of a corner as sessions that ngspice runs side by side: the tables, leakage and
+# pulse widths in one, and the setup and hold searches of each D slew in one each.
+namespace eval ::lutrim::char {
+    variable sessions {
+        tables {delay_runs clock_runs data_runs leakage_runs pulse_runs}
+        d0 {{constraint_runs 0}}
+        d1 {{constraint_runs 1}}
+        d2 {{constraint_runs 2}}
+        d3 {{constraint_runs 3}}
+    }
+}
+
+# one session's deck, or with no session named every run of the corner in one deck
+proc ::lutrim::char::deck {cell netlist corner {session ""}} {
     variable vdd [dict get [corner $corner] vdd]
+    variable sessions
+    if {$session eq ""} {
+        set parts [concat {*}[dict values $sessions]]
+    } elseif {[dict exists $sessions $session]} {
+        set parts [dict get $sessions $session]
+    } else {
+        ::lutrim::fail "no characterisation session $session (known: [join [dict keys $sessions] {, }])"
+    }
     set lines [circuit $cell $netlist $corner]
     lappend lines "" ".control" "set noaskquit" "set num_threads=1"
-    foreach part {delay_runs clock_runs data_runs leakage_runs constraint_runs} {
-        lappend lines {*}[$part]
+    foreach part $parts {
+        lappend lines {*}[{*}$part]
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -502,6 +622,22 @@ proc ::lutrim::char::read_results {path} {
     }
     if {!$circuit} {
         ::lutrim::fail "[::lutrim::relative $path]: ngspice read no circuit"
+    }
+    return $results
+}
+
+# the results of every session of a cell at a corner, each key from one session only
+proc ::lutrim::char::read_sessions {folder cell} {
+    variable sessions
+    set results [dict create]
+    foreach session [dict keys $sessions] {
+        set log [file join $folder $cell.$session.log]
+        dict for {key value} [read_results $log] {
+            if {[dict exists $results $key]} {
+                ::lutrim::fail "[::lutrim::relative $log]: $key was printed by another session too"
+            }
+            dict set results $key $value
+        }
     }
     return $results
 }
@@ -555,6 +691,19 @@ proc ::lutrim::char::check {results} {
         }
     }
 
+    foreach phase {high low} {
+        foreach edge {rise fall} {
+            foreach j [indices $constraint_slews] {
+                if {[result $results bound pulse $phase $edge $j high] != 1} {
+                    ::lutrim::fail "pulse $phase $edge at slew $j: the cell does not work at the widest pulse of the search"
+                }
+                if {[result $results pulse $phase $edge $j] <= 0} {
+                    ::lutrim::fail "pulse $phase $edge at slew $j is not positive ([result $results pulse $phase $edge $j])"
+                }
+            }
+        }
+    }
+
     foreach pin {clock data} {
         foreach edge {rise fall} {
             set value [result $results pin $pin ${edge}_capacitance]
@@ -564,11 +713,59 @@ proc ::lutrim::char::check {results} {
         }
     }
 
+    check_energies $results
+
     foreach clock {0 1} {
         foreach data {0 1} {
             foreach stored {0 1} {
                 result $results leakage $clock $data $stored output
                 result $results leakage $clock $data $stored power
+            }
+        }
+    }
+}
+
+# Every energy is positive, and its window ended after the cell had settled: the supply
+# power of the window's last two tenths of a ns, scaled to its length, moved by less than
+# a share of the energy. An output edge's energy changes little from the lightest load to the heaviest.
+proc ::lutrim::char::check_energies {results} {
+    variable slews
+    variable loads
+    variable tail_share
+    variable tail_floor
+    variable load_energy_factor
+    set windows {}
+    foreach i [indices $slews] {
+        foreach j [indices $loads] {
+            lappend windows [list delay $i $j]
+        }
+        foreach pin {clock data} {
+            foreach level {0 1} {
+                lappend windows [list $pin $i $level]
+            }
+        }
+    }
+    foreach window $windows {
+        foreach edge {rise fall} {
+            set energy [result $results {*}$window ${edge}_power]
+            if {$energy < 0} {
+                ::lutrim::fail "[join $window] ${edge}_power is negative ([format %.4g $energy] J)"
+            }
+            set tail [result $results {*}$window ${edge}_tail]
+            if {$tail > $tail_share * abs($energy) && $tail > $tail_floor} {
+                ::lutrim::fail "[join $window] ${edge}_power: the supply still moves at the window's end\
+                    ([format %.3g $tail] J over the window against [format %.3g $energy] J), so the window is too short"
+            }
+        }
+    }
+    set last [expr {[llength $loads] - 1}]
+    foreach i [indices $slews] {
+        foreach edge {rise fall} {
+            set light [result $results delay $i 0 ${edge}_power]
+            set heavy [result $results delay $i $last ${edge}_power]
+            if {$light <= 0 || $heavy < $light / $load_energy_factor || $heavy > $light * $load_energy_factor} {
+                ::lutrim::fail "${edge}_power at slew $i is [format %.4g $heavy] J at [lindex $loads end] pF against\
+                    [format %.4g $light] J at [lindex $loads 0] pF, not within a factor of $load_energy_factor"
             }
         }
     }
@@ -687,6 +884,19 @@ proc ::lutrim::char::dff_cell {cell kind results} {
         "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
         "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
         "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"
+    # the least high phase is the rise constraint and the least low phase the fall constraint,
+    # each the larger of the D values that the pulse takes
+    set widths [dict create]
+    foreach phase {high low} {
+        foreach j [indices $constraint_slews] {
+            dict set widths "pulse $phase $j" [larger [result $results pulse $phase rise $j] [result $results pulse $phase fall $j]]
+        }
+    }
+    lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
+    foreach phase {high low} group {rise_constraint fall_constraint} {
+        lappend lines {*}[table "        " $group mpw_4 $widths 1e9 "pulse $phase @i" $constraint_slews]
+    }
+    lappend lines "      \}"
     foreach level {0 1} when [list "!$data&!$output" "$data&$output"] {
         lappend lines "      internal_power () \{" "        when : \"$when\";"
         lappend lines {*}[table "        " rise_power passive_7 $results 1e12 "clock @i $level rise_power" $slews]
@@ -748,6 +958,8 @@ proc ::lutrim::char::liberty {corner cells} {
     variable guess_above
     variable guess_halvings
     variable judge_after
+    variable pulse_span
+    variable settle
     set settings [corner $corner]
     set name [dict get $settings library]
     variable vdd [dict get $settings vdd]
@@ -762,7 +974,10 @@ proc ::lutrim::char::liberty {corner cells} {
         "/* setup and hold: the D edge is moved by $halvings halvings between [lindex $bracket 0] and [lindex $bracket 1] ns from the CLK edge; */" \
         "/* hold first by $guess_halvings halvings from [format %g [expr {1000 * $guess_below}]] ps below to [format %g [expr {1000 * $guess_above}]] ps above minus the setup, where that span holds the change */" \
         "/* until Q, $judge_after ns after the later edge's end, lies within [format %g [expr {100 * $settled}]] % of VDD of the value wanted */" \
-        "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it */" \
+        "/* least pulse widths of CLK, between the 50 % crossings: $halvings halvings between 1 and [format %g [expr {1000 * $pulse_span + 1}]] ps above the ramp, */" \
+        "/* by the same judge, for either D value; where the cell works 1 ps above the ramp, that is the figure */" \
+        "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it; */" \
+        "/* a window ends [lindex $settle 0] ns plus [lindex $settle 1] ns per pF of load after the clock edge's end, once Q has settled */" \
         "/* leakage is the supply power at the DC operating point of each state, where a stopped clock leaves the cell */" \
         "library ($name) \{" \
         "  delay_model : table_lookup;" \
@@ -807,6 +1022,10 @@ proc ::lutrim::char::liberty {corner cells} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([row $slews]);" \
         "    index_2 ([row $loads]);" \
+        "  \}" \
+        "  lu_table_template (mpw_4) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    index_1 ([row $constraint_slews]);" \
         "  \}" \
         "  power_lut_template (passive_7) \{" \
         "    variable_1 : input_transition_time;" \
@@ -939,6 +1158,15 @@ proc ::lutrim::char::write {path text} {
     close $channel
 }
 
+# a deck is written only once it fits its edges with an ideal cell in place of the real one
+proc ::lutrim::char::write_deck {path text} {
+    set findings [::lutrim::deck::check $text]
+    if {[llength $findings]} {
+        ::lutrim::fail "[::lutrim::relative $path] does not fit its edges ([llength $findings] findings), first at line [lindex $findings 0]"
+    }
+    write $path $text
+}
+
 proc ::lutrim::command::char {args} {
     set cells $args
     if {$cells eq "all"} {
@@ -960,13 +1188,15 @@ proc ::lutrim::command::char {args} {
         }
         foreach corner $corners {
             set folder [::lutrim::path build char $corner]
-            set deck [file join $folder $cell.sp]
-            ::lutrim::char::write $deck [::lutrim::char::deck $cell $netlist $corner]
-            dict set jobs "$cell at $corner" [list $deck [file join $folder $cell.log]]
+            foreach session [dict keys $::lutrim::char::sessions] {
+                set deck [file join $folder $cell.$session.sp]
+                ::lutrim::char::write_deck $deck [::lutrim::char::deck $cell $netlist $corner $session]
+                dict set jobs "$cell at $corner, $session" [list $deck [file join $folder $cell.$session.log]]
+            }
         }
         set folder [::lutrim::path build char tt]
         set deck [file join $folder $cell.cross.sp]
-        ::lutrim::char::write $deck [::lutrim::char::cross_deck $cell $netlist]
+        ::lutrim::char::write_deck $deck [::lutrim::char::cross_deck $cell $netlist]
         dict set jobs "second simulation of $cell" [list $deck [file join $folder $cell.cross.log]]
     }
     ::lutrim::char::simulate $jobs
@@ -975,7 +1205,7 @@ proc ::lutrim::command::char {args} {
     foreach cell $cells {
         foreach corner $corners {
             set folder [::lutrim::path build char $corner]
-            set results [::lutrim::char::read_results [file join $folder $cell.log]]
+            set results [::lutrim::char::read_sessions $folder $cell]
             set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
             ::lutrim::char::check $results
             ::lutrim::char::write [file join $folder $cell.results] $results\n
@@ -1195,15 +1425,19 @@ proc ::lutrim::char::datasheet_row {cell corner results} {
         }
     }
     set powers [lsort -real $powers]
+    set widths [lmap phase {high low} {
+        larger [result $results pulse $phase rise 0] [result $results pulse $phase fall 0]
+    }]
     return [list $cell $corner [format %.2f [area $cell]] \
         [format %.0f [expr {1e12 * [larger {*}$delays]}]] [format %.0f [expr {1e12 * $standard}]] \
         [format %.0f [expr {1e12 * $setup}]] [format %.0f [expr {1e12 * $hold}]] \
+        {*}[lmap width $widths {format %.0f [expr {1e12 * $width}]}] \
         [format %.1f [expr {1e15 * $toggle}]] [format %.1f [expr {1e15 * $idle}]] \
         [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.2f [expr {1e9 * [lindex $powers end]}]]]
 }
 
 namespace eval ::lutrim::char {
-    variable datasheet_header {cell corner {area um2} {FO1 ps} {23.4 fF ps} {setup ps} {hold ps} {toggle fJ} {idle fJ} {leak min nW} {leak max nW}}
+    variable datasheet_header {cell corner {area um2} {FO1 ps} {23.4 fF ps} {setup ps} {hold ps} {pulse high ps} {pulse low ps} {toggle fJ} {idle fJ} {leak min nW} {leak max nW}}
 }
 
 proc ::lutrim::char::datasheet {rows} {

@@ -10,6 +10,7 @@ namespace eval ::lutrim::compare {
         {pin data rise_capacitance} {pin data fall_capacitance}
         {delay 1 0 cell_rise} {delay 1 1 cell_rise} {delay 1 0 cell_fall} {delay 1 1 cell_fall}
         {setup rise 0 0} {setup fall 0 0} {hold rise 0 0} {hold fall 0 0}
+        {pulse high rise 0} {pulse high fall 0} {pulse low rise 0} {pulse low fall 0}
         {delay 1 0 rise_power} {delay 1 0 fall_power}
         {clock 1 0 rise_power} {clock 1 0 fall_power} {clock 1 1 rise_power} {clock 1 1 fall_power}
         {leakage 0 0 0 power} {leakage 0 0 1 power} {leakage 0 1 0 power} {leakage 0 1 1 power}

@@ -59,6 +59,11 @@ test char-saved {the saved tt log reads and passes every check} -body {
     checked $good
 } -result {0 {}}
 
+test char-saved-slow {the saved ss log reads and passes every check at 1.08 V} -body {
+    set ::lutrim::char::vdd 1.08
+    fails {::lutrim::char::check [::lutrim::char::read_results [file join $::sandbox::root tests fixtures char tspc_dff_1_ss.log]]}
+} -result {0 {}}
+
 test char-error-line {an ngspice error line voids the run} -body {
     lindex [fails {results "result delay 0 0 cell_rise = *" "Error: no such vector cell_rise"}] 1
 } -match glob -result {*: Error: no such vector cell_rise}
@@ -87,6 +92,33 @@ test char-missing-result {a table entry that the log lacks fails} -body {
     set results [results "result hold fall 2 3 = *" ""]
     lindex [checked $results] 1
 } -result {characterisation printed no hold fall 2 3}
+
+# the sessions of a corner: one log each, no key in two of them, none missing
+
+proc session_logs {args} {
+    set folder [file join $::scratch sessions.[incr ::count]]
+    foreach session [dict keys $::lutrim::char::sessions] {
+        sandbox::write [file join $folder tspc_dff_1.$session.log] "Circuit: * a session\nresult $session mark = 1\n"
+    }
+    foreach {session line} $args {
+        sandbox::write [file join $folder tspc_dff_1.$session.log] "Circuit: * a session\n$line\n"
+    }
+    return $folder
+}
+
+test char-sessions {the results of every session come together} -body {
+    dict keys [::lutrim::char::read_sessions [session_logs] tspc_dff_1]
+} -result {{tables mark} {d0 mark} {d1 mark} {d2 mark} {d3 mark}}
+
+test char-sessions-twice {a key that two sessions print fails} -body {
+    lindex [fails {::lutrim::char::read_sessions [session_logs d2 "result d1 mark = 2"] tspc_dff_1}] 1
+} -match glob -result {*tspc_dff_1.d2.log: d1 mark was printed by another session too}
+
+test char-sessions-missing {a session without a log fails} -body {
+    set folder [session_logs]
+    file delete [file join $folder tspc_dff_1.d3.log]
+    lindex [fails {::lutrim::char::read_sessions $folder tspc_dff_1}] 1
+} -match glob -result {no characterisation log *tspc_dff_1.d3.log}
 
 # checks on the results
 
@@ -125,6 +157,114 @@ test char-capacitance-zero {a pin capacitance of zero fails} -body {
     dict set results "pin clock fall_capacitance" 0.0
     lindex [checked $results] 1
 } -result {clock fall capacitance is not positive (0.0)}
+
+# energies: none negative, each window settled, an output edge's energy close at both ends of the load axis
+
+test char-energy-negative {a rise energy just below zero fails, as the slow Liberty's did at 300 fF} -body {
+    set results $good
+    dict set results "delay 0 6 rise_power" -1e-18
+    lindex [checked $results] 1
+} -result {delay 0 6 rise_power is negative (-1e-18 J)}
+
+test char-energy-zero {an energy of zero with no tail passes the sign check} -body {
+    set results $good
+    dict set results "data 3 1 fall_power" 0.0
+    dict set results "data 3 1 fall_tail" 0.0
+    checked $results
+} -result {0 {}}
+
+test char-energy-missing {an energy that the log lacks fails} -body {
+    set results [results "result clock 2 1 fall_power = *" ""]
+    lindex [checked $results] 1
+} -result {characterisation printed no clock 2 1 fall_power}
+
+test char-energy-tail {a tail of 1.01 % of the energy fails and one of 0.99 % passes} -body {
+    set results $good
+    set energy [dict get $results "clock 1 0 rise_power"]
+    dict set results "clock 1 0 rise_tail" [expr {0.0099 * $energy}]
+    set below [checked $results]
+    dict set results "clock 1 0 rise_tail" [expr {0.0101 * $energy}]
+    list $below [string match "clock 1 0 rise_power: the supply still moves at the window's end*" [lindex [checked $results] 1]]
+} -result {{0 {}} 1}
+
+test char-energy-tail-floor {a tail above 1 % of a small energy passes below 0.01 fJ} -body {
+    set results $good
+    dict set results "data 0 0 rise_power" 1e-16
+    dict set results "data 0 0 rise_tail" 0.9e-17
+    checked $results
+} -result {0 {}}
+
+# the energy at 300 fF against that at 1 fF: 1.49 times passes, 1.51 times and 1/1.51 fail, a sign flip fails
+proc heavy {slew edge factor} {
+    set results $::good
+    set light [dict get $results "delay $slew 0 ${edge}_power"]
+    dict set results "delay $slew 6 ${edge}_power" [expr {$light * $factor}]
+    dict set results "delay $slew 6 ${edge}_tail" 0.0
+    return [lindex [checked $results] 0]
+}
+
+test char-energy-load {the heavy-load energy within a factor of 1.5 of the light-load one passes, in either direction} -body {
+    list [heavy 0 rise 1.49] [heavy 0 rise 1.51] [heavy 6 fall [expr {1 / 1.49}]] [heavy 6 fall [expr {1 / 1.51}]] [heavy 3 rise 2.0]
+} -result {0 1 0 1 1}
+
+test char-energy-load-sign {a light-load energy of the wrong sign fails} -body {
+    set results $good
+    dict set results "delay 2 0 fall_power" [expr {-1 * [dict get $results "delay 2 0 fall_power"]}]
+    lindex [checked $results] 1
+} -match glob -result {delay 2 0 fall_power is negative*}
+
+test char-energy-slow {in the slow run the rise energy at 300 fF is within 5 % of that at 1 fF at every slew} -body {
+    set slow [file join $::sandbox::root tests fixtures char tspc_dff_1_ss.log]
+    set results [::lutrim::char::read_results $slow]
+    set ratios {}
+    foreach i {0 1 2 3 4 5 6} {
+        set ratio [expr {[dict get $results "delay $i 6 rise_power"] / [dict get $results "delay $i 0 rise_power"]}]
+        lappend ratios [expr {$ratio > 0.95 && $ratio < 1.05}]
+    }
+    set ratios
+} -result {1 1 1 1 1 1 1}
+
+# pulse widths
+
+test char-pulse-wide-fails {a pulse search whose widest pulse does not work fails} -body {
+    set results $good
+    dict set results "bound pulse low rise 2 high" 0.0
+    lindex [checked $results] 1
+} -result {pulse low rise at slew 2: the cell does not work at the widest pulse of the search}
+
+test char-pulse-missing {a pulse width that the log lacks fails} -body {
+    set results [results "result pulse high fall 1 = *" ""]
+    lindex [checked $results] 1
+} -result {characterisation printed no pulse high fall 1}
+
+test char-pulse-search {the high pulse moves the falling CLK edge and the low pulse the rising one, each from 1 ps above the ramp} -body {
+    set ::lutrim::char::vdd 1.2
+    set lines [::lutrim::char::pulse_runs]
+    set ramp [::lutrim::char::ns [expr {[::lutrim::char::ramp 0.0186] + 0.001}]]
+    list [llength [lsearch -all $lines "*alterparam a2 = \$moved_at"]] [llength [lsearch -all $lines "*alterparam a3 = \$moved_at"]] \
+        [lindex $lines [lsearch $lines "set low = *"]] $ramp
+} -result {24 24 {set low = 0.032n} 0.032n}
+
+# Each search as its deck sets D before its runs: setup starts from the old value and moves to the
+# new one; hold starts from the new one, goes back to the old and then to the new again.
+proc search_levels {} {
+    set ::lutrim::char::vdd 1.2
+    set levels [dict create]
+    set found [dict create]
+    foreach line [::lutrim::char::constraint_runs] {
+        if {[regexp {^alterparam (d[012]) = (\S+)$} $line -> name value]} {
+            dict set levels $name $value
+        }
+        if {[regexp {^echo "result bound (setup|hold) (rise|fall) 0 0 low} $line -> check edge]} {
+            dict set found "$check $edge" [list [dict get $levels d0] [dict get $levels d1] [dict get $levels d2]]
+        }
+    }
+    return $found
+}
+
+test char-search-levels {a rising D edge goes from 0 to 1 and a falling one from 1 to 0, in setup and in hold} -body {
+    search_levels
+} -result {{setup rise} {0 1 1} {setup fall} {1 0 0} {hold rise} {1 0 1} {hold fall} {0 1 0}}
 
 # the deck
 

@@ -72,20 +72,22 @@ proc log {name text} {
 
 # the table
 
-test compare-rows {each cell at tt and ss, with the larger edge, the least and greatest leakage and the lowest clock} -body {
+# The pulse widths are the larger of the two D values: tspc_dff_1's high pulse is larger
+# for a rising D and its low pulse for a falling D, the kit cell's the other way round.
+test compare-rows {each cell at tt and ss, with the larger edge and pulse, the least and greatest leakage and the lowest clock} -body {
     join [rows [table [tree]]] \n
 } -result [join {
-    {tspc_dff_1 tt 27.22 207 300 20 90 30.0 16.0 0.50 9.00 1.76 MHz}
-    {sg13g2_dfrbp_1 tt 52.62 131 240 40 15 69.0 24.0 1.50 20.00 static}
-    {tspc_dff_1 ss 27.22 407 500 20 90 30.0 16.0 0.50 9.00 1.76 MHz}
-    {sg13g2_dfrbp_1 ss 52.62 261 480 40 15 69.0 24.0 1.50 20.00 static}
+    {tspc_dff_1 tt 27.22 207 300 20 90 80 65 30.0 16.0 0.50 9.00 1.76 MHz}
+    {sg13g2_dfrbp_1 tt 52.62 131 240 40 15 110 130 69.0 24.0 1.50 20.00 static}
+    {tspc_dff_1 ss 27.22 407 500 20 90 130 115 30.0 16.0 0.50 9.00 1.76 MHz}
+    {sg13g2_dfrbp_1 ss 52.62 261 480 40 15 170 220 69.0 24.0 1.50 20.00 static}
 } \n]
 
 test compare-header {the header is the datasheet's with the lowest clock at 125 C} -body {
     set lines [split [table [tree]] \n]
     set index [lsearch -regexp $lines {^cell }]
     lindex $lines $index
-} -result {cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C}
+} -result {cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps pulse high ps pulse low ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C}
 
 test compare-names-run {the text names the run, the fmin log and the static cell} -body {
     set text [string map {\n " "} [table [tree]]]
@@ -225,7 +227,7 @@ test compare-report-rows {the report holds every figure of both cells at tt and 
     list [dict keys $rows] [dict keys [dict get $rows tspc_dff_1]] [dict keys [dict get $rows sg13g2_dfrbp_1]] \
         [dict size [dict get $rows tspc_dff_1 tt]] [dict get $rows tspc_dff_1 {ff 1.32 V 125 C}] \
         [dict get $rows tspc_dff_1 ss {setup rise 0 0}] [llength [dict get $report runs]]
-} -result {{tspc_dff_1 sg13g2_dfrbp_1} {tt ss {ff 1.32 V 125 C}} {tt ss} 24 {fmin_mhz 1.76384} -1e-11 1}
+} -result {{tspc_dff_1 sg13g2_dfrbp_1} {tt ss {ff 1.32 V 125 C}} {tt ss} 28 {fmin_mhz 1.76384} -1e-11 1}
 
 test compare-report-generated {the report says what generated it and names its run and fmin log} -body {
     set root [tree]
@@ -281,7 +283,7 @@ proc misses {key values} {
     lmap value $values {check $root [report_with $root $key $value]}
 }
 
-test kitcheck-same {the report of this run agrees in all its 49 figures} -body {
+test kitcheck-same {the report of this run agrees in all its 57 figures} -body {
     set root [tree]
     table $root
     set ::lutrim::root $root
@@ -290,7 +292,7 @@ test kitcheck-same {the report of this run agrees in all its 49 figures} -body {
     } finally {
         set ::lutrim::root $::sandbox::root
     }
-} -result 49
+} -result 57
 
 test kitcheck-share {a leakage 0.99 % off either way passes and 1.01 % off fails} -body {
     misses {tspc_dff_1,tt,leakage 0 0 0 power} {9.0891e-09 9.0909e-09 8.9109e-09 8.9091e-09}
@@ -463,7 +465,7 @@ test kitcheck-command {the command prints each miss and fails, or prints the cou
         [sandbox::error_line $missing] [sandbox::error_line $none]
 } -cleanup {
     sandbox::remove $copy
-} -match glob -result {0 {kitcheck: 49 figures in build/char/compare.csv agree with this run within 1 % (a time within 1 % or 0.5 ps)} {differs: tspc_dff_1 at tt, hold rise 0 0: 92 ps in build/char/edited.*.csv against 90 ps in this run} {lutrim: 1 of 49 figures in build/char/edited.*.csv differ from this run by more than 1 % (a time by more than 1 % and 0.5 ps)} {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: kitcheck needs a comparison report and may take the tspc_fmin run log}}
+} -match glob -result {0 {kitcheck: 57 figures in build/char/compare.csv agree with this run within 1 % (a time within 1 % or 0.5 ps)} {differs: tspc_dff_1 at tt, hold rise 0 0: 92 ps in build/char/edited.*.csv against 90 ps in this run} {lutrim: 1 of 57 figures in build/char/edited.*.csv differ from this run by more than 1 % (a time by more than 1 % and 0.5 ps)} {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: kitcheck needs a comparison report and may take the tspc_fmin run log}}
 
 file delete -force $scratch
 cleanupTests

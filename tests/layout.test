@@ -50,10 +50,14 @@ test mos-minimum {a width of 0.15 um is drawn and one of 0.14 um is refused} -bo
     list [lindex [devices {mn1 {0.15 0.13}}] 0] [devices {mn1 {0.14 0.13}}]
 } -result {0 {1 {layout: mn1 width 0.14 is below the kit minimum of 0.15 um}}}
 
-test mos-garbled {a size that is no width and length is refused} -body {
-    lmap size {0.42 {0.42 0.13 2} {wide 0.13} "0.42 \{"} {
+test mos-garbled {a size that is no width and length is refused, garbled in either place} -body {
+    lmap size {0.42 {0.42 0.13 2} {wide 0.13} {0.42 long} "0.42 \{"} {
         lindex [devices [list mp2 $size]] 0
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+test mos-garbled-length {a garbled length is named in the refusal} -body {
+    devices {mn2 {0.42 long}}
+} -result {1 {layout: mn2 '0.42 long' is no width and length in um}}
 
 cleanupTests
