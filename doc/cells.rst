@@ -248,7 +248,8 @@ Characterisation
 ----------------
 
 ``bin/lutrim char all`` simulates the netlist that ``signoff extract`` writes, in
-one ngspice session for each corner, and writes
+five ngspice sessions for each corner run side by side (the tables, leakage and
+pulse widths in one, the setup and hold searches of each D slew in one each), and writes
 ``lib/lutrim_tspc_typ_1p20V_25C.lib`` (tt, 1.2 V, 25 C) and
 ``lib/lutrim_tspc_slow_1p08V_125C.lib`` (ss, 1.08 V, 125 C). Inputs are straight
 ramps from rail to rail. Delays are taken at 50 % of VDD and slews between 20 and
@@ -262,8 +263,32 @@ between 30 ps below and 50 ps above minus the setup of the same edge, and over t
 whole span only where that narrow one does not hold the change. A try works when Q, 1 ns after the
 later edge has ended, lies within 10 % of VDD of the value wanted. Hold starts
 from the opposite stored value, because a Q that must change needs the longer
-hold. Energies are drawn from VDD, less leakage and the load's C V^2 where VDD
-charges it. Leakage is the supply power at the DC operating point of each state
+hold.
+
+The least pulse widths of CLK, high and low, are searched the same way: twelve
+halvings of the width between its 50 % crossings, from 1 ps to 2001 ps above the
+clock ramp, with the same judge. A high pulse follows a D edge by 1 ns and must
+take the new D into Q. A low pulse follows a D edge that came 1 ns into the high
+phase and must let the next rising edge take it. Each is the larger of the two D
+values, and the Liberty holds them as the kit does, a ``min_pulse_width`` timing
+group on CLK whose rise constraint is the high phase and whose fall constraint the
+low phase. A pulse is never narrower than its own ramp, so where the cell works 1 ps
+above the ramp, that is the figure; at the three slower clock slews it is so at
+both corners, as in the kit's own tables.
+
+Energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges
+it. The leakage of a window is the supply power of its last 0.1 ns, so each window
+must end after Q has settled: a delay run gives Q 1 ns plus 60 ns per pF of load
+after the clock edge's end. With 12 ns per pF, the slow Liberty had a rise energy
+of -32.7 fJ at 300 fF, because Q was still 21 mV short of VDD when the leakage was
+taken. ``lutrim char`` fails on a negative energy, on a window whose supply power
+still moved over its last 0.2 ns by more than 1 % of the energy (scaled to the
+window's length, above a floor of 0.01 fJ), and on an output edge whose energy at
+300 fF is not within a factor of 1.5 of that at 1 fF. Before any simulation,
+every deck is read as ngspice would run it with an ideal flip-flop in place of the
+cell (``lutrim deck``): each delay must trigger on the CLK edge that moves the Q
+edge it targets, and each run and energy window must last 0.5 ns plus 30 ns per pF
+past its last edge, half of what the delay runs give. Leakage is the supply power at the DC operating point of each state
 of CLK, D and Q, which is where a stopped clock leaves the cell. In four of the
 eight states that point does not hold Q (Q = 1 with the clock low, and Q unlike D
 with the clock high), and the Liberty marks them.
@@ -275,22 +300,69 @@ and hold at the fastest slews, each the larger of the two D edges.
 Figures
 -------
 
-From ``bin/lutrim char all`` in the CI run of commit 6f47748 (.ci/run on a clean
-clone, 8 cores). FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
+From ``bin/lutrim char all`` at commit 05e9cd4, run by ``make kit`` on
+2026-12-23 (8 cores). FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
 ``tspc_dff_1`` as load, and the next column the same at 23.4 fF. Setup and hold
-are the larger of the two D edges at the fastest slews. Toggle is the energy of
+are the larger of the two D edges at the fastest slews, and the pulse widths
+those of CLK at its fastest slew. Toggle is the energy of
 one clock period in which Q changes, idle that of a period in which it does not,
 both at 1 fF. Leakage is the least and greatest of the eight states. The kit's
 ``sg13g2_dfrbp_1`` (with reset and Q_N) is 13.92 by 3.78 um in its LEF, so
 ``tspc_dff_1`` takes about half its area. Both cells are compared after
 extraction, on one testbench, in *tspc_dff_1 against the kit's sg13g2_dfrbp_1*.
 
-========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
-cell       corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW
-========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
-tspc_dff_1 tt     27.22    208    261        -10      98      29.0      22.0    0.23        6.32
-tspc_dff_1 ss     27.22    310    399        -15      153     23.2      17.7    1.20        1.80
-========== ====== ======== ====== ========== ======== ======= ========= ======= =========== ===========
+========== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== ===========
+cell       corner area um2 FO1 ps 23.4 fF ps setup ps hold ps pulse high ps pulse low ps toggle fJ idle fJ leak min nW leak max nW
+========== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== ===========
+tspc_dff_1 tt     27.22    208    261        -10      98      78            72           29.0      22.0    0.23        6.32
+tspc_dff_1 ss     27.22    310    399        -15      153     129           117          23.2      17.7    1.20        1.80
+========== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== ===========
+
+The least pulse widths of CLK at each clock slew of the Liberty, from the same
+run, in ps between the 50 % crossings. Above the fastest slew each is the clock
+ramp (the slew over 0.6) plus 1 ps, the narrowest pulse searched, at which the
+cell already works. Both phases are set by the rising D value, the one that makes Q
+take a 1, at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK slew
+     - high, tt
+     - low, tt
+     - high, ss
+     - low, ss
+   * - 18.6 ps
+     - 77.9
+     - 72.0
+     - 129.2
+     - 117.5
+   * - 516 ps
+     - 861.6
+     - 861.6
+     - 861.6
+     - 861.6
+   * - 1263 ps
+     - 2106
+     - 2106
+     - 2106
+     - 2106
+   * - 2507 ps
+     - 4180
+     - 4180
+     - 4180
+     - 4180
+
+signoff's arcs check re-simulates the pulse widths at the fastest slew. In the run
+of ``signoff run signoff/tspc.toml --only arcs,liberty`` on these Liberty files, the cell
+worked at 83.0 and 77.1 ps (high and low) at tt and at 137.2 and 125.5 ps at ss,
+and was disturbed at 54.5 and 50.4 ps and at 90.4 and 82.2 ps, 30 % short of each
+figure. The same search on the kit's ``sg13g2_dfrbp_1`` is compared with the kit's
+own tables in *tspc_dff_1 against the kit's sg13g2_dfrbp_1*.
+
+The slow table's rise energy at 300 fF is 12.75 fJ against 12.32 fJ at 1 fF at the
+fastest clock slew, and 14.12 against 13.66 fJ at the slowest, 3.5 and 3.4 % above.
+Before the change it fell to -32.7 fJ at 300 fF.
 
 The lowest clock frequency at which the cell still holds both stored values for
 both D levels, on the fh corner (ff, 1.32 V, 125 C) of ``signoff/tspc.toml``, is

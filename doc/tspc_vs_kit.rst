@@ -62,7 +62,9 @@ The columns are those of the ``tspc_dff_1`` datasheet, computed by the same code
 FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of
 another cell of the same type as load (2.6 fF for ``tspc_dff_1``, 2.0 fF for
 ``sg13g2_dfrbp_1``), and the next column the same at 23.4 fF. Setup and hold are
-the larger of the two D edges at the fastest slews (18.6 ps). Toggle is the
+the larger of the two D edges at the fastest slews (18.6 ps), and the pulse widths
+the least high and low phase of CLK at its fastest slew, each the larger of the two
+D values. Toggle is the
 energy of one clock period in which Q changes and idle that of a period in which
 it does not, both at 1 fF. Leakage is the least and greatest supply power at the
 DC operating points of the eight states of CLK, D and the stored value. fmin is
@@ -73,30 +75,30 @@ Figures
 -------
 
 The rows come from ``make kit`` on 2026-12-23, which ran ``bin/lutrim char all``
-at 04:11 UTC (commit b2d110e with uncommitted changes to lutrim/compare.tcl,
-lutrim/counter.tcl, lutrim/gate.tcl, lutrim/hand.tcl, lutrim/stages.tcl and
-lutrim/timing.tcl, none of which ``char`` calls), ``signoff extract
-signoff/tspc.toml sg13g2_dfrbp_1``, ``bin/lutrim char sg13g2_dfrbp_1`` at 04:17 UTC
-(commit f9b69de) and ``bin/lutrim compare``, with fmin from the ``tspc_fmin`` log of
-the ``signoff run signoff/tspc.toml`` written at 04:03 UTC (ff, 1.32 V, 125 C).
-ngspice 45 ran one thread for each session. The target writes every figure of
+at 06:27 UTC and ``bin/lutrim char sg13g2_dfrbp_1`` at 06:28 UTC, both at commit
+05e9cd4 with no uncommitted change to ``bin`` or ``lutrim``, between them
+``signoff extract signoff/tspc.toml sg13g2_dfrbp_1``, and then ``bin/lutrim
+compare``, with fmin from the ``tspc_fmin`` log of the ``signoff run
+signoff/tspc.toml`` written at 04:36 UTC (ff, 1.32 V, 125 C). ngspice 45 ran one
+thread for each session, five sessions a corner. The target writes every figure of
 the table to ``runs/tspc_vs_kit.csv``, which names these runs, and the table below
-is ``build/char/compare.rst`` of the same run. The figures are equal to those of
-the CI run of commit 6e43878, which characterised both cells inside CI.
+is ``build/char/compare.rst`` of the same run. Against the report before it (commit
+b2d110e and f9b69de), only the energies moved, by at most 0.08 %, because the delay
+runs now give Q longer to settle; the pulse widths are new.
 
 The kit cell is characterised only by ``make kit``. ``make test`` characterises
 ``tspc_dff_1`` alone, and ``bin/lutrim kitcheck`` fails CI when a ``tspc_dff_1``
 row of ``runs/tspc_vs_kit.csv`` differs from that run by more than 1 %, or a time
 by more than 1 % and 0.5 ps.
 
-============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
-cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C
-============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
-tspc_dff_1     tt     27.22    208    261        -10      98      29.0      22.0    0.23        6.32        1.72 MHz
-sg13g2_dfrbp_1 tt     52.62    197    259        119      -84     38.9      21.4    0.46        0.59        static
-tspc_dff_1     ss     27.22    310    399        -15      153     23.2      17.7    1.20        1.80        1.72 MHz
-sg13g2_dfrbp_1 ss     52.62    296    390        194      -137    31.6      17.3    2.26        3.14        static
-============== ====== ======== ====== ========== ======== ======= ========= ======= =========== =========== ==========
+============== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== =========== ==========
+cell           corner area um2 FO1 ps 23.4 fF ps setup ps hold ps pulse high ps pulse low ps toggle fJ idle fJ leak min nW leak max nW fmin 125 C
+============== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== =========== ==========
+tspc_dff_1     tt     27.22    208    261        -10      98      78            72           29.0      22.0    0.23        6.32        1.72 MHz
+sg13g2_dfrbp_1 tt     52.62    197    259        119      -84     101           136          38.9      21.4    0.46        0.59        static
+tspc_dff_1     ss     27.22    310    399        -15      153     129           117          23.2      17.7    1.20        1.80        1.72 MHz
+sg13g2_dfrbp_1 ss     52.62    296    390        194      -137    160           217          31.6      17.3    2.26        3.14        static
+============== ====== ======== ====== ========== ======== ======= ============= ============ ========= ======= =========== =========== ==========
 
 The second simulation at tt (a free-running clock) agreed with the kit cell's
 tables within 1.7 %, as it did for ``tspc_dff_1`` within 1.1 %.
@@ -128,6 +130,14 @@ every state (1.20 to 1.80 nW against 2.26 to 3.14 nW). At tt its greatest
 figure, 6.32 nW with the clock low, is the operating point that a clock stopped
 low leaves it at once the stored value is lost (that point does not depend on the
 stored value), and not the supply current while it holds data.
+
+Both phases of the clock may be shorter for ``tspc_dff_1``: 78 and 72 ps at tt
+against 101 and 136 ps, and 129 and 117 ps at ss against 160 and 217 ps. The kit's
+own Liberty gives its cell 111.8 and 131.1 ps at tt and 175.9 and 214.4 ps at ss
+at the same slew, so the search of ``lutrim char`` on the extracted kit cell lies
+9.4 % and 9.0 % below the kit's high phase and 3.7 % and 1.2 % above its low phase.
+Its criterion (Q within 10 % of VDD of the new value 1 ns after the pulse) is not
+the kit's, which is not published, and the kit's tables come from its own netlists.
 
 The price of the dynamic stages is a lowest clock frequency. At ff, 1.32 V and
 125 C, the leakiest point, ``tspc_dff_1`` loses its stored value below 1.72 MHz,

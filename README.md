@@ -70,7 +70,8 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb, 6_final.gds and the routed netlist to build/counter, writes the schematic tspc_counter.cdl and LEF from the database, extracts it with `signoff extract` and runs `counter logic`, `counter sdf` and `counter timing` |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf table from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst); fails if an emitter carries more than 1 mA anywhere in the sweep |
-| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice, one ngspice session a corner; writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst, and fails if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
+| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice in five ngspice sessions a corner side by side (the tables, leakage and CLK pulse widths in one, the setup and hold searches of each D slew in one each); writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst. It writes no deck that `lutrim deck` would fault, and fails if an energy is negative or its window had not settled, or if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
+| `bin/lutrim deck FILE ...` | reads characterisation decks as ngspice would run them, with an ideal flip-flop in place of the cell, and fails on a source level other than 0 or VDD, a run that stops before its last edge has settled, a delay that triggers on another edge than the one that moves its target, a transition across two output edges, an energy window that ends before its edges settle, a leakage window with a moving edge, or a Q judged before its edges settle |
 | `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
 | `bin/lutrim kitcheck REPORT [FMIN_LOG]` | the rows of lutrim's own cells in a committed comparison against this run's results; fails where one differs by more than 1 % (a time by more than 1 % and 0.5 ps) |
 | `bin/lutrim stages OUTPUT TIME [STAGE=TIME ...]` | the wall and CPU seconds (TIME, 'WALL CPU') of each CI stage, and the wall time of each check group of a saved signoff output |
