@@ -301,7 +301,7 @@ Figures
 -------
 
 From ``bin/lutrim char all`` at commit 05e9cd4, run by ``make kit`` on
-2026-12-23 (8 cores). FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
+2026-12-23 (8 cores). The CI run of commit 20dea65 printed the same rows. FO1 is the slower clock-to-Q edge at a clock slew of 96.6 ps with the D pin of another
 ``tspc_dff_1`` as load, and the next column the same at 23.4 fF. Setup and hold
 are the larger of the two D edges at the fastest slews, and the pulse widths
 those of CLK at its fastest slew. Toggle is the energy of
@@ -353,11 +353,10 @@ take a 1, at both corners.
      - 4180
      - 4180
 
-signoff's arcs check re-simulates the pulse widths at the fastest slew. In the run
-of ``signoff run signoff/tspc.toml --only arcs,liberty`` on these Liberty files, the cell
-worked at 83.0 and 77.1 ps (high and low) at tt and at 137.2 and 125.5 ps at ss,
-and was disturbed at 54.5 and 50.4 ps and at 90.4 and 82.2 ps, 30 % short of each
-figure. The same search on the kit's ``sg13g2_dfrbp_1`` is compared with the kit's
+signoff's arcs check re-simulates the pulse widths at the fastest slew. In the CI
+run of commit 20dea65 the cell worked at 83.0 and 77.1 ps (high and low) at tt and
+at 137.2 and 125.5 ps at ss, and was disturbed at 54.5 and 50.4 ps and at 90.4 and
+82.2 ps, 30 % short of each figure. The same search on the kit's ``sg13g2_dfrbp_1`` is compared with the kit's
 own tables in *tspc_dff_1 against the kit's sg13g2_dfrbp_1*.
 
 The slow table's rise energy at 300 fF is 12.75 fJ against 12.32 fJ at 1 fF at the

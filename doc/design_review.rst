@@ -377,4 +377,6 @@ The runs named in the last column are described in the counter part of
        68397b1, of which the counter's ngspice sessions took 18.0
        CPU-minutes. The stage budgets that are still missed stand in
        ``signoff/pending`` (``lutrim:ci:tspc_liberty_time``,
-       ``lutrim:ci:routed_counter_time``).
+       ``lutrim:ci:routed_counter_time``). The first left the list with the CI
+       run of commit 20dea65, in which ``lutrim char all`` took 93 s in five
+       sessions a corner.

@@ -974,10 +974,10 @@ proc ::lutrim::char::liberty {corner cells} {
         "/* setup and hold: the D edge is moved by $halvings halvings between [lindex $bracket 0] and [lindex $bracket 1] ns from the CLK edge; */" \
         "/* hold first by $guess_halvings halvings from [format %g [expr {1000 * $guess_below}]] ps below to [format %g [expr {1000 * $guess_above}]] ps above minus the setup, where that span holds the change */" \
         "/* until Q, $judge_after ns after the later edge's end, lies within [format %g [expr {100 * $settled}]] % of VDD of the value wanted */" \
-        "/* least pulse widths of CLK, between the 50 % crossings: $halvings halvings between 1 and [format %g [expr {1000 * $pulse_span + 1}]] ps above the ramp, */" \
-        "/* by the same judge, for either D value; where the cell works 1 ps above the ramp, that is the figure */" \
-        "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it; */" \
-        "/* a window ends [lindex $settle 0] ns plus [lindex $settle 1] ns per pF of load after the clock edge's end, once Q has settled */" \
+        "/* the least pulse widths of CLK lie between 50 % crossings and take $halvings halvings from 1 to [format %g [expr {1000 * $pulse_span + 1}]] ps above the ramp */" \
+        "/* by the same judge, the larger of the two D values; where the cell works 1 ps above the ramp, that is the figure */" \
+        "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it */" \
+        "/* an energy window ends [lindex $settle 0] ns plus [lindex $settle 1] ns per pF of load after the clock edge ends, once Q has settled */" \
         "/* leakage is the supply power at the DC operating point of each state, where a stopped clock leaves the cell */" \
         "library ($name) \{" \
         "  delay_model : table_lookup;" \

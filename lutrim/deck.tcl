@@ -1,15 +1,3 @@
-# A characterisation deck read as ngspice would run it, with an ideal flip-flop in place of
-# the cell: Q takes D at each rising 50 % crossing of CLK. Each run and each measure is then
-# checked against the edges of its sources, before any simulation:
-# - sources drive CLK and D only to 0 or VDD, at times that rise from point to point;
-# - a transient lasts past the end of its last edge by a least settling time, unless a
-#   periodic source drives it, which has no last edge; its measures are checked alone;
-# - a delay triggers on the input edge that moves the output edge it targets, and a
-#   transition starts and ends on one output edge;
-# - an energy window holds at least one whole edge, and each edge in it ends the settling
-#   time before the window does; a leakage window holds no moving edge; a pin's charge window
-#   holds whole edges of that pin;
-# - Q is judged only after every edge before it has settled.
 namespace eval ::lutrim::deck {
     # least time after an edge's end, in ns and ns per pF of the output load: half what lutrim
     # char gives the delay runs, so that a deck whose waits are cut below it fails
@@ -48,8 +36,9 @@ proc ::lutrim::command::deck {args} {
     }
 }
 
-# findings as "LINE: message", each once, an empty list for a deck that fits; a deck that
-# cannot be read fails
+# A deck is run through with an ideal flip-flop for the cell, which takes D at each rising
+# 50 % crossing of CLK, so that each run and measure can be held against the edges that
+# move it. Findings come back as "LINE: message", each once; a deck that cannot be read fails.
 proc ::lutrim::deck::check {text} {
     set once [dict create]
     foreach finding [dict get [interpret $text] findings] {
