@@ -9,6 +9,8 @@ namespace eval ::lutrim::deck {
     variable output output
     # times closer than this, in s, are the same
     variable epsilon 1e-15
+    variable tokens
+    array set tokens {}
 }
 
 ::lutrim::register deck "deck FILE ..." \
@@ -342,51 +344,46 @@ proc ::lutrim::deck::number {text} {
 # transient, i() and v() are waveforms, and so is what is made of them; in an operating
 # point v() is the ideal node's level and i() zero.
 proc ::lutrim::deck::expression {text {names vectors}} {
-    variable scales
     variable params
     variable vectors
     variable run
+    variable tokens
     set source [dict get [set $names]]
+    if {![info exists tokens($text)]} {
+        set tokens($text) [tokenize $text]
+    }
     set out ""
     set wave 0
-    set rest [string trim $text]
-    while {$rest ne ""} {
-        if {[regexp {^\s+} $rest space]} {
-            set rest [string range $rest [string length $space] end]
-            continue
+    foreach {kind token} $tokens($text) {
+        switch -- $kind {
+            text {
+                append out " $token"
+            }
+            probe {
+                lassign $token probe node
+                if {$names eq "params"} {
+                    stop "a parameter holds ${probe}($node)"
+                }
+                if {[dict exists $run kind] && [dict get $run kind] eq "op"} {
+                    append out " [expr {$probe eq "v" ? [level_at $node 0] : 0.0}]"
+                } else {
+                    set wave 1
+                    append out " 0.0"
+                }
+            }
+            name {
+                if {![dict exists $source $token]} {
+                    stop "no [expr {$names eq "params" ? "parameter" : "vector"}] $token in '$text'"
+                }
+                set known [dict get $source $token]
+                if {$known eq "wave"} {
+                    set wave 1
+                    append out " 0.0"
+                } else {
+                    append out " ($known)"
+                }
+            }
         }
-        if {[regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*} $rest token digits scale]} {
-            set scale [string tolower $scale]
-            append out " ([expr {double($digits)}] * [expr {$scale eq "" ? 1 : [dict get $scales $scale]}])"
-        } elseif {[regexp -nocase {^([iv])\(\s*([A-Za-z0-9_.]+)\s*\)} $rest token kind node]} {
-            if {$names eq "params"} {
-                stop "a parameter holds $token"
-            }
-            if {[dict exists $run kind] && [dict get $run kind] eq "op"} {
-                append out " [expr {[string tolower $kind] eq "v" ? [level_at $node 0] : 0.0}]"
-            } else {
-                set wave 1
-                append out " 0.0"
-            }
-        } elseif {[regexp {^abs\s*\(} $rest token]} {
-            append out " abs("
-        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest token]} {
-            if {![dict exists $source $token]} {
-                stop "no [expr {$names eq "params" ? "parameter" : "vector"}] $token in '$text'"
-            }
-            set known [dict get $source $token]
-            if {$known eq "wave"} {
-                set wave 1
-                append out " 0.0"
-            } else {
-                append out " ($known)"
-            }
-        } elseif {[regexp {^(>=|<=|!=|==|[-+*/(),<>=])} $rest token]} {
-            append out " [expr {$token eq "=" ? "==" : $token}]"
-        } else {
-            stop "unread expression '$text'"
-        }
-        set rest [string range $rest [string length $token] end]
     }
     if {$wave} {
         return wave
@@ -395,6 +392,36 @@ proc ::lutrim::deck::expression {text {names vectors}} {
         stop "expression '$text' does not evaluate: $result"
     }
     return $result
+}
+
+# an expression's tokens, each once for every text, as pairs: text (a number in plain
+# form, an operator or abs), probe {i|v node} and name
+proc ::lutrim::deck::tokenize {text} {
+    variable scales
+    set found {}
+    set rest [string trim $text]
+    while {$rest ne ""} {
+        if {[regexp {^\s+} $rest space]} {
+            set rest [string range $rest [string length $space] end]
+            continue
+        }
+        if {[regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*} $rest token digits scale]} {
+            set scale [string tolower $scale]
+            lappend found text "([expr {double($digits)}] * [expr {$scale eq "" ? 1 : [dict get $scales $scale]}])"
+        } elseif {[regexp -nocase {^([iv])\(\s*([A-Za-z0-9_.]+)\s*\)} $rest token kind node]} {
+            lappend found probe [list [string tolower $kind] $node]
+        } elseif {[regexp {^abs\s*\(} $rest token]} {
+            lappend found text "abs("
+        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest token]} {
+            lappend found name $token
+        } elseif {[regexp {^(>=|<=|!=|==|[-+*/(),<>=])} $rest token]} {
+            lappend found text [expr {$token eq "=" ? "==" : $token}]
+        } else {
+            stop "unread expression '$text'"
+        }
+        set rest [string range $rest [string length $token] end]
+    }
+    return $found
 }
 
 # A transient: the inputs' waveforms from their sources, their edges, and the ideal cell's

@@ -455,6 +455,30 @@ test char-liberty-units {area, capacitance, leakage and a delay carry the librar
     list $area $capacitance $rise $fall
 } -result {29.0304 0.0025 0.15 0.25}
 
+# the high phase is the rise constraint and the low phase the fall constraint, each in ns and
+# the larger of the two D values, whichever of them is larger
+proc pulse_tables {args} {
+    set results $::good
+    foreach {key value} $args {
+        dict set results $key $value
+    }
+    set text [liberty $results]
+    regexp {timing_type : min_pulse_width;\s*rise_constraint \(mpw_4\) \{\s*values \( \\\s*"([0-9.e-]+),} $text -> high
+    regexp {timing_type : min_pulse_width;.*?fall_constraint \(mpw_4\) \{\s*values \( \\\s*"([0-9.e-]+),} $text -> low
+    return [list $high $low]
+}
+
+test char-liberty-pulse {the least high and low phase land in the rise and fall constraints, each the larger D value in either order} -body {
+    list [pulse_tables "pulse high rise 0" 90e-12 "pulse high fall 0" 80e-12 "pulse low rise 0" 60e-12 "pulse low fall 0" 70e-12] \
+        [pulse_tables "pulse high rise 0" 80e-12 "pulse high fall 0" 90e-12 "pulse low rise 0" 70e-12 "pulse low fall 0" 60e-12]
+} -result {{0.09 0.07} {0.09 0.07}}
+
+test char-liberty-pulse-kit-form {the pulse widths sit in a min_pulse_width timing group of CLK related to CLK, on a one-axis template} -body {
+    set text [liberty $good]
+    list [regexp {pin \(CLK\) \{[^\}]*?timing \(\) \{\s*related_pin : "CLK";\s*timing_type : min_pulse_width;} $text] \
+        [regexp {lu_table_template \(mpw_4\) \{\s*variable_1 : constrained_pin_transition;\s*index_1 \("0.0186, 0.51636, 1.263, 2.5074"\);\s*\}} $text]
+} -result {1 1}
+
 test char-liberty-leakage {leakage is in pW, and the cell's figure is the mean of the eight states} -body {
     set results $good
     foreach clock {0 1} {
