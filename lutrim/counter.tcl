@@ -343,49 +343,16 @@ proc ::lutrim::counter::wrong {periods low high} {
     return $out
 }
 
-# columns of wrdata: time and value of FOUT, CLK and the supply current
+# rows of time, FOUT, CLK and the supply current from wrdata
 proc ::lutrim::counter::read_wave {path} {
-    set text [::lutrim::read_file "counter waveform" $path]
-    set rows {}
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 6} {
-            ::lutrim::fail "[::lutrim::relative $path] line $index has [llength $words] columns, not 6"
-        }
-        foreach word $words {
-            if {![::lutrim::hand::is_number $word]} {
-                ::lutrim::fail "[::lutrim::relative $path] line $index holds '$word', not a number"
-            }
-        }
-        lappend rows [list [lindex $words 0] [lindex $words 1] [lindex $words 3] [lindex $words 5]]
-    }
-    if {[llength $rows] < 2} {
-        ::lutrim::fail "[::lutrim::relative $path] holds no waveform"
-    }
-    return $rows
+    lassign [::lutrim::timing::read_data $path 3 "counter waveform"] times columns
+    lassign $columns fout clock supply
+    return [lmap time $times out $fout in $clock current $supply {list $time $out $in $current}]
 }
 
 # rising crossings of a level by one column of the rows
 proc ::lutrim::counter::rises {rows column level} {
-    set found {}
-    set previous {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne ""} {
-            lassign $previous before old
-            if {$old < $level && $value >= $level} {
-                lappend found [expr {$before + ($level - $old) * ($time - $before) / ($value - $old)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return $found
+    return [::lutrim::timing::crossings [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row $column}] $level ^]
 }
 
 # The prescaler model must put every CLK edge at the same delay after its input edge; the

@@ -719,11 +719,7 @@ proc ::lutrim::deck::measure {body} {
             if {$targ_at < $trig_at - $epsilon} {
                 finding "measure $name ends before it starts"
             }
-            foreach at [list $trig_at $targ_at] {
-                if {$at > $stop_time} {
-                    finding "measure $name reads past the run's end"
-                }
-            }
+            # an output edge counts only before the run's end, so a trigger after it finds no match above
             dict set vectors $name [expr {$targ_at - $trig_at}]
         }
         integ - avg {

@@ -109,11 +109,7 @@ proc ::lutrim::counter::logic {} {
     variable highest
     variable warmup
     variable logic_period
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            ::lutrim::fail "$tool not found on PATH"
-        }
-    }
+    ::lutrim::need_tools {iverilog vvp}
     ::lutrim::kit::check
     set folder [::lutrim::path build counter logic]
     file mkdir $folder
@@ -221,11 +217,7 @@ proc ::lutrim::counter::timing_verdict {results pending} {
 proc ::lutrim::counter::timing {} {
     variable routed
     variable too_fast
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            ::lutrim::fail "$tool not found on PATH"
-        }
-    }
+    ::lutrim::need_tools {iverilog vvp}
     ::lutrim::kit::check
     set folder [::lutrim::path build counter timing]
     file delete -force $folder

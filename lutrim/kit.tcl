@@ -44,11 +44,7 @@ proc ::lutrim::kit::check {} {
             ::lutrim::fail "kit $name at $folder has no $file"
         }
     }
-    foreach tool $tools {
-        if {[auto_execok $tool] eq ""} {
-            ::lutrim::fail "$tool not found on PATH"
-        }
-    }
+    ::lutrim::need_tools $tools
 
     # the shell may name another kit in PDK, and the kit's .spiceinit reads it
     set ::env(PDK) $name

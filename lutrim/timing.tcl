@@ -40,9 +40,7 @@ proc ::lutrim::timing::corner_settings {corner} {
 proc ::lutrim::timing::openroad {script corner period {more {}}} {
     variable scripts
     variable clock_slew
-    if {[auto_execok openroad] eq ""} {
-        ::lutrim::fail "openroad not found on PATH"
-    }
+    ::lutrim::need_tools openroad
     ::lutrim::kit::check
     set file [::lutrim::path {*}$scripts $script]
     if {![file isfile $file]} {
@@ -351,8 +349,8 @@ proc ::lutrim::timing::gate_deck {corner cell pin edge slew load data} {
 
 # Tcl takes nan and inf for doubles and then compares them as strings, so inputs accept
 # columns of wrdata: a time and a value for each vector, read as a time list and value lists
-proc ::lutrim::timing::read_data {path count} {
-    set text [::lutrim::read_file "ngspice data" $path]
+proc ::lutrim::timing::read_data {path count {what "ngspice data"}} {
+    set text [::lutrim::read_file $what $path]
     set times {}
     set columns [lrepeat $count {}]
     set index 0

@@ -35,6 +35,15 @@ proc ::lutrim::read_file {what path} {
     return $text
 }
 
+# every tool of a list on PATH, or one error line naming the first that is not
+proc ::lutrim::need_tools {tools} {
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool not found on PATH"
+        }
+    }
+}
+
 proc ::lutrim::first_line {message} {
     foreach line [split $message \n] {
         set line [string trim $line]

@@ -174,6 +174,23 @@ test deck-search {a halving search runs as ngspice runs it, with the ideal cell'
     list [dict get $result findings] [dict get $result printed]
 } -result {{} {{result search = 5.5e-10}}}
 
+test deck-op-no-reset {an operating point after alterparam without reset fails} -body {
+    findings [deck control [list "alterparam stored = 1" "op"]]
+} -result {{an operating point runs after alterparam without reset, so the new parameters are not used}}
+
+test deck-target-not-output {a delay whose target is an input fails} -body {
+    findings [deck control [run 4n "meas tran skew trig v(data) val=0.6 rise=1 targ v(clock) val=0.6 rise=1"]]
+} -result {{measure skew targets v(clock), not the output}}
+
+test deck-trigger-past-end {a delay whose trigger crosses after the run's end matches no output edge and fails} -body {
+    findings [deck clock {0 0 1n 0 1.03n 1.2 2n 1.2 2.03n 0 3.9n 0 4.3n 1.2} data {0 0 0.5n 0 0.53n 1.2 2.2n 1.2 2.23n 0} control [list "tran 10p 4n" \
+        "meas tran cell_fall trig v(clock) val=0.6 rise=2 targ v(output) val=0.6 fall=1"]]
+} -result {{the run stops -0.3 ns after its last edge ends, less than the 0.53 ns it needs to settle} {measure cell_fall: its target has no first fall of v(output) after 0 ns}}
+
+test deck-judge-after-end {Q read after the run's end fails} -body {
+    findings [deck control [run 4n "meas tran output_now find v(output) at=4.5n"]]
+} -result {{measure output_now reads at 4.5 ns, after the run's end}}
+
 # decks that cannot be read fail rather than pass
 
 test deck-unread-statement {an unknown control statement fails} -body {

@@ -55,7 +55,8 @@ proc lines_with {text args} {
 # and kit::check is replaced, for one script only
 proc with_tools {namespace script} {
     set ::commands {}
-    proc ${namespace}::auto_execok {name} {
+    # the tool check lives in ::lutrim (need_tools)
+    proc ::lutrim::auto_execok {name} {
         return [expr {$name in $::missing_tools ? "" : "/stub/$name"}]
     }
     proc ${namespace}::exec {args} {
@@ -66,7 +67,7 @@ proc with_tools {namespace script} {
         return [file join $::env(PDK_ROOT) ihp-sg13g2]
     }
     set status [catch {uplevel 1 $script} result]
-    rename ${namespace}::auto_execok ""
+    rename ::lutrim::auto_execok ""
     rename ${namespace}::exec ""
     rename ::lutrim::kit::check ""
     rename ::saved_kit_check ::lutrim::kit::check
