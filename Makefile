@@ -1,4 +1,4 @@
-CELLS := cml_buf_l cml_buf_m cml_buf_h
+CELLS := cml_buf_l cml_buf_m cml_buf_h cml_and2_l cml_and2_m cml_and2_h
 ROW_CELLS := tspc_dff_1
 # the kit cell that doc/tspc_vs_kit.rst compares tspc_dff_1 with, its committed report,
 # and the log of the lowest clock frequency of tspc_dff_1
@@ -18,9 +18,12 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TT_POINT := tt_temp_25_vdd_2.5
 HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log \
     $(cell)_timing=$(SPEC)/$(cell)_timing/tt/run.log) \
+    cml_and2_m_fmax=$(SPEC)/cml_and2_m_fmax/tt/run.log \
     soa=$(SPEC)/soa/$(TT_POINT)/run.log \
     ring_m=$(SPEC)/ring_m/tt/run.log \
     fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log \
+    ring_and2_m=$(SPEC)/ring_and2_m/tt/run.log \
+    fmax_scan_and2_m=$(SPEC)/fmax_scan_and2_m/tt/run.log \
     tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log \
     tspc_counter=build/signoff/tspc/spec/tspc_counter/tt/command.log \
     counter_sta=build/counter/tspc_counter_tt.sta

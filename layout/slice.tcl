@@ -10,6 +10,7 @@ namespace eval slice {
     variable job
     variable width
     variable cell
+    variable last_port 0
 }
 
 # job and devices
@@ -75,6 +76,25 @@ proc slice::rppd_terminal {width length terminal} {
     error "rppd has no terminal $terminal"
 }
 
+proc slice::rsil_terminal {width length terminal} {
+    switch $terminal {
+        bottom {return [list 0.02 -0.33 [expr {$width - 0.02}] -0.07]}
+        top {return [list 0.02 [expr {$length + 0.07}] [expr {$width - 0.02}] [expr {$length + 0.33}]]}
+        outline {return [list -0.18 -0.53 [expr {$width + 0.18}] [expr {$length + 0.53}]]}
+    }
+    error "rsil has no terminal $terminal"
+}
+
+# a terminal of a resistor role placed at x, y
+proc slice::resistor_terminal {role x y terminal} {
+    set kind [lindex [split [device $role] _] 0]
+    if {$kind ni {rppd rsil}} {
+        error "role $role is no resistor"
+    }
+    set rectangle [${kind}_terminal [size ${role}_w] [size ${role}_l] $terminal]
+    return [shift $rectangle $x $y]
+}
+
 proc slice::shift {rectangle dx dy} {
     lassign $rectangle x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
@@ -111,6 +131,8 @@ proc slice::place {role x y} {
 }
 
 proc slice::pin {name index layer x1 y1 x2 y2 class use} {
+    variable last_port
+    set last_port [expr {max($last_port, $index)}]
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make $index
@@ -121,6 +143,114 @@ proc slice::pin {name index layer x1 y1 x2 y2 class use} {
 proc slice::snap {value} {
     variable pitch
     return [expr {ceil($value / $pitch - 1e-9) * $pitch}]
+}
+
+# the load row hangs from VCC and the HBT row sits under it
+proc slice::rows {} {
+    variable height
+    variable rail
+    set load_y [expr {$height - $rail - 0.43 - [size load_l]}]
+    lassign [npn_terminal [size nx] outline] - - - qy2
+    set npn_y [expr {$load_y - 0.61 - 0.40 - $qy2}]
+    return [list $load_y $npn_y]
+}
+
+# common blocks of the CML cells
+
+# Metal2 over a collector from its foot up to top, with a via region along it
+proc slice::collector {q_x npn_y top} {
+    lassign [shift [npn_terminal [size nx] collector] $q_x $npn_y] cx1 cy1 cx2 cy2
+    set middle [expr {($cy1 + $cy2) / 2}]
+    rect m2 $cx1 $cy1 $cx2 $top
+    rect via1 [expr {$cx1 + 0.05}] [expr {$middle - 0.10}] [expr {$cx2 - 0.05}] [expr {$middle + 0.10}]
+}
+
+# a load over the HBT at q_x, its head run into VCC, its foot joined to the collector and pinned
+proc slice::output {q_x name index} {
+    variable height
+    variable rail
+    set load_w [size load_w]
+    set load_l [size load_l]
+    set stretch [expr {1.85 * ([size nx] - 1)}]
+    lassign [rows] load_y npn_y
+    set load_x [expr {round(($q_x + $stretch / 2 - $load_w / 2) / 0.005) * 0.005}]
+    place load $load_x $load_y
+    lassign [resistor_terminal load $load_x $load_y top] hx1 hy1 hx2 hy2
+    rect m1 $hx1 $hy1 $hx2 [expr {$height - $rail}]
+
+    lassign [resistor_terminal load $load_x $load_y bottom] bx1 by1 bx2 by2
+    lassign [npn_terminal [size nx] collector] - cy1
+    set cy1 [expr {$cy1 + $npn_y}]
+    rect m2 [expr {$bx1 - 0.05}] $cy1 [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}]
+    rect via1 [expr {$bx1 + 0.01}] [expr {$by1 + 0.05}] [expr {$bx2 - 0.01}] [expr {$by2 - 0.05}]
+    collector $q_x $npn_y [expr {$cy1 + 0.80}]
+    pin $name $index m2 [expr {$bx1 - 0.05}] [expr {$by1 - 1.00}] [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}] output signal
+}
+
+# a base taken down on Metal2 to an input pin just above VEE, at the left or right end of the HBT
+proc slice::base_pin {q_x npn_y name index end} {
+    variable rail
+    lassign [shift [npn_terminal [size nx] base] $q_x $npn_y] ax1 ay1 ax2 ay2
+    set middle [expr {($ay1 + $ay2) / 2}]
+    if {$end eq "right"} {
+        set x1 [expr {$ax2 - 0.60}]
+        set x2 $ax2
+    } else {
+        set x1 $ax1
+        set x2 [expr {$ax1 + 0.60}]
+    }
+    set pin_bottom [expr {$rail + 0.24}]
+    rect m2 $x1 $pin_bottom $x2 [expr {$middle + 0.11}]
+    rect via1 [expr {$x1 + 0.15}] [expr {$middle - 0.10}] [expr {$x2 - 0.15}] [expr {$middle + 0.10}]
+    pin $name $index m2 $x1 $pin_bottom $x2 [expr {$pin_bottom + 1.00}] input signal
+}
+
+# the emitter bars of two HBTs in a row joined on Metal2
+proc slice::emitters {left_x right_x npn_y} {
+    set nx [size nx]
+    lassign [shift [npn_terminal $nx emitter] $left_x $npn_y] ex1 ey1 ex2 ey2
+    lassign [shift [npn_terminal $nx emitter] $right_x $npn_y] fx1 fy1 fx2 fy2
+    rect m2 [expr {$ex2 - 0.10}] $ey1 [expr {$fx1 + 0.10}] $ey2
+    return [list $ey1 $ey2]
+}
+
+# a pair's joined emitters taken on Metal2 to the top of the tail resistor placed at x, y
+proc slice::tail {left_x right_x npn_y x y} {
+    lassign [emitters $left_x $right_x $npn_y] ey1 ey2
+    lassign [resistor_terminal tail $x $y top] tx1 ty1 tx2 ty2
+    rect m2 [expr {$tx1 - 0.05}] [expr {min($ey1, $ty1)}] [expr {$tx2 + 0.05}] [expr {max($ey2, $ty2 + 0.05)}]
+    rect via1 [expr {$tx1 + 0.01}] [expr {$ty1 + 0.05}] [expr {$tx2 - 0.01}] [expr {$ty2 - 0.05}]
+}
+
+# A series chain of count equal resistors of a role side by side from x, joined at the top and
+# the bottom in turn by pads of Metal1 and Metal2 that reach that far out from the terminals,
+# because the joints carry the whole current sideways. The chain always ends at the bottom of
+# the last resistor, so an odd count starts at the top. Returns the pads at the two free ends.
+proc slice::chain {role x y count gap reach} {
+    set pitch [expr {[size ${role}_w] + $gap}]
+    set first [expr {$count % 2 ? "top" : "bottom"}]
+    set other [expr {$count % 2 ? "bottom" : "top"}]
+    for {set index 0} {$index < $count} {incr index} {
+        place $role [expr {$x + $index * $pitch}] $y
+    }
+    set joints {}
+    for {set index 1} {$index < $count} {incr index} {
+        lappend joints [expr {$index - 1}] $index [expr {$index % 2 ? $other : $first}]
+    }
+    lappend joints 0 0 $first [expr {$count - 1}] [expr {$count - 1}] bottom
+    set pads {}
+    foreach {left right side} $joints {
+        lassign [resistor_terminal $role [expr {$x + $left * $pitch}] $y $side] x1 y1 x2 y2
+        lassign [resistor_terminal $role [expr {$x + $right * $pitch}] $y $side] - - x2
+        if {$side eq "bottom"} {
+            set y1 [expr {$y2 - $reach}]
+        } else {
+            set y2 [expr {$y1 + $reach}]
+        }
+        via via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+        lappend pads [list $x1 $y1 $x2 $y2]
+    }
+    return [lrange $pads end-1 end]
 }
 
 # rails, tap, tracks and straps
@@ -182,13 +312,16 @@ proc slice::finish {} {
     variable strap
     variable straps
     variable cell
+    variable last_port
     lassign $straps vcc_x vee_x
     set top [expr {$height - $rail}]
 
-    pin VCC 5 m2 0 $top $width $height inout power
-    pin VEE 6 m2 0 0 $width $rail inout ground
-    pin VBIAS 7 m3 0 [expr {$vbias_y - $track / 2}] $width [expr {$vbias_y + $track / 2}] input signal
-    pin VDD 8 m3 0 [expr {$vdd_y - $track / 2}] $width [expr {$vdd_y + $track / 2}] inout power
+    # supplies and tracks follow the signal ports
+    set next $last_port
+    pin VCC [incr next] m2 0 $top $width $height inout power
+    pin VEE [incr next] m2 0 0 $width $rail inout ground
+    pin VBIAS [incr next] m3 0 [expr {$vbias_y - $track / 2}] $width [expr {$vbias_y + $track / 2}] input signal
+    pin VDD [incr next] m3 0 [expr {$vdd_y - $track / 2}] $width [expr {$vdd_y + $track / 2}] inout power
 
     property LEFclass BLOCK
     property FIXED_BBOX [format "0 0 %.3f %.3f" $width $height]

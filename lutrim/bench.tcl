@@ -1,6 +1,8 @@
 namespace eval ::lutrim::bench {
     # what signoff sets for a command bench
     variable needs {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP}
+    # kit devices that a deck may place beside the cells, such as the follower that drives an L2 input
+    variable kit_devices {npn13g2 rppd rsil}
     # ngspice lines that void a run
     variable failure {(?i)^\s*error|^\s*meas\S*\s.*failed|^warning from checkvalid|simulation interrupted|no simulations run|timestep too small}
 }
@@ -48,12 +50,12 @@ proc ::lutrim::bench::defined {text} {
     return $names
 }
 
-# @cell@ and every key of the version's sizing point
+# @cell@, @version@ and every key of the version's sizing point
 proc ::lutrim::bench::fill {text cell} {
     if {![regexp {^(.+)_([lmh])$} $cell -> base version]} {
         ::lutrim::fail "cell $cell has no version suffix _l, _m or _h"
     }
-    set values [dict create cell $cell]
+    set values [dict create cell $cell version $version]
     dict for {key value} [::lutrim::layout::sizes $base $version] {
         dict set values $key $value
     }
@@ -69,6 +71,7 @@ proc ::lutrim::bench::fill {text cell} {
 }
 
 proc ::lutrim::bench::deck {template cell settings} {
+    variable kit_devices
     set text [::lutrim::read_file "bench template" $template]
     set lines [split $text \n]
     if {![string match "\\**" [lindex $lines 0]]} {
@@ -85,7 +88,7 @@ proc ::lutrim::bench::deck {template cell settings} {
     # cells around the one under test come from signoff extract's netlists
     set includes [list [dict get $settings SIGNOFF_HEADER] $netlist]
     foreach name [instantiated $body] {
-        if {$name in $cells} {
+        if {$name in $cells || [string tolower $name] in $kit_devices} {
             continue
         }
         set path [::lutrim::path build extracted $name.spice]
@@ -140,12 +143,19 @@ proc ::lutrim::command::bench {args} {
     file mkdir $folder
     set deck [file join $folder run.sp]
     set log [file join $folder run.log]
+    set notes [file join $folder run.err]
     set channel [open $deck w]
     puts $channel $text
     close $channel
 
-    set status [catch {exec ngspice -b $deck >& $log < /dev/null} message]
-    set output [expr {[file exists $log] ? [::lutrim::read_file "ngspice log" $log] : ""}]
+    # ngspice's notes on stderr are unbuffered and would break into the printed figures in one file
+    set status [catch {exec ngspice -b $deck > $log 2> $notes < /dev/null} message]
+    set output ""
+    foreach path [list $log $notes] {
+        if {[file exists $path]} {
+            append output [::lutrim::read_file "ngspice log" $path]
+        }
+    }
     puts -nonewline $output
     if {$status} {
         ::lutrim::fail "ngspice failed on [::lutrim::relative $deck]: [::lutrim::first_line $message]"

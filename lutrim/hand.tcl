@@ -3,12 +3,22 @@ namespace eval ::lutrim::hand {
     # head's resistance times its width in ohm um (rzspec of the model card)
     variable sheet 260.0
     variable head 35.0
+    # rsil, typical, the same two figures (rsilG2_rspec and rzspec)
+    variable rsil_sheet 7.0
+    variable rsil_head 4.5
     # base-emitter voltage of an HBT at 0.3 to 0.7 mA per emitter, typical, 25 C
     variable vbe 0.86
+    # where a two-level tail needs VBE closer than that: 0.86 V at 0.8 mA an emitter (the plan's
+    # figure), moving by kT/q = 25.69 mV at 25 C for each factor e of current
+    variable vbe_current 0.8
+    variable thermal 0.02569
+    # the bench's emitter follower in front of each lower input: its rppd pull-down, w and l in um
+    variable follower_pulldown {0.5 6.1}
     # how far a figure may lie from its check, as a share of the check
     variable tolerance {
         tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
-        delay_ps 0.25 delay_fo3_ps 0.25 fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
+        delay_ps 0.25 delay_fo3_ps 0.25 delay_upper_ps 0.25 delay_lower_ps 0.25
+        fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
         fmin_mhz 0.20 clock_max_mhz 0.15
     }
     # a number as ngspice prints it
@@ -91,6 +101,41 @@ proc ::lutrim::hand::cdl_sizes {path} {
     return $sizes
 }
 
+# loads, tail parts and emitter count of a cml_and2 schematic; the tail is one rppd and a chain
+# of rsil segments
+proc ::lutrim::hand::and2_sizes {path} {
+    set text [::lutrim::read_file schematic $path]
+    set sizes [dict create]
+    set size {\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$}
+    foreach {instance key} {XRL1 load XRL2 load2 XRT tail} {
+        if {![regexp -line "^$instance\\s+\\S+\\s+\\S+\\s+\\S+\\s+rppd$size" $text -> w l]} {
+            ::lutrim::fail "[::lutrim::relative $path]: no rppd line for $instance"
+        }
+        dict set sizes $key [list $w $l]
+    }
+    if {[dict get $sizes load] ne [dict get $sizes load2]} {
+        ::lutrim::fail "[::lutrim::relative $path]: the two loads differ"
+    }
+    set segments {}
+    foreach line [split $text \n] {
+        if {[regexp {^XRS[0-9]+\s} $line]} {
+            if {![regexp "^XRS\[0-9\]+\\s+\\S+\\s+\\S+\\s+\\S+\\s+rsil$size" $line -> w l]} {
+                ::lutrim::fail "[::lutrim::relative $path]: no rsil size in '$line'"
+            }
+            lappend segments [list $w $l]
+        }
+    }
+    if {[llength $segments] == 0} {
+        ::lutrim::fail "[::lutrim::relative $path]: no rsil segment of the tail"
+    }
+    dict set sizes rsil $segments
+    if {![regexp -line {^XQ1\s.*\snpn13G2\s+Nx=([0-9]+)\s} $text -> nx]} {
+        ::lutrim::fail "[::lutrim::relative $path]: no npn13G2 line for XQ1"
+    }
+    dict set sizes nx $nx
+    return $sizes
+}
+
 proc ::lutrim::hand::is_number {value} {
     variable number
     return [regexp "^$number\$" $value]
@@ -103,6 +148,26 @@ proc ::lutrim::hand::rppd_ohm {w l} {
         ::lutrim::fail "rppd needs a positive width and length, not w=$w l=$l"
     }
     return [expr {$sheet * $l / $w + 2 * $head / $w}]
+}
+
+proc ::lutrim::hand::rsil_ohm {w l} {
+    variable rsil_sheet
+    variable rsil_head
+    if {![is_number $w] || ![is_number $l] || $w <= 0 || $l <= 0} {
+        ::lutrim::fail "rsil needs a positive width and length, not w=$w l=$l"
+    }
+    return [expr {$rsil_sheet * $l / $w + 2 * $rsil_head / $w}]
+}
+
+# VBE at a current in mA through one emitter
+proc ::lutrim::hand::vbe_at {current} {
+    variable vbe
+    variable vbe_current
+    variable thermal
+    if {$current <= 0} {
+        ::lutrim::fail "no VBE at an emitter current of $current mA"
+    }
+    return [expr {$vbe + $thermal * log($current / $vbe_current)}]
 }
 
 # one comparison, as {ok line}
@@ -152,11 +217,16 @@ proc ::lutrim::hand::needs {bench} {
     if {[regexp {^(cml_buf_[lmh])$} $bench]} {
         return {}
     }
-    if {[regexp {^(cml_buf_[lmh])_timing$} $bench -> cell]} {
+    if {[regexp {^(cml_(?:buf|and2)_[lmh])_timing$} $bench -> cell]} {
         return $cell
+    }
+    if {[regexp {^cml_and2_[lmh](_fmax)?$} $bench]} {
+        return {}
     }
     switch -- $bench {
         ring_m - fmax_scan_m {return cml_buf_m_timing}
+        ring_and2_m {return cml_and2_m_timing}
+        fmax_scan_and2_m {return cml_and2_m_fmax}
         soa - tspc_fmin {return {}}
         tspc_counter {return counter_sta}
     }
@@ -167,6 +237,7 @@ proc ::lutrim::hand::needs {bench} {
 proc ::lutrim::hand::check {logs} {
     variable vbe
     variable vdd
+    variable follower_pulldown
     set results {}
     # the flow's timing report is no ngspice log
     set sta ""
@@ -205,6 +276,37 @@ proc ::lutrim::hand::check {logs} {
             foreach emitter [values $log emitter_ma] {
                 lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
             }
+        } elseif {[regexp {^cml_and2_[lmh]$} $bench]} {
+            set sizes [and2_sizes [::lutrim::path cells $bench.cdl]]
+            set r_load [rppd_ohm {*}[dict get $sizes load]]
+            set r_tail [rppd_ohm {*}[dict get $sizes tail]]
+            foreach segment [dict get $sizes rsil] {
+                set r_tail [expr {$r_tail + [rsil_ohm {*}$segment]}]
+            }
+
+            # The tail sits two VBE below VCC, the follower's and the lower pair's. Each is taken
+            # at its own current: the follower's from its pull-down, the lower pair's from the
+            # measured tail, whose error moves VBE by only kT/q times its logarithm.
+            set tail [value $log tail_ma]
+            set follower [expr {1000 * ($vdd - $vbe) / [rppd_ohm {*}$follower_pulldown]}]
+            set drop [expr {[vbe_at $follower] + [vbe_at [expr {abs($tail) / [dict get $sizes nx]}]]}]
+            lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $drop) / $r_tail}]]
+            foreach swing [values $log swing_mv] {
+                lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
+            }
+            # the conducting lower HBT carries the whole tail
+            foreach emitter [values $log emitter_ma] {
+                lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
+            }
+        } elseif {[regexp {^(cml_and2_[lmh])_timing$} $bench -> cell]} {
+            set static [dict get $read $cell]
+            lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * [value $static tail_ma]}]]
+            foreach {name prefix} {delay_upper_ps upper delay_lower_ps lower delay_fo3_upper_ps fo3_upper
+                    delay_fo3_lower_ps fo3_lower} {
+                set rise [value $log ${prefix}_rise_ps]
+                set fall [value $log ${prefix}_fall_ps]
+                lappend results [compare $bench $name [value $log $name] [expr {max($rise, $fall)}] slower_edge]
+            }
         } elseif {[regexp {^(cml_buf_[lmh])_timing$} $bench -> cell]} {
             set static [dict get $read $cell]
             # the transient levels against the operating points, output by output
@@ -238,10 +340,35 @@ proc ::lutrim::hand::check {logs} {
         set scan [value [dict get $read fmax_scan_m] fmax_scan_ghz]
         lappend results [compare cml_buf_m fmax_ghz $fmax $scan]
     }
+    if {[dict exists $read ring_and2_m]} {
+        # a stage of the lower ring is the follower and the lower input together
+        set timing [dict get $read cml_and2_m_timing]
+        set ring [dict get $read ring_and2_m]
+        lappend results [compare cml_and2_m delay_upper_ps [value $timing delay_upper_ps] [value $ring ring_upper_stage_ps]]
+        lappend results [compare cml_and2_m delay_lower_ps \
+            [expr {[value $timing delay_lower_ps] + [value $timing follower_ps]}] [value $ring ring_lower_stage_ps]]
+    }
+    if {[dict exists $read fmax_scan_and2_m]} {
+        set fmax [value [dict get $read cml_and2_m_fmax] fmax_ghz]
+        set scan [value [dict get $read fmax_scan_and2_m] fmax_scan_ghz]
+        lappend results [compare cml_and2_m fmax_ghz $fmax $scan]
+    }
     if {[dict exists $read soa]} {
-        # the off side's collector sits at VCC and the tail one VBE below the on side's base
-        foreach vce [values [dict get $read soa] vce_max_v] {
+        # Printed in order: Q1 and Q2 of each cml_buf, then Q1 to Q5 of each cml_and2. The off
+        # side of an upper pair has its collector at VCC and its emitter one VBE below the on
+        # side's base. The lower pair and the cascode of cml_and2 see nodes that only leakage
+        # holds while they are idle, which no hand figure gives, so they are not compared.
+        set vces [values [dict get $read soa] vce_max_v]
+        if {[llength $vces] != 21} {
+            ::lutrim::fail "soa printed [llength $vces] values of vce_max_v, 21 expected (6 of cml_buf, 15 of cml_and2)"
+        }
+        foreach vce [lrange $vces 0 5] {
             lappend results [compare soa vce_max_v $vce $vbe]
+        }
+        foreach start {6 11 16} {
+            foreach vce [lrange $vces $start [expr {$start + 1}]] {
+                lappend results [compare soa vce_max_v $vce $vbe]
+            }
         }
     }
     if {[dict exists $read tspc_fmin]} {

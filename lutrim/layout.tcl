@@ -28,12 +28,18 @@ proc ::lutrim::layout::sizes {base version} {
     return [dict get $shipped $version]
 }
 
+# two decimals, or three where the size has them, so that no two drawn sizes share a name
 proc ::lutrim::layout::number {value} {
-    return [string map {. p} [format %.2f $value]]
+    set text [format %.3f $value]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+    }
+    return [string map {. p} $text]
 }
 
-# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd, and
-# mnN or mpN, set to a width and a length, a thin-oxide nMOS or pMOS.
+# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd (an rsil
+# where ROLE ends in _rsil), and mnN or mpN, set to a width and a length, a thin-oxide nMOS
+# or pMOS. Other keys, such as a segment count ROLE_n, are no device.
 proc ::lutrim::layout::devices {sizes} {
     set devices {}
     dict for {key value} $sizes {
@@ -61,13 +67,17 @@ proc ::lutrim::layout::devices {sizes} {
                 error "layout: $key has no ${role}_l"
             }
             set length [dict get $sizes ${role}_l]
-            foreach number [list $value $length] {
-                if {![string is double -strict $number] || $number < 0.5} {
-                    error "layout: $role resistor size $number is below the rppd minimum of 0.5 um"
+            set kind [expr {[string match *_rsil $role] ? "rsil" : "rppd"}]
+            foreach number [list $value $length] suffix {w l} {
+                if {![string is double -strict $number]} {
+                    error "layout: ${role}_$suffix '$number' is no size in um"
+                }
+                if {$number < 0.5} {
+                    error "layout: $role resistor size $number is below the $kind minimum of 0.5 um"
                 }
             }
-            set name rppd_w[number $value]_l[number $length]
-            dict set devices $role [list $name rppd w=[format %.3fu $value] l=[format %.3fu $length]]
+            set name ${kind}_w[number $value]_l[number $length]
+            dict set devices $role [list $name $kind w=[format %.3fu $value] l=[format %.3fu $length]]
         }
     }
     return $devices

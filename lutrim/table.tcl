@@ -12,10 +12,23 @@ namespace eval ::lutrim::table {
     # temperatures and supplies that the swept rows visit at every corner
     variable sweep {temp {-40 25 125} vdd {2.375 2.5 2.625}}
     variable versions {l m h}
+    # each family's timing rows after swing, tail and emitter, with their column heads and formats
+    variable families {
+        cml_buf {
+            rows {delay delay_fo3 fmax power}
+            heads {"fo1 ps" "fo3 ps" "fmax GHz" "power mW"}
+            formats {%.2f %.2f %.1f %.2f}
+        }
+        cml_and2 {
+            rows {delay_upper delay_lower delay_fo3_upper delay_fo3_lower fmax power}
+            heads {"A fo1 ps" "B fo1 ps" "A fo3 ps" "B fo3 ps" "fmax GHz" "power mW"}
+            formats {%.2f %.2f %.2f %.2f %.1f %.2f}
+        }
+    }
 }
 
 ::lutrim::register table "table \[SPEC\] \[OUT\]" \
-    "write the cml_buf table from a signoff run's SPEC/values.csv (default build/signoff/cml_central/spec, build/cells.rst)"
+    "write the cml_buf and cml_and2 tables from a signoff run's SPEC/values.csv (default build/signoff/cml_central/spec, build/cells.rst)"
 
 proc ::lutrim::table::lef_area {path} {
     set text [::lutrim::read_file LEF $path]
@@ -112,6 +125,11 @@ proc ::lutrim::table::at_plain {values row corner} {
 # the greatest value of a row, as {value where}, over the points whose corner is in corners;
 # every point of the sweep must be there
 proc ::lutrim::table::greatest {values row corners} {
+    return [extreme $values $row $corners max]
+}
+
+# the least or greatest value of a row (sense min or max), as {value where}
+proc ::lutrim::table::extreme {values row corners sense} {
     variable sweep
     set best {}
     set seen {}
@@ -125,7 +143,7 @@ proc ::lutrim::table::greatest {values row corners} {
             ::lutrim::fail "row $row has a value at $corner alone, where the sweep is expected"
         }
         lappend seen [list $corner [expr {double($temp)}] [expr {double($vdd)}]]
-        if {[llength $best] == 0 || $value > [lindex $best 0]} {
+        if {[llength $best] == 0 || ($sense eq "max" ? $value > [lindex $best 0] : $value < [lindex $best 0])} {
             set best [list $value $where]
         }
     }
@@ -141,8 +159,8 @@ proc ::lutrim::table::greatest {values row corners} {
     return $best
 }
 
-# the figures of one version at one corner
-proc ::lutrim::table::row {values cell corner} {
+# the figures of one version at one corner: swing, tail, emitter and the given timing rows
+proc ::lutrim::table::row {values cell corner {timing {delay delay_fo3 fmax power}}} {
     set swing [lindex [lsort -real [at_corner $values ${cell}_swing $corner]] 0]
     set tails [at_corner $values ${cell}_tail $corner]
     if {[llength $tails] != 1} {
@@ -150,7 +168,7 @@ proc ::lutrim::table::row {values cell corner} {
     }
     set emitter [lindex [greatest $values ${cell}_emitter [list $corner]] 0]
     set row [list $swing [lindex $tails 0] $emitter]
-    foreach name {delay delay_fo3 fmax power} {
+    foreach name $timing {
         lappend row [at_plain $values ${cell}_$name $corner]
     }
     return $row
@@ -183,43 +201,64 @@ proc ::lutrim::table::write {spec out} {
     variable corners
     variable versions
     variable emitter_limit
+    variable families
     set values [read_values [file join $spec values.csv]]
 
-    set rows {}
+    set tables {}
     set currents {}
+    set swings {}
     set worst {}
-    foreach version $versions {
-        set cell cml_buf_$version
-        set area [lef_area [::lutrim::path lef $cell.lef]]
-        foreach corner [dict keys $corners] {
-            lassign [row $values $cell $corner] swing tail emitter delay fo3 fmax power
-            lappend rows [list $cell $corner [format %.0f $swing] [format %.3f $tail] \
-                [format %.3f $emitter] [format %.2f $delay] [format %.2f $fo3] [format %.1f $fmax] \
-                [format %.2f $power] [format %.1f $area]]
+    dict for {family columns} $families {
+        set rows {}
+        foreach version $versions {
+            set cell ${family}_$version
+            set area [lef_area [::lutrim::path lef $cell.lef]]
+            foreach corner [dict keys $corners] {
+                set figures [row $values $cell $corner [dict get $columns rows]]
+                set line [list $cell $corner [format %.0f [lindex $figures 0]] [format %.3f [lindex $figures 1]] \
+                    [format %.3f [lindex $figures 2]]]
+                foreach figure [lrange $figures 3 end] form [dict get $columns formats] {
+                    lappend line [format $form $figure]
+                }
+                lappend rows [list {*}$line [format %.1f $area]]
+            }
+            lassign [greatest $values ${cell}_tail [dict keys $corners]] tail where
+            lappend currents [list $cell [format %.3f $tail] $where]
+            lassign [extreme $values ${cell}_swing [dict keys $corners] min] least low
+            lassign [extreme $values ${cell}_swing [dict keys $corners] max] most high
+            lappend swings [list $cell [format %.1f $least] $low [format %.1f $most] $high \
+                [format %.1f [expr {sqrt($least * $most)}]]]
+            set emitter [greatest $values ${cell}_emitter [dict keys $corners]]
+            if {[llength $worst] == 0 || [lindex $emitter 0] > [lindex $worst 0]} {
+                set worst [list {*}$emitter $cell]
+            }
         }
-        lassign [greatest $values ${cell}_tail [dict keys $corners]] tail where
-        lappend currents [list $cell [format %.3f $tail] $where]
-        set emitter [greatest $values ${cell}_emitter [dict keys $corners]]
-        if {[llength $worst] == 0 || [lindex $emitter 0] > [lindex $worst 0]} {
-            set worst [list {*}$emitter $cell]
-        }
+        dict set tables $family [rst [list cell corner "swing mV" "tail mA" "emitter mA" \
+            {*}[dict get $columns heads] "area um2"] $rows]
     }
     lassign $worst emitter where cell
 
     set lines {}
-    lappend lines "cml_buf at the three corners"
-    lappend lines "============================"
+    lappend lines "cml_buf and cml_and2 at the three corners"
+    lappend lines "========================================="
     lappend lines ""
     lappend lines "Written by \`lutrim table\` from [::lutrim::relative [file join $spec values.csv]], the figures of"
     lappend lines "\`signoff run\` on the extracted netlists. Swing and tail current are taken at each corner's"
     lappend lines "own supply and temperature (tt 2.5 V 25 C, ss 2.375 V 125 C, fh 2.625 V 125 C); swing is the"
-    lappend lines "smaller of the two outputs. Emitter is the largest current through one emitter over the"
-    lappend lines "corner's nine points of temperature and supply. Delay is the slower edge at a fan-out of"
-    lappend lines "one identical buffer (fo1) and at the standard load of three cml_buf_m and 10 fF an output"
-    lappend lines "(fo3). fmax is the highest input frequency with 200 mV of output swing at fan-out one,"
-    lappend lines "and power is drawn from VCC while switching at 500 MHz."
+    lappend lines "smallest of the outputs and input states. Emitter is the largest current through one emitter"
+    lappend lines "over the corner's nine points of temperature and supply. Delay is the slower edge at a"
+    lappend lines "fan-out of one identical cell (fo1) and at the standard load of three cml_buf_m and 10 fF an"
+    lappend lines "output (fo3), from A (the upper input) and B (the lower input, through a follower) of"
+    lappend lines "cml_and2. fmax is the highest input frequency with 200 mV of output swing at fan-out one,"
+    lappend lines "on A of cml_buf and on B of cml_and2, and power is drawn from VCC while switching."
+    dict for {family table} $tables {
+        lappend lines "" $family ""
+        lappend lines {*}$table
+    }
     lappend lines ""
-    lappend lines {*}[rst {cell corner "swing mV" "tail mA" "emitter mA" "fo1 ps" "fo3 ps" "fmax GHz" "power mW" "area um2"} $rows]
+    lappend lines "Swing over the 81 swept points of the three corners, with the geometric centre of its range:"
+    lappend lines ""
+    lappend lines {*}[rst {cell "least mV" "at" "greatest mV" "at" "centre mV"} $swings]
     lappend lines ""
     lappend lines "Largest tail current over the 27 swept points, which each cell's supply straps carry:"
     lappend lines ""

@@ -113,6 +113,34 @@ test deck-no-title {a template whose first line is no title fails} -setup {
     sandbox::remove $copy
 } -result {1 {benches/tiny.sp has no title line}}
 
+test deck-version {@version@ is the cell's version, so a driver of the same version can be named} -body {
+    lmap cell {cml_buf_l cml_buf_h} {::lutrim::bench::fill "xdrv a b cml_buf_@version@" $cell}
+} -result {{xdrv a b cml_buf_l} {xdrv a b cml_buf_h}}
+
+test deck-kit-devices {a follower's npn13g2 and rppd need no netlist of their own, in either case} -setup {
+    lassign [bench_copy] copy settings
+    sandbox::write [file join $copy benches tiny.sp] \
+        "* tiny\nxdut a b @cell@\nxq vcc a b 0 npn13g2 nx=1\nxr b 0 0 rppd w=0.5u l=6u\nxs b 0 0 RSIL w=0.5u l=6u\n"
+} -body {
+    in_copy $copy {
+        set text [::lutrim::bench::deck [file join $copy benches tiny.sp] cml_buf_l $settings]
+    }
+    llength [lsearch -all -regexp [split $text \n] {^\.include }]
+} -cleanup {
+    sandbox::remove $copy
+} -result 2
+
+test deck-unknown-device {a subcircuit that is neither a cell nor a kit device still needs a netlist} -setup {
+    lassign [bench_copy] copy settings
+    sandbox::write [file join $copy benches tiny.sp] "* tiny\nxdut a b @cell@\nxq vcc a b 0 npn13g2x nx=1\n"
+} -body {
+    in_copy $copy {
+        list [catch {::lutrim::bench::deck [file join $copy benches tiny.sp] cml_buf_l $settings} message] $message
+    }
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 {no netlist of npn13g2x (build/extracted/npn13g2x.spice); run signoff extract first}}
+
 test instantiated {x lines name their subcircuit last, before any parameters, across continuations} -body {
     ::lutrim::bench::instantiated "xa 1 2 cell_a\nXb 1 2 cell_b w=1\nxc 1\n+ 2 cell_c\nr1 1 2 1k\nxd 1 2 cell_a"
 } -result {cell_a cell_b cell_c}

@@ -24,7 +24,8 @@ proc fixture {bench} {
 proc all_fixtures {} {
     lmap bench {
         cml_buf_l cml_buf_l_timing cml_buf_m cml_buf_m_timing cml_buf_h cml_buf_h_timing
-        ring_m fmax_scan_m soa
+        cml_and2_l cml_and2_l_timing cml_and2_m cml_and2_m_timing cml_and2_h cml_and2_h_timing
+        cml_and2_m_fmax ring_m fmax_scan_m ring_and2_m fmax_scan_and2_m soa
     } {fixture $bench}
 }
 
@@ -56,7 +57,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 39 comparisons, 0 off} {}}
+} -result {0 {lutrim hand: 96 comparisons, 0 off} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -142,10 +143,112 @@ test fmax-half {an fmax of half the scan's is off} -body {
     list $status [regexp {fmax_ghz .* OFF} $output]
 } -result {1 1}
 
-test vce-doubled {a VCE of twice VBE is off} -body {
+test vce-doubled {a VCE of twice VBE is off, for both cml_buf HBTs and both upper HBTs of each cml_and2} -body {
     lassign [hand [variant soa vce_max_v 1.72]] status output
     list $status [llength [off_lines $output]]
+} -result {1 12}
+
+test vce-count {a VCE log with the six cml_buf values alone, as before cml_and2 joined, fails} -setup {
+    set text [sandbox::read [file join $fixtures soa.log]]
+    set lines [split [string trimright $text \n] \n]
+    set kept {}
+    set count 0
+    foreach line $lines {
+        if {[string match "vce_max_v = *" $line] && [incr count] > 6} {
+            continue
+        }
+        lappend kept $line
+    }
+    set path [file join $scratch soa_six.log]
+    sandbox::write $path "[join $kept \n]\n"
+} -body {
+    hand soa=$path
+} -result {1 {lutrim: soa printed 6 values of vce_max_v, 21 expected (6 of cml_buf, 15 of cml_and2)}}
+
+# cml_and2: two VBE under the tail, the two inputs, the follower in the lower ring
+
+test and2-tail-doubled {a cml_and2 tail current twice (VCC - 2 VBE) / R is off, and one of the wrong sense} -body {
+    set doubled [hand [variant cml_and2_m tail_ma 1.54]]
+    set reversed [hand [variant cml_and2_l tail_ma -0.2987]]
+    list [lindex $doubled 0] [regexp {cml_and2_m +tail_ma .* OFF} [lindex $doubled 1]] \
+        [lindex $reversed 0] [regexp {cml_and2_l +tail_ma .* OFF} [lindex $reversed 1]]
+} -result {1 1 1 1}
+
+test and2-tail-one-vbe {a tail taken as one VBE under VCC, as in cml_buf, is off} -body {
+    # (2.5 - 0.85) / R_tail of cml_and2_h is about 4.1 mA
+    lassign [hand [variant cml_and2_h tail_ma 4.1]] status output
+    list $status [regexp {cml_and2_h +tail_ma .* OFF} $output]
+} -result {1 1}
+
+test and2-swing-halved {a cml_and2 swing of half I x R is off on each of its six values} -body {
+    lassign [hand [variant cml_and2_h swing_mv 142]] status output
+    list $status [llength [off_lines $output]]
 } -result {1 6}
+
+test and2-emitter-doubled {an emitter current of twice the tail over Nx is off} -body {
+    lassign [hand [variant cml_and2_m emitter_ma 0.795]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 4}
+
+test and2-lower-faster-edge {delay_lower_ps taken from the faster edge is off} -body {
+    # the fixture's lower rise is 11.40 ps and its fall 11.72 ps
+    lassign [hand [fixture cml_and2_m] [variant cml_and2_m_timing delay_lower_ps 1.1402500000e+01]] status output
+    list $status [regexp {cml_and2_m_timing +delay_lower_ps +11.4 +check +11.72 .* OFF} $output]
+} -result {1 1}
+
+test and2-upper-for-lower {the upper input's delay printed as the lower one's is off} -body {
+    lassign [hand [fixture cml_and2_m] [variant cml_and2_m_timing delay_lower_ps 6.2476260000e+00]] status output
+    list $status [regexp {cml_and2_m_timing +delay_lower_ps .* OFF} $output]
+} -result {1 1}
+
+test and2-power-doubled {a cml_and2 power of twice VCC x I is off} -body {
+    lassign [hand [fixture cml_and2_l] [variant cml_and2_l_timing power_mw 1.49]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 1}
+
+test and2-ring-lower {a lower delay twice the lower ring's stage, less its follower, is off} -body {
+    lassign [hand [fixture cml_and2_m] [fixture cml_and2_m_timing] [variant ring_and2_m ring_lower_stage_ps 6.4]] \
+        status output
+    list $status [regexp {cml_and2_m +delay_lower_ps +12.82 +check +6.4 .* OFF} $output]
+} -result {1 1}
+
+test and2-ring-upper {an upper delay half the upper ring's stage is off} -body {
+    lassign [hand [fixture cml_and2_m] [fixture cml_and2_m_timing] [variant ring_and2_m ring_upper_stage_ps 12.5]] \
+        status output
+    list $status [regexp {cml_and2_m +delay_upper_ps +6.248 +check +12.5 .* OFF} $output]
+} -result {1 1}
+
+test and2-fmax-half {a lower-input fmax of half the scan's is off} -body {
+    lassign [hand [fixture cml_and2_m_fmax] [variant fmax_scan_and2_m fmax_scan_ghz 38]] status output
+    list $status [regexp {cml_and2_m +fmax_ghz .* OFF} $output]
+} -result {1 1}
+
+test and2-scan-alone {the fmax scan without the bisection's log fails} -body {
+    hand [fixture fmax_scan_and2_m]
+} -result {1 {lutrim: fmax_scan_and2_m is checked against cml_and2_m_fmax, whose log is not given}}
+
+test and2-sizes {the sizes of cml_and2_m come from its schematic, the rsil chain segment by segment} -body {
+    ::lutrim::hand::and2_sizes [file join $::sandbox::root cells cml_and2_m.cdl]
+} -result {load {1 1.115} load2 {1 1.115} tail {1 1.07} rsil {{0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8}} nx 2}
+
+test and2-no-rsil {a cml_and2 schematic without rsil segments fails, and one with a garbled segment} -setup {
+    set text [sandbox::read [file join $::sandbox::root cells cml_and2_m.cdl]]
+    set plain [file join $scratch plain.cdl]
+    sandbox::write $plain [regsub -all -line {^XRS.*\n} $text ""]
+    set garbled [file join $scratch garbled.cdl]
+    sandbox::write $garbled [string map {"XRS3 TAIL_3 TAIL_4 VEE rsil w=0.6u l=10.8u" "XRS3 TAIL_3 TAIL_4 VEE rsil w=0.6u"} $text]
+} -body {
+    list [catch {::lutrim::hand::and2_sizes $plain} a] $a [catch {::lutrim::hand::and2_sizes $garbled} b] $b
+} -match glob -result {1 {*plain.cdl: no rsil segment of the tail} 1 {*garbled.cdl: no rsil size in 'XRS3 TAIL_3 TAIL_4 VEE rsil w=0.6u'}}
+
+test vbe-at {VBE is 0.86 V at 0.8 mA, one kT/q lower at 0.8 / e mA, and no current gives none} -body {
+    list [format %.4f [::lutrim::hand::vbe_at 0.8]] [format %.4f [::lutrim::hand::vbe_at [expr {0.8 / exp(1)}]]] \
+        [catch {::lutrim::hand::vbe_at 0} message] $message
+} -result {0.8600 0.8343 1 {no VBE at an emitter current of 0 mA}}
+
+test rsil-hand {rsil of 0.6 by 10.8 um: 7 ohm a square and two heads of 4.5 ohm um} -body {
+    list [format %.1f [::lutrim::hand::rsil_ohm 0.6 10.8]] [catch {::lutrim::hand::rsil_ohm 0.6 -1}]
+} -result {141.0 1}
 
 test tran-count {a timing log with another number of swings than the static one fails} -body {
     set text [sandbox::read [file join $fixtures cml_buf_m_timing.log]]

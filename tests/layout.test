@@ -42,6 +42,24 @@ test rppd-no-length {a width without its length is refused} -body {
     devices {tail_w 1.0}
 } -result {1 {layout: tail_w has no tail_l}}
 
+test rsil-device {a role ending in _rsil names an rsil and its size} -body {
+    devices {tail_rsil_w 0.6 tail_rsil_l 10.8}
+} -result {0 {tail_rsil {rsil_w0p60_l10p80 rsil w=0.600u l=10.800u}}}
+
+test rsil-minimum {an rsil of 0.50 um is drawn and one of 0.49 um in either size is refused} -body {
+    list [lindex [devices {tail_rsil_w 0.50 tail_rsil_l 0.50}] 0] \
+        [devices {tail_rsil_w 0.49 tail_rsil_l 0.50}] \
+        [lindex [devices {tail_rsil_w 0.50 tail_rsil_l 0.49}] 0]
+} -result {0 {1 {layout: tail_rsil resistor size 0.49 is below the rsil minimum of 0.5 um}} 1}
+
+test rsil-count {a segment count is no device, beside the rppd and rsil of the same tail} -body {
+    devices {tail_w 0.5 tail_l 1.54 tail_rsil_w 0.5 tail_rsil_l 12.42 tail_rsil_n 10}
+} -result {0 {tail {rppd_w0p50_l1p54 rppd w=0.500u l=1.540u} tail_rsil {rsil_w0p50_l12p42 rsil w=0.500u l=12.420u}}}
+
+test rsil-garbled {a garbled rsil width is refused by name} -body {
+    devices {tail_rsil_w 0,5 tail_rsil_l 10.8}
+} -result {1 {layout: tail_rsil_w '0,5' is no size in um}}
+
 test mos-device {mnN and mpN name a thin-oxide PCell and its size} -body {
     list [devices {mn3 {0.42 0.13}}] [devices {mp7 {1.12 0.13}}]
 } -result {{0 {mn3 {nmos_w0p42_l0p13 nmos w=0.420u l=0.130u}}} {0 {mp7 {pmos_w1p12_l0p13 pmos w=1.120u l=0.130u}}}}
@@ -59,5 +77,11 @@ test mos-garbled {a size that is no width and length is refused, garbled in eith
 test mos-garbled-length {a garbled length is named in the refusal} -body {
     devices {mn2 {0.42 long}}
 } -result {1 {layout: mn2 '0.42 long' is no width and length in um}}
+
+test device-name-third-decimal {sizes that differ in the third decimal get names of their own} -body {
+    lmap length {1.11 1.115 1.12} {
+        lindex [dict get [lindex [devices [list load_w 1.0 load_l $length]] 1] load] 0
+    }
+} -result {rppd_w1p00_l1p11 rppd_w1p00_l1p115 rppd_w1p00_l1p12}
 
 cleanupTests

@@ -122,6 +122,23 @@ test emitter-greatest-order {the largest emitter current is found wherever it st
     set results
 } -result {{0.7 {tt temp=-40 vdd=2.625}} {0.7 {tt temp=-40 vdd=2.625}}}
 
+test swing-least-order {the least swing is found wherever it stands, and the greatest beside it} -body {
+    set low {{fh temp=-40 vdd=2.375} 210.0}
+    set high {{fh temp=125 vdd=2.625} 390.0}
+    set results {}
+    foreach order [list [list $low $high] [list $high $low]] {
+        set entries $order
+        foreach temp {-40 25 125} {
+            foreach vdd {2.375 2.5 2.625} {
+                lappend entries [list "fh temp=$temp vdd=$vdd" 300.0]
+            }
+        }
+        lappend results [::lutrim::table::extreme [dict create r $entries] r fh min] \
+            [::lutrim::table::extreme [dict create r $entries] r fh max]
+    }
+    set results
+} -result {{210.0 {fh temp=-40 vdd=2.375}} {390.0 {fh temp=125 vdd=2.625}} {210.0 {fh temp=-40 vdd=2.375}} {390.0 {fh temp=125 vdd=2.625}}}
+
 test emitter-greatest-cells {the largest emitter is named whichever cell carries it} -body {
     set results {}
     foreach cell {cml_buf_l cml_buf_h} {

@@ -1,0 +1,23 @@
+* cml_and2_l: two-level current switch, Y = A & B; the tail is rppd and rsil in series
+.subckt cml_and2_l A A_N B B_N Y Y_N VCC VEE VBIAS VDD
+XQ1 Y_N A UPPER VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2 Y A_N UPPER VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XQ3 UPPER B TAIL VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XQ4 CASCODE B_N TAIL VEE npn13G2 Nx=1 le=0.9u we=0.07u
+* with B low the current reaches Y through Q5, whose base sits at the high level, so that
+* Q4 never sees VCC at its collector
+XQ5 Y VCC CASCODE VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XRL1 VCC Y_N VEE rppd w=0.5u l=1.6u
+XRL2 VCC Y VEE rppd w=0.5u l=1.6u
+XRT TAIL TAIL_1 VEE rppd w=0.5u l=1.54u
+XRS1 TAIL_1 TAIL_2 VEE rsil w=0.5u l=12.42u
+XRS2 TAIL_2 TAIL_3 VEE rsil w=0.5u l=12.42u
+XRS3 TAIL_3 TAIL_4 VEE rsil w=0.5u l=12.42u
+XRS4 TAIL_4 TAIL_5 VEE rsil w=0.5u l=12.42u
+XRS5 TAIL_5 TAIL_6 VEE rsil w=0.5u l=12.42u
+XRS6 TAIL_6 TAIL_7 VEE rsil w=0.5u l=12.42u
+XRS7 TAIL_7 TAIL_8 VEE rsil w=0.5u l=12.42u
+XRS8 TAIL_8 TAIL_9 VEE rsil w=0.5u l=12.42u
+XRS9 TAIL_9 TAIL_10 VEE rsil w=0.5u l=12.42u
+XRS10 TAIL_10 VEE VEE rsil w=0.5u l=12.42u
+.ends
