@@ -44,8 +44,9 @@ Figures at the three corners
 The table was written by ``lutrim table`` from the ``spec/values.csv`` of the
 ``signoff run signoff/cml_central.toml`` that ``make`` ran on 2026-12-22 at
 commit feb09a3 (signoff 1.6c, ngspice 45), on the netlists that ``signoff
-extract`` wrote from the layouts of that commit. That file is kept as
-``tests/fixtures/table/values.csv``. Swing and tail current are taken at each
+extract`` wrote from the layouts of that commit. The run of 2026-12-23 on the
+tree of commit 22cc1dd, kept as ``tests/fixtures/table/values.csv``, gave the
+same ``cml_buf`` figures to the last digit. Swing and tail current are taken at each
 corner's own supply and temperature, which is 2.5 V and 25 C at tt, 2.375 V
 and 125 C at ss (hbt, res and cap wcs) and 2.625 V and 125 C at fh (ff and
 bcs). Swing is the smaller of the two outputs, from one operating point in each
@@ -210,6 +211,242 @@ stage is driven by an equally loaded stage, so its input edge is slower.
 
 Not measured yet: the supply ripple of a chain (pending with ``cml_div2_m``)
 and mismatch.
+
+cml_and2
+========
+
+``cml_and2`` is a two-level current switch with Y = A & B. The lower pair
+(Q3 on B, Q4 on B_N) steers the tail current either into the upper pair
+(Q1 on A, Q2 on A_N) or, through Q5, straight to Y. The collectors of Q2 and
+Q5 are dotted on Y, so Y is pulled low when A or B is low. A is an upper input
+at L1 and B a lower input at L2, one VBE down, which a follower must supply
+(``ef_shift`` in the core, or the follower inside a cell).
+
+Q5 is the upper transistor of the paper's eliminated current switch, kept as a
+cascode with its base on VCC. Without it Q4's collector would sit on Y, and the
+off Q4 would see VCC less the tail node, two VBE: a schematic deck of the m
+tree gave 1.809 V at ss, -40 C, 2.625 V, past the 1.6 V limit. With Q5 the
+node under it stays one VBE below VCC.
+
+The tail is an rppd in series with a chain of equal rsil segments, about 35 %
+and 65 % of its resistance, so that it rises with temperature as the tail
+voltage VCC - 2 VBE does (design review R3-7). The loads are rppd. Sizes are
+in ``sizing/cml_and2.tcl`` and in the hand-written schematics
+``cells/cml_and2_l.cdl``, ``_m`` and ``_h``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Tail current, tt
+     - Emitters (Nx)
+     - Load rppd w x l
+     - Tail rppd w x l
+     - Tail rsil w x l
+   * - cml_and2_l
+     - 0.3 mA
+     - 1
+     - 0.5 x 1.60 um
+     - 0.5 x 1.54 um
+     - 10 x (0.5 x 12.42 um)
+   * - cml_and2_m
+     - 0.8 mA
+     - 2
+     - 1.0 x 1.115 um
+     - 1.0 x 1.07 um
+     - 5 x (0.6 x 10.80 um)
+   * - cml_and2_h
+     - 2.0 mA
+     - 4
+     - 2.5 x 1.11 um
+     - 2.5 x 1.03 um
+     - 5 x (1.5 x 10.52 um)
+
+The load length centres each version's swing on its own swept range: the
+geometric mean of its least and greatest swing over the 81 points is within
+1.5 mV of 282.8 mV, the centre of the 200 to 400 mV window (design review R3-2).
+Nx is 1, 2 and 4, so that no emitter passes 1 mA anywhere in the sweep, and
+every resistor stays within the kit's current rating (rppd 1.2 mA and rsil
+2 mA for each um of width) at the largest tail current. All five HBTs lie in
+one row, in the order Q1, Q2, Q5, Q3, Q4, with the tail rppd under Q4 and the
+rsil chain at the right edge.
+
+Figures at the three corners
+----------------------------
+
+The benches take A from a ``cml_buf`` of the same version and B from another
+through an emitter follower (an npn13G2 with Nx 1 and an rppd pull-down of
+0.5 x 6.1 um, about 0.5 mA at tt), simulated at the run's own models,
+temperature and VCC (design review R2-1). The table was written by ``lutrim
+table`` from the ``signoff run signoff/cml_central.toml`` of 2026-12-23 on
+the tree of commit 22cc1dd, the run kept as ``tests/fixtures/table``. The CI
+run of that commit on a clean clone gave the same ``values.csv``. Swing is
+the least of both outputs over the three input states that pull Y low. Delay
+is the slower edge from the 50 % crossing of the differential input at the
+cell's pins to that of its output, from A with B high and from B with A high,
+at a fan-out of one identical cell (FO1) and at the standard load (FO3). fmax
+is taken on B, the slower input: the highest frequency at which the output
+still swings 200 mV at FO1. Power is drawn from VCC.
+
+========== ====== ======== ======= ========== ======== ======== ======== ======== ======== ======== ========
+cell       corner swing mV tail mA emitter mA A fo1 ps B fo1 ps A fo3 ps B fo3 ps fmax GHz power mW area um2
+========== ====== ======== ======= ========== ======== ======== ======== ======== ======== ======== ========
+cml_and2_l tt     283      0.299   0.350      8.68     17.41    25.93    36.62    14.1     0.74     816.5
+cml_and2_l ss     239      0.233   0.310      11.89    23.29    32.19    46.06    8.5      0.55     816.5
+cml_and2_l fh     332      0.382   0.398      7.73     14.93    23.01    31.92    19.1     1.00     816.5
+cml_and2_m tt     282      0.795   0.465      6.25     11.72    10.49    17.23    19.8     1.98     934.4
+cml_and2_m ss     236      0.622   0.414      8.41     16.57    13.65    22.20    11.4     1.47     934.4
+cml_and2_m fh     331      1.017   0.528      5.68     10.45    9.57     15.06    26.5     2.66     934.4
+cml_and2_h tt     283      1.991   0.584      5.15     10.02    5.73     10.70    25.2     4.96     1369.9
+cml_and2_h ss     236      1.552   0.519      6.95     14.15    7.66     14.99    13.8     3.67     1369.9
+cml_and2_h fh     332      2.547   0.663      4.72     8.89     5.32     9.55     33.2     6.67     1369.9
+========== ====== ======== ======= ========== ======== ======== ======== ======== ======== ======== ========
+
+The lower input is about twice as slow as the upper one in every version,
+because its edge must move the common emitter node of the upper pair or of
+Q5 before the output follows. Signals that arrive late should therefore go
+to A. As with ``cml_buf``, the standard load separates the drives:
+``cml_and2_h`` drives it from A in 5.73 ps against 10.49 ps for ``cml_and2_m``.
+
+Swing, emitter current and VCE over the sweep
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+   * - cml_and2_l_swing
+     - 200 to 400 mV
+     - 229.2
+     - 347.1
+     - ss, -40 C, 2.375 V and fh, -40 C, 2.625 V
+   * - cml_and2_m_swing
+     - 200 to 400 mV
+     - 227.8
+     - 347.8
+     - the same points
+   * - cml_and2_h_swing
+     - 200 to 400 mV
+     - 228.4
+     - 350.1
+     - the same points
+   * - cml_and2_X_emitter
+     - at most 1 mA
+     - 0.222 (l)
+     - 0.663 (h)
+     - fh, -40 C, 2.625 V
+   * - hbt_vce_max, cml_and2 HBTs
+     - at most 1.6 V
+     - 0.692
+     - 1.354 (Q4 of cml_and2_m)
+     - fh, -40 C, 2.625 V
+
+With the compensated tail the swing spans a ratio of 1.51 to 1.53 over the
+sweep, and the largest tail current sits at -40 C on the fh corner, not at
+125 C as in ``cml_buf``. The largest VCE is that of Q4, 1.35 V in all three
+versions, just after B falls: the node under Q5, which only leakage holds
+while Q4 is off, is still high when Q4 starts to conduct. The VCE bench holds
+each ``cml_and2`` in each input state by an operating point as well as
+switching it, because such a node drifts far slower than a transient run.
+
+OR, NAND and NOR
+----------------
+
+No separate cell is drawn for the other functions. ``benches/cml_and2_duality.sp``
+wires four ``cml_and2_m`` with the true and complement wires exchanged and
+holds each of the four input states by an operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - A pair at pins A, A_N
+     - B pair at pins B, B_N
+     - Output Y, Y_N taken from
+   * - A & B
+     - A, A_N
+     - B, B_N
+     - Y, Y_N
+   * - A | B
+     - A_N, A
+     - B_N, B
+     - Y_N, Y
+   * - NAND
+     - A, A_N
+     - B, B_N
+     - Y_N, Y
+   * - NOR
+     - A_N, A
+     - B_N, B
+     - Y, Y_N
+
+An output counts as right when its differential voltage has the expected sign
+and at least 200 mV. The row ``cml_and2_duality`` holds the number of wrong
+outputs over the sixteen at zero, and it is zero at tt, ss and fh in the run
+above. Every output stands at 283 mV at tt, 237 mV at ss and 331 mV at fh.
+
+Cross-checks of cml_and2
+------------------------
+
+``lutrim hand`` compares the tt figures of the same run with hand
+calculations and second simulations. All 57 comparisons of ``cml_and2`` held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Allowed
+     - Found
+   * - tail_ma
+     - (VCC - VBE of the follower - VBE of the lower pair) / R_tail, each VBE
+       from 0.86 V at 0.8 mA and 25.7 mV for each factor e of its own current,
+       rsil at 7 ohm a square plus 4.5 ohm um a head
+     - 10 %
+     - +4.5 % (l), +3.3 % (m), +1.6 % (h)
+   * - swing_mv, six values
+     - measured tail current times R_load
+     - 10 %
+     - -0.6 to -2.4 %
+   * - emitter_ma, four states
+     - tail current over Nx
+     - 5 %
+     - 0.0 %
+   * - power_mw
+     - VCC times the tail current
+     - 5 %
+     - -0.2 to -0.3 %
+   * - the four delays
+     - the slower of the rising and falling edge
+     - 0.1 %
+     - 0.0 %
+   * - delay_upper_ps of cml_and2_m (6.25 ps)
+     - stage delay of a ring of five through A (``benches/ring_and2_m.sp``,
+       6.06 ps)
+     - 25 %
+     - +3.1 %
+   * - delay_lower_ps of cml_and2_m with its follower (11.72 + 1.11 ps)
+     - stage delay of a ring of five through a follower and B, each stage
+       also driving one more A input (13.22 ps)
+     - 25 %
+     - -3.0 %
+   * - fmax_ghz of cml_and2_m (19.8 GHz)
+     - 1 GHz scan with a sine input on B (``benches/fmax_scan_and2_m.sp``,
+       19 GHz)
+     - 10 %
+     - +4.0 %
+   * - vce_max_v, Q1 and Q2 of each version
+     - VBE
+     - 20 %
+     - -3.6 to +11.9 %
+
+VCE of Q3, Q4 and Q5 is not compared by hand, because it is set by nodes that
+only leakage holds while they are idle.
+
 
 tspc_dff_1
 ==========

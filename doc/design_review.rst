@@ -78,8 +78,11 @@ First review
      - ``cml_buf_l_swing``, ``cml_buf_m_swing``, ``cml_buf_h_swing`` at tt,
        ss and fh with the sweep: 251 to 328 mV in ``signoff run`` of
        2026-12-22 (``doc/cells.rst``); the largest emitter current is
-       0.988 mA. The rows of the other cells are pending with those cells
-       (issues 5 and 6).
+       0.988 mA. ``cml_and2_l_swing``, ``_m_swing`` and ``_h_swing`` with the
+       same sweep: 227.8 to 350.1 mV in the ``signoff run`` of 2026-12-23 on
+       the tree of commit 22cc1dd, with their lower input through a follower;
+       the largest ``cml_and2`` emitter current is 0.663 mA. The rows of the
+       clocked cells are pending with those cells (issue 6).
    * - DR-6
      - An active tail at 0.24 V degeneration reached VCE 1.606 V on the bcs
        model at 125 C and 2.625 V.
@@ -87,9 +90,12 @@ First review
      - No active tail in one-level cells, a stated degeneration window held
        by ``cml_bias``, Nx of 2 or more in h active tails, and every
        active-tail variant under the breakdown sweep at fh.
-     - ``hbt_vce_max`` with the sweep covers ``cml_buf``, which has no
-       active tail: at most 1.054 V in ``signoff run`` of 2026-12-22. The
-       active-tail variants are pending (issue 6).
+     - ``hbt_vce_max`` with the sweep covers ``cml_buf`` and ``cml_and2``,
+       which have no active tail: at most 1.054 V in ``cml_buf`` in ``signoff
+       run`` of 2026-12-22, and at most 1.354 V in ``cml_and2`` (Q4, fh,
+       -40 C, 2.625 V) in the run of 2026-12-23 on the tree of commit
+       22cc1dd, whose bench also holds each input state. The active-tail
+       variants are pending (issue 6).
    * - DR-7
      - A Pareto check of front membership and order passes a loop that picks
        the largest delay, because that point is also on the front.
@@ -145,9 +151,14 @@ adds is written into the pending row of the part that will carry it.
      - The swing and breakdown benches drive every L2 input from a real
        follower simulated at the same models, temperature and VCC. The
        parameter vbe is used only at the corner's own temperature.
-     - Not built yet. Pending with ``cml_and2`` (issue 5), ``cml_latch``
-       and ``cml_div2`` (issue 6) and the core cells. The ``cml_buf``
-       benches already take their inputs from an identical buffer at the
+     - Built for ``cml_and2``: its swing, VCE, timing and duality benches
+       drive B through an emitter follower (npn13G2, Nx 1, rppd pull-down) at
+       the run's own models, temperature and VCC. vbe sets an L2 level only
+       at the corners' own temperatures: the held B pair of the load gate in
+       the timing and fmax benches, the upper ring, and signoff's logic
+       levels. Pending with
+       ``cml_latch`` and ``cml_div2`` (issue 6) and the core cells. The
+       ``cml_buf`` benches take their inputs from an identical buffer at the
        same models, temperature and VCC; there vbe feeds only the VBIAS
        track, which ``cml_buf`` does not use.
    * - R2-2
@@ -227,8 +238,9 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        search. The spec stage took 26 s in ``.ci/run`` on a clean clone at
        commit e69fc9f, against 54 s in ``signoff run`` at commit 29c09e2,
        with the standard-load delay and its ring added. ``lutrim stages`` prints each
-       stage's time. The VCE bench is still one deck for three versions
-       (pending row ``lutrim:bench:soa_split``).
+       stage's time. The VCE bench is still one deck, now for the three
+       ``cml_buf`` and the three ``cml_and2`` versions (pending row
+       ``lutrim:bench:soa_split``).
    * - R3-2
      - A two-level resistor-tail tree holds the swing window by 1 to 3.5 %,
        so a few mV of supply drop at ss, -40 C, 2.375 V take it under
@@ -236,10 +248,11 @@ feb09a3, whose figures are in ``doc/cells.rst``.
      - Each two-level cell centred on its own swept range, Nx of 2 or more
        in lower pairs and followers, and a budget of 5 mV of VCC minus VEE for
        the supply network.
-     - The budget is stated in ``doc/template.rst``. The two-level cells
-       come with issues 5 and 6 and the drop row with the rail study
-       (pending rows ``cml_central:spec:cml_and2_*_swing`` and
-       ``lutrim:study:rail``).
+     - The budget is stated in ``doc/template.rst``. Each ``cml_and2``
+       version is centred on its own range (geometric mean of its least and
+       greatest swing 281.5 to 282.7 mV, ``doc/cells.rst``) with Nx 2 and 4
+       in m and h. The clocked cells come with issue 6 and the drop row with
+       the rail study (pending row ``lutrim:study:rail``).
    * - R3-3
      - A two-level resistor tail carries 1.49 times its tt current at fh,
        so m and h trees pass 1 mA an emitter, and with a compensated tail the
@@ -247,10 +260,12 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        visit.
      - Nx from the largest current over the sweep, and the emitter check
        taken over every swept point.
-     - Rows ``cml_buf_X_emitter`` (at most 1 mA at all 27 points, both
-       input states) and ``lutrim table``, which fails above 1 mA and names
-       the point: 0.990 mA in ``cml_buf_m`` at fh, 125 C, 2.625 V. The
-       sizing loop's rule is pending (``lutrim:sizing:loop``).
+     - Rows ``cml_buf_X_emitter`` and ``cml_and2_X_emitter`` (at most 1 mA
+       at all 27 points, every input state) and ``lutrim table``, which fails
+       above 1 mA and names the point: 0.990 mA in ``cml_buf_m`` at fh,
+       125 C, 2.625 V, and at most 0.663 mA in ``cml_and2_h`` at fh, -40 C,
+       2.625 V, where the compensated tail carries most. The sizing loop's
+       rule is pending (``lutrim:sizing:loop``).
    * - R3-4
      - Two followers with collectors on VCC put 1.92 V across the second,
        and an MC pair switched at CMOS level puts 2.17 V across its off
@@ -283,18 +298,20 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        (ratio 1.91 over the sweep).
      - The two-level tail is rppd in series with rsil, about 35 % and 65 %,
        which narrows the ratio to 1.56.
-     - Pending with the two-level cells (issues 5 and 6). The one-level
-       ``cml_buf`` keeps one material for loads and tail, and spans 1.27 in
-       the run above.
+     - Built in ``cml_and2``: an rppd and 5 or 10 rsil segments in series,
+       spanning 1.51 to 1.53 over the sweep in the run of 2026-12-23 on the
+       tree of commit 22cc1dd. The clocked cells follow (issue 6). The
+       one-level ``cml_buf`` keeps one material for loads and tail, and spans
+       1.27 in the run above.
    * - R3-8
      - A 1.44 um Metal4 strap carries 2.88 mA, but two-level h cells draw up
        to 6 mA at fh.
      - Strap width set from each cell's largest current over the sweep at
        the specification's density, with via stacks sized the same way.
      - The strap rule in ``doc/template.rst`` with the largest swept tail
-       current of each ``cml_buf`` version: at most 2.471 mA
-       (``cml_buf_h``), 86 % of one strap. The current-density row is
-       pending with the rail study (``lutrim:study:rail``).
+       current of each ``cml_buf`` and ``cml_and2`` version: at most
+       2.650 mA (``cml_and2_h``), 92 % of one strap. The current-density row
+       is pending with the rail study (``lutrim:study:rail``).
 
 Fourth review
 -------------

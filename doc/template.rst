@@ -68,9 +68,12 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
        widths meets once. It is clean in the kit's DRC and LVS. Cells are
        never flipped, because the HBTs keep one orientation.
    * - Resistors
-     - rppd, all vertical
+     - rppd, and rsil in two-level tails, all vertical
      - Loads and tails run parallel to each other and the HBTs have one
-       orientation, so matched pairs see the same gradients.
+       orientation, so matched pairs see the same gradients. A two-level tail
+       is an rppd in series with a chain of equal rsil segments (design review
+       R3-7), each segment no longer than fits between the rails, joined at
+       alternate ends on Metal1 and Metal2.
 
 Strap rule
 ----------
@@ -83,10 +86,11 @@ over the 27 points of temperature and supply at every corner, not at the
 corners alone. A cell that needs more gets a wider or a second Metal4 strap, or
 TopMetal1, and its via stacks are sized the same way.
 
-A 1.44 um Metal4 strap carries 2.88 mA. ``cml_buf`` draws its whole supply
-current through its tail, and the largest tail current of each version over
-the sweep, from the table that ``lutrim table`` writes (run of 2026-12-22 at
-commit feb09a3, ``doc/cells.rst``), is:
+A 1.44 um Metal4 strap carries 2.88 mA. ``cml_buf`` and ``cml_and2`` draw
+their whole supply current through the tail, and the largest tail current of
+each version over the sweep, from the table that ``lutrim table`` writes
+(``cml_buf`` from the run of 2026-12-22 at commit feb09a3, ``cml_and2`` from
+the run of 2026-12-23 on the tree of commit 22cc1dd, ``doc/cells.rst``), is:
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +111,25 @@ commit feb09a3, ``doc/cells.rst``), is:
      - 2.471 mA
      - fh, 125 C, 2.625 V
      - 86 %
+   * - cml_and2_l
+     - 0.398 mA
+     - fh, -40 C, 2.625 V
+     - 14 %
+   * - cml_and2_m
+     - 1.055 mA
+     - fh, -40 C, 2.625 V
+     - 37 %
+   * - cml_and2_h
+     - 2.650 mA
+     - fh, -40 C, 2.625 V
+     - 92 %
 
-Every ``cml_buf`` version meets the rule with one strap of each supply. The
-two-level cells draw about 1.49 times their tt current at fh, so
-``cml_and2_h`` and ``cml_latch_h`` (near 3 mA) and ``cml_div2_h`` (near 6 mA)
-need more than one Metal4 strap, which their layouts must bring.
+Every ``cml_buf`` and ``cml_and2`` version meets the rule with one strap of
+each supply. The compensated two-level tail carries at most 1.33 times its tt
+current over the sweep, against 1.49 times for a plain rppd tail, which keeps
+``cml_and2_h`` under one strap. ``cml_latch_h`` is near the same figure, and
+``cml_div2_h``, two trees of about 2.65 mA each if sized as ``cml_and2_h``,
+needs more than one Metal4 strap, which its layout must bring.
 
 Supply-network budget
 ---------------------
@@ -120,4 +138,5 @@ Rails, straps and any supply filter may lose at most 5 mV of VCC minus VEE
 at ss, -40 C and 2.375 V, the point where the two-level swing sits closest to
 its 200 mV limit (design review R3-2). The one-level ``cml_buf`` has more
 room there (251.6 mV at its least), so the budget is set by the two-level
-cells. The rail study, which is not built yet, measures the drop against it.
+cells. ``cml_and2`` with its compensated tail reaches 227.8 mV there, 27.8 mV
+above the limit. The rail study, which is not built yet, measures the drop against it.

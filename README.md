@@ -43,8 +43,9 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | slice template | layout/slice.tcl, doc/template.rst | fixed by cml_buf |
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
-| benches | benches/cml_buf.sp and cml_buf_timing.sp (one template each for the three versions), soa.sp, ring_m.sp, fmax_scan_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load, fmax, power; VCE |
-| design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
+| cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst; OR, NAND and NOR by exchanged wires |
+| benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp and cml_and2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load (from each input of cml_and2), fmax, power; the truth tables of AND, OR, NAND and NOR; VCE |
+| design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
 | tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
@@ -69,7 +70,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim counter range` | every N from 33 down to 4 at the design frequency at tt and ss on the netlist and header of the last tspc run, in six sessions a corner; writes runs/tspc_counter_range.csv |
 | `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb, 6_final.gds and the routed netlist to build/counter, writes the schematic tspc_counter.cdl and LEF from the database, extracts it with `signoff extract` and runs `counter logic`, `counter sdf` and `counter timing` |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
-| `bin/lutrim table [SPEC] [OUT]` | the cml_buf table from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst); fails if an emitter carries more than 1 mA anywhere in the sweep |
+| `bin/lutrim table [SPEC] [OUT]` | the cml_buf and cml_and2 tables from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst), with each cell's swing range and largest tail current over the sweep; fails if an emitter carries more than 1 mA anywhere in the sweep |
 | `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice in five ngspice sessions a corner side by side (the tables, leakage and CLK pulse widths in one, the setup and hold searches of each D slew in one each); writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst. It writes no deck that `lutrim deck` would fault, and fails if an energy is negative or its window had not settled, or if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
 | `bin/lutrim deck FILE ...` | reads characterisation decks as ngspice would run them, with an ideal flip-flop in place of the cell, and fails on a source level other than 0 or VDD, a run that stops before its last edge has settled, a delay that triggers on another edge than the one that moves its target, a transition across two output edges, an energy window that ends before its edges settle, a leakage window with a moving edge, or a Q judged before its edges settle |
 | `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
@@ -83,4 +84,4 @@ The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one k
 
 ## Benches
 
-One template serves every version of a cell family. A bench in signoff/cml_central.toml names `command = "bin/lutrim bench TEMPLATE CELL"` and `cell = "CELL"`. lutrim fills `@cell@` and each key of the version's sizing point (such as `@nx@`) into benches/TEMPLATE.sp, includes the corner's header and the cell's netlist that signoff passes in, and takes any other cell the deck instantiates (the `cml_buf_m` of the standard load) from build/extracted, which `signoff extract` writes. The swept bench (cml_buf.sp) holds one operating point in each input state and no transient. The timing bench (cml_buf_timing.sp) runs at the three corners only, as stretch rows.
+One template serves every version of a cell family. A bench in signoff/cml_central.toml names `command = "bin/lutrim bench TEMPLATE CELL"` and `cell = "CELL"`. lutrim fills `@cell@`, `@version@` and each key of the version's sizing point (such as `@nx@`) into benches/TEMPLATE.sp, includes the corner's header and the cell's netlist that signoff passes in, and takes any other cell the deck instantiates (the `cml_buf_m` of the standard load, or the `cml_buf` that drives a `cml_and2`) from build/extracted, which `signoff extract` writes. Kit devices placed in a deck (npn13g2, rppd, rsil, such as the follower in front of a lower input) need no netlist. ngspice's notes on standard error go to run.err beside run.log, and both are printed. The swept benches (cml_buf.sp, cml_and2.sp) hold one operating point in each input state and no transient. The timing and fmax benches run at the three corners only, as stretch rows.
