@@ -49,6 +49,15 @@ let tail_ma = 1000 * i(vee_dut)
 print tail_ma
 let emitter_ma = -1000 * @q.xdut.xq3.qnpn13g2[ie] / @nx@
 print emitter_ma
+* current for each um of width: the tail current bounds every load's, and the tail is rppd, then rsil
+let width = @load_w@
+if @tail_w@ < @load_w@
+  let width = @tail_w@
+end
+let rppd_ma_per_um = tail_ma / width
+print rppd_ma_per_um
+let rsil_ma_per_um = tail_ma / @tail_rsil_w@
+print rsil_ma_per_um
 
 * A low: Q2 takes the current
 alterparam ha = 0

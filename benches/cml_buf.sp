@@ -34,6 +34,13 @@ let tail_ma = 1000 * i(vee_dut)
 print tail_ma
 let emitter_ma = -1000 * @q.xdut.xq2.qnpn13g2[ie] / @nx@
 print emitter_ma
+* current for each um of rppd width: the tail current bounds the conducting load's
+let width = @load_w@
+if @tail_w@ < @load_w@
+  let width = @tail_w@
+end
+let rppd_ma_per_um = tail_ma / width
+print rppd_ma_per_um
 
 * A high
 alterparam high = 1

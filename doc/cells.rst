@@ -209,6 +209,22 @@ comparisons held. VBE is taken as 0.86 V and rppd as 260 ohm a square plus
 The ring's standard-load stage is slower than the chain's because each ring
 stage is driven by an equally loaded stage, so its input edge is slower.
 
+The run of 2026-12-23 on the tree of commit 22cc1dd added ``rppd_ma_per_um``
+to the swept bench: the tail current over the narrower of the load and tail
+widths, compared with the hand tail current over the same width (10 %). It
+was +4.2 % (l), +0.5 % (m) and +0.5 % (h) off, with the same swing, tail and
+emitter figures as above.
+
+Resistor current
+----------------
+
+The row ``cml_buf_X_rppd_current`` holds the current for each um of rppd
+width to the kit PCell's rating of 1.2 mA (rppdG2_ipspec) at every swept
+point. ``cml_buf_l`` reaches 0.770 and ``cml_buf_m`` 0.990 mA/um. ``cml_buf_h``
+reaches 1.235 mA/um at fh, 125 C, 2.625 V, its only point past the rating,
+because its loads and tail are 2.0 um wide for 2.471 mA. The miss stands in
+``signoff/pending``. Widening both to 2.1 um at the same resistance holds it.
+
 Not measured yet: the supply ripple of a chain (pending with ``cml_div2_m``)
 and mismatch.
 
@@ -334,6 +350,16 @@ Swing, emitter current and VCE over the sweep
      - 228.4
      - 350.1
      - the same points
+   * - cml_and2_X_rppd_current
+     - at most 1.2 mA/um
+     - 0.445 (l)
+     - 1.060 (h)
+     - fh, -40 C, 2.625 V
+   * - cml_and2_X_rsil_current
+     - at most 2 mA/um
+     - 0.445 (l)
+     - 1.767 (h)
+     - fh, -40 C, 2.625 V
    * - cml_and2_X_emitter
      - at most 1 mA
      - 0.222 (l)
@@ -393,7 +419,7 @@ Cross-checks of cml_and2
 ------------------------
 
 ``lutrim hand`` compares the tt figures of the same run with hand
-calculations and second simulations. All 57 comparisons of ``cml_and2`` held.
+calculations and second simulations. All 63 comparisons of ``cml_and2`` held.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +442,11 @@ calculations and second simulations. All 57 comparisons of ``cml_and2`` held.
      - tail current over Nx
      - 5 %
      - 0.0 %
+   * - rppd_ma_per_um and rsil_ma_per_um
+     - the hand tail current over the narrower rppd width, and over the rsil
+       width
+     - 10 %
+     - +1.6 to +4.5 %
    * - power_mw
      - VCC times the tail current
      - 5 %

@@ -65,7 +65,11 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
      - side by side, no flip
      - ``cml_buf_array`` places ``cml_buf_l``, ``cml_buf_m``, ``cml_buf_m`` and
        ``cml_buf_h`` edge to edge (72.96 um wide), so every pair of the three
-       widths meets once. It is clean in the kit's DRC and LVS. Cells are
+       widths meets once. ``cml_and2_array`` places ``cml_buf_m``,
+       ``cml_and2_l``, ``cml_and2_m``, ``cml_and2_h`` and ``cml_buf_m``
+       (197.76 um), so each edge of the two-level cells meets a one-level cell
+       or another two-level cell. Both are clean in the kit's DRC and LVS, and
+       both are drawn by ``slice::array`` from their parts' views. Cells are
        never flipped, because the HBTs keep one orientation.
    * - Resistors
      - rppd, and rsil in two-level tails, all vertical

@@ -332,6 +332,110 @@ proc slice::finish {} {
     lef write [file join $out $cell.lef]
 }
 
+# arrays of abutted parts
+
+# size, and the Metal2 rectangle and direction of every signal pin in LEF order, of a part
+proc slice::lef_part {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$path has no SIZE"
+    }
+    set pins {}
+    foreach {-> name body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
+        if {$name in {VCC VEE VBIAS VDD}} {
+            continue
+        }
+        if {![regexp {DIRECTION (INPUT|OUTPUT) ;} $body -> direction]} {
+            error "$path: pin $name is neither input nor output"
+        }
+        if {![regexp {LAYER Metal2 ;\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $body -> x1 y1 x2 y2]} {
+            error "$path: pin $name has no Metal2 rectangle"
+        }
+        lappend pins [list $name [string tolower $direction] $x1 $y1 $x2 $y2]
+    }
+    if {[llength $pins] == 0} {
+        error "$path has no signal pin"
+    }
+    return [dict create width $width height $height pins $pins]
+}
+
+# The parts side by side from the left, each part's signal pins labelled again in the top
+# cell with the part's place in the row (A2, A2_N), then the supplies over the whole row.
+proc slice::array {} {
+    variable job
+    variable height
+    variable rail
+    variable vbias_y
+    variable vdd_y
+    variable track
+    if {![info exists ::env(LUTRIM_LAYOUT)]} {
+        error "LUTRIM_LAYOUT is not set"
+    }
+    set job $::env(LUTRIM_LAYOUT)
+    set cell [dict get $job cell]
+    set parts [dict get $job parts]
+
+    gds readonly true
+    gds rescale false
+    foreach part [lsort -unique $parts] {
+        gds read [file join [dict get $job gds] $part.gds]
+        dict set views $part [lef_part [file join [dict get $job lef] $part.lef]]
+    }
+
+    load $cell -silent
+    set x 0.0
+    set index 0
+    set port 0
+    foreach part $parts {
+        incr index
+        set view [dict get $views $part]
+        if {abs([dict get $view height] - $height) > 1e-6} {
+            error "$part is [dict get $view height] um high, not $height"
+        }
+        select clear
+        box 0 0 0 0
+        getcell $part child 0 0 parent [um $x] 0
+        select clear
+
+        foreach pin [dict get $view pins] {
+            lassign $pin name class x1 y1 x2 y2
+            set x1 [expr {$x1 + $x}]
+            set x2 [expr {$x2 + $x}]
+            rect m2 $x1 $y1 $x2 $y2
+            if {[string match *_N $name]} {
+                set label [string range $name 0 end-2]${index}_N
+            } else {
+                set label $name$index
+            }
+            pin $label [incr port] m2 $x1 $y1 $x2 $y2 $class signal
+        }
+        set x [expr {$x + [dict get $view width]}]
+    }
+    set width $x
+    set top [expr {$height - $rail}]
+    set low [expr {$vbias_y - $track / 2}]
+    set high [expr {$vdd_y - $track / 2}]
+
+    # rails and tracks over the whole row
+    rect m2 0 $top $width $height
+    rect m2 0 0 $width $rail
+    rect m3 0 $low $width [expr {$low + $track}]
+    rect m3 0 $high $width [expr {$high + $track}]
+    pin VCC [incr port] m2 0 $top $width $height inout power
+    pin VEE [incr port] m2 0 0 $width $rail inout ground
+    pin VBIAS [incr port] m3 0 $low $width [expr {$low + $track}] input signal
+    pin VDD [incr port] m3 0 $high $width [expr {$high + $track}] inout power
+
+    property LEFclass BLOCK
+    property FIXED_BBOX [format "0 0 %.3f %.3f" $width $height]
+    select top cell
+    gds datestamp 0
+    gds write [file join [dict get $job workdir] $cell.gds]
+    lef write [file join [dict get $job workdir] $cell.lef]
+}
+
 proc slice::run {body} {
     if {[catch {uplevel #0 $body} message]} {
         puts "lutrim layout error: $message"

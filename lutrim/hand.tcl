@@ -18,7 +18,7 @@ namespace eval ::lutrim::hand {
     variable tolerance {
         tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
         delay_ps 0.25 delay_fo3_ps 0.25 delay_upper_ps 0.25 delay_lower_ps 0.25
-        fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001
+        fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001 rppd_ma_per_um 0.10 rsil_ma_per_um 0.10
         fmin_mhz 0.20 clock_max_mhz 0.15
     }
     # a number as ngspice prints it
@@ -267,7 +267,11 @@ proc ::lutrim::hand::check {logs} {
 
             # tail current from the tail voltage: the on side's base sits at VCC
             set tail [value $log tail_ma]
-            lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $vbe) / $r_tail}]]
+            set check [expr {1000 * ($vdd - $vbe) / $r_tail}]
+            lappend results [compare $bench tail_ma $tail $check]
+            # that current over the narrower of load and tail
+            set width [expr {min([lindex [dict get $sizes load] 0], [lindex [dict get $sizes tail] 0])}]
+            lappend results [compare $bench rppd_ma_per_um [value $log rppd_ma_per_um] [expr {$check / $width}]]
             # swing = I x R, on each output
             foreach swing [values $log swing_mv] {
                 lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
@@ -290,7 +294,15 @@ proc ::lutrim::hand::check {logs} {
             set tail [value $log tail_ma]
             set follower [expr {1000 * ($vdd - $vbe) / [rppd_ohm {*}$follower_pulldown]}]
             set drop [expr {[vbe_at $follower] + [vbe_at [expr {abs($tail) / [dict get $sizes nx]}]]}]
-            lappend results [compare $bench tail_ma $tail [expr {1000 * ($vdd - $drop) / $r_tail}]]
+            set check [expr {1000 * ($vdd - $drop) / $r_tail}]
+            lappend results [compare $bench tail_ma $tail $check]
+            set width [expr {min([lindex [dict get $sizes load] 0], [lindex [dict get $sizes tail] 0])}]
+            lappend results [compare $bench rppd_ma_per_um [value $log rppd_ma_per_um] [expr {$check / $width}]]
+            set widths [lsort -unique -real [lmap segment [dict get $sizes rsil] {lindex $segment 0}]]
+            if {[llength $widths] != 1} {
+                ::lutrim::fail "[::lutrim::relative [::lutrim::path cells $bench.cdl]]: the rsil segments differ in width"
+            }
+            lappend results [compare $bench rsil_ma_per_um [value $log rsil_ma_per_um] [expr {$check / $widths}]]
             foreach swing [values $log swing_mv] {
                 lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
             }

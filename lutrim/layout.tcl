@@ -189,7 +189,11 @@ proc ::lutrim::layout::build {cell workdir} {
 
     # device GDS from the kit PCells
     set log [file join $workdir $cell.klayout.log]
-    run KLayout $log [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] PYTHONDONTWRITEBYTECODE=1 \
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and deletes them after reading, so builds side by side each get a folder of their own.
+    set scratch [file join $workdir scratch]
+    file mkdir $scratch
+    run KLayout $log [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] PYTHONDONTWRITEBYTECODE=1 TMPDIR=$scratch \
         klayout -zz -r [file join $root layout devices.py] -rd out=$folder -rd devices=[join $spec {; }]]
     dict for {role name} $names {
         if {![file exists [file join $folder $name.gds]]} {

@@ -137,6 +137,17 @@ test klayout-fails {a KLayout failure is one line and keeps earlier views} -setu
     sandbox::remove $copy
 } -result {1 {names klayout} 1 1}
 
+test klayout-own-tmpdir {KLayout runs with a temporary folder inside its own build folder} -setup {
+    set copy [sandbox::make]
+    set log [file join $copy build tools.log]
+} -body {
+    sandbox::run $copy -path [file join $cases tmpdir-klayout] -env [list FAKE_TOOL_LOG $log] build $cell
+    set recorded [string trim [sandbox::read $log]]
+    string match "TMPDIR=[file join $copy build tmp $cell].*/scratch" $recorded
+} -cleanup {
+    sandbox::remove $copy
+} -result 1
+
 # results handling, always with the stub layout step
 
 proc stub_copy {} {

@@ -57,7 +57,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 96 comparisons, 0 off} {}}
+} -result {0 {lutrim hand: 105 comparisons, 0 off} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -226,6 +226,32 @@ test and2-fmax-half {a lower-input fmax of half the scan's is off} -body {
 test and2-scan-alone {the fmax scan without the bisection's log fails} -body {
     hand [fixture fmax_scan_and2_m]
 } -result {1 {lutrim: fmax_scan_and2_m is checked against cml_and2_m_fmax, whose log is not given}}
+
+test density-doubled {a current for each um of rppd twice the hand tail over the narrower width is off} -body {
+    # cml_buf_h is 2.0 um wide throughout, cml_and2_m's loads and tail rppd 1.0 um
+    set buf [hand [variant cml_buf_h rppd_ma_per_um 2.01]]
+    set and2 [hand [variant cml_and2_m rppd_ma_per_um 1.59]]
+    list [lindex $buf 0] [regexp {cml_buf_h +rppd_ma_per_um .* OFF} [lindex $buf 1]] \
+        [lindex $and2 0] [regexp {cml_and2_m +rppd_ma_per_um .* OFF} [lindex $and2 1]]
+} -result {1 1 1 1}
+
+test density-rsil-width {an rsil current taken over the rppd's width in place of the rsil's is off} -body {
+    # cml_and2_h: 1.991 mA over the rppd's 2.5 um is 0.796, over the rsil's 1.5 um 1.327
+    lassign [hand [variant cml_and2_h rsil_ma_per_um 0.7963]] status output
+    list $status [regexp {cml_and2_h +rsil_ma_per_um +0.7963 +check +1.306 .* OFF} $output]
+} -result {1 1}
+
+test density-rsil-unequal {a tail whose rsil segments differ in width fails} -setup {
+    set copy [sandbox::make]
+    set path [file join $copy cells cml_and2_l.cdl]
+    sandbox::write $path [string map {"XRS2 TAIL_2 TAIL_3 VEE rsil w=0.5u" "XRS2 TAIL_2 TAIL_3 VEE rsil w=0.6u"} \
+        [sandbox::read $path]]
+} -body {
+    set result [sandbox::run $copy hand [fixture cml_and2_l]]
+    list [dict get $result status] [string trim [dict get $result stderr]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 {lutrim: cells/cml_and2_l.cdl: the rsil segments differ in width}}
 
 test and2-sizes {the sizes of cml_and2_m come from its schematic, the rsil chain segment by segment} -body {
     ::lutrim::hand::and2_sizes [file join $::sandbox::root cells cml_and2_m.cdl]

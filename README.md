@@ -44,6 +44,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst; OR, NAND and NOR by exchanged wires |
+| cml_and2_array | sizing/cml_and2_array.tcl, layout/cml_and2_array.tcl, cells/ | the three cml_and2 versions between two cml_buf_m, clean in DRC and LVS |
 | benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp and cml_and2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load (from each input of cml_and2), fmax, power; the truth tables of AND, OR, NAND and NOR; VCE |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
@@ -80,7 +81,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
-The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`, or a drive number such as `_1` for the row cells). An array of abutted cells names its parts in sizing/CELL.tcl and is drawn from their built views, so `build all` draws arrays last. Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes, and earlier views in build/gds and build/lef are replaced only when both new views were written. The committed LEF, Liberty and Verilog of the row cells must equal the rebuilt ones, which signoff's rebuilt check compares. After a change that moves them, `make views` copies the rebuilt views over the committed ones. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
+The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one known. A cell is buildable when cells/CELL.cdl and layout/BASE.tcl both exist, where BASE is the cell name without its version suffix (`_l`, `_m`, `_h`, optionally followed by `_at`, or a drive number such as `_1` for the row cells). An array of abutted cells names its parts in sizing/CELL.tcl and is drawn from their built views, so `build all` draws arrays last. Each build runs in a fresh folder under build/tmp, which also holds the device GDS it writes and KLayout's temporary folder (the kit's PCell library writes files of fixed names there, which builds side by side, such as signoff's fault builds, would otherwise share), and earlier views in build/gds and build/lef are replaced only when both new views were written. The committed LEF, Liberty and Verilog of the row cells must equal the rebuilt ones, which signoff's rebuilt check compares. After a change that moves them, `make views` copies the rebuilt views over the committed ones. On any error lutrim prints exactly one line starting with `lutrim: ` to standard error and exits with status 1.
 
 ## Benches
 
