@@ -81,7 +81,7 @@ proc ::lutrim::hand::value {log name} {
     return [lindex $values 0]
 }
 
-# load and tail rppd and emitter count of a cml_buf schematic
+# load and tail rppd and emitter count of a cml_buf or cml_and2 schematic
 proc ::lutrim::hand::cdl_sizes {path} {
     set text [::lutrim::read_file schematic $path]
     set sizes [dict create]
@@ -101,25 +101,13 @@ proc ::lutrim::hand::cdl_sizes {path} {
     return $sizes
 }
 
-# loads, tail parts and emitter count of a cml_and2 schematic; the tail is one rppd and a chain
-# of rsil segments
+# those of a cml_and2 schematic, and the rsil segments of its tail after the rppd
 proc ::lutrim::hand::and2_sizes {path} {
-    set text [::lutrim::read_file schematic $path]
-    set sizes [dict create]
-    set size {\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$}
-    foreach {instance key} {XRL1 load XRL2 load2 XRT tail} {
-        if {![regexp -line "^$instance\\s+\\S+\\s+\\S+\\s+\\S+\\s+rppd$size" $text -> w l]} {
-            ::lutrim::fail "[::lutrim::relative $path]: no rppd line for $instance"
-        }
-        dict set sizes $key [list $w $l]
-    }
-    if {[dict get $sizes load] ne [dict get $sizes load2]} {
-        ::lutrim::fail "[::lutrim::relative $path]: the two loads differ"
-    }
+    set sizes [cdl_sizes $path]
     set segments {}
-    foreach line [split $text \n] {
+    foreach line [split [::lutrim::read_file schematic $path] \n] {
         if {[regexp {^XRS[0-9]+\s} $line]} {
-            if {![regexp "^XRS\[0-9\]+\\s+\\S+\\s+\\S+\\s+\\S+\\s+rsil$size" $line -> w l]} {
+            if {![regexp {^XRS[0-9]+\s+\S+\s+\S+\s+\S+\s+rsil\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$} $line -> w l]} {
                 ::lutrim::fail "[::lutrim::relative $path]: no rsil size in '$line'"
             }
             lappend segments [list $w $l]
@@ -129,10 +117,6 @@ proc ::lutrim::hand::and2_sizes {path} {
         ::lutrim::fail "[::lutrim::relative $path]: no rsil segment of the tail"
     }
     dict set sizes rsil $segments
-    if {![regexp -line {^XQ1\s.*\snpn13G2\s+Nx=([0-9]+)\s} $text -> nx]} {
-        ::lutrim::fail "[::lutrim::relative $path]: no npn13G2 line for XQ1"
-    }
-    dict set sizes nx $nx
     return $sizes
 }
 

@@ -255,7 +255,7 @@ test density-rsil-unequal {a tail whose rsil segments differ in width fails} -se
 
 test and2-sizes {the sizes of cml_and2_m come from its schematic, the rsil chain segment by segment} -body {
     ::lutrim::hand::and2_sizes [file join $::sandbox::root cells cml_and2_m.cdl]
-} -result {load {1 1.115} load2 {1 1.115} tail {1 1.07} rsil {{0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8}} nx 2}
+} -result {load {1 1.115} load2 {1 1.115} tail {1 1.07} nx 2 rsil {{0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8} {0.6 10.8}}}
 
 test and2-no-rsil {a cml_and2 schematic without rsil segments fails, and one with a garbled segment} -setup {
     set text [sandbox::read [file join $::sandbox::root cells cml_and2_m.cdl]]
