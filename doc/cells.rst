@@ -240,9 +240,9 @@ at L1 and B a lower input at L2, one VBE down, which a follower must supply
 
 Q5 is the upper transistor of the paper's eliminated current switch, kept as a
 cascode with its base on VCC. Without it Q4's collector would sit on Y, and the
-off Q4 would see VCC less the tail node, two VBE: a schematic deck of the m
-tree gave 1.809 V at ss, -40 C, 2.625 V, past the 1.6 V limit. With Q5 the
-node under it stays one VBE below VCC.
+off Q4 would see VCC less the tail node, which is two VBE. A schematic deck of
+the m tree gave 1.809 V there at ss, -40 C, 2.625 V, past the 1.6 V limit.
+With Q5 the node under Q4's collector stays one VBE below VCC.
 
 The tail is an rppd in series with a chain of equal rsil segments, about 35 %
 and 65 % of its resistance, so that it rises with temperature as the tail
@@ -278,7 +278,7 @@ in ``sizing/cml_and2.tcl`` and in the hand-written schematics
      - 2.5 x 1.03 um
      - 5 x (1.5 x 10.52 um)
 
-The load length centres each version's swing on its own swept range: the
+The load length centres each version's swing on its own swept range, so the
 geometric mean of its least and greatest swing over the 81 points is within
 1.5 mV of 282.8 mV, the centre of the 200 to 400 mV window (design review R3-2).
 Nx is 1, 2 and 4, so that no emitter passes 1 mA anywhere in the sweep, and
@@ -301,7 +301,7 @@ the least of both outputs over the three input states that pull Y low. Delay
 is the slower edge from the 50 % crossing of the differential input at the
 cell's pins to that of its output, from A with B high and from B with A high,
 at a fan-out of one identical cell (FO1) and at the standard load (FO3). fmax
-is taken on B, the slower input: the highest frequency at which the output
+is taken on B, the slower input, as the highest frequency at which the output
 still swings 200 mV at FO1. Power is drawn from VCC.
 
 ========== ====== ======== ======= ========== ======== ======== ======== ======== ======== ======== ========
@@ -374,7 +374,7 @@ Swing, emitter current and VCE over the sweep
 With the compensated tail the swing spans a ratio of 1.51 to 1.53 over the
 sweep, and the largest tail current sits at -40 C on the fh corner, not at
 125 C as in ``cml_buf``. The largest VCE is that of Q4, 1.35 V in all three
-versions, just after B falls: the node under Q5, which only leakage holds
+versions, just after B falls. The node under Q5, which only leakage holds
 while Q4 is off, is still high when Q4 starts to conduct. The VCE bench holds
 each ``cml_and2`` in each input state by an operating point as well as
 switching it, because such a node drifts far slower than a transient run.

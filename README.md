@@ -43,7 +43,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | slice template | layout/slice.tcl, doc/template.rst | fixed by cml_buf |
 | cml_buf_l, cml_buf_m, cml_buf_h | cells/, layout/cml_buf.tcl, lef/ | clean in DRC and LVS, figures in doc/cells.rst |
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
-| cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst; OR, NAND and NOR by exchanged wires |
+| cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst, and OR, NAND and NOR by exchanged wires |
 | cml_and2_array | sizing/cml_and2_array.tcl, layout/cml_and2_array.tcl, cells/ | the three cml_and2 versions between two cml_buf_m, clean in DRC and LVS |
 | benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp and cml_and2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load (from each input of cml_and2), fmax, power; the truth tables of AND, OR, NAND and NOR; VCE |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
