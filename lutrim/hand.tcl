@@ -1,11 +1,7 @@
 namespace eval ::lutrim::hand {
-    # rppd, typical: ohm per square (rppdG2_rspec of the kit's PCell data) and one
-    # head's resistance times its width in ohm um (rzspec of the model card)
-    variable sheet 260.0
-    variable head 35.0
-    # rsil, typical, the same two figures (rsilG2_rspec and rzspec)
-    variable rsil_sheet 7.0
-    variable rsil_head 4.5
+    # typical ohm per square (rppdG2_rspec and rsilG2_rspec of the kit's PCell data) and one
+    # head's resistance times its width in ohm um (rzspec of the model cards)
+    variable sheets {rppd {260.0 35.0} rsil {7.0 4.5}}
     # base-emitter voltage of an HBT at 0.3 to 0.7 mA per emitter, typical, 25 C
     variable vbe 0.86
     # where a two-level tail needs VBE closer than that: 0.86 V at 0.8 mA an emitter (the plan's
@@ -125,22 +121,17 @@ proc ::lutrim::hand::is_number {value} {
     return [regexp "^$number\$" $value]
 }
 
-proc ::lutrim::hand::rppd_ohm {w l} {
-    variable sheet
-    variable head
-    if {![is_number $w] || ![is_number $l] || $w <= 0 || $l <= 0} {
-        ::lutrim::fail "rppd needs a positive width and length, not w=$w l=$l"
+# an rppd or rsil from its sheet and head resistance
+proc ::lutrim::hand::resistor_ohm {material w l} {
+    variable sheets
+    if {![dict exists $sheets $material]} {
+        ::lutrim::fail "no sheet resistance of $material"
     }
+    if {![is_number $w] || ![is_number $l] || $w <= 0 || $l <= 0} {
+        ::lutrim::fail "$material needs a positive width and length, not w=$w l=$l"
+    }
+    lassign [dict get $sheets $material] sheet head
     return [expr {$sheet * $l / $w + 2 * $head / $w}]
-}
-
-proc ::lutrim::hand::rsil_ohm {w l} {
-    variable rsil_sheet
-    variable rsil_head
-    if {![is_number $w] || ![is_number $l] || $w <= 0 || $l <= 0} {
-        ::lutrim::fail "rsil needs a positive width and length, not w=$w l=$l"
-    }
-    return [expr {$rsil_sheet * $l / $w + 2 * $rsil_head / $w}]
 }
 
 # VBE at a current in mA through one emitter
@@ -244,80 +235,68 @@ proc ::lutrim::hand::check {logs} {
 
     foreach bench [lsort [dict keys $read]] {
         set log [dict get $read $bench]
-        if {[regexp {^cml_buf_[lmh]$} $bench]} {
-            set sizes [cdl_sizes [::lutrim::path cells $bench.cdl]]
-            set r_load [rppd_ohm {*}[dict get $sizes load]]
-            set r_tail [rppd_ohm {*}[dict get $sizes tail]]
-
-            # tail current from the tail voltage: the on side's base sits at VCC
+        if {[regexp {^cml_(buf|and2)_[lmh]$} $bench -> family]} {
+            set schematic [::lutrim::path cells $bench.cdl]
+            set sizes [expr {$family eq "buf" ? [cdl_sizes $schematic] : [and2_sizes $schematic]}]
+            set r_load [resistor_ohm rppd {*}[dict get $sizes load]]
+            set r_tail [resistor_ohm rppd {*}[dict get $sizes tail]]
             set tail [value $log tail_ma]
-            set check [expr {1000 * ($vdd - $vbe) / $r_tail}]
-            lappend results [compare $bench tail_ma $tail $check]
-            # that current over the narrower of load and tail
-            set width [expr {min([lindex [dict get $sizes load] 0], [lindex [dict get $sizes tail] 0])}]
-            lappend results [compare $bench rppd_ma_per_um [value $log rppd_ma_per_um] [expr {$check / $width}]]
-            # swing = I x R, on each output
-            foreach swing [values $log swing_mv] {
-                lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
+            if {$family eq "buf"} {
+                # the on side's base sits at VCC, and the tail one VBE below it
+                set drop $vbe
+            } else {
+                # The tail sits two VBE below VCC, the follower's and the lower pair's. Each is
+                # taken at its own current: the follower's from its pull-down, the lower pair's
+                # from the measured tail, whose error moves VBE by only kT/q times its logarithm.
+                foreach segment [dict get $sizes rsil] {
+                    set r_tail [expr {$r_tail + [resistor_ohm rsil {*}$segment]}]
+                }
+                set follower [expr {1000 * ($vdd - $vbe) / [resistor_ohm rppd {*}$follower_pulldown]}]
+                set drop [expr {[vbe_at $follower] + [vbe_at [expr {abs($tail) / [dict get $sizes nx]}]]}]
             }
-            # the conducting HBT carries the whole tail, shared by its emitters
-            foreach emitter [values $log emitter_ma] {
-                lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
-            }
-        } elseif {[regexp {^cml_and2_[lmh]$} $bench]} {
-            set sizes [and2_sizes [::lutrim::path cells $bench.cdl]]
-            set r_load [rppd_ohm {*}[dict get $sizes load]]
-            set r_tail [rppd_ohm {*}[dict get $sizes tail]]
-            foreach segment [dict get $sizes rsil] {
-                set r_tail [expr {$r_tail + [rsil_ohm {*}$segment]}]
-            }
-
-            # The tail sits two VBE below VCC, the follower's and the lower pair's. Each is taken
-            # at its own current: the follower's from its pull-down, the lower pair's from the
-            # measured tail, whose error moves VBE by only kT/q times its logarithm.
-            set tail [value $log tail_ma]
-            set follower [expr {1000 * ($vdd - $vbe) / [rppd_ohm {*}$follower_pulldown]}]
-            set drop [expr {[vbe_at $follower] + [vbe_at [expr {abs($tail) / [dict get $sizes nx]}]]}]
             set check [expr {1000 * ($vdd - $drop) / $r_tail}]
             lappend results [compare $bench tail_ma $tail $check]
+
+            # that current over the narrower rppd, and over the rsil
             set width [expr {min([lindex [dict get $sizes load] 0], [lindex [dict get $sizes tail] 0])}]
             lappend results [compare $bench rppd_ma_per_um [value $log rppd_ma_per_um] [expr {$check / $width}]]
-            set widths [lsort -unique -real [lmap segment [dict get $sizes rsil] {lindex $segment 0}]]
-            if {[llength $widths] != 1} {
-                ::lutrim::fail "[::lutrim::relative [::lutrim::path cells $bench.cdl]]: the rsil segments differ in width"
+            if {$family eq "and2"} {
+                set widths [lsort -unique -real [lmap segment [dict get $sizes rsil] {lindex $segment 0}]]
+                if {[llength $widths] != 1} {
+                    ::lutrim::fail "[::lutrim::relative $schematic]: the rsil segments differ in width"
+                }
+                lappend results [compare $bench rsil_ma_per_um [value $log rsil_ma_per_um] [expr {$check / $widths}]]
             }
-            lappend results [compare $bench rsil_ma_per_um [value $log rsil_ma_per_um] [expr {$check / $widths}]]
+
+            # swing = I x R, on each output and state
             foreach swing [values $log swing_mv] {
                 lappend results [compare $bench swing_mv $swing [expr {$tail * $r_load}]]
             }
-            # the conducting lower HBT carries the whole tail
+            # the conducting HBT, the lower one in cml_and2, carries the whole tail over its emitters
             foreach emitter [values $log emitter_ma] {
                 lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
             }
-        } elseif {[regexp {^(cml_and2_[lmh])_timing$} $bench -> cell]} {
+        } elseif {[regexp {^(cml_(buf|and2)_[lmh])_timing$} $bench -> cell family]} {
             set static [dict get $read $cell]
-            lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * [value $static tail_ma]}]]
-            foreach {name prefix} {delay_upper_ps upper delay_lower_ps lower delay_fo3_upper_ps fo3_upper
-                    delay_fo3_lower_ps fo3_lower} {
-                set rise [value $log ${prefix}_rise_ps]
-                set fall [value $log ${prefix}_fall_ps]
-                lappend results [compare $bench $name [value $log $name] [expr {max($rise, $fall)}] slower_edge]
-            }
-        } elseif {[regexp {^(cml_buf_[lmh])_timing$} $bench -> cell]} {
-            set static [dict get $read $cell]
-            # the transient levels against the operating points, output by output
-            set dc [values $static swing_mv]
-            set tran [values $log swing_tran_mv]
-            if {[llength $dc] != [llength $tran]} {
-                ::lutrim::fail "$bench prints [llength $tran] transient swings and $cell [llength $dc] static ones"
-            }
-            foreach swing $tran level $dc {
-                lappend results [compare $bench swing_tran_mv $swing $level]
+            if {$family eq "buf"} {
+                # the transient levels against the operating points, output by output
+                set dc [values $static swing_mv]
+                set tran [values $log swing_tran_mv]
+                if {[llength $dc] != [llength $tran]} {
+                    ::lutrim::fail "$bench prints [llength $tran] transient swings and $cell [llength $dc] static ones"
+                }
+                foreach swing $tran level $dc {
+                    lappend results [compare $bench swing_tran_mv $swing $level]
+                }
+                set delays {delay_ps delay delay_fo3_ps delay_fo3}
+            } else {
+                set delays {delay_upper_ps upper delay_lower_ps lower delay_fo3_upper_ps fo3_upper
+                    delay_fo3_lower_ps fo3_lower}
             }
             # power drawn from VCC alone: the tail current at VCC
             lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * [value $static tail_ma]}]]
             # delays are the slower edge
-            foreach {name prefix} {delay_ps delay delay_fo3_ps delay_fo3} {
+            foreach {name prefix} $delays {
                 set rise [value $log ${prefix}_rise_ps]
                 set fall [value $log ${prefix}_fall_ps]
                 lappend results [compare $bench $name [value $log $name] [expr {max($rise, $fall)}] slower_edge]

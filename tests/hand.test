@@ -273,8 +273,9 @@ test vbe-at {VBE is 0.86 V at 0.8 mA, one kT/q lower at 0.8 / e mA, and no curre
 } -result {0.8600 0.8343 1 {no VBE at an emitter current of 0 mA}}
 
 test rsil-hand {rsil of 0.6 by 10.8 um: 7 ohm a square and two heads of 4.5 ohm um} -body {
-    list [format %.1f [::lutrim::hand::rsil_ohm 0.6 10.8]] [catch {::lutrim::hand::rsil_ohm 0.6 -1}]
-} -result {141.0 1}
+    list [format %.1f [::lutrim::hand::resistor_ohm rsil 0.6 10.8]] [catch {::lutrim::hand::resistor_ohm rsil 0.6 -1}] \
+        [catch {::lutrim::hand::resistor_ohm rhigh 0.6 10.8} message] $message
+} -result {141.0 1 1 {no sheet resistance of rhigh}}
 
 test tran-count {a timing log with another number of swings than the static one fails} -body {
     set text [sandbox::read [file join $fixtures cml_buf_m_timing.log]]
@@ -327,11 +328,11 @@ test compare-no-check {a check of zero is off, and one that is no number cannot 
 } -result {0 1 {x swing_mv: cannot compare 1.0 with nan} 1 {x swing_mv: cannot compare  with 1.0}}
 
 test rppd-hand {rppd of 1 by 7.6 um: 260 ohm a square and two heads} -body {
-    format %.1f [::lutrim::hand::rppd_ohm 1.0 7.60]
+    format %.1f [::lutrim::hand::resistor_ohm rppd 1.0 7.60]
 } -result 2046.0
 
 test rppd-bad {rppd with no positive size fails} -body {
-    list [catch {::lutrim::hand::rppd_ohm 0 1} a] $a [catch {::lutrim::hand::rppd_ohm 1 x} b]
+    list [catch {::lutrim::hand::resistor_ohm rppd 0 1} a] $a [catch {::lutrim::hand::resistor_ohm rppd 1 x} b]
 } -result {1 {rppd needs a positive width and length, not w=0 l=1} 1}
 
 # missing and garbled input
