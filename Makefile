@@ -1,4 +1,5 @@
-CELLS := cml_buf_l cml_buf_m cml_buf_h cml_and2_l cml_and2_m cml_and2_h
+CELLS := cml_buf_l cml_buf_m cml_buf_h cml_and2_l cml_and2_m cml_and2_h cml_latch_l cml_latch_m cml_latch_h \
+    cml_div2_l cml_div2_m cml_div2_h
 ROW_CELLS := tspc_dff_1
 # the kit cell that doc/tspc_vs_kit.rst compares tspc_dff_1 with, its committed report,
 # and the log of the lowest clock frequency of tspc_dff_1
@@ -24,6 +25,10 @@ HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log
     fmax_scan_m=$(SPEC)/fmax_scan_m/tt/run.log \
     ring_and2_m=$(SPEC)/ring_and2_m/tt/run.log \
     fmax_scan_and2_m=$(SPEC)/fmax_scan_and2_m/tt/run.log \
+    cml_div2_m_fmax=$(SPEC)/cml_div2_m_fmax/tt/run.log \
+    toggle_scan_div2_m=$(SPEC)/toggle_scan_div2_m/tt/run.log \
+    ring_latch_m=$(SPEC)/ring_latch_m/tt/run.log \
+    ripple=$(SPEC)/ripple/tt/run.log \
     tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log \
     tspc_counter=build/signoff/tspc/spec/tspc_counter/tt/command.log \
     counter_sta=build/counter/tspc_counter_tt.sta

@@ -4,7 +4,7 @@
 * v(y_n) - v(tail) and Q2 sees v(y) - v(tail). Each cml_and2 version takes A from a cml_buf of its
 * version and B from another through an emitter follower (Nx 1, rppd pull-down), and drives a
 * cml_buf. vce_max_v is printed once for each HBT, the cml_buf ones first, then Q1 to Q5 of
-* cml_and2_l, _m and _h.
+* cml_and2_l, _m and _h. The deck soa_clocked follows it in the same bench with the clocked cells.
 * The tail node dips while a pair switches, so the run spans rising and falling edges of both
 * inputs and all four input states of cml_and2. A node that no conducting HBT holds drifts on
 * leakage alone, far slower than the run, so each cml_and2 is also held in each input state by an

@@ -225,8 +225,8 @@ reaches 1.235 mA/um at fh, 125 C, 2.625 V, its only point past the rating,
 because its loads and tail are 2.0 um wide for 2.471 mA. The miss stands in
 ``signoff/pending``. Widening both to 2.1 um at the same resistance holds it.
 
-Not measured yet: the supply ripple of a chain (pending with ``cml_div2_m``)
-and mismatch.
+Not measured yet: mismatch. The supply ripple of the divider chain is in the
+``cml_div2`` part.
 
 cml_and2
 ========
@@ -477,6 +477,189 @@ calculations and second simulations. All 63 comparisons of ``cml_and2`` held.
 
 VCE of Q3, Q4 and Q5 is not compared by hand, because it is set by nodes that
 only leakage holds while they are idle.
+
+
+cml_latch
+=========
+
+``cml_latch`` is a two-level current switch that is open while CK is high.
+The clock pair (Q5 on CK, Q6 on CK_N) steers the tail current either into the
+data pair (Q1 on D, Q2 on D_N) or into the hold pair (Q3, Q4). The data pair
+and the hold pair share the loads, Q1 and Q3 on Q_N and Q2 and Q4 on Q. Each
+hold transistor takes its base from the other output (Q3 from Q, Q4 from Q_N),
+so the pair keeps the last level while CK is low. D is an upper input at L1
+and CK a lower input at L2. Both lower collectors lead to an upper pair, so no
+cascode is needed.
+
+The tree, loads and tail are those of ``cml_and2`` of the same version, with
+the cascode replaced by the hold pair. Sizes are in ``sizing/cml_latch.tcl``
+and in the hand-written schematics ``cells/cml_latch_l.cdl``, ``_m`` and
+``_h``. The six HBTs lie in one row (Q1, Q2, Q3, Q4, Q5, Q6), with the tail
+rppd under Q6 and the rsil chain at the right edge. The slice is drawn by the
+shared procedure ``slice::latch``, which ``cml_div2`` also uses.
+
+cml_div2
+========
+
+``cml_div2`` is a master and a slave ``cml_latch`` tree of the same version in
+a loop, with Q toggling on each rising CK. The master is open while CK is low
+and takes the slave's Q_N on its data pair, and the slave is open while CK is
+high and takes the master's outputs (nets M and M_N). CK is an L1 input. The
+cell's own clock follower pair (XQF1, XQF2, each an npn13G2 with an rppd
+pull-down to VEE) moves it to L2 for both clock pairs. The followers carry
+about 0.25, 0.5 and 1.0 mA at tt in l, m and h, on Nx 1, 1 and 2, and each
+pull-down is at least 1 um wide for every 1.2 mA it carries at fh (design
+review R5-2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Latch trees
+     - Follower Nx
+     - Pull-down rppd w x l
+   * - cml_div2_l
+     - two of ``cml_latch_l``
+     - 1
+     - 0.5 x 12.4 um
+   * - cml_div2_m
+     - two of ``cml_latch_m``
+     - 1
+     - 0.6 x 7.35 um
+   * - cml_div2_h
+     - two of ``cml_latch_h``
+     - 2
+     - 1.2 x 7.34 um
+
+The cell is one flat layout of three abutted slices: the followers, the master
+and the slave, each with its own VCC and VEE strap. CKL, CKL_N, M, M_N and the
+feedback of Q and Q_N leave the slices on via stacks. CKL and CKL_N run on
+Metal3, 3 um apart, and Q_N, M, Q and M_N each on a Metal5 track of its own
+over the Metal4 straps, so that no two complementary nets run side by side.
+Each track spans only its own ends. In the first drawing all six ran side by
+side on Metal3 at a 0.70 um pitch, with 10 to 15 fF between complementary
+nets, and ``cml_div2_m`` was 35.1 ps from CK to Q and toggled to 21 GHz. The
+present routing has at most 2.3 fF between any two signal nets of
+``cml_div2_m`` (4.8 fF in ``cml_div2_h``, of which 4.1 fF lies inside each
+latch slice). The divider has no reset and powers up in either state. Its entry in
+``signoff/cml_central.toml`` states the power-up nets that the logic check
+starts from (Q low, the master open to Q_N), and its Verilog model starts
+there.
+
+Figures of cml_latch and cml_div2
+---------------------------------
+
+The tables were written by ``lutrim table`` from the ``spec/values.csv`` of
+the ``make test`` run of 2026-12-23 on the tree that added the two families,
+kept as ``tests/fixtures/table``. The swept benches reach every held state by
+a DC sweep from an open state (the comments of ``benches/cml_latch.sp`` and
+``benches/cml_div2.sp``), so swing is the least of both outputs over every
+open and held state. The latch's clock comes through an emitter follower
+(npn13G2 Nx 1, rppd 0.5 x 6.1 um), as the lower input of ``cml_and2`` does.
+Its delay runs from the 50 % crossing of the differential clock at the clock
+pair to that of Q, for the slower edge of Q, at a fan-out of one identical
+latch's data pair and at the standard load. The divider's delay runs from a
+rising CK at its pins to Q, with an identical divider as its fan-out of one.
+Toggle is the highest input frequency, in eight halvings between 4 and
+128 GHz, at which the divider still gives exactly half as many output edges
+as clock edges over 12 clock periods after it settles, with 200 mV of swing.
+Self is the frequency at which the loop oscillates with both clock inputs held
+at the middle of the L1 swing. The divider's tail is the whole cell's current,
+both trees and both followers, and its power is drawn while it divides a
+1.25 GHz input.
+
+=========== ====== ======== ======= ========== ====== ====== ======== ========
+cell        corner swing mV tail mA emitter mA fo1 ps fo3 ps power mW area um2
+=========== ====== ======== ======= ========== ====== ====== ======== ========
+cml_latch_l tt     283      0.299   0.350      25.10  43.97  0.74     952.6
+cml_latch_l ss     239      0.233   0.310      34.01  55.77  0.55     952.6
+cml_latch_l fh     332      0.382   0.398      22.46  39.07  1.00     952.6
+cml_latch_m tt     282      0.795   0.465      17.28  22.82  1.98     1106.8
+cml_latch_m ss     236      0.622   0.414      23.62  30.00  1.47     1106.8
+cml_latch_m fh     331      1.017   0.528      15.50  20.39  2.66     1106.8
+cml_latch_h tt     283      1.991   0.584      14.23  15.11  4.95     1605.7
+cml_latch_h ss     236      1.552   0.519      19.66  20.70  3.66     1605.7
+cml_latch_h fh     332      2.547   0.663      12.85  13.67  6.65     1605.7
+=========== ====== ======== ======= ========== ====== ====== ======== ========
+
+========== ====== ======== ======= ========== ====== ====== ========== ======== ======== ========
+cell       corner swing mV tail mA emitter mA fo1 ps fo3 ps toggle GHz self GHz power mW area um2
+========== ====== ======== ======= ========== ====== ====== ========== ======== ======== ========
+cml_div2_l tt     291      1.092   0.359      38.58  58.24  17.0       6.2      2.73     2231.7
+cml_div2_l ss     246      0.901   0.319      50.47  72.93  10.7       6.2      2.14     2231.7
+cml_div2_l fh     341      1.372   0.407      33.55  50.98  20.9       6.9      3.60     2231.7
+cml_div2_m tt     282      2.526   0.569      25.60  32.40  27.7       9.7      6.30     2540.2
+cml_div2_m ss     234      2.063   0.518      34.02  42.07  16.8       7.4      4.89     2540.2
+cml_div2_m fh     330      3.185   0.630      22.08  28.17  33.1       10.8     8.35     2540.2
+cml_div2_h tt     283      5.840   0.584      20.99  23.18  34.4       12.4     14.56    3628.8
+cml_div2_h ss     234      4.734   0.519      28.01  30.70  20.9       9.1      11.22    3628.8
+cml_div2_h fh     332      7.381   0.663      18.16  20.13  41.1       13.8     19.33    3628.8
+========== ====== ======== ======= ========== ====== ====== ========== ======== ======== ========
+
+The latch's swing, emitter and resistor currents over the sweep follow
+``cml_and2``'s within 0.3 mV and 0.001 mA, because the tree and tail are the
+same: 227.8 to 349.9 mV, at most 0.663 mA an emitter, 1.060 mA/um of rppd and
+1.767 mA/um of rsil, all at fh, -40 C, 2.625 V. The divider spans 227.5 to
+355.0 mV, and its followers' pull-downs carry at most 0.814 (l), 1.055 (m) and
+1.061 (h) mA/um, inside the kit's rating of 1.2. ``cml_div2_h`` draws at most
+7.458 mA, 2.49 mA a strap pair. The largest VCE over all central cells and the
+27 points is 1.354 V, still Q4 of ``cml_and2``.
+
+The divider toggles at 1.7 to 3.1 times its self-oscillation frequency.
+Its delay is 1.4 to 1.5 times that of its latch with a follower
+in front, because the slave's Q also drives the master's data pair and the
+tracks between the two latch slices, which ``signoff/pending`` lists as an
+open cross-check.
+
+Cross-checks of cml_latch and cml_div2
+--------------------------------------
+
+``lutrim hand`` compares the tt figures of the same run with these checks, in
+104 comparisons for the two families and the chain and 42 of their VCE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Allowed
+   * - tail_ma, swing_mv, emitter_ma, rppd and rsil current of ``cml_latch``
+     - the ``cml_and2`` hand formulas, the clock pair taking the lower pair's
+       place
+     - as for ``cml_and2``
+   * - tail_ma of ``cml_div2``
+     - two trees, each (VCC - VBE of its follower - VBE of its clock pair) /
+       R_tail, and both followers, (VCC - VBE) and (VCC - 285 mV - VBE) over
+       the pull-down
+     - 10 %
+   * - swing, emitter and resistor currents of ``cml_div2``
+     - that tree current times R_load, over Nx, over each width, and the high
+       follower's current over its Nx and width
+     - 10 %
+   * - power_mw and the delays of both families
+     - VCC times the static tail current, and the slower of the rising and
+       falling edge of Q
+     - 5 % and 0.1 %
+   * - delay_ps of ``cml_div2_m`` (25.6 ps)
+     - delay_ps of ``cml_latch_m`` and the follower delay of the ``cml_and2_m``
+       bench (17.3 + 1.1 ps)
+     - 25 %, off by +39 % and listed in ``signoff/pending``
+   * - toggle_ghz of ``cml_div2_m`` (27.7 GHz)
+     - a 1 GHz scan with a sine input (``benches/toggle_scan_div2_m.sp``,
+       27 GHz)
+     - 10 %
+   * - self_ghz of ``cml_div2_m`` (9.72 GHz)
+     - two ``cml_latch_m`` in the same loop with their clock pairs at
+       mid-swing (``benches/ring_latch_m.sp``, 10.76 GHz)
+     - 10 %
+   * - vce_max_v of the data and hold pairs, and of the clock followers
+     - VBE, and VBE plus the 285 mV swing
+     - 20 %
+
+The fault ``latch_feedback_crossed`` (``tests/faults/latch_feedback_crossed.patch``)
+gives each hold-pair HBT its base from its own collector in the layout and the
+schematic of ``cml_latch_m``. LVS still matches, and signoff's logic check of
+``cml_latch_m`` fails on it in the run above.
 
 
 tspc_dff_1
@@ -945,11 +1128,56 @@ lines, so runs of the same sources give the same figures.
 Supply ripple
 -------------
 
-The plan's ripple figure is the peak-to-peak supply current over its mean while
-the circuit divides at the design input frequency at tt. For the CML chain
-(``cml_buf_m``, ``cml_div2_m``, ``cml_div2_m``) it is pending with
-``cml_div2_m``. For the TSPC counter it is 189.6 % at tt in the run above, taken
-from an ideal VDD source with no decoupling over the power-up run's periods with
-N at 5 and 4. CMOS draws its current in spikes at the clock
-edges, so the figure says little more than that the counter needs its own
-decoupling and must not share the CML supply.
+The acceptance figure is the peak-to-peak of the current drawn from the VCC
+source over its mean, at tt, while the chain of ``cml_buf_m``, ``cml_div2_m``
+and ``cml_div2_m`` divides 5 GHz (``benches/ripple.sp``). The chain is the
+abutted cell ``cml_div2_chain``, extracted with its rails, its buffer taking a
+5 GHz pulse train with 20 ps edges and its last divider driving the clock
+input of a ``cml_div2_m`` supplied apart. The window runs from 3.2 to 6.4 ns,
+four whole periods of the last output, at the simulator's own time points with
+a largest step of 1 ps, and the bench fails unless both dividers divide by two
+in it. In the ``make test`` run above the chain draws 5.804 mA and 14.17 %
+peak-to-peak, against the limit of 10 %. The same three cells extracted on
+their own give 14.18 %, and the static tails of the cells add up to 5.857 mA.
+The row stands in ``signoff/pending``.
+
+Before extraction the chain draws 5.9 %, and with the first routing of
+``cml_div2`` it drew 17.0 %, so the excess comes from the wiring that the
+clock followers and the outputs charge at each edge, not from the tails.
+Probes on the extracted cells of the run above, each changing one thing in the
+chain of separately extracted cells, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - icc_pp_pct
+   * - none
+     - 14.18 %
+   * - both trees of each divider on an ideal current source of 0.795 mA in
+       place of the rppd and rsil tail
+     - 14.06 %
+   * - 40 uA to VEE on every upper emitter node of each divider
+     - 12.96 %
+   * - 80 uA on each of those nodes
+     - 11.93 %
+   * - 1 ohm between the supply and the chain, and 30 pF from the chain's VCC
+       to VEE
+     - 3.32 %
+   * - 3 ohm and 11 pF
+     - 3.07 %
+   * - the two dividers alone, without the buffer
+     - 16.73 % of their own mean
+
+Active tails, the plan's first lever, would therefore gain little here. A
+filter works, but 1 ohm at 5.8 mA already spends more than the 5 mV budget of
+``doc/template.rst``, so it needs a cell that draws from the supply through
+its own resistor and a swing window with room for the drop. The next step is
+the wiring itself (shorter clock-follower emitter nets and less capacitance
+on the dividers' outputs), followed by bleeds.
+
+For the TSPC counter the figure is 189.6 % at tt, taken from an ideal VDD
+source with no decoupling over the power-up run's periods with N at 5 and 4.
+CMOS draws its current in spikes at the clock edges, so the figure says little
+more than that the counter needs its own decoupling and must not share the CML
+supply.

@@ -47,7 +47,10 @@ First review
      - Active tails in the clocked cells, bleed current on upper emitter
        nodes, decoupling behind a drawn supply resistor, a 5 GHz design input
        frequency, and ripple as a column of the sizing results.
-     - Pending: ``chain_supply_ripple`` row, with ``cml_div2_m`` (issue 6).
+     - ``chain_supply_ripple`` on the extracted chain of ``cml_buf_m`` and two
+       ``cml_div2_m`` (``benches/ripple.sp``). It misses, and stands in
+       ``signoff/pending`` with its figure and the levers measured on the
+       extracted cells (``doc/cells.rst``, Supply ripple).
    * - DR-3
      - A 1.80 um rail of Metal1 and Metal2 carries about 4 mA before Metal1
        reaches 1 mA/um, while a row of eight h cells draws 16 to 32 mA.
@@ -94,8 +97,9 @@ First review
        which have no active tail: at most 1.054 V in ``cml_buf`` in ``signoff
        run`` of 2026-12-22, and at most 1.354 V in ``cml_and2`` (Q4, fh,
        -40 C, 2.625 V) in the run of 2026-12-23 on the tree of commit
-       22cc1dd, whose bench also holds each input state. The active-tail
-       variants are pending (issue 6).
+       22cc1dd, whose bench also holds each input state. The clocked cells join the
+       same row through the bench's second deck (``benches/soa_clocked.sp``).
+       The active-tail variants are pending with ``cml_bias``.
    * - DR-7
      - A Pareto check of front membership and order passes a loop that picks
        the largest delay, because that point is also on the front.
@@ -116,7 +120,8 @@ First review
      - medium
      - The tail study runs ``cml_buf_m`` and ``cml_div2_m``, the latter with
        resistor and active tails.
-     - Pending: the tail study, with ``cml_div2_m`` (issue 6).
+     - Pending: the tail study (``lutrim:study:tail``). ``cml_div2_m`` with its
+       resistor tail exists.
    * - DR-10
      - A signoff corner has one vdd, so the CMOS side of ``cml2cmos`` would
        run at 2.5 V and pass, and a 1.2 V high would read as 0.
@@ -251,8 +256,8 @@ feb09a3, whose figures are in ``doc/cells.rst``.
      - The budget is stated in ``doc/template.rst``. Each ``cml_and2``
        version is centred on its own range (geometric mean of its least and
        greatest swing 281.5 to 282.7 mV, ``doc/cells.rst``) with Nx 2 and 4
-       in m and h. The clocked cells come with issue 6 and the drop row with
-       the rail study (pending row ``lutrim:study:rail``).
+       in m and h, and ``cml_latch`` and ``cml_div2`` use the same trees. The
+       drop row comes with the rail study (pending row ``lutrim:study:rail``).
    * - R3-3
      - A two-level resistor tail carries 1.49 times its tt current at fh,
        so m and h trees pass 1 mA an emitter, and with a compensated tail the
@@ -290,8 +295,11 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        R3-2 budget would need about 11 pF of cmim.
      - Measure the resistor-tail chain first, then move to the active-tail
        dividers, with decoupling as the last lever.
-     - Pending with ``cml_div2_m`` (``cml_central:spec:chain_supply_ripple``,
-       issue 6).
+     - The resistor-tail chain was measured first and misses. Probes on the
+       extracted cells found ideal tails in its dividers worth almost nothing
+       there, because the excess comes from the wiring that the followers and
+       outputs charge at each edge (``doc/cells.rst``, Supply ripple). The row
+       stands in ``signoff/pending``.
    * - R3-7
      - A plain rppd tail moves about 170 ppm/K while VCC - 2 VBE moves about
        3600 ppm/K, so temperature alone spends most of the swing window
@@ -300,7 +308,7 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        which narrows the ratio to 1.56.
      - Built in ``cml_and2``: an rppd and 5 or 10 rsil segments in series,
        spanning 1.51 to 1.53 over the sweep in the run of 2026-12-23 on the
-       tree of commit 22cc1dd. The clocked cells follow (issue 6). The
+       tree of commit 22cc1dd. ``cml_latch`` and ``cml_div2`` have the same tail. The
        one-level ``cml_buf`` keeps one material for loads and tail, and spans
        1.27 in the run above.
    * - R3-8
@@ -310,7 +318,9 @@ feb09a3, whose figures are in ``doc/cells.rst``.
        the specification's density, with via stacks sized the same way.
      - The strap rule in ``doc/template.rst`` with the largest swept tail
        current of each ``cml_buf`` and ``cml_and2`` version: at most
-       2.650 mA (``cml_and2_h``), 92 % of one strap. The current-density row
+       2.650 mA (``cml_and2_h``), 92 % of one strap. ``cml_latch_h`` has the
+       same tree and one strap of each supply, and ``cml_div2`` one VCC and one
+       VEE strap over each of its three slices. The current-density row
        is pending with the rail study (``lutrim:study:rail``).
 
 Fourth review

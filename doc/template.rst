@@ -40,8 +40,9 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
        therefore brings its own vertical VCC and VEE strap, landed on its rail
        through a Via2 and Via3 stack. The width follows the strap rule below.
        The straps sit on the pitch grid beside the cell's middle, 1.92 um
-       apart at least. Their pitch in a row follows the rail study, which is
-       not built yet (pending row ``lutrim:study:rail``).
+       apart at least. A cell of several slices that needs more places one
+       pair beside the middle of each slice. Their pitch in a row follows the
+       rail study, which is not built yet (pending row ``lutrim:study:rail``).
    * - VBIAS track
      - Metal3, 0.50 um, centre 2.52 um
      - Off the VEE rail, across the full width, so that every slice passes
@@ -131,9 +132,15 @@ the run of 2026-12-23 on the tree of commit 22cc1dd, ``doc/cells.rst``), is:
 Every ``cml_buf`` and ``cml_and2`` version meets the rule with one strap of
 each supply. The compensated two-level tail carries at most 1.33 times its tt
 current over the sweep, against 1.49 times for a plain rppd tail, which keeps
-``cml_and2_h`` under one strap. ``cml_latch_h`` is near the same figure, and
-``cml_div2_h``, two trees of about 2.65 mA each if sized as ``cml_and2_h``,
-needs more than one Metal4 strap, which its layout must bring.
+``cml_and2_h`` under one strap. ``cml_latch_h`` has the same tree and tail as
+``cml_and2_h`` and near the same current, so it also has one strap of each
+supply. ``cml_div2_h`` draws two such trees and two clock followers, at most
+7.458 mA over the sweep (fh, -40 C, 2.625 V, in the run named in
+``doc/cells.rst``), so ``cml_div2`` places one VCC and one VEE strap over each
+of its three slices (follower, master and slave), 8.64 mA for each supply.
+``cml_div2_chain`` places ``cml_buf_m``, ``cml_div2_m`` and ``cml_div2_m``
+edge to edge, so that the divider's seams with a one-level cell and with
+itself pass DRC and LVS.
 
 Supply-network budget
 ---------------------

@@ -158,8 +158,8 @@ proc slice::rows {} {
 # common blocks of the CML cells
 
 # Metal2 over a collector from its foot up to top, with a via region along it
-proc slice::collector {q_x npn_y top} {
-    lassign [shift [npn_terminal [size nx] collector] $q_x $npn_y] cx1 cy1 cx2 cy2
+proc slice::collector {q_x npn_y top {role nx}} {
+    lassign [shift [npn_terminal [size $role] collector] $q_x $npn_y] cx1 cy1 cx2 cy2
     set middle [expr {($cy1 + $cy2) / 2}]
     rect m2 $cx1 $cy1 $cx2 $top
     rect via1 [expr {$cx1 + 0.05}] [expr {$middle - 0.10}] [expr {$cx2 - 0.05}] [expr {$middle + 0.10}]
@@ -184,13 +184,17 @@ proc slice::output {q_x name index} {
     rect m2 [expr {$bx1 - 0.05}] $cy1 [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}]
     rect via1 [expr {$bx1 + 0.01}] [expr {$by1 + 0.05}] [expr {$bx2 - 0.01}] [expr {$by2 - 0.05}]
     collector $q_x $npn_y [expr {$cy1 + 0.80}]
-    pin $name $index m2 [expr {$bx1 - 0.05}] [expr {$by1 - 1.00}] [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}] output signal
+    if {$name ne ""} {
+        pin $name $index m2 [expr {$bx1 - 0.05}] [expr {$by1 - 1.00}] [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}] output signal
+    }
+    return [list [expr {$bx1 - 0.05}] $cy1 [expr {$bx2 + 0.05}] [expr {$by2 + 0.05}]]
 }
 
-# a base taken down on Metal2 to an input pin just above VEE, at the left or right end of the HBT
-proc slice::base_pin {q_x npn_y name index end} {
+# A base taken down on Metal2 to an input pin just above VEE, at the left or right end of the
+# HBT. An empty name leaves the riser without a pin. Returns the riser.
+proc slice::base_pin {q_x npn_y name index end {role nx}} {
     variable rail
-    lassign [shift [npn_terminal [size nx] base] $q_x $npn_y] ax1 ay1 ax2 ay2
+    lassign [shift [npn_terminal [size $role] base] $q_x $npn_y] ax1 ay1 ax2 ay2
     set middle [expr {($ay1 + $ay2) / 2}]
     if {$end eq "right"} {
         set x1 [expr {$ax2 - 0.60}]
@@ -202,7 +206,10 @@ proc slice::base_pin {q_x npn_y name index end} {
     set pin_bottom [expr {$rail + 0.24}]
     rect m2 $x1 $pin_bottom $x2 [expr {$middle + 0.11}]
     rect via1 [expr {$x1 + 0.15}] [expr {$middle - 0.10}] [expr {$x2 - 0.15}] [expr {$middle + 0.10}]
-    pin $name $index m2 $x1 $pin_bottom $x2 [expr {$pin_bottom + 1.00}] input signal
+    if {$name ne ""} {
+        pin $name $index m2 $x1 $pin_bottom $x2 [expr {$pin_bottom + 1.00}] input signal
+    }
+    return [list $x1 $pin_bottom $x2 [expr {$middle + 0.11}]]
 }
 
 # the emitter bars of two HBTs in a row joined on Metal2
@@ -253,9 +260,223 @@ proc slice::chain {role x y count gap reach} {
     return [lrange $pads end-1 end]
 }
 
+# the clocked latch: D pair, hold pair and clock pair in a row, then the rsil bank of its tail
+
+# wire widths for 1.5 times the tt tail current, about the most it reaches at fh, at 2 mA/um on
+# Metal2 and Metal3 (wire, band where a via region lands) and 3 mA/um on Metal1 and Metal2 (reach)
+proc slice::tail_wires {} {
+    set most [expr {1.5 * [size tail_ma]}]
+    set wire [expr {max(0.50, ceil($most / 2 / 0.01) * 0.01)}]
+    set reach [expr {max(0.30, ceil($most / 3 / 0.01) * 0.01)}]
+    return [list $wire $reach [expr {max($wire, 0.72)}]]
+}
+
+# width of a latch slice, and the places of its six HBTs and its rsil bank from the slice's edge
+proc slice::latch_plan {} {
+    set nx [size nx]
+    set count [size tail_rsil_n]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "tail_rsil_n '$count' is no segment count"
+    }
+    set edge 0.24
+    set gap 0.40
+    # rsil keeps its EXTBlock 0.31 um off the pSD of the HBTs (EXTB.c), and the EXTBlock reaches
+    # 0.18 um past the poly; 0.20 um between segments keeps their wide joints 0.24 um apart (M2.e)
+    set clearance 0.49
+    set rsil_gap 0.20
+    lassign [npn_terminal $nx outline] qx1 - qx2
+    set span [expr {$qx2 - $qx1}]
+    set bank [expr {$count * [size tail_rsil_w] + ($count - 1) * $rsil_gap}]
+    set row [expr {6 * $span + 5 * $gap}]
+    set needed [expr {$edge + $row + $clearance + $bank + 0.18 + $edge}]
+    set width [snap $needed]
+    set edge [expr {$edge + round(($width - $needed) / 2 / 0.005) * 0.005}]
+    set columns {}
+    for {set column 0} {$column < 6} {incr column} {
+        lappend columns [expr {$edge - $qx1 + $column * ($span + $gap)}]
+    }
+    return [dict create width $width columns $columns count $count rsil_gap $rsil_gap \
+        rsil_x [expr {$edge + $row + $clearance}]]
+}
+
+# A latch slice from x. Columns: Q1 and Q2 (D pair, loads above), Q3 and Q4 (hold pair),
+# Q5 and Q6 (clock pair), then the rsil bank. pins gives the index of each terminal (D, D_N,
+# CK, CK_N, Q, Q_N) that becomes a pin of the same name. hold names the output that each hold
+# base (Q3, Q4) is wired to. Returns the input risers, the output wires and the wiring levels.
+proc slice::latch {x pins hold} {
+    variable rail
+    variable height
+    set plan [latch_plan]
+    set nx [size nx]
+    set count [dict get $plan count]
+    set rsil_l [size tail_rsil_l]
+    lassign [tail_wires] wire reach band
+    set half [expr {$wire / 2}]
+    lassign [npn_terminal $nx outline] - qy1
+    set stretch [expr {1.85 * ($nx - 1)}]
+    foreach name {q1 q2 q3 q4 q5 q6} column [dict get $plan columns] {
+        set ${name}_x [expr {$x + $column}]
+        set ${name}_middle [expr {$x + $column + $stretch / 2}]
+    }
+    set rsil_x [expr {$x + [dict get $plan rsil_x]}]
+
+    # rows: loads hang from VCC, HBTs below them, tail rppd under Q6, rsil above VEE
+    lassign [rows] load_y npn_y
+    set tail_w [size tail_w]
+    set tail_l [size tail_l]
+    set tail_y [expr {$npn_y + $qy1 - 0.40 - 0.61 - $tail_l}]
+    # the lowest joints keep 0.28 um off the VEE rail (M2.e)
+    set rsil_y [expr {$rail + 0.35 + $reach}]
+    if {$rsil_y + $rsil_l + 0.07 + $reach > $height - $rail - 0.30} {
+        error "$count rsil segments of $rsil_l um do not fit between the rails"
+    }
+    # the tail rppd stays 0.30 um clear of the CK_N riser
+    set tail_x [expr {max($q6_middle - $tail_w / 2, $q6_x - 0.045)}]
+    set tail_x [expr {round($tail_x / 0.005) * 0.005}]
+
+    foreach name {q1 q2 q3 q4 q5 q6} {
+        place nx [set ${name}_x] $npn_y
+    }
+    place tail $tail_x $tail_y
+    lassign [chain tail_rsil $rsil_x $rsil_y $count [dict get $plan rsil_gap] $reach] start end
+
+    # inputs and outputs, unlabelled where pins leaves them out
+    foreach terminal {D D_N CK CK_N Q Q_N} {
+        if {[dict exists $pins $terminal]} {
+            dict set labels $terminal [list $terminal [dict get $pins $terminal]]
+        } else {
+            dict set labels $terminal {{} {}}
+        }
+    }
+    foreach terminal {Q_N Q} name {q1 q2} {
+        dict set outputs $terminal [output [set ${name}_x] {*}[dict get $labels $terminal]]
+    }
+    foreach terminal {D D_N CK CK_N} name {q1 q2 q5 q6} side {right left right left} {
+        dict set inputs $terminal [base_pin [set ${name}_x] $npn_y {*}[dict get $labels $terminal] $side]
+    }
+
+    # levels: emitters, HOLD below them, the Q_N bus and the Q bus above the collectors
+    lassign [npn_terminal $nx emitter] - ey1 - ey2
+    set ey1 [expr {$npn_y + $ey1}]
+    set ey2 [expr {$npn_y + $ey2}]
+    set emitter_y [expr {($ey1 + $ey2) / 2}]
+    set hold_y2 [expr {$ey1 - 0.40}]
+    set hold_y1 [expr {$hold_y2 - $wire}]
+    lassign [npn_terminal $nx collector] - - - collector_top
+    set low_y1 [expr {$npn_y + $collector_top + 0.35}]
+    set low_y2 [expr {$low_y1 + $band}]
+    set high_y1 [expr {$low_y2 + 0.40}]
+    set high_y2 [expr {$high_y1 + $wire}]
+
+    # UPPER: Q1 and Q2 emitters on Metal3 at their own height to a riser beside Q5, then its collector
+    emitters $q1_x $q2_x $npn_y
+    set upper_x [expr {($q1_x + $stretch + $q2_x) / 2}]
+    via via2 [expr {$upper_x - $half + 0.05}] [expr {$emitter_y - $half + 0.05}] \
+        [expr {$upper_x + $half - 0.05}] [expr {$emitter_y + $half - 0.05}]
+    set riser_x2 [expr {$q5_x - 0.925 - 0.40}]
+    set riser_x1 [expr {$riser_x2 - $wire}]
+    via via2 [expr {$riser_x1 + 0.05}] [expr {$emitter_y - $half + 0.05}] \
+        [expr {$riser_x2 - 0.05}] [expr {$emitter_y + $half - 0.05}]
+    rect m3 [expr {$upper_x - $half}] [expr {$emitter_y - $half}] $riser_x2 [expr {$emitter_y + $half}]
+    rect m2 $riser_x1 [expr {$emitter_y - $half}] $riser_x2 $low_y2
+    collector $q5_x $npn_y $low_y2
+    rect m2 $riser_x1 $low_y1 [expr {$q5_middle + $half}] $low_y2
+
+    # HOLD: Q3 and Q4 emitters down beside Q3, on Metal3 below the emitters, up beside Q6 and over
+    # to its collector
+    emitters $q3_x $q4_x $npn_y
+    set hold_x [expr {($q3_x + $stretch + $q4_x) / 2}]
+    set climb_x [expr {($q5_x + $stretch + $q6_x) / 2}]
+    rect m2 [expr {$hold_x - $half}] $hold_y1 [expr {$hold_x + $half}] $ey2
+    via via2 [expr {$hold_x - $half + 0.05}] [expr {$hold_y1 + 0.05}] \
+        [expr {$hold_x + $half - 0.05}] [expr {$hold_y2 - 0.05}]
+    rect m3 [expr {$hold_x - $half}] $hold_y1 [expr {$climb_x + $half}] $hold_y2
+    rect m3 [expr {$climb_x - $half}] $hold_y1 [expr {$climb_x + $half}] $low_y2
+    rect m3 [expr {$climb_x - $half}] $low_y1 [expr {$q6_middle + $half}] $low_y2
+    collector $q6_x $npn_y $low_y2
+    via via2 [expr {$q6_middle - $half + 0.05}] [expr {$low_y1 + 0.05}] \
+        [expr {$q6_middle + $half - 0.05}] [expr {$low_y2 - 0.05}]
+
+    # hold bases on Metal1 risers outside the pair, Q3 left and Q4 right
+    lassign [npn_terminal $nx base] bx1 by1 bx2 by2
+    set by1 [expr {$npn_y + $by1}]
+    set by2 [expr {$npn_y + $by2}]
+    set risers [dict create \
+        Q3 [list [expr {$q3_x - 1.425}] [expr {$q3_x + $bx1 + 0.10}]] \
+        Q4 [list [expr {$q4_x + $stretch + 1.425}] [expr {$q4_x + $bx2 - 0.10}]]]
+
+    # Q_N: foot of its load, collector of Q3, on a Metal3 bus past the Q4 riser
+    set bus_x2 [expr {[lindex [dict get $risers Q4] 0] + 0.25}]
+    lassign [dict get $outputs Q_N] ox1 - ox2
+    via via2 [expr {$ox1 + 0.05}] [expr {$low_y1 + 0.05}] [expr {$ox2 - 0.05}] [expr {$low_y2 - 0.05}]
+    rect m3 $ox1 $low_y1 $bus_x2 $low_y2
+    collector $q3_x $npn_y $low_y2
+    via via2 [expr {$q3_middle - $half + 0.05}] [expr {$low_y1 + 0.05}] \
+        [expr {$q3_middle + $half - 0.05}] [expr {$low_y2 - 0.05}]
+
+    # Q: foot of its load, collector of Q4, on a Metal2 bus over the Q_N bus
+    rect m2 $q2_middle $high_y1 $bus_x2 $high_y2
+    collector $q4_x $npn_y $high_y2
+
+    set buses [dict create Q [list [expr {($high_y1 + $high_y2) / 2}] via1] \
+        Q_N [list [expr {($low_y1 + $low_y2) / 2}] {via1 via2}]]
+    foreach {device output} $hold {
+        lassign [dict get $risers $device] riser_x base_x
+        lassign [dict get $buses $output] landing layers
+        rect m1 [expr {min($riser_x, $base_x) - 0.15}] $by1 [expr {max($riser_x, $base_x) + 0.15}] $by2
+        rect m1 [expr {$riser_x - 0.15}] $by1 [expr {$riser_x + 0.15}] [expr {$landing + 0.15}]
+        foreach layer $layers {
+            via $layer [expr {$riser_x - 0.15}] [expr {$landing - 0.15}] \
+                [expr {$riser_x + 0.15}] [expr {$landing + 0.15}]
+        }
+    }
+
+    # TAIL: clock pair emitters to the tail rppd
+    tail $q5_x $q6_x $npn_y $tail_x $tail_y
+
+    # TAIL_1: foot of the tail rppd to the start of the rsil chain, on Metal1 and Metal2
+    lassign [resistor_terminal tail $tail_x $tail_y bottom] tx1 ty1 tx2 ty2
+    via via1 [expr {$tx1 + 0.05}] [expr {$ty1 + 0.05}] [expr {$tx2 - 0.05}] [expr {$ty2 - 0.05}]
+    lassign $start sx1 sy1 sx2 sy2
+    if {$count % 2 == 0} {
+        foreach layer {m1 m2} {
+            rect $layer $tx1 $sy1 $tx2 $ty2
+            rect $layer $tx1 $sy1 $sx2 $sy2
+        }
+    } else {
+        # the chain starts at the top, so TAIL_1 rises between Q6 and the rsil
+        set rise_x2 [expr {$rsil_x + 0.02 - 0.30}]
+        set rise_x1 [expr {$rise_x2 - max($reach, 0.50)}]
+        set low [expr {$ty2 - $reach}]
+        foreach layer {m1 m2} {
+            rect $layer $tx1 $low $rise_x2 $ty2
+            rect $layer $rise_x1 $low $rise_x2 $sy2
+            rect $layer $rise_x1 $sy1 $sx2 $sy2
+        }
+    }
+
+    # end of the chain into the VEE rail
+    lassign $end vx1 vy1 vx2 vy2
+    foreach layer {m1 m2} {
+        rect $layer $vx1 [expr {$rail - 0.10}] $vx2 $vy2
+    }
+
+    return [dict create width [dict get $plan width] inputs $inputs outputs $outputs \
+        bus_y $low_y2 hold_y $hold_y1]
+}
+
 # rails, tap, tracks and straps
 
-proc slice::begin {name cell_width} {
+# a VCC and a VEE strap on the vertical routing grid, either side of middle
+proc slice::strap_pair {middle} {
+    variable pitch
+    set vcc_x [expr {floor(($middle - 0.96) / $pitch + 1e-9) * $pitch}]
+    set vee_x [expr {ceil(($middle + 0.96) / $pitch - 1e-9) * $pitch}]
+    return [list $vcc_x $vee_x]
+}
+
+# middles places one strap pair about each of its values, by default the cell's middle
+proc slice::begin {name cell_width {middles {}}} {
     variable pitch
     variable height
     variable rail
@@ -287,18 +508,22 @@ proc slice::begin {name cell_width} {
         rect m3 0 [expr {$y - $track / 2}] $width [expr {$y + $track / 2}]
     }
 
-    # one VCC and one VEE strap on Metal4, on the vertical routing grid
-    set middle [expr {$width / 2}]
-    set vcc_x [expr {floor(($middle - 0.96) / $pitch + 1e-9) * $pitch}]
-    set vee_x [expr {ceil(($middle + 0.96) / $pitch - 1e-9) * $pitch}]
-    foreach {x y1 y2} [list $vcc_x $top $height $vee_x 0 $rail] {
-        set x1 [expr {$x - $strap / 2}]
-        set x2 [expr {$x + $strap / 2}]
-        rect m4 $x1 0 $x2 $height
-        via via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.10}] [expr {$x2 - 0.05}] [expr {$y2 - 0.10}]
-        via via3 [expr {$x1 + 0.05}] [expr {$y1 + 0.10}] [expr {$x2 - 0.05}] [expr {$y2 - 0.10}]
+    # VCC and VEE straps on Metal4
+    if {[llength $middles] == 0} {
+        set middles [list [expr {$width / 2}]]
     }
-    variable straps [list $vcc_x $vee_x]
+    variable straps {}
+    foreach middle $middles {
+        lassign [strap_pair $middle] vcc_x vee_x
+        foreach {x y1 y2} [list $vcc_x $top $height $vee_x 0 $rail] {
+            set x1 [expr {$x - $strap / 2}]
+            set x2 [expr {$x + $strap / 2}]
+            rect m4 $x1 0 $x2 $height
+            via via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.10}] [expr {$x2 - 0.05}] [expr {$y2 - 0.10}]
+            via via3 [expr {$x1 + 0.05}] [expr {$y1 + 0.10}] [expr {$x2 - 0.05}] [expr {$y2 - 0.10}]
+        }
+        lappend straps $vcc_x $vee_x
+    }
 }
 
 proc slice::finish {} {

@@ -9,6 +9,8 @@ namespace eval ::lutrim::bench {
 
 ::lutrim::register bench "bench TEMPLATE CELL" \
     "write benches/TEMPLATE.sp for CELL into \$SIGNOFF_DIR, run ngspice there and print its log"
+::lutrim::register decks "decks TEMPLATE ..." \
+    "run each benches/TEMPLATE.sp in turn on \$SIGNOFF_NETLIST in \$SIGNOFF_DIR and print their logs"
 
 proc ::lutrim::bench::environment {} {
     variable needs
@@ -71,19 +73,29 @@ proc ::lutrim::bench::fill {text cell} {
 }
 
 proc ::lutrim::bench::deck {template cell settings} {
-    variable kit_devices
-    set text [::lutrim::read_file "bench template" $template]
-    set lines [split $text \n]
+    set lines [template_lines $template]
+    set body [fill [join [lrange $lines 1 end] \n] $cell]
+    set netlist [dict get $settings SIGNOFF_NETLIST]
+    if {$cell ni [defined [::lutrim::read_file netlist $netlist]]} {
+        ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit $cell"
+    }
+    return [assemble $template $cell $body $settings]
+}
+
+proc ::lutrim::bench::template_lines {template} {
+    set lines [split [::lutrim::read_file "bench template" $template] \n]
     if {![string match "\\**" [lindex $lines 0]]} {
         ::lutrim::fail "[::lutrim::relative $template] has no title line"
     }
-    set body [fill [join [lrange $lines 1 end] \n] $cell]
+    return $lines
+}
 
+# the title naming the run, the corner's header, the netlist that signoff passes in and every
+# other cell the body instantiates from build/extracted
+proc ::lutrim::bench::assemble {template what body settings} {
+    variable kit_devices
     set netlist [dict get $settings SIGNOFF_NETLIST]
     set cells [defined [::lutrim::read_file netlist $netlist]]
-    if {$cell ni $cells} {
-        ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit $cell"
-    }
 
     # cells around the one under test come from signoff extract's netlists
     set includes [list [dict get $settings SIGNOFF_HEADER] $netlist]
@@ -101,7 +113,7 @@ proc ::lutrim::bench::deck {template cell settings} {
     set title [format "* run at %s, %s V, %s C (corner %s), %s from %s" \
         [dict get $settings SIGNOFF_PROCESS] [dict get $settings SIGNOFF_VDD] \
         [dict get $settings SIGNOFF_TEMP] [dict get $settings SIGNOFF_CORNER] \
-        $cell [::lutrim::relative $template]]
+        $what [::lutrim::relative $template]]
     set out [list $title]
     foreach path $includes {
         lappend out ".include $path"
@@ -139,16 +151,21 @@ proc ::lutrim::command::bench {args} {
     set template [::lutrim::path benches $name.sp]
     set text [::lutrim::bench::deck $template $cell $settings]
 
-    set folder [dict get $settings SIGNOFF_DIR]
+    puts -nonewline [::lutrim::bench::run [dict get $settings SIGNOFF_DIR] run $text]
+}
+
+# One deck in folder as NAME.sp, its log as NAME.log and ngspice's notes on standard error as
+# NAME.err, because they are unbuffered and would break into the printed figures in one file.
+# Returns both, and fails on a failed run or a failing line.
+proc ::lutrim::bench::run {folder name text} {
     file mkdir $folder
-    set deck [file join $folder run.sp]
-    set log [file join $folder run.log]
-    set notes [file join $folder run.err]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set notes [file join $folder $name.err]
     set channel [open $deck w]
     puts $channel $text
     close $channel
 
-    # ngspice's notes on stderr are unbuffered and would break into the printed figures in one file
     set status [catch {exec ngspice -b $deck > $log 2> $notes < /dev/null} message]
     set output ""
     foreach path [list $log $notes] {
@@ -156,9 +173,41 @@ proc ::lutrim::command::bench {args} {
             append output [::lutrim::read_file "ngspice log" $path]
         }
     }
-    puts -nonewline $output
     if {$status} {
+        puts -nonewline $output
         ::lutrim::fail "ngspice failed on [::lutrim::relative $deck]: [::lutrim::first_line $message]"
     }
-    ::lutrim::bench::check_log $output
+    if {[catch {check_log $output} problem]} {
+        puts -nonewline $output
+        error $problem
+    }
+    return $output
+}
+
+# decks that share one bench's figure, run one after the other on the cells that signoff passes
+# in; their logs are printed in order and kept together as run.log
+proc ::lutrim::command::decks {args} {
+    if {[llength $args] == 0} {
+        ::lutrim::fail "decks needs one or more template names"
+    }
+    if {[llength [lsort -unique $args]] != [llength $args]} {
+        ::lutrim::fail "decks names a template twice"
+    }
+    set settings [::lutrim::bench::environment]
+    set folder [dict get $settings SIGNOFF_DIR]
+    set logs ""
+    foreach name $args {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            ::lutrim::fail "bench template name '$name' is not a name"
+        }
+        set template [::lutrim::path benches $name.sp]
+        set lines [::lutrim::bench::template_lines $template]
+        set text [::lutrim::bench::assemble $template "the cells passed in" [join [lrange $lines 1 end] \n] $settings]
+        set output [::lutrim::bench::run $folder $name $text]
+        puts -nonewline $output
+        append logs $output
+    }
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $logs
+    close $channel
 }

@@ -15,7 +15,7 @@ namespace eval ::lutrim::hand {
         tail_ma 0.10 swing_mv 0.10 emitter_ma 0.05 swing_tran_mv 0.05 power_mw 0.05
         delay_ps 0.25 delay_fo3_ps 0.25 delay_upper_ps 0.25 delay_lower_ps 0.25
         fmax_ghz 0.10 vce_max_v 0.20 slower_edge 0.001 rppd_ma_per_um 0.10 rsil_ma_per_um 0.10
-        fmin_mhz 0.20 clock_max_mhz 0.15
+        fmin_mhz 0.20 clock_max_mhz 0.15 toggle_ghz 0.10 self_ghz 0.10 icc_ma 0.05 icc_pp_pct 0.10
     }
     # a number as ngspice prints it
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -116,6 +116,25 @@ proc ::lutrim::hand::and2_sizes {path} {
     return $sizes
 }
 
+# the clock follower of a cml_div2 schematic, with the sizes of the latch trees it names
+proc ::lutrim::hand::div2_sizes {path} {
+    set text [::lutrim::read_file schematic $path]
+    if {![regexp -line {^XQF1\s+VCC\s+CK\s+CKL\s+VEE\s+npn13G2\s+Nx=([0-9]+)\s} $text -> nx]} {
+        ::lutrim::fail "[::lutrim::relative $path]: no clock follower XQF1 on CK"
+    }
+    if {![regexp -line {^XRF1\s+CKL\s+VEE\s+VEE\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$} $text -> w l]} {
+        ::lutrim::fail "[::lutrim::relative $path]: no rppd pull-down XRF1 of the clock follower"
+    }
+    set latches [lsort -unique [regexp -all -inline -line {\scml_latch_[lmh]\s*$} $text]]
+    if {[llength $latches] != 1} {
+        ::lutrim::fail "[::lutrim::relative $path]: the latches are not one cml_latch version"
+    }
+    set sizes [and2_sizes [::lutrim::path cells [string trim [lindex $latches 0]].cdl]]
+    dict set sizes follower_nx $nx
+    dict set sizes follower [list $w $l]
+    return $sizes
+}
+
 proc ::lutrim::hand::is_number {value} {
     variable number
     return [regexp "^$number\$" $value]
@@ -192,16 +211,19 @@ proc ::lutrim::hand::needs {bench} {
     if {[regexp {^(cml_buf_[lmh])$} $bench]} {
         return {}
     }
-    if {[regexp {^(cml_(?:buf|and2)_[lmh])_timing$} $bench -> cell]} {
+    if {[regexp {^(cml_(?:buf|and2|latch|div2)_[lmh])_timing$} $bench -> cell]} {
         return $cell
     }
-    if {[regexp {^cml_and2_[lmh](_fmax)?$} $bench]} {
+    if {[regexp {^cml_(?:and2|latch|div2)_[lmh]$|^cml_(?:and2|div2)_[lmh]_fmax$} $bench]} {
         return {}
     }
     switch -- $bench {
         ring_m - fmax_scan_m {return cml_buf_m_timing}
         ring_and2_m {return cml_and2_m_timing}
         fmax_scan_and2_m {return cml_and2_m_fmax}
+        toggle_scan_div2_m {return cml_div2_m_fmax}
+        ring_latch_m {return cml_div2_m_timing}
+        ripple {return {cml_buf_m cml_div2_m}}
         soa - tspc_fmin {return {}}
         tspc_counter {return counter_sta}
     }
@@ -235,7 +257,11 @@ proc ::lutrim::hand::check {logs} {
 
     foreach bench [lsort [dict keys $read]] {
         set log [dict get $read $bench]
-        if {[regexp {^cml_(buf|and2)_[lmh]$} $bench -> family]} {
+        if {[regexp {^cml_(buf|and2|latch)_[lmh]$} $bench -> family]} {
+            # a latch's tree is cml_and2's, with the clock pair below and its follower in front
+            if {$family eq "latch"} {
+                set family and2
+            }
             set schematic [::lutrim::path cells $bench.cdl]
             set sizes [expr {$family eq "buf" ? [cdl_sizes $schematic] : [and2_sizes $schematic]}]
             set r_load [resistor_ohm rppd {*}[dict get $sizes load]]
@@ -276,7 +302,49 @@ proc ::lutrim::hand::check {logs} {
             foreach emitter [values $log emitter_ma] {
                 lappend results [compare $bench emitter_ma $emitter [expr {$tail / [dict get $sizes nx]}]]
             }
-        } elseif {[regexp {^(cml_(buf|and2)_[lmh])_timing$} $bench -> cell family]} {
+        } elseif {[regexp {^cml_div2_[lmh]$} $bench]} {
+            # Each tree hangs two VBE under VCC, its own clock follower's and its clock pair's. The
+            # follower on the high side carries (VCC - VBE) over its pull-down, and the one on the
+            # low side that less the driver's 285 mV. The cell draws both trees and both followers.
+            set sizes [div2_sizes [::lutrim::path cells $bench.cdl]]
+            set r_load [resistor_ohm rppd {*}[dict get $sizes load]]
+            set r_tail [resistor_ohm rppd {*}[dict get $sizes tail]]
+            foreach segment [dict get $sizes rsil] {
+                set r_tail [expr {$r_tail + [resistor_ohm rsil {*}$segment]}]
+            }
+            set r_follower [resistor_ohm rppd {*}[dict get $sizes follower]]
+            set high [expr {1000 * ($vdd - $vbe) / $r_follower}]
+            set low [expr {1000 * ($vdd - 0.285 - $vbe) / $r_follower}]
+            set high [expr {1000 * ($vdd - [vbe_at [expr {$high / [dict get $sizes follower_nx]}]]) / $r_follower}]
+            set tail [value $log tail_ma]
+            set tree [expr {(abs($tail) - $high - $low) / 2}]
+            set drop [expr {[vbe_at [expr {$high / [dict get $sizes follower_nx]}]] + [vbe_at [expr {max($tree, 1e-6) / [dict get $sizes nx]}]]}]
+            set check_tree [expr {1000 * ($vdd - $drop) / $r_tail}]
+            lappend results [compare $bench tail_ma $tail [expr {2 * $check_tree + $high + $low}]]
+
+            set width [expr {min([lindex [dict get $sizes load] 0], [lindex [dict get $sizes tail] 0])}]
+            set widths [lsort -unique -real [lmap segment [dict get $sizes rsil] {lindex $segment 0}]]
+            set rppd [values $log rppd_ma_per_um]
+            if {[llength $rppd] != 2} {
+                ::lutrim::fail "$bench prints [llength $rppd] values of rppd_ma_per_um, 2 expected (tree, follower)"
+            }
+            lappend results [compare $bench rppd_ma_per_um [lindex $rppd 0] [expr {$check_tree / $width}]]
+            lappend results [compare $bench rppd_ma_per_um [lindex $rppd 1] [expr {$high / [lindex [dict get $sizes follower] 0]}]]
+            lappend results [compare $bench rsil_ma_per_um [value $log rsil_ma_per_um] [expr {$check_tree / $widths}]]
+            foreach swing [values $log swing_mv] {
+                lappend results [compare $bench swing_mv $swing [expr {$check_tree * $r_load}]]
+            }
+            # printed in threes: the slave's and the master's clock pair, then the follower
+            set emitters [values $log emitter_ma]
+            if {[llength $emitters] % 3 != 0 || [llength $emitters] == 0} {
+                ::lutrim::fail "$bench prints [llength $emitters] values of emitter_ma, a multiple of 3 expected"
+            }
+            foreach {slave master follower} $emitters {
+                lappend results [compare $bench emitter_ma $slave [expr {$check_tree / [dict get $sizes nx]}] tail_ma]
+                lappend results [compare $bench emitter_ma $master [expr {$check_tree / [dict get $sizes nx]}] tail_ma]
+                lappend results [compare $bench emitter_ma $follower [expr {$high / [dict get $sizes follower_nx]}] tail_ma]
+            }
+        } elseif {[regexp {^(cml_(buf|and2|latch|div2)_[lmh])_timing$} $bench -> cell family]} {
             set static [dict get $read $cell]
             if {$family eq "buf"} {
                 # the transient levels against the operating points, output by output
@@ -289,9 +357,11 @@ proc ::lutrim::hand::check {logs} {
                     lappend results [compare $bench swing_tran_mv $swing $level]
                 }
                 set delays {delay_ps delay delay_fo3_ps delay_fo3}
-            } else {
+            } elseif {$family eq "and2"} {
                 set delays {delay_upper_ps upper delay_lower_ps lower delay_fo3_upper_ps fo3_upper
                     delay_fo3_lower_ps fo3_lower}
+            } else {
+                set delays {delay_ps delay delay_fo3_ps delay_fo3}
             }
             # power drawn from VCC alone: the tail current at VCC
             lappend results [compare $bench power_mw [value $log power_mw] [expr {$vdd * [value $static tail_ma]}]]
@@ -328,14 +398,45 @@ proc ::lutrim::hand::check {logs} {
         set scan [value [dict get $read fmax_scan_and2_m] fmax_scan_ghz]
         lappend results [compare cml_and2_m fmax_ghz $fmax $scan]
     }
+    if {[dict exists $read cml_div2_m_timing] && [dict exists $read cml_latch_m_timing]
+            && [dict exists $read cml_and2_m_timing]} {
+        # The divider's clock-to-Q is its slave latch's after its own clock follower, whose delay
+        # the cml_and2 bench's follower of the same current gives. The divider's slave also drives
+        # the master and the load's follower, so 25 % holds the gap and still catches a factor of 2.
+        set divider [value [dict get $read cml_div2_m_timing] delay_ps]
+        set latch [value [dict get $read cml_latch_m_timing] delay_ps]
+        set follower [value [dict get $read cml_and2_m_timing] follower_ps]
+        lappend results [compare cml_div2_m delay_ps $divider [expr {$latch + $follower}]]
+    }
+    if {[dict exists $read toggle_scan_div2_m]} {
+        set toggle [value [dict get $read cml_div2_m_fmax] toggle_ghz]
+        set scan [value [dict get $read toggle_scan_div2_m] toggle_scan_ghz]
+        lappend results [compare cml_div2_m toggle_ghz $toggle $scan]
+    }
+    if {[dict exists $read ring_latch_m]} {
+        set free [value [dict get $read cml_div2_m_timing] self_ghz]
+        set ring [value [dict get $read ring_latch_m] ring_self_ghz]
+        lappend results [compare cml_div2_m self_ghz $free $ring]
+    }
+    if {[dict exists $read ripple]} {
+        # the mean current of the chain against the static tails of its cells, and the ripple of
+        # the abutted chain against that of the same cells extracted apart
+        set log [dict get $read ripple]
+        set tails [expr {abs([value [dict get $read cml_buf_m] tail_ma])
+            + 2 * abs([value [dict get $read cml_div2_m] tail_ma])}]
+        lappend results [compare ripple icc_ma [value $log icc_ma] $tails]
+        lappend results [compare ripple icc_pp_pct [value $log icc_pp_pct] [value $log icc_parts_pp_pct]]
+    }
     if {[dict exists $read soa]} {
-        # Printed in order: Q1 and Q2 of each cml_buf, then Q1 to Q5 of each cml_and2. The off
-        # side of an upper pair has its collector at VCC and its emitter one VBE below the on
-        # side's base. The lower pair and the cascode of cml_and2 see nodes that only leakage
-        # holds while they are idle, which no hand figure gives, so they are not compared.
+        # Printed in order: Q1 and Q2 of each cml_buf, Q1 to Q5 of each cml_and2, Q1 to Q6 of each
+        # cml_latch, and for each cml_div2 its two clock followers and Q1 to Q6 of its master and
+        # slave. The off side of an upper pair (a data or hold pair) has its collector at VCC and its
+        # emitter one VBE below the on side's base, and a follower whose base is low sees VBE and the
+        # 285 mV swing. The lower pairs and the cascode see nodes that only leakage holds while they
+        # are idle, which no hand figure gives, so they are not compared.
         set vces [values [dict get $read soa] vce_max_v]
-        if {[llength $vces] != 21} {
-            ::lutrim::fail "soa printed [llength $vces] values of vce_max_v, 21 expected (6 of cml_buf, 15 of cml_and2)"
+        if {[llength $vces] != 81} {
+            ::lutrim::fail "soa printed [llength $vces] values of vce_max_v, 81 expected (6 of cml_buf, 15 of cml_and2, 18 of cml_latch, 42 of cml_div2)"
         }
         foreach vce [lrange $vces 0 5] {
             lappend results [compare soa vce_max_v $vce $vbe]
@@ -343,6 +444,22 @@ proc ::lutrim::hand::check {logs} {
         foreach start {6 11 16} {
             foreach vce [lrange $vces $start [expr {$start + 1}]] {
                 lappend results [compare soa vce_max_v $vce $vbe]
+            }
+        }
+        foreach start {21 27 33} {
+            foreach vce [lrange $vces $start [expr {$start + 3}]] {
+                lappend results [compare soa vce_max_v $vce $vbe]
+            }
+        }
+        foreach start {39 53 67} {
+            foreach vce [lrange $vces $start [expr {$start + 1}]] {
+                lappend results [compare soa vce_max_v $vce [expr {$vbe + 0.285}]]
+            }
+            foreach half {2 8} {
+                set first [expr {$start + $half}]
+                foreach vce [lrange $vces $first [expr {$first + 3}]] {
+                    lappend results [compare soa vce_max_v $vce $vbe]
+                }
             }
         }
     }

@@ -37,9 +37,9 @@ proc ::lutrim::layout::number {value} {
     return [string map {. p} $text]
 }
 
-# One kit device a role: nx gives an npn13G2, a pair ROLE_w and ROLE_l an rppd (an rsil
-# where ROLE ends in _rsil), and mnN or mpN, set to a width and a length, a thin-oxide nMOS
-# or pMOS. Other keys, such as a segment count ROLE_n, are no device.
+# One kit device a role: nx or ROLE_nx gives an npn13G2 of that role, a pair ROLE_w and ROLE_l
+# an rppd (an rsil where ROLE ends in _rsil), and mnN or mpN, set to a width and a length, a
+# thin-oxide nMOS or pMOS. Other keys, such as a segment count ROLE_n, are no device.
 proc ::lutrim::layout::devices {sizes} {
     set devices {}
     dict for {key value} $sizes {
@@ -57,11 +57,11 @@ proc ::lutrim::layout::devices {sizes} {
             }
             set name ${type}mos_w[number $width]_l[number $length]
             dict set devices $key [list $name ${type}mos w=[format %.3fu $width] l=[format %.3fu $length]]
-        } elseif {$key eq "nx"} {
+        } elseif {[regexp {^(.+_)?nx$} $key]} {
             if {![string is integer -strict $value] || $value < 1 || $value > 10} {
-                error "layout: nx $value is outside 1 to 10"
+                error "layout: $key $value is outside 1 to 10"
             }
-            dict set devices nx [list npn13G2_nx$value npn13G2 Nx=$value]
+            dict set devices $key [list npn13G2_nx$value npn13G2 Nx=$value]
         } elseif {[regexp {^(.+)_w$} $key -> role]} {
             if {![dict exists $sizes ${role}_l]} {
                 error "layout: $key has no ${role}_l"

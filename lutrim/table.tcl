@@ -24,11 +24,21 @@ namespace eval ::lutrim::table {
             heads {"A fo1 ps" "B fo1 ps" "A fo3 ps" "B fo3 ps" "fmax GHz" "power mW"}
             formats {%.2f %.2f %.2f %.2f %.1f %.2f}
         }
+        cml_latch {
+            rows {delay delay_fo3 power}
+            heads {"fo1 ps" "fo3 ps" "power mW"}
+            formats {%.2f %.2f %.2f}
+        }
+        cml_div2 {
+            rows {delay delay_fo3 toggle self_oscillation power}
+            heads {"fo1 ps" "fo3 ps" "toggle GHz" "self GHz" "power mW"}
+            formats {%.2f %.2f %.1f %.1f %.2f}
+        }
     }
 }
 
 ::lutrim::register table "table \[SPEC\] \[OUT\]" \
-    "write the cml_buf and cml_and2 tables from a signoff run's SPEC/values.csv (default build/signoff/cml_central/spec, build/cells.rst)"
+    "write the CML tables from a signoff run's SPEC/values.csv (default build/signoff/cml_central/spec, build/cells.rst)"
 
 proc ::lutrim::table::lef_area {path} {
     set text [::lutrim::read_file LEF $path]
@@ -239,18 +249,22 @@ proc ::lutrim::table::write {spec out} {
     lassign $worst emitter where cell
 
     set lines {}
-    lappend lines "cml_buf and cml_and2 at the three corners"
-    lappend lines "========================================="
+    lappend lines "CML cells at the three corners"
+    lappend lines "=============================="
     lappend lines ""
     lappend lines "Written by \`lutrim table\` from [::lutrim::relative [file join $spec values.csv]], the figures of"
     lappend lines "\`signoff run\` on the extracted netlists. Swing and tail current are taken at each corner's"
-    lappend lines "own supply and temperature (tt 2.5 V 25 C, ss 2.375 V 125 C, fh 2.625 V 125 C); swing is the"
-    lappend lines "smallest of the outputs and input states. Emitter is the largest current through one emitter"
-    lappend lines "over the corner's nine points of temperature and supply. Delay is the slower edge at a"
+    lappend lines "own supply and temperature (tt 2.5 V 25 C, ss 2.375 V 125 C, fh 2.625 V 125 C). Swing is the"
+    lappend lines "smallest of the outputs and input or held states. Emitter is the largest current through one"
+    lappend lines "emitter over the corner's nine points of temperature and supply. The tail of cml_div2 is the"
+    lappend lines "whole cell's current, both trees and both clock followers. Delay is the slower edge at a"
     lappend lines "fan-out of one identical cell (fo1) and at the standard load of three cml_buf_m and 10 fF an"
-    lappend lines "output (fo3), from A (the upper input) and B (the lower input, through a follower) of"
-    lappend lines "cml_and2. fmax is the highest input frequency with 200 mV of output swing at fan-out one,"
-    lappend lines "on A of cml_buf and on B of cml_and2, and power is drawn from VCC while switching."
+    lappend lines "output (fo3). cml_and2 is timed from A (the upper input) and from B (the lower input, through"
+    lappend lines "a follower), cml_latch from CK at its clock pair to Q, and cml_div2 from a rising CK at its"
+    lappend lines "pins to Q. fmax is the highest input frequency with 200 mV of output swing at fan-out one, on"
+    lappend lines "A of cml_buf and on B of cml_and2. Toggle is the highest input frequency that cml_div2 still"
+    lappend lines "divides by two with 200 mV of swing, and self is its frequency with both clock inputs held at"
+    lappend lines "mid-swing. Power is drawn from VCC while switching."
     dict for {family table} $tables {
         lappend lines "" $family ""
         lappend lines {*}$table

@@ -7,14 +7,14 @@ source [file join [file dirname [file normalize [info script]]] cases sandbox.tc
 set realLayout [expr {[file exists [file join $::sandbox::root layout cml_buf_array.tcl]]}]
 testConstraint realLayout $realLayout
 
-test array-listed-last {an array is listed after the cells it is drawn from} -setup {
+test array-listed-last {the arrays are listed after the cells they are drawn from} -setup {
     set copy [sandbox::make]
 } -body {
     set result [sandbox::run $copy cells]
-    lindex [split [string trim [dict get $result stdout]] \n] end
+    lrange [split [string trim [dict get $result stdout]] \n] end-2 end
 } -cleanup {
     sandbox::remove $copy
-} -result cml_buf_array
+} -result {cml_and2_array cml_buf_array cml_div2_chain}
 
 test array-needs-parts {an array whose parts are not built is one error line} -setup {
     set copy [sandbox::make]

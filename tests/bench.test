@@ -224,4 +224,50 @@ test command-arguments {bench takes exactly a template and a cell} -body {
     list [dict get $result status] [sandbox::error_line $result]
 } -result {1 {lutrim: bench takes a template name and a cell}}
 
+# decks that share one bench
+
+# templates without placeholders, each instantiating a cell of signoff's netlist
+proc plain_decks {copy args} {
+    foreach name $args {
+        sandbox::write [file join $copy benches $name.sp] \
+            "* $name\nxa a a_n y y_n vcc 0 vbias vdd cml_buf_l\n.end\n"
+    }
+}
+
+test decks-in-order {lutrim decks runs each template in turn and keeps their logs together in run.log} -setup {
+    lassign [bench_copy] copy settings
+    plain_decks $copy first second
+} -body {
+    set result [sandbox::run $copy -path [file join $::sandbox::cases fake-ngspice] -env $settings \
+        decks first second]
+    set run [sandbox::read [file join $copy build run run.log]]
+    list [dict get $result status] [regexp -all {Circuit: \* run at ff} $run] \
+        [regexp {first\.sp.*second\.sp} $run] [file exists [file join $copy build run second.sp]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {0 2 1 1}
+
+test decks-error-line {an error line in a deck's log fails the command} -setup {
+    lassign [bench_copy] copy settings
+    plain_decks $copy first
+} -body {
+    set result [sandbox::run $copy -path [file join $::sandbox::cases fake-ngspice] \
+        -env [dict merge $settings {FAKE_NGSPICE_LINE "Error: no such vector y"}] decks first]
+    list [dict get $result status] [sandbox::error_line $result]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 {lutrim: ngspice log line 3: Error: no such vector y}}
+
+test decks-arguments {decks needs a template, each named once, and names that are names} -setup {
+    lassign [bench_copy] copy settings
+} -body {
+    set none [sandbox::run $copy -env $settings decks]
+    set twice [sandbox::run $copy -env $settings decks first first]
+    set bad [sandbox::run $copy -env $settings decks Tiny]
+    set missing [sandbox::run $copy -env $settings decks nosuch]
+    lmap result [list $none $twice $bad $missing] {sandbox::error_line $result}
+} -cleanup {
+    sandbox::remove $copy
+} -result {{lutrim: decks needs one or more template names} {lutrim: decks names a template twice} {lutrim: bench template name 'Tiny' is not a name} {lutrim: no bench template benches/nosuch.sp}}
+
 cleanupTests

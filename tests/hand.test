@@ -26,6 +26,9 @@ proc all_fixtures {} {
         cml_buf_l cml_buf_l_timing cml_buf_m cml_buf_m_timing cml_buf_h cml_buf_h_timing
         cml_and2_l cml_and2_l_timing cml_and2_m cml_and2_m_timing cml_and2_h cml_and2_h_timing
         cml_and2_m_fmax ring_m fmax_scan_m ring_and2_m fmax_scan_and2_m soa
+        cml_latch_l cml_latch_l_timing cml_latch_m cml_latch_m_timing cml_latch_h cml_latch_h_timing
+        cml_div2_l cml_div2_l_timing cml_div2_m cml_div2_m_timing cml_div2_h cml_div2_h_timing
+        cml_div2_m_fmax toggle_scan_div2_m ring_latch_m ripple
     } {fixture $bench}
 }
 
@@ -57,7 +60,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 105 comparisons, 0 off} {}}
+} -result {0 {lutrim hand: 251 comparisons, 0 off, 1 more off and listed in signoff/pending} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -143,10 +146,11 @@ test fmax-half {an fmax of half the scan's is off} -body {
     list $status [regexp {fmax_ghz .* OFF} $output]
 } -result {1 1}
 
-test vce-doubled {a VCE of twice VBE is off, for both cml_buf HBTs and both upper HBTs of each cml_and2} -body {
+test vce-doubled {a VCE of twice VBE is off, for every HBT that the hand checks cover} -body {
+    # 6 of cml_buf, 6 upper of cml_and2, 12 upper of cml_latch, and 6 followers and 24 upper of cml_div2
     lassign [hand [variant soa vce_max_v 1.72]] status output
     list $status [llength [off_lines $output]]
-} -result {1 12}
+} -result {1 54}
 
 test vce-count {a VCE log with the six cml_buf values alone, as before cml_and2 joined, fails} -setup {
     set text [sandbox::read [file join $fixtures soa.log]]
@@ -163,7 +167,7 @@ test vce-count {a VCE log with the six cml_buf values alone, as before cml_and2 
     sandbox::write $path "[join $kept \n]\n"
 } -body {
     hand soa=$path
-} -result {1 {lutrim: soa printed 6 values of vce_max_v, 21 expected (6 of cml_buf, 15 of cml_and2)}}
+} -result {1 {lutrim: soa printed 6 values of vce_max_v, 81 expected (6 of cml_buf, 15 of cml_and2, 18 of cml_latch, 42 of cml_div2)}}
 
 # cml_and2: two VBE under the tail, the two inputs, the follower in the lower ring
 
@@ -435,3 +439,169 @@ test counter-sta-two {a timing report with two clocks fails} -body {
 } -match glob -result {1 {lutrim: *counter_sta_two.rpt: 2 lines 'CLOCK period_min = X fmax = Y', one expected}}
 
 cleanupTests
+
+# cml_latch and cml_div2: the tree of cml_and2 with a clock pair, the divider's followers, and the
+# second simulations of its toggle rate and self-oscillation
+
+# a copy of a fixture with every value of one figure times a factor
+proc scaled {bench name factor} {
+    set lines {}
+    foreach line [split [sandbox::read [file join $::fixtures $bench.log]] \n] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            set line "$name = [format %.6e [expr {$value * $factor}]]"
+        }
+        lappend lines $line
+    }
+    set path [file join $::scratch $bench.$name.[incr ::variants].log]
+    sandbox::write $path [join $lines \n]
+    return "$bench=$path"
+}
+
+# the value of a figure printed once in a fixture
+proc figure {bench name} {
+    set text [sandbox::read [file join $::fixtures $bench.log]]
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+        error "fixture $bench has no line '$name = ...'"
+    }
+    return $value
+}
+
+# a copy of a fixture with lines of one figure dropped after the first count
+proc thinned {bench name count} {
+    set kept {}
+    set seen 0
+    foreach line [split [sandbox::read [file join $::fixtures $bench.log]] \n] {
+        if {[string match "$name = *" $line] && [incr seen] > $count} {
+            continue
+        }
+        lappend kept $line
+    }
+    set path [file join $::scratch $bench.$name.thinned.[incr ::variants].log]
+    sandbox::write $path [join $kept \n]
+    return "$bench=$path"
+}
+
+test latch-tail-doubled {a cml_latch tail current of twice the hand figure is off} -body {
+    lassign [hand [scaled cml_latch_m tail_ma 2]] status output
+    list $status [regexp {cml_latch_m +tail_ma .* OFF} $output]
+} -result {1 1}
+
+test latch-swing-halved {a cml_latch swing of half I x R is off in every open and held state} -body {
+    lassign [hand [scaled cml_latch_h swing_mv 0.5]] status output
+    list $status [llength [lsearch -all [off_lines $output] {cml_latch_h *swing_mv*}]]
+} -result {1 6}
+
+test latch-emitter-doubled {a clock-pair emitter current of twice the tail over Nx is off} -body {
+    lassign [hand [scaled cml_latch_l emitter_ma 2]] status output
+    list $status [llength [off_lines $output]]
+} -result {1 4}
+
+test latch-faster-edge {a latch delay taken from the faster edge of Q is off} -body {
+    set rise [figure cml_latch_m_timing delay_rise_ps]
+    set fall [figure cml_latch_m_timing delay_fall_ps]
+    lassign [hand [fixture cml_latch_m] [variant cml_latch_m_timing delay_ps [expr {min($rise, $fall)}]]] status output
+    list $status [regexp {cml_latch_m_timing +delay_ps .* OFF} $output]
+} -result {1 1}
+
+test latch-power-doubled {a latch power of twice VCC x I is off} -body {
+    lassign [hand [fixture cml_latch_h] [scaled cml_latch_h_timing power_mw 2]] status output
+    list $status [regexp {cml_latch_h_timing +power_mw .* OFF} $output]
+} -result {1 1}
+
+test div2-tail-doubled {a divider drawing twice both trees and both followers is off} -body {
+    lassign [hand [scaled cml_div2_m tail_ma 2]] status output
+    list $status [regexp {cml_div2_m +tail_ma .* OFF} $output]
+} -result {1 1}
+
+test div2-follower-doubled {a follower pull-down current of twice the hand figure is off} -setup {
+    set text [sandbox::read [file join $fixtures cml_div2_m.log]]
+    set values [regexp -all -inline -line {^rppd_ma_per_um = (\S+)$} $text]
+    set follower [lindex $values 3]
+    set path [file join $scratch div2_follower.log]
+    sandbox::write $path [string map [list "rppd_ma_per_um = $follower" \
+        "rppd_ma_per_um = [format %.6e [expr {2 * $follower}]]"] $text]
+} -body {
+    lassign [hand cml_div2_m=$path] status output
+    list $status [llength [off_lines $output]]
+} -result {1 1}
+
+test div2-emitter-count {a divider log whose emitter lines are not in threes fails} -body {
+    hand [thinned cml_div2_l emitter_ma 5]
+} -result {1 {lutrim: cml_div2_l prints 5 values of emitter_ma, a multiple of 3 expected}}
+
+test div2-rppd-count {a divider log without the follower's pull-down fails} -body {
+    hand [thinned cml_div2_h rppd_ma_per_um 1]
+} -result {1 {lutrim: cml_div2_h prints 1 values of rppd_ma_per_um, 2 expected (tree, follower)}}
+
+test div2-sizes {the divider's sizes are its latch tree's and its follower's} -body {
+    set sizes [::lutrim::hand::div2_sizes [file join $::sandbox::root cells cml_div2_m.cdl]]
+    list [dict get $sizes nx] [dict get $sizes follower_nx] [dict get $sizes follower] [llength [dict get $sizes rsil]]
+} -result {2 1 {0.6 7.35} 5}
+
+test div2-no-follower {a divider schematic without its follower, or with two latch versions, fails} -body {
+    set missing [catch {::lutrim::hand::div2_sizes [file join $cases div2_no_follower.cdl]} one]
+    set mixed [catch {::lutrim::hand::div2_sizes [file join $cases div2_mixed.cdl]} other]
+    list $missing [string match *XQF1* $one] $mixed [string match {*not one cml_latch version*} $other]
+} -result {1 1 1 1}
+
+test div2-edges {the divider's delay is its slower edge of Q, rise or fall} -setup {
+    set first [figure cml_div2_m_timing delay_rise_ps]
+    set second [figure cml_div2_m_timing delay_fall_ps]
+    set text [sandbox::read [file join $fixtures cml_div2_m_timing.log]]
+    set swapped [string map [list "delay_rise_ps = $first" "delay_rise_ps = $second" \
+        "delay_fall_ps = $second" "delay_fall_ps = $first"] $text]
+    set path [file join $scratch div2_swapped.log]
+} -body {
+    set results {}
+    foreach log [list $text $swapped] {
+        sandbox::write $path $log
+        lappend results [lindex [hand [fixture cml_div2_m] cml_div2_m_timing=$path] 0]
+        set slow [expr {max($first, $second)}]
+        set fast [expr {min($first, $second)}]
+        regsub -line {^delay_ps = \S+$} $log "delay_ps = $fast" wrong
+        sandbox::write $path $wrong
+        lappend results [lindex [hand [fixture cml_div2_m] cml_div2_m_timing=$path] 0]
+    }
+    set results
+} -result {0 1 0 1}
+
+test div2-latch-delay {a divider delay twice its latch and follower is off, and one half of it} -body {
+    set common [list [fixture cml_div2_m] [fixture cml_latch_m] [fixture cml_latch_m_timing] \
+        [fixture cml_and2_m] [fixture cml_and2_m_timing]]
+    lassign [hand {*}$common [scaled cml_div2_m_timing delay_ps 2]] high output_high
+    lassign [hand {*}$common [scaled cml_div2_m_timing delay_ps 0.5]] low output_low
+    list $high [regexp {cml_div2_m +delay_ps .* OFF} $output_high] $low [regexp {cml_div2_m +delay_ps .* OFF} $output_low]
+} -result {1 1 1 1}
+
+test toggle-edges {a toggle rate 9.9 % above and below the scan holds, 10.1 % is off} -body {
+    set scan [figure toggle_scan_div2_m toggle_scan_ghz]
+    set results {}
+    foreach factor {1.099 0.901 1.101 0.899} {
+        lappend results [lindex [hand [variant cml_div2_m_fmax toggle_ghz [expr {$scan * $factor}]] \
+            [fixture toggle_scan_div2_m]] 0]
+    }
+    set results
+} -result {0 0 1 1}
+
+test self-doubled {a self-oscillation of twice the latch ring's is off} -body {
+    lassign [hand [fixture cml_div2_m] [fixture cml_div2_m_timing] [scaled ring_latch_m ring_self_ghz 0.5]] status output
+    list $status [regexp {cml_div2_m +self_ghz .* OFF} $output]
+} -result {1 1}
+
+test scan-alone {the toggle scan without the search's log fails} -body {
+    hand [fixture toggle_scan_div2_m]
+} -result {1 {lutrim: toggle_scan_div2_m is checked against cml_div2_m_fmax, whose log is not given}}
+
+test ripple-current-doubled {a chain current of twice its cells' static tails is off} -body {
+    lassign [hand [fixture cml_buf_m] [fixture cml_div2_m] [scaled ripple icc_ma 2]] status output
+    list $status [regexp {ripple +icc_ma .* OFF} $output]
+} -result {1 1}
+
+test ripple-doubled {a ripple of twice that of the cells extracted apart is off} -body {
+    lassign [hand [fixture cml_buf_m] [fixture cml_div2_m] [scaled ripple icc_pp_pct 2]] status output
+    list $status [regexp {ripple +icc_pp_pct .* OFF} $output]
+} -result {1 1}
+
+test ripple-alone {the ripple log without the divider's static one fails} -body {
+    hand [fixture cml_buf_m] [fixture ripple]
+} -result {1 {lutrim: ripple is checked against cml_div2_m, whose log is not given}}

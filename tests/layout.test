@@ -32,6 +32,14 @@ test nx-device {Nx names the npn13G2 device and its parameter} -body {
     devices {nx 3}
 } -result {0 {nx {npn13G2_nx3 npn13G2 Nx=3}}}
 
+test role-nx-device {ROLE_nx gives an npn13G2 of its own role beside nx} -body {
+    devices {nx 2 follower_nx 1 follower_w 0.6 follower_l 7.35}
+} -result {0 {nx {npn13G2_nx2 npn13G2 Nx=2} follower_nx {npn13G2_nx1 npn13G2 Nx=1} follower {rppd_w0p60_l7p35 rppd w=0.600u l=7.350u}}}
+
+test role-nx-garbled {a ROLE_nx that is no whole number from 1 to 10 is refused by name} -body {
+    list [devices {follower_nx 1x}] [lindex [devices {follower_nx 0}] 0]
+} -result {{1 {layout: follower_nx 1x is outside 1 to 10}} 1}
+
 test rppd-minimum {an rppd of 0.50 um is drawn and one of 0.49 um in either size is refused} -body {
     list [lindex [devices {load_w 0.50 load_l 0.50}] 0] \
         [lindex [devices {load_w 0.49 load_l 0.50}] 0] \

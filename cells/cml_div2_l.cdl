@@ -1,0 +1,11 @@
+* cml_div2_l: a cml_latch_l master and slave in a loop, toggling Q on each rising CK; the
+* clock follower moves CK to the lower pairs' level
+.subckt cml_div2_l CK CK_N Q Q_N VCC VEE VBIAS VDD
+XQF1 VCC CK CKL VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XQF2 VCC CK_N CKL_N VEE npn13G2 Nx=1 le=0.9u we=0.07u
+XRF1 CKL VEE VEE rppd w=0.5u l=12.4u
+XRF2 CKL_N VEE VEE rppd w=0.5u l=12.4u
+* the master is open while CK is low and takes the slave's Q_N, the slave is open while CK is high
+XM Q_N Q CKL_N CKL M M_N VCC VEE VBIAS VDD cml_latch_l
+XS M M_N CKL CKL_N Q Q_N VCC VEE VBIAS VDD cml_latch_l
+.ends

@@ -45,12 +45,15 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst, and OR, NAND and NOR by exchanged wires |
 | cml_and2_array | sizing/cml_and2_array.tcl, layout/cml_and2_array.tcl, cells/ | the three cml_and2 versions between two cml_buf_m, clean in DRC and LVS |
-| benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp and cml_and2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp | swing, tail and emitter current from operating points; delay at fan-out one and at the standard load (from each input of cml_and2), fmax, power; the truth tables of AND, OR, NAND and NOR; VCE |
+| benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v | written by `lutrim char`, judged by signoff's arcs, figures in doc/cells.rst |
 | tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
 | tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; figures in doc/cells.rst |
+| cml_latch_l, cml_latch_m, cml_latch_h | cells/, sizing/cml_latch.tcl, layout/cml_latch.tcl, lef/ | two-level latch, D on the upper pair, the cross-coupled hold pair beside it, CK on the lower pair, rppd and rsil tail; figures in doc/cells.rst |
+| cml_div2_l, cml_div2_m, cml_div2_h | cells/, sizing/cml_div2.tcl, layout/cml_div2.tcl, lef/ | master and slave cml_latch trees in a loop with the clock follower inside, drawn as abutted slices, powering up with Q low; figures in doc/cells.rst |
+| cml_div2_chain | sizing/cml_div2_chain.tcl, layout/cml_div2_chain.tcl, cells/ | cml_buf_m and two cml_div2_m abutted, the chain of the supply-ripple row |
 | other CML cells, tspc_div2_1, prescaler | | pending, see signoff/pending |
 
 ## Command line
@@ -63,6 +66,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim build all` | the same for every buildable cell |
 | `bin/lutrim cells` | the buildable cells, one a line |
 | `bin/lutrim bench TEMPLATE CELL` | run as a signoff command bench: fill benches/TEMPLATE.sp for CELL, run ngspice in `$SIGNOFF_DIR`, print its log |
+| `bin/lutrim decks TEMPLATE ...` | run as a signoff command bench: each benches/TEMPLATE.sp in turn on `$SIGNOFF_NETLIST` in `$SIGNOFF_DIR`, their logs printed and kept together in run.log; the VCE bench soa runs its two decks this way, so that neither simulates all twelve cells at once |
 | `bin/lutrim counter logic` | the routed netlist (build/counter/tspc_counter.v) in Icarus Verilog behind an ideal 2/3 prescaler; fails unless every N from 4 to 33 divides |
 | `bin/lutrim counter paths` | the slowest path of the routed counter at tt and ss in ngspice on build/extracted/tspc_counter.spice against OpenSTA, with each kit gate of the path alone; writes runs/counter_paths.csv and the factors by arc class (flop clock-to-Q, kit gates, clock tree) to runs/counter_derate.csv |
 | `bin/lutrim counter sdf` | build/counter/tspc_counter_CORNER.sdf: OpenSTA's SDF of the routed counter scaled by the committed factors, with its static minimum period |
@@ -85,4 +89,4 @@ The option `-kit NAME` selects the process kit, and ihp-sg13g2 is the only one k
 
 ## Benches
 
-One template serves every version of a cell family. A bench in signoff/cml_central.toml names `command = "bin/lutrim bench TEMPLATE CELL"` and `cell = "CELL"`. lutrim fills `@cell@`, `@version@` and each key of the version's sizing point (such as `@nx@`) into benches/TEMPLATE.sp, includes the corner's header and the cell's netlist that signoff passes in, and takes any other cell the deck instantiates (the `cml_buf_m` of the standard load, or the `cml_buf` that drives a `cml_and2`) from build/extracted, which `signoff extract` writes. Kit devices placed in a deck (npn13g2, rppd, rsil, such as the follower in front of a lower input) need no netlist. ngspice's notes on standard error go to run.err beside run.log, and both are printed. The swept benches (cml_buf.sp, cml_and2.sp) hold one operating point in each input state and no transient. The timing and fmax benches run at the three corners only, as stretch rows.
+One template serves every version of a cell family. A bench in signoff/cml_central.toml names `command = "bin/lutrim bench TEMPLATE CELL"` and `cell = "CELL"`. lutrim fills `@cell@`, `@version@` and each key of the version's sizing point (such as `@nx@`) into benches/TEMPLATE.sp, includes the corner's header and the cell's netlist that signoff passes in, and takes any other cell the deck instantiates (the `cml_buf_m` of the standard load, or the `cml_buf` that drives a `cml_and2`) from build/extracted, which `signoff extract` writes. Kit devices placed in a deck (npn13g2, rppd, rsil, such as the follower in front of a lower input) need no netlist. ngspice's notes on standard error go to run.err beside run.log, and both are printed. The swept benches (cml_buf.sp, cml_and2.sp, cml_latch.sp, cml_div2.sp) hold no transient. cml_buf and cml_and2 take one operating point in each input state. A held state of cml_latch or cml_div2 has a twin of the other sense, and an operating point alone can settle between the two, so each held state is reached by a short DC sweep whose points each start from the one before (see the comments of the two decks). The timing and fmax benches run at the three corners only, as stretch rows.
