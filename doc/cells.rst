@@ -550,8 +550,8 @@ Figures of cml_latch and cml_div2
 ---------------------------------
 
 The tables were written by ``lutrim table`` from the ``spec/values.csv`` of
-the ``make test`` run of 2026-12-23 on the tree that added the two families,
-kept as ``tests/fixtures/table``. The swept benches reach every held state by
+the ``make test`` of the CI run of commit 5abc8c3 on a clean clone, kept as
+``tests/fixtures/table``. The swept benches reach every held state by
 a DC sweep from an open state (the comments of ``benches/cml_latch.sp`` and
 ``benches/cml_div2.sp``), so swing is the least of both outputs over every
 open and held state. The latch's clock comes through an emitter follower
@@ -1136,7 +1136,7 @@ abutted cell ``cml_div2_chain``, extracted with its rails, its buffer taking a
 input of a ``cml_div2_m`` supplied apart. The window runs from 3.2 to 6.4 ns,
 four whole periods of the last output, at the simulator's own time points with
 a largest step of 1 ps, and the bench fails unless both dividers divide by two
-in it. In the ``make test`` run above the chain draws 5.804 mA and 14.17 %
+in it. In the CI run of 5abc8c3 the chain draws 5.804 mA and 14.17 %
 peak-to-peak, against the limit of 10 %. The same three cells extracted on
 their own give 14.18 %, and the static tails of the cells add up to 5.857 mA.
 The row stands in ``signoff/pending``.
