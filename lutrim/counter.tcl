@@ -288,18 +288,15 @@ namespace eval ::lutrim::counter {
     variable warmup 50
 }
 
-# input periods between two times of a clock at f0 whose frequency steps up by jump at ramp
-# and rises linearly from there
-proc ::lutrim::counter::cycles {from to f0 slope {ramp 0} {jump 0}} {
-    set late [expr {max($to - $ramp, 0.0)}]
-    set early [expr {max($from - $ramp, 0.0)}]
-    return [expr {$f0 * ($to - $from) + $jump * ($late - $early) + 0.5 * $slope * ($late * $late - $early * $early)}]
+# input periods between two times of a clock at the fixed frequency f0
+proc ::lutrim::counter::cycles {from to f0} {
+    return [expr {$f0 * ($to - $from)}]
 }
 
 # every whole output period that starts after the release and whose N stood through the
 # period before, judged against that N; the bench holds each N for two periods, because
 # the first can load a value that is still settling through the decode of the static N port
-proc ::lutrim::counter::periods {found f0 slope release {ramp 0} {jump 0}} {
+proc ::lutrim::counter::periods {found f0 release} {
     variable tolerance
     set out {}
     set before ""
@@ -311,7 +308,7 @@ proc ::lutrim::counter::periods {found f0 slope release {ramp 0} {jump 0}} {
         if {$start < $release || !$held} {
             continue
         }
-        set counted [cycles $start $end $f0 $slope $ramp $jump]
+        set counted [cycles $start $end $f0]
         set whole [expr {round($counted)}]
         set wanted [divisor $code]
         set ok [expr {$wanted > 0 && $whole == $wanted && abs($counted - $whole) <= $tolerance}]

@@ -669,8 +669,18 @@ proc ::lutrim::deck::nth {name what side} {
     return [lindex $found [expr {$count - 1}]]
 }
 
+# the ordinal name of a measure's count, which side takes as any whole number from 1: a word
+# up to the tenth, then the number with its suffix (11th, 12th, 21st, 22nd, 23rd, 101st)
 proc ::lutrim::deck::ordinal {count} {
-    return [dict get {1 first 2 second 3 third 4 fourth 5 fifth 6 sixth} $count]
+    set words {1 first 2 second 3 third 4 fourth 5 fifth 6 sixth 7 seventh 8 eighth 9 ninth 10 tenth}
+    if {[dict exists $words $count]} {
+        return [dict get $words $count]
+    }
+    set suffix th
+    if {$count % 100 < 11 || $count % 100 > 13} {
+        set suffix [dict get {0 th 1 st 2 nd 3 rd 4 th 5 th 6 th 7 th 8 th 9 th} [expr {$count % 10}]]
+    }
+    return $count$suffix
 }
 
 proc ::lutrim::deck::measure {body} {

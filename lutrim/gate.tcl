@@ -115,7 +115,7 @@ proc ::lutrim::counter::logic {} {
     file mkdir $folder
     set output [gate_run $folder run [::lutrim::path {*}$routed] $logic_period ""]
     set release [expr {$warmup * $logic_period * 1e-12}]
-    set judged [periods [logic_rises $output] [expr {1e12 / $logic_period}] 0 $release]
+    set judged [periods [logic_rises $output] [expr {1e12 / $logic_period}] $release]
     set missed [wrong $judged $lowest $highest]
     puts "counter logic: [llength $judged] periods judged in the routed netlist, wrong N: [expr {[llength $missed] ? [join $missed { }] : {none}}]"
     if {[llength $missed]} {
@@ -166,7 +166,7 @@ proc ::lutrim::counter::gate_wrong {folder name netlist clock sdf} {
     set period [expr {$clock / 2.0}]
     set output [gate_run $folder $name $netlist $period $sdf]
     set release [expr {$warmup * $period * 1e-12}]
-    set judged [periods [logic_rises $output $period] [expr {1e12 / $period}] 0 $release]
+    set judged [periods [logic_rises $output $period] [expr {1e12 / $period}] $release]
     return [wrong $judged $lowest $highest]
 }
 

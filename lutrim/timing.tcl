@@ -112,6 +112,10 @@ proc ::lutrim::timing::read_path {text} {
         }
         set words [regexp -all -inline {\S+} $line]
         set edge [lsearch -regexp $words {^[v^]$}]
+        # a point's edge mark follows its numbers; a line that begins with one is no point read
+        if {$edge == 0} {
+            ::lutrim::fail "timing report line $index begins with its edge mark: [string trim $line]"
+        }
         if {$edge < 0 || $edge + 2 != [llength $words] - 1} {
             continue
         }

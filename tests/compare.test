@@ -322,6 +322,56 @@ test kitcheck-fmin {fmin 0.99 % off passes and 1.01 % off fails} -body {
     misses {tspc_dff_1,ff 1.32 V 125 C,fmin_mhz} {1.781302 1.781655 1.746378 1.746025}
 } -result {0 1 0 1}
 
+# Rows exactly at the tolerance agree and rows just past it do not, so that the comparison must
+# be "at most" and the tolerance its own value. The run's figure is set in the tree's results,
+# and each pair is one whose difference is, as a double, exactly the tolerance: 1 % of 8.9 nW,
+# 1 % of 91 ps (wider than 0.5 ps) and 0.5 ps at a hold of 0.1 ps (wider than 1 %). Just past
+# is the next double beyond the committed value, so that any larger tolerance lets it agree.
+
+# misses of one figure of tspc_dff_1 measured at MEASURED in the run, for each committed value
+proc misses_at {corner figure measured values} {
+    set root [tree]
+    set path [file join $root build char $corner tspc_dff_1.results]
+    set results [string trim [sandbox::read $path]]
+    dict set results $figure $measured
+    sandbox::write $path $results\n
+    table $root
+    lmap value $values {check $root [report_with $root "tspc_dff_1,$corner,$figure" $value]}
+}
+
+# the double next to VALUE, up (toward +inf) or down
+proc next_double {value way} {
+    binary scan [binary format Q $value] W bits
+    set away [expr {($value < 0) == ($way eq "down")}]
+    binary scan [binary format W [expr {$away ? $bits + 1 : $bits - 1}]] Q next
+    return $next
+}
+
+# misses at MEASURED of HIGH and LOW, which lie exactly TOLERANCE from it, and of the doubles just beyond them
+proc misses_around {corner figure measured high low tolerance} {
+    set exact [expr {abs($high - $measured) == $tolerance && abs($low - $measured) == $tolerance}]
+    list $exact [misses_at $corner $figure $measured [list $high $low [next_double $high up] [next_double $low down]]]
+}
+
+test kitcheck-share-exact {a leakage exactly 1 % off either way agrees, and one just past 1 % does not} -body {
+    misses_around tt {leakage 0 0 0 power} 8.9e-09 8.989e-09 8.811e-09 [expr {0.01 * 8.9e-09}]
+} -result {1 {0 0 1 1}}
+
+test kitcheck-share-exact-time {a hold of 91 ps exactly 1 % off either way agrees, and one just past 1 % does not} -body {
+    misses_around tt {hold rise 0 0} 9.1e-11 9.191e-11 9.009e-11 [expr {0.01 * 9.1e-11}]
+} -result {1 {0 0 1 1}}
+
+test kitcheck-floor-exact {a hold of 0.1 ps exactly 0.5 ps off either way agrees, and one just past 0.5 ps does not} -body {
+    misses_around ss {hold fall 0 0} 1e-13 6e-13 -4e-13 0.5e-12
+} -result {1 {0 0 1 1}}
+
+test kitcheck-next-double {the next double up and down of positive and negative values, and nothing between} -body {
+    lmap {value way} {1.0 up 1.0 down -1.0 up -1.0 down 6e-13 up -4e-13 down} {
+        set next [next_double $value $way]
+        list [expr {$way eq "up" ? $next > $value : $next < $value}] [expr {($value + $next) / 2.0 in [list $value $next]}]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
 test kitcheck-kit-rows {the kit cell's rows are not checked against this run} -body {
     misses {sg13g2_dfrbp_1,tt,setup rise 0 0} {5e-11}
 } -result 0

@@ -294,7 +294,7 @@ test counter-logic-tolerance {a period 0.24 input periods off passes and one 0.2
         set time [expr {$time + $count * 1e-9}]
     }
     lappend found [list $time 5]
-    lmap period [::lutrim::counter::periods $found 1e9 0 0] {lindex $period 3}
+    lmap period [::lutrim::counter::periods $found 1e9 0] {lindex $period 3}
 } -result {1 1 1 1 1 0 1 0}
 
 test counter-logic-wrong {N never seen and N divided wrongly once are both listed} -body {

@@ -105,6 +105,31 @@ test deck-trigger-missing {a delay whose output edge never comes fails} -body {
         "meas tran cell_rise trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 rise=1"]]
 } -result {{measure cell_rise: its target has no first rise of v(output) after 0 ns}}
 
+# a finding on a later edge names it by its ordinal: Q rises once and CLK rises once in the deck
+test deck-second-edge-target {a delay that targets a second Q rise, which never comes, names the second rise} -body {
+    findings [deck control [run 4n \
+        "meas tran cell_rise trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 rise=2"]]
+} -result {{measure cell_rise: its target has no second rise of v(output) after 0 ns}}
+
+test deck-second-edge-trigger {a delay that triggers on a second CLK rise, which never comes, names the second rise} -body {
+    findings [deck control [run 4n \
+        "meas tran cell_rise trig v(clock) val=0.6 rise=2 targ v(output) val=0.6 rise=1"]]
+} -result {{measure cell_rise: its trigger has no second rise of v(clock) after 0 ns}}
+
+test deck-second-edge-cross {a transition to the second crossing of Q, which crosses once, names the second cross} -body {
+    findings [deck control [run 4n \
+        "meas tran rise_transition trig v(output) val=0.24 rise=1 targ v(output) val=0.96 cross=2"]]
+} -result {{measure rise_transition: its target has no second cross of v(output) after 0 ns}}
+
+test deck-later-edge {a finding on a count past the tenth is a finding, with the count's ordinal, not an error} -body {
+    list [findings [deck control [run 4n "meas tran cell_rise trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 rise=7"]]] \
+        [findings [deck control [run 4n "meas tran cell_rise trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 rise=12"]]]
+} -result {{{measure cell_rise: its target has no seventh rise of v(output) after 0 ns}} {{measure cell_rise: its target has no 12th rise of v(output) after 0 ns}}}
+
+test deck-ordinal {the ordinal names of counts: words up to the tenth, then numbers with their suffix} -body {
+    lmap count {1 2 3 4 5 6 7 8 9 10 11 12 13 14 21 22 23 24 101 102 111 112 113 121} {::lutrim::deck::ordinal $count}
+} -result {first second third fourth fifth sixth seventh eighth ninth tenth 11th 12th 13th 14th 21st 22nd 23rd 24th 101st 102nd 111th 112th 113th 121st}
+
 test deck-energy-settle {an energy window that ends 0.52 ns after its edges fails, and one of 0.54 ns does not} -body {
     list [findings [deck control [run 4n "meas tran rise_energy integ supply_power from=1n to=1.55n"]]] \
         [findings [deck control [run 4n "meas tran rise_energy integ supply_power from=1n to=1.57n"]]]

@@ -203,6 +203,17 @@ test timing-read-path-garbled {no setup, no start point, a word for a number and
         [fails {::lutrim::timing::read_path [string map {"clkbuf_0_CLK/X (sg13g2_buf_16)" "clkbuf_0_CLK/X sg13g2_buf_16"} $text]}]
 } -result {{1 {the timing report gives no library setup time}} {1 {the timing report names no start or end point}} {1 {timing report line 14 holds '0.06x5', not a number}} {1 {timing report line 14 has no cell after the pin: 0.0740    0.0319    0.0665    0.0680 ^ clkbuf_0_CLK/X sg13g2_buf_16}}}
 
+# a point's edge mark stands between its numbers and its pin; a line that begins with the mark
+# is read as no point, and must fail rather than drop the point from the path
+test timing-read-path-edge-first {a line whose first word is its edge mark fails, with or without numbers after it} -body {
+    set text [case path_tt.sta]
+    set rising "             0.0100    0.0015    0.0015 ^ clkbuf_0_CLK/A (sg13g2_buf_16)"
+    set falling "   0.0197    0.0689    0.2333    0.3776 v exit\[0\].flop_n/Q (tspc_dff_1)"
+    list [fails {::lutrim::timing::read_path [string map [list $rising "^ clkbuf_0_CLK/A (sg13g2_buf_16)"] $text]}] \
+        [fails {::lutrim::timing::read_path [string map [list $rising "^ 0.0100    0.0015    0.0015 clkbuf_0_CLK/A (sg13g2_buf_16)"] $text]}] \
+        [fails {::lutrim::timing::read_path [string map [list $falling "v 0.0197    0.0689    0.2333    0.3776 exit\[0\].flop_n/Q (tspc_dff_1)"] $text]}]
+} -result {{1 {timing report line 13 begins with its edge mark: ^ clkbuf_0_CLK/A (sg13g2_buf_16)}} {1 {timing report line 13 begins with its edge mark: ^ 0.0100    0.0015    0.0015 clkbuf_0_CLK/A (sg13g2_buf_16)}} {1 {timing report line 20 begins with its edge mark: v 0.0197    0.0689    0.2333    0.3776 exit[0].flop_n/Q (tspc_dff_1)}}}
+
 test timing-arcs {clock to the launching flop, its clock-to-Q, each gate and the capture clock, by hand} -body {
     lmap arc [::lutrim::timing::arcs [::lutrim::timing::read_path [case path_tt.sta]]] {
         lset arc 5 [format %.4f [lindex $arc 5]]
