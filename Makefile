@@ -1,6 +1,6 @@
 CELLS := cml_buf_l cml_buf_m cml_buf_h cml_and2_l cml_and2_m cml_and2_h cml_latch_l cml_latch_m cml_latch_h \
     cml_div2_l cml_div2_m cml_div2_h
-ROW_CELLS := tspc_dff_1
+ROW_CELLS := tspc_dff_1 tspc_div2_1
 # the kit cell that doc/tspc_vs_kit.rst compares tspc_dff_1 with, its committed report,
 # and the log of the lowest clock frequency of tspc_dff_1
 KIT_FLOP := sg13g2_dfrbp_1
@@ -30,6 +30,8 @@ HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log
     ring_latch_m=$(SPEC)/ring_latch_m/tt/run.log \
     ripple=$(SPEC)/ripple/tt/run.log \
     tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log \
+    tspc_toggle=build/signoff/tspc/spec/tspc_toggle/tt/run.log \
+    toggle_scan_tspc=build/signoff/tspc/spec/toggle_scan_tspc/tt/run.log \
     tspc_counter=build/signoff/tspc/spec/tspc_counter/tt/command.log \
     counter_sta=build/counter/tspc_counter_tt.sta
 
@@ -79,7 +81,7 @@ $(LIBERTY): $(EXTRACTED) lutrim/char.tcl
 # with derated SDF delays; the flow's own make runs without this make's flags
 counter: $(COUNTER)
 
-$(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) lef/tspc_dff_1.lef $(wildcard lib/lutrim_tspc_*.lib) lutrim/counter.tcl \
+$(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) $(wildcard lef/tspc_*.lef) $(wildcard lib/lutrim_tspc_*.lib) lutrim/counter.tcl \
     lutrim/gate.tcl lutrim/timing.tcl runs/counter_derate.csv
 	@start=$$(date +%s); \
 	if [ -z "$$FLOW_HOME" ] || [ ! -f "$$FLOW_HOME/Makefile" ]; then \

@@ -196,7 +196,7 @@ proc ::lutrim::hand::at_point {bench log} {
     set point [list $corner $vdd $temp]
     if {$bench eq "tspc_fmin"} {
         set point $leaky
-    } elseif {$bench eq "tspc_counter"} {
+    } elseif {$bench in {tspc_counter tspc_toggle toggle_scan_tspc}} {
         set point $typical_cmos
     }
     lassign $point corner_needed vdd_needed temp_needed
@@ -224,7 +224,8 @@ proc ::lutrim::hand::needs {bench} {
         toggle_scan_div2_m {return cml_div2_m_fmax}
         ring_latch_m {return cml_div2_m_timing}
         ripple {return {cml_buf_m cml_div2_m}}
-        soa - tspc_fmin {return {}}
+        soa - tspc_fmin - tspc_toggle {return {}}
+        toggle_scan_tspc {return tspc_toggle}
         tspc_counter {return counter_sta}
     }
     ::lutrim::fail "no checks for bench $bench"
@@ -402,7 +403,8 @@ proc ::lutrim::hand::check {logs} {
             && [dict exists $read cml_and2_m_timing]} {
         # The divider's clock-to-Q is its slave latch's after its own clock follower, whose delay
         # the cml_and2 bench's follower of the same current gives. The divider's slave also drives
-        # the master and the load's follower, so 25 % holds the gap and still catches a factor of 2.
+        # the master, the load's follower and a longer track, which a lone latch does not, so the
+        # gap passes 25 % and stands on signoff/pending.
         set divider [value [dict get $read cml_div2_m_timing] delay_ps]
         set latch [value [dict get $read cml_latch_m_timing] delay_ps]
         set follower [value [dict get $read cml_and2_m_timing] follower_ps]
@@ -469,6 +471,11 @@ proc ::lutrim::hand::check {logs} {
         # and 20 % still catches a factor of 2 either way.
         set log [dict get $read tspc_fmin]
         lappend results [compare tspc_dff_1 fmin_mhz [value $log fmin_mhz] [value $log fmin_hold_mhz]]
+    }
+    if {[dict exists $read toggle_scan_tspc]} {
+        set toggle [value [dict get $read tspc_toggle] toggle_ghz]
+        set scan [value [dict get $read toggle_scan_tspc] toggle_scan_ghz]
+        lappend results [compare tspc_div2_1 toggle_ghz $toggle $scan]
     }
     if {[dict exists $read tspc_counter]} {
         # the highest clock of the step search against the routed block's static timing with

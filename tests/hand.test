@@ -28,7 +28,7 @@ proc all_fixtures {} {
         cml_and2_m_fmax ring_m fmax_scan_m ring_and2_m fmax_scan_and2_m soa
         cml_latch_l cml_latch_l_timing cml_latch_m cml_latch_m_timing cml_latch_h cml_latch_h_timing
         cml_div2_l cml_div2_l_timing cml_div2_m cml_div2_m_timing cml_div2_h cml_div2_h_timing
-        cml_div2_m_fmax toggle_scan_div2_m ring_latch_m ripple
+        cml_div2_m_fmax toggle_scan_div2_m ring_latch_m ripple tspc_toggle toggle_scan_tspc
     } {fixture $bench}
 }
 
@@ -60,7 +60,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 251 comparisons, 0 off, 1 more off and listed in signoff/pending} {}}
+} -result {0 {lutrim hand: 252 comparisons, 0 off, 1 more off and listed in signoff/pending} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -582,6 +582,34 @@ test toggle-edges {a toggle rate 9.9 % above and below the scan holds, 10.1 % is
     }
     set results
 } -result {0 0 1 1}
+
+test tspc-toggle-edges {a tspc_div2_1 toggle rate 9.9 % above and below the scan holds, 10.1 % is off} -body {
+    set scan [figure toggle_scan_tspc toggle_scan_ghz]
+    set results {}
+    foreach factor {1.099 0.901 1.101 0.899} {
+        lappend results [lindex [hand [variant tspc_toggle toggle_ghz [expr {$scan * $factor}]] \
+            [fixture toggle_scan_tspc]] 0]
+    }
+    set results
+} -result {0 0 1 1}
+
+test tspc-scan-alone {the tspc_div2_1 scan without the search's log fails} -body {
+    hand [fixture toggle_scan_tspc]
+} -result {1 {lutrim: toggle_scan_tspc is checked against tspc_toggle, whose log is not given}}
+
+test tspc-toggle-garbled {a toggle rate that is no number fails} -body {
+    lassign [hand [variant tspc_toggle toggle_ghz 5.5x9] [fixture toggle_scan_tspc]] status output
+    list $status [string match {*toggle_ghz has no number: 5.5x9*} $output]
+} -result {1 1}
+
+test tspc-toggle-missing {a toggle search that found no rate fails} -body {
+    set text [sandbox::read [file join $::fixtures tspc_toggle.log]]
+    regsub -line -all {^toggle_ghz = \S+$} $text {} text
+    set path [file join $::scratch tspc_toggle.none.log]
+    sandbox::write $path $text
+    lassign [hand tspc_toggle=$path [fixture toggle_scan_tspc]] status output
+    list $status [string match {*no figure toggle_ghz*} $output]
+} -result {1 1}
 
 test self-doubled {a self-oscillation of twice the latch ring's is off} -body {
     lassign [hand [fixture cml_div2_m] [fixture cml_div2_m_timing] [scaled ring_latch_m ring_self_ghz 0.5]] status output
