@@ -4,16 +4,22 @@ namespace eval ::lutrim::char {
         tt {process tt vdd 1.2 temp 25 library lutrim_tspc_typ_1p20V_25C}
         ss {process ss vdd 1.08 temp 125 library lutrim_tspc_slow_1p08V_125C}
     }
-    variable library_cells {tspc_dff_1}
+    variable library_cells {tspc_dff_1 tspc_div2_1}
     # cell kinds: the pins each kind has, in the roles the benches drive
     variable kinds {
         tspc_dff_1 {kind dff clock CLK data D output Q power VDD ground VSS}
         sg13g2_dfrbp_1 {kind dff clock CLK data D output Q power VDD ground VSS tied_high RESET_B unloaded Q_N state net5}
+        tspc_div2_1 {kind toggle clock CLK output Q power VDD ground VSS complement qb}
     }
     # Keys that name no pin. A static cell names the inner node that follows Q (state), because
     # the operating point of a latch keeps whatever value it lands on and ignores a nodeset on Q alone.
-    variable not_pins {kind state}
-    variable required {clock data output power ground}
+    # A toggle cell names the node that holds the inverse of Q (complement), which an initial
+    # condition sets at the start of every transient, because no data pin can set it.
+    variable not_pins {kind state complement}
+    variable required {
+        dff {clock data output power ground}
+        toggle {clock output power ground}
+    }
     # roles whose pin goes to a node of another role; every other role is a node of its own name
     variable ties {tied_high power}
     # cells that are not in the library take their area from the kit's LEF
@@ -51,6 +57,8 @@ namespace eval ::lutrim::char {
     # time between a D edge and the next clock edge of a pulse run
     variable pulse_span 2.0
     variable pulse_margin 1.0
+    # span in ns and halvings of the toggle cell's pulse search, a step of 7.8 ps, to save CI time
+    variable toggle_pulse {0.5 6}
     # pin capacitance and input energy are taken at this slew index
     variable pin_slew 1
     # Time that Q is given after a clock edge in the delay runs, in ns and in ns per pF of load.
@@ -118,7 +126,8 @@ proc ::lutrim::char::alter {settings} {
 
 # events that a run does not use lie after the end of every transient
 proc ::lutrim::char::events {settings} {
-    set defaults {c0 0 p1 0.1 p2 0.6 a1 1000 a2 1010 a3 1020 b1 1030 b2 1040 rc 0.02 rd 0.02 d0 0 d1 0 d2 0 load 0.001 stored 0}
+    set defaults {c0 0 p1 0.1 p2 0.6 a1 1000 a2 1010 a3 1020 b1 1030 b2 1040 rc 0.02 rd 0.02 d0 0 d1 0 d2 0 load 0.001 stored 0
+        a4 1050 a5 1060 a6 1070 a7 1080}
     set all [dict merge $defaults $settings]
     set out {}
     dict for {name value} $all {
@@ -145,7 +154,7 @@ proc ::lutrim::char::nodes {cell netlist} {
     variable ties
     variable not_pins
     set kind [kind $cell]
-    foreach role $required {
+    foreach role [dict get $required [dict get $kind kind]] {
         if {![dict exists $kind $role]} {
             ::lutrim::fail "the characterisation kind of $cell names no $role pin"
         }
@@ -192,17 +201,30 @@ proc ::lutrim::char::circuit {cell netlist corner} {
     dict for {name value} [events {}] {
         lappend lines ".param $name = $value"
     }
-    lappend lines \
-        "vpower power 0 {vdd}" \
-        "vground ground 0 0" \
-        "vclock clock 0 pwl(0 {c0*vdd} {p1} {c0*vdd} {p1+fast} {vdd} {p2} {vdd} {p2+fast} 0 {a1} 0 {a1+rc} {vdd} {a2} {vdd} {a2+rc} 0 {a3} 0 {a3+rc} {vdd})" \
-        "vdata data 0 pwl(0 {d0*vdd} {b1} {d0*vdd} {b1+rd} {d1*vdd} {b2} {d1*vdd} {b2+rd} {d2*vdd})" \
-        "xcell $nodes $cell" \
-        "cload output 0 {load}" \
-        ".nodeset v(output) = {stored*vdd}"
     set kind [kind $cell]
+    lappend lines "vpower power 0 {vdd}" "vground ground 0 0"
+    if {[dict get $kind kind] eq "toggle"} {
+        # no pulse sets the state, which the initial condition gives, and seven edges serve the toggle check
+        lappend lines "vclock clock 0 pwl(0 {c0*vdd} {a1} {c0*vdd} {a1+rc} {vdd} {a2} {vdd} {a2+rc} 0 {a3} 0 {a3+rc} {vdd}\
+            {a4} {vdd} {a4+rc} 0 {a5} 0 {a5+rc} {vdd} {a6} {vdd} {a6+rc} 0 {a7} 0 {a7+rc} {vdd})"
+    } else {
+        lappend lines \
+            "vclock clock 0 pwl(0 {c0*vdd} {p1} {c0*vdd} {p1+fast} {vdd} {p2} {vdd} {p2+fast} 0 {a1} 0 {a1+rc} {vdd} {a2} {vdd} {a2+rc} 0 {a3} 0 {a3+rc} {vdd})" \
+            "vdata data 0 pwl(0 {d0*vdd} {b1} {d0*vdd} {b1+rd} {d1*vdd} {b2} {d1*vdd} {b2+rd} {d2*vdd})"
+    }
+    lappend lines "xcell $nodes $cell" "cload output 0 {load}" {*}[state_lines $kind stored]
+    return $lines
+}
+
+# the stored value at the start, as a parameter expression from 0 to 1
+proc ::lutrim::char::state_lines {kind stored} {
+    set lines [list ".nodeset v(output) = {$stored*vdd}"]
     if {[dict exists $kind state]} {
-        lappend lines ".nodeset v(xcell.[dict get $kind state]) = {stored*vdd}"
+        lappend lines ".nodeset v(xcell.[dict get $kind state]) = {$stored*vdd}"
+    }
+    if {[dict exists $kind complement]} {
+        set node xcell.[dict get $kind complement]
+        lappend lines ".nodeset v($node) = {(1-$stored)*vdd}" ".ic v($node) = {(1-$stored)*vdd}"
     }
     return $lines
 }
@@ -230,8 +252,9 @@ proc ::lutrim::char::echo {args} {
     return "echo \"result [join $words { }] = \$&$vector\""
 }
 
-# clock to output: Q rises on the first measured edge and falls on the second
-proc ::lutrim::char::delay_runs {} {
+# Clock to output: Q rises on the first measured edge and falls on the second. The first
+# measured edge is the second rising one where a pulse sets the state before it.
+proc ::lutrim::char::delay_runs {{first 2} {guarded 0}} {
     variable slews
     variable loads
     variable delay_threshold
@@ -243,6 +266,7 @@ proc ::lutrim::char::delay_runs {} {
     set i 0
     foreach slew $slews {
         set rc [ramp $slew]
+        set runs {}
         set j 0
         foreach load $loads {
             set wait [expr {$base + $per_pf * $load}]
@@ -257,8 +281,8 @@ proc ::lutrim::char::delay_runs {} {
             set rising "td=[ns $a1] rise=1"
             set falling "td=[ns $a3] fall=1"
             set measures [list \
-                "meas tran cell_rise trig v(clock) val=[volts $delay_threshold] rise=2 targ v(output) val=[volts $delay_threshold] $rising" \
-                "meas tran cell_fall trig v(clock) val=[volts $delay_threshold] rise=3 targ v(output) val=[volts $delay_threshold] $falling" \
+                "meas tran cell_rise trig v(clock) val=[volts $delay_threshold] rise=$first targ v(output) val=[volts $delay_threshold] $rising" \
+                "meas tran cell_fall trig v(clock) val=[volts $delay_threshold] rise=[expr {$first + 1}] targ v(output) val=[volts $delay_threshold] $falling" \
                 "meas tran rise_transition trig v(output) val=[volts $slew_low] $rising targ v(output) val=[volts $slew_high] $rising" \
                 "meas tran fall_transition trig v(output) val=[volts $slew_high] $falling targ v(output) val=[volts $slew_low] $falling"]
             lappend measures {*}[window_measures rise $a1 $a2] {*}[window_measures fall $a3 $stop]
@@ -268,12 +292,21 @@ proc ::lutrim::char::delay_runs {} {
             foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_tail fall_tail} {
                 lappend measures [echo delay $i $j $name $name]
             }
-            lappend lines {*}[run_lines $settings $stop $measures]
+            lappend runs {*}[run_lines $settings $stop $measures]
             incr j
         }
+        lappend lines {*}[guard $guarded $i $runs]
         incr i
     }
     return $lines
+}
+
+# the runs of a slew, skipped in ngspice where guarded and the toggle check stopped before it
+proc ::lutrim::char::guard {guarded i lines} {
+    if {!$guarded} {
+        return $lines
+    }
+    return [list "if \$reach_$i = 1" {*}[lmap line $lines {string cat "  " $line}] "end"]
 }
 
 # Energy of an input's rising edge at first and falling edge at second, and at the slew of
@@ -300,21 +333,27 @@ proc ::lutrim::char::edge_pair_measures {pin i level first second stop ramp} {
     return $measures
 }
 
-# clock edges that leave Q as it is, with D and Q both low or both high
-proc ::lutrim::char::clock_runs {} {
+# A clock pulse with the settings named by held at each level: for a flip-flop D throughout,
+# so that Q stays as it is. A toggle cell's state starts at the level and changes on the rising edge.
+proc ::lutrim::char::clock_runs {{held {d0 d1 d2}} {guarded 0}} {
     variable slews
     set lines {}
     set i 0
     foreach slew $slews {
         set rc [ramp $slew]
+        set runs {}
         foreach level {0 1} {
             set a1 1.2
             set a2 [expr {$a1 + $rc + 1.0}]
             set stop [expr {$a2 + $rc + 1.0}]
-            set settings [dict create d0 $level d1 $level d2 $level a1 $a1 a2 $a2 rc $rc]
+            set settings [dict create a1 $a1 a2 $a2 rc $rc]
+            foreach name $held {
+                dict set settings $name $level
+            }
             set measures [edge_pair_measures clock $i $level $a1 $a2 $stop $rc]
-            lappend lines {*}[run_lines $settings $stop $measures]
+            lappend runs {*}[run_lines $settings $stop $measures]
         }
+        lappend lines {*}[guard $guarded $i $runs]
         incr i
     }
     return $lines
@@ -343,23 +382,37 @@ proc ::lutrim::char::data_runs {} {
     return $lines
 }
 
-# Leakage in each state of CLK, D and the stored value, at the DC operating point. With the clock
-# stopped the floating nodes settle there, and in some states that point no longer holds Q.
-proc ::lutrim::char::leakage_runs {} {
+# Leakage in each state of the settings named (CLK, D and the stored value), at the DC operating
+# point. With the clock stopped the floating nodes settle there, and in some states that point
+# no longer holds Q.
+proc ::lutrim::char::leakage_runs {{names {c0 d0 stored}}} {
     set lines {}
-    foreach clock {0 1} {
-        foreach data {0 1} {
-            foreach stored {0 1} {
-                lappend lines {*}[alter [events [dict create c0 $clock d0 $data stored $stored]]] \
-                    "reset" "op" \
-                    "let leakage = -[volts 1] * i(vpower)" \
-                    "let stored = v(output)" \
-                    [echo leakage $clock $data $stored power leakage] \
-                    [echo leakage $clock $data $stored output stored]
-            }
+    foreach state [states [llength $names]] {
+        set settings [dict create]
+        foreach name $names level $state {
+            dict set settings $name $level
         }
+        lappend lines {*}[alter [events $settings]] \
+            "reset" "op" \
+            "let leakage = -[volts 1] * i(vpower)" \
+            "let stored = v(output)" \
+            [echo leakage {*}$state power leakage] \
+            [echo leakage {*}$state output stored]
     }
     return $lines
+}
+
+# every combination of count levels 0 and 1, the last one changing fastest
+proc ::lutrim::char::states {count} {
+    set out {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        set longer {}
+        foreach state $out {
+            lappend longer [concat $state 0] [concat $state 1]
+        }
+        set out $longer
+    }
+    return $out
 }
 
 # setup and hold: the D edge moves against the CLK edge, halving the span between
@@ -453,24 +506,17 @@ proc ::lutrim::char::constraint_runs {{only ""}} {
 
 # Least high and low phase of CLK. A high pulse follows a D edge by a margin and must take
 # the new D into Q. A low pulse follows a D edge that came while CLK was high and must let the
-# next rising edge take it. The width, between the 50 % crossings, is halved between one that
-# fails and one that works, by the judge of setup and hold. A pulse is never narrower than its
-# own ramp, so the search starts 1 ps above it, and where the cell works there that is the figure.
+# next rising edge take it.
 proc ::lutrim::char::pulse_runs {} {
     variable constraint_slews
     variable halvings
-    variable settled
     variable pulse_span
     variable pulse_margin
-    variable judge_after
-    variable constraint_step_ps
     set rd [ramp [lindex $constraint_slews 0]]
     set lines {}
     set j 0
     foreach clock_slew $constraint_slews {
         set rc [ramp $clock_slew]
-        set low [expr {$rc + 0.001}]
-        set high [expr {$low + $pulse_span}]
         foreach phase {high low} {
             foreach edge {rise fall} {
                 set old [expr {$edge eq "rise" ? 0 : 1}]
@@ -490,36 +536,99 @@ proc ::lutrim::char::pulse_runs {} {
                     set settings [dict create d0 $old b1 $b1 d1 $new d2 $new a1 $a1 a2 $start rc $rc rd $rd]
                     set moved a3
                 }
-                set test [expr {$new ? "output_now >= [volts [expr {1 - $settled}]]" : "output_now <= [volts $settled]"}]
-                set tries [list \
-                    "let moved_at = [ns $start] + \$offset" \
-                    "let judge_at = moved_at + [ns [expr {$rc + $judge_after}]]" \
-                    "let stop_at = judge_at + 0.02n" \
-                    "set moved_at = \"\$&moved_at\"" \
-                    "set judge_at = \"\$&judge_at\"" \
-                    "set stop_at = \"\$&stop_at\"" \
-                    "alterparam $moved = \$moved_at" \
-                    "reset" \
-                    "tran ${constraint_step_ps}p \$stop_at" \
-                    "meas tran output_now find v(output) at=\$judge_at"]
-                set judge [list "let works = 0" "if $test" "  let works = 1" "end"]
-                lappend lines {*}[alter [events $settings]] \
-                    "set low = [ns $low]" "set high = [ns $high]" "set steps = $halvings" \
-                    "set offset = \$low" {*}$tries {*}$judge "set low_works = \"\$&works\"" \
-                    "set offset = \$high" {*}$tries {*}$judge "set high_works = \"\$&works\"" \
-                    "if \$low_works = 1" "  set high = \$low" "  set steps = 0" "end" \
-                    "echo \"result bound pulse $phase $edge $j high = \$high_works\"" \
-                    "repeat \$steps" \
-                    "  let middle = (\$low + \$high) / 2" "  set offset = \"\$&middle\""
-                foreach line $tries {
-                    lappend lines "  $line"
-                }
-                lappend lines "  if $test" "    set high = \$offset" "  else" "    set low = \$offset" "  end" \
-                    "end" "echo \"result pulse $phase $edge $j = \$high\""
+                lappend lines {*}[pulse_search "$phase $edge $j" $settings $moved $start $rc $new $pulse_span $halvings]
             }
         }
         incr j
     }
+    return $lines
+}
+
+# Least high and low phase of a toggle cell's CLK, named by the Q edge of the last rising CLK
+# edge. A high pulse must toggle Q and leave it so. A low pulse comes between two rising edges
+# and must let the second toggle Q back. Slews past the cell's last working one are skipped.
+proc ::lutrim::char::toggle_pulse_runs {} {
+    variable constraint_slews
+    variable pulse_margin
+    variable toggle_pulse
+    lassign $toggle_pulse span steps
+    set lines {}
+    set j 0
+    foreach clock_slew $constraint_slews {
+        set rc [ramp $clock_slew]
+        set runs {}
+        foreach phase {high low} {
+            foreach edge {rise fall} {
+                if {$phase eq "high"} {
+                    set stored [expr {$edge eq "rise" ? 0 : 1}]
+                    set start 1.2
+                    set settings [dict create stored $stored a1 $start rc $rc]
+                    set moved a2
+                    set wanted [expr {1 - $stored}]
+                } else {
+                    set stored [expr {$edge eq "rise" ? 1 : 0}]
+                    set start [expr {1.2 + $rc + $pulse_margin}]
+                    set settings [dict create stored $stored a1 1.2 a2 $start rc $rc]
+                    set moved a3
+                    set wanted $stored
+                }
+                lappend runs {*}[pulse_search "$phase $edge $j" $settings $moved $start $rc $wanted $span $steps]
+            }
+        }
+        lappend lines {*}[guard 1 [covering $clock_slew] $runs]
+        incr j
+    }
+    return $lines
+}
+
+# the index of the first slew of the tables at or above a slew
+proc ::lutrim::char::covering {slew} {
+    variable slews
+    foreach index [indices $slews] {
+        if {[lindex $slews $index] >= $slew} {
+            return $index
+        }
+    }
+    ::lutrim::fail "slew $slew ns lies above the tables' slews"
+}
+
+# The search of one least pulse width, between the 50 % crossings, halved between a width that
+# fails and one that works, by the judge of setup and hold. The CLK edge named moved lies that
+# width after start. A pulse is never narrower than its own ramp, so the search starts 1 ps above
+# it, and where the cell works there that is the figure.
+proc ::lutrim::char::pulse_search {key settings moved start rc wanted span steps} {
+    variable settled
+    variable judge_after
+    variable constraint_step_ps
+    set low [expr {$rc + 0.001}]
+    set high [expr {$low + $span}]
+    set test [expr {$wanted ? "output_now >= [volts [expr {1 - $settled}]]" : "output_now <= [volts $settled]"}]
+    set tries [list \
+        "let moved_at = [ns $start] + \$offset" \
+        "let judge_at = moved_at + [ns [expr {$rc + $judge_after}]]" \
+        "let stop_at = judge_at + 0.02n" \
+        "set moved_at = \"\$&moved_at\"" \
+        "set judge_at = \"\$&judge_at\"" \
+        "set stop_at = \"\$&stop_at\"" \
+        "alterparam $moved = \$moved_at" \
+        "reset" \
+        "tran ${constraint_step_ps}p \$stop_at" \
+        "meas tran output_now find v(output) at=\$judge_at"]
+    set judge [list "let works = 0" "if $test" "  let works = 1" "end"]
+    set lines [list {*}[alter [events $settings]] \
+        "set low = [ns $low]" "set high = [ns $high]" \
+        "set offset = \$low" {*}$tries {*}$judge "set low_works = \"\$&works\"" \
+        "set offset = \$high" {*}$tries {*}$judge "set high_works = \"\$&works\"" \
+        "if \$low_works = 1" "  set high = \$low" "end" \
+        "echo \"result bound pulse $key high = \$high_works\""]
+    # ngspice takes the count of a repeat inside an if when it reads the if, so it is fixed here
+    lappend lines "repeat $steps" "  if \$low_works = 0" \
+        "    let middle = (\$low + \$high) / 2" "    set offset = \"\$&middle\""
+    foreach line $tries {
+        lappend lines "    $line"
+    }
+    lappend lines "    if $test" "      set high = \$offset" "    else" "      set low = \$offset" "    end" \
+        "  end" "end" "echo \"result pulse $key = \$high\""
     return $lines
 }
 
@@ -561,28 +670,71 @@ proc ::lutrim::char::volts {share} {
     return [format %.6g [expr {$share * $vdd}]]
 }
 
-# The runs of a corner as sessions that ngspice runs side by side: the tables, leakage and
-# pulse widths in one, and the setup and hold searches of each D slew in one each.
+# The toggle check: at each CLK slew, four rising edges from Q low, with Q judged after each edge
+# has settled. The shell variable reach_I is 1 while every slew up to I has passed, and the
+# tables of a toggle cell stop at the last slew where it is.
+proc ::lutrim::char::toggle_runs {} {
+    variable slews
+    variable settled
+    variable judge_after
+    set lines {}
+    set i 0
+    foreach slew $slews {
+        set rc [ramp $slew]
+        set settings [dict create rc $rc stored 0]
+        set at 1.2
+        set measures [list "let works = 1"]
+        foreach name {a1 a2 a3 a4 a5 a6 a7} index {0 1 2 3 4 5 6} {
+            dict set settings $name $at
+            set at [expr {$at + $rc + $judge_after}]
+            # Q is high after the first rising edge and its falling edge, low after the next two
+            set bad [expr {($index / 2 + 1) % 2 ? "q_$index < [volts [expr {1 - $settled}]]" : "q_$index > [volts $settled]"}]
+            lappend measures "meas tran q_$index find v(output) at=[ns [expr {$at - 0.02}]]" "if $bad" "  let works = 0" "end"
+        }
+        lappend measures [echo toggle $i works] "set works_$i = \"\$&works\""
+        lappend lines {*}[run_lines $settings $at $measures]
+        incr i
+    }
+    lappend lines "set reach = 1"
+    foreach i [indices $slews] {
+        lappend lines "if \$works_$i = 0" "  set reach = 0" "end" "set reach_$i = \$reach"
+    }
+    return $lines
+}
+
+# The runs of a corner as sessions that ngspice runs side by side. A flip-flop has the tables,
+# leakage and pulse widths in one, and the setup and hold searches of each D slew in one each.
+# A toggle cell has one, whose toggle check comes first, because it decides which tables run.
 namespace eval ::lutrim::char {
     variable sessions {
-        tables {delay_runs clock_runs data_runs leakage_runs pulse_runs}
-        d0 {{constraint_runs 0}}
-        d1 {{constraint_runs 1}}
-        d2 {{constraint_runs 2}}
-        d3 {{constraint_runs 3}}
+        dff {
+            tables {delay_runs clock_runs data_runs leakage_runs pulse_runs}
+            d0 {{constraint_runs 0}}
+            d1 {{constraint_runs 1}}
+            d2 {{constraint_runs 2}}
+            d3 {{constraint_runs 3}}
+        }
+        toggle {
+            tables {toggle_runs {delay_runs 1 1} {clock_runs stored 1} {leakage_runs {c0 stored}} toggle_pulse_runs}
+        }
     }
+}
+
+proc ::lutrim::char::cell_sessions {cell} {
+    variable sessions
+    return [dict get $sessions [dict get [kind $cell] kind]]
 }
 
 # one session's deck, or with no session named every run of the corner in one deck
 proc ::lutrim::char::deck {cell netlist corner {session ""}} {
     variable vdd [dict get [corner $corner] vdd]
-    variable sessions
+    set sessions [cell_sessions $cell]
     if {$session eq ""} {
         set parts [concat {*}[dict values $sessions]]
     } elseif {[dict exists $sessions $session]} {
         set parts [dict get $sessions $session]
     } else {
-        ::lutrim::fail "no characterisation session $session (known: [join [dict keys $sessions] {, }])"
+        ::lutrim::fail "no characterisation session $session of $cell (known: [join [dict keys $sessions] {, }])"
     }
     set lines [circuit $cell $netlist $corner]
     lappend lines "" ".control" "set noaskquit" "set num_threads=1"
@@ -628,9 +780,8 @@ proc ::lutrim::char::read_results {path} {
 
 # the results of every session of a cell at a corner, each key from one session only
 proc ::lutrim::char::read_sessions {folder cell} {
-    variable sessions
     set results [dict create]
-    foreach session [dict keys $sessions] {
+    foreach session [dict keys [cell_sessions $cell]] {
         set log [file join $folder $cell.$session.log]
         dict for {key value} [read_results $log] {
             if {[dict exists $results $key]} {
@@ -651,16 +802,39 @@ proc ::lutrim::char::result {results args} {
 }
 
 # checks on one corner's results before they become tables
-proc ::lutrim::char::check {results} {
+proc ::lutrim::char::check {results {kind dff}} {
     variable slews
     variable loads
     variable constraint_slews
     variable bracket
-    variable settled
-    variable vdd
+    variable pin_slew
+
+    set reach [llength $slews]
+    set pins {clock data}
+    set widths $constraint_slews
+    set names {c0 d0 stored}
+    if {$kind eq "toggle"} {
+        set reach [reach $results]
+        if {$reach == 0} {
+            ::lutrim::fail "the cell does not toggle once on every rising edge even at the fastest CLK slew, [lindex $slews 0] ns"
+        }
+        if {$reach <= $pin_slew} {
+            ::lutrim::fail "the cell toggles only up to a CLK slew of [lindex $slews $reach-1] ns, below the slew of its pin capacitance"
+        }
+        foreach i [lrange [indices $slews] $reach end] {
+            foreach key [list "delay $i 0 cell_rise" "clock $i 0 fall_power"] {
+                if {[dict exists $results $key]} {
+                    ::lutrim::fail "$key was printed, past the last CLK slew that toggles"
+                }
+            }
+        }
+        set pins {clock}
+        set widths [pulse_slews $reach]
+        set names {c0 stored}
+    }
 
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
-        foreach i [indices $slews] {
+        foreach i [lrange [indices $slews] 0 $reach-1] {
             set previous ""
             foreach j [indices $loads] {
                 set value [result $results delay $i $j $name]
@@ -676,16 +850,18 @@ proc ::lutrim::char::check {results} {
     }
 
     lassign $bracket low high
-    foreach check {setup hold} {
-        foreach edge {rise fall} {
-            foreach i [indices $constraint_slews] {
-                foreach j [indices $constraint_slews] {
-                    set works [result $results bound $check $edge $i $j high]
-                    set fails [result $results bound $check $edge $i $j low]
-                    if {$works != 1 || $fails != 0} {
-                        ::lutrim::fail "$check $edge at slews $i, $j: the search bracket $low to $high ns does not hold a change from failing to working"
+    if {"data" in $pins} {
+        foreach check {setup hold} {
+            foreach edge {rise fall} {
+                foreach i [indices $constraint_slews] {
+                    foreach j [indices $constraint_slews] {
+                        set works [result $results bound $check $edge $i $j high]
+                        set fails [result $results bound $check $edge $i $j low]
+                        if {$works != 1 || $fails != 0} {
+                            ::lutrim::fail "$check $edge at slews $i, $j: the search bracket $low to $high ns does not hold a change from failing to working"
+                        }
+                        result $results $check $edge $i $j
                     }
-                    result $results $check $edge $i $j
                 }
             }
         }
@@ -693,7 +869,7 @@ proc ::lutrim::char::check {results} {
 
     foreach phase {high low} {
         foreach edge {rise fall} {
-            foreach j [indices $constraint_slews] {
+            foreach j [indices $widths] {
                 if {[result $results bound pulse $phase $edge $j high] != 1} {
                     ::lutrim::fail "pulse $phase $edge at slew $j: the cell does not work at the widest pulse of the search"
                 }
@@ -704,7 +880,7 @@ proc ::lutrim::char::check {results} {
         }
     }
 
-    foreach pin {clock data} {
+    foreach pin $pins {
         foreach edge {rise fall} {
             set value [result $results pin $pin ${edge}_capacitance]
             if {$value <= 0} {
@@ -713,33 +889,56 @@ proc ::lutrim::char::check {results} {
         }
     }
 
-    check_energies $results
+    check_energies $results $pins $reach
 
-    foreach clock {0 1} {
-        foreach data {0 1} {
-            foreach stored {0 1} {
-                result $results leakage $clock $data $stored output
-                result $results leakage $clock $data $stored power
-            }
+    foreach state [states [llength $names]] {
+        result $results leakage {*}$state output
+        result $results leakage {*}$state power
+    }
+}
+
+# The count of CLK slews, from the fastest on, at which a toggle cell toggled once on every
+# rising edge. Each slew's check is 1 where it did and 0 where it did not.
+proc ::lutrim::char::reach {results} {
+    variable slews
+    set count ""
+    foreach i [indices $slews] {
+        set works [result $results toggle $i]
+        if {$works != 0 && $works != 1} {
+            ::lutrim::fail "the toggle check at slew $i is neither 0 nor 1 ($works)"
+        }
+        if {$works == 0 && $count eq ""} {
+            set count $i
         }
     }
+    return [expr {$count eq "" ? [llength $slews] : $count}]
+}
+
+# the pulse width slews within the tables of the first reach slews
+proc ::lutrim::char::pulse_slews {reach} {
+    variable constraint_slews
+    return [lmap slew $constraint_slews {
+        if {[covering $slew] >= $reach} break
+        set slew
+    }]
 }
 
 # Every energy is positive, and its window ended after the cell had settled: the supply
 # power of the window's last two tenths of a ns, scaled to its length, moved by less than
 # a share of the energy. An output edge's energy changes little from the lightest load to the heaviest.
-proc ::lutrim::char::check_energies {results} {
+proc ::lutrim::char::check_energies {results {pins {clock data}} {reach ""}} {
     variable slews
     variable loads
     variable tail_share
     variable tail_floor
     variable load_energy_factor
+    set reached [lrange [indices $slews] 0 [expr {$reach eq "" ? "end" : $reach - 1}]]
     set windows {}
-    foreach i [indices $slews] {
+    foreach i $reached {
         foreach j [indices $loads] {
             lappend windows [list delay $i $j]
         }
-        foreach pin {clock data} {
+        foreach pin $pins {
             foreach level {0 1} {
                 lappend windows [list $pin $i $level]
             }
@@ -759,7 +958,7 @@ proc ::lutrim::char::check_energies {results} {
         }
     }
     set last [expr {[llength $loads] - 1}]
-    foreach i [indices $slews] {
+    foreach i $reached {
         foreach edge {rise fall} {
             set light [result $results delay $i 0 ${edge}_power]
             set heavy [result $results delay $i $last ${edge}_power]
@@ -785,8 +984,13 @@ proc ::lutrim::char::row {values} {
     return "\"[join [lmap value $values {format %.6g $value}] {, }]\""
 }
 
-proc ::lutrim::char::table {indent group template results scale key index1 {index2 {}}} {
+# A table of results, whose key holds @i and @j for the indices. With override set it
+# states its first index, where that is shorter than the template's.
+proc ::lutrim::char::table {indent group template results scale key index1 {index2 {}} {override 0}} {
     set lines [list "$indent$group ($template) \{"]
+    if {$override} {
+        lappend lines "$indent  index_1 ([row $index1]);"
+    }
     set rows {}
     foreach i [indices $index1] {
         if {[llength $index2] == 0} {
@@ -839,64 +1043,93 @@ proc ::lutrim::char::area {cell} {
     return [expr {$width * $height}]
 }
 
-proc ::lutrim::char::leakage_lines {results} {
+# Leakage in each state of the kind's clock, data where it has one, and stored value, and
+# the cell's figure as their mean
+proc ::lutrim::char::leakage_lines {results kind} {
     variable settled
     variable vdd
+    set pins [list [dict get $kind clock]]
+    if {[dict exists $kind data]} {
+        lappend pins [dict get $kind data]
+    }
+    lappend pins [dict get $kind output]
     set lines {}
     set total 0.0
     set count 0
-    foreach clock {0 1} {
-        foreach data {0 1} {
-            foreach stored {0 1} {
-                set value [expr {1e12 * [result $results leakage $clock $data $stored power]}]
-                set total [expr {$total + $value}]
-                incr count
-                set when [join [list [expr {$clock ? "CLK" : "!CLK"}] [expr {$data ? "D" : "!D"}] \
-                    [expr {$stored ? "Q" : "!Q"}]] &]
-                set output [result $results leakage $clock $data $stored output]
-                if {abs($output - $stored * $vdd) > $settled * $vdd} {
-                    lappend lines "    /* the operating point of $when does not hold Q, so this is the point it settles to */"
-                }
-                lappend lines "    leakage_power () \{" "      value : [format %.6g $value];" \
-                    "      when : \"$when\";" "    \}"
-            }
+    foreach state [states [llength $pins]] {
+        set value [expr {1e12 * [result $results leakage {*}$state power]}]
+        set total [expr {$total + $value}]
+        incr count
+        set when [join [lmap pin $pins level $state {expr {$level ? $pin : "!$pin"}}] &]
+        set output [result $results leakage {*}$state output]
+        if {abs($output - [lindex $state end] * $vdd) > $settled * $vdd} {
+            lappend lines "    /* the operating point of $when does not hold Q, so this is the point it settles to */"
         }
+        lappend lines "    leakage_power () \{" "      value : [format %.6g $value];" \
+            "      when : \"$when\";" "    \}"
     }
     return [linsert $lines 0 "    cell_leakage_power : [format %.6g [expr {$total / $count}]];"]
 }
 
+# the pin's capacitance, the mean of its rise and fall figures
+proc ::lutrim::char::capacitance_lines {results role} {
+    set rise [result $results pin $role rise_capacitance]
+    set fall [result $results pin $role fall_capacitance]
+    return [list \
+        "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
+        "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
+        "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"]
+}
+
+# The least high phase is the rise constraint and the least low phase the fall constraint,
+# each the larger of the two values that the search names rise and fall.
+proc ::lutrim::char::pulse_lines {results clock widths override} {
+    set larger [dict create]
+    foreach phase {high low} {
+        foreach j [indices $widths] {
+            dict set larger "pulse $phase $j" [larger [result $results pulse $phase rise $j] [result $results pulse $phase fall $j]]
+        }
+    }
+    set lines [list "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"]
+    foreach phase {high low} group {rise_constraint fall_constraint} {
+        lappend lines {*}[table "        " $group mpw_4 $larger 1e9 "pulse $phase @i" $widths {} $override]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# the output pin, with its clock arc and the energy of its edges over the first slews given
+proc ::lutrim::char::output_lines {results clock output slews override} {
+    variable loads
+    set lines [list "    pin ($output) \{" "      direction : output;" "      function : \"IQ\";" \
+        "      max_capacitance : [lindex $loads end];" \
+        "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
+        "        timing_sense : non_unate;"]
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines {*}[table "        " $name delay_7x7 $results 1e9 "delay @i @j $name" $slews $loads $override]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+    foreach name {rise_power fall_power} {
+        lappend lines {*}[table "        " $name power_7x7 $results 1e12 "delay @i @j $name" $slews $loads $override]
+    }
+    lappend lines "      \}" "    \}"
+    return $lines
+}
+
 proc ::lutrim::char::dff_cell {cell kind results} {
     variable slews
-    variable loads
     variable constraint_slews
     set clock [dict get $kind clock]
     set data [dict get $kind data]
     set output [dict get $kind output]
 
     set lines [list "  cell ($cell) \{" "    area : [format %.6g [area $cell]];"]
-    lappend lines {*}[leakage_lines $results]
+    lappend lines {*}[leakage_lines $results $kind]
     lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" "      next_state : \"$data\";" "    \}"
 
     # clock pin
-    set rise [result $results pin clock rise_capacitance]
-    set fall [result $results pin clock fall_capacitance]
     lappend lines "    pin ($clock) \{" "      direction : input;" "      clock : true;" \
-        "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
-        "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
-        "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"
-    # the least high phase is the rise constraint and the least low phase the fall constraint,
-    # each the larger of the D values that the pulse takes
-    set widths [dict create]
-    foreach phase {high low} {
-        foreach j [indices $constraint_slews] {
-            dict set widths "pulse $phase $j" [larger [result $results pulse $phase rise $j] [result $results pulse $phase fall $j]]
-        }
-    }
-    lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
-    foreach phase {high low} group {rise_constraint fall_constraint} {
-        lappend lines {*}[table "        " $group mpw_4 $widths 1e9 "pulse $phase @i" $constraint_slews]
-    }
-    lappend lines "      \}"
+        {*}[capacitance_lines $results clock] {*}[pulse_lines $results $clock $constraint_slews 0]
     foreach level {0 1} when [list "!$data&!$output" "$data&$output"] {
         lappend lines "      internal_power () \{" "        when : \"$when\";"
         lappend lines {*}[table "        " rise_power passive_7 $results 1e12 "clock @i $level rise_power" $slews]
@@ -906,12 +1139,7 @@ proc ::lutrim::char::dff_cell {cell kind results} {
     lappend lines "    \}"
 
     # data pin
-    set rise [result $results pin data rise_capacitance]
-    set fall [result $results pin data fall_capacitance]
-    lappend lines "    pin ($data) \{" "      direction : input;" \
-        "      capacitance : [format %.6g [expr {1e12 * ($rise + $fall) / 2}]];" \
-        "      rise_capacitance : [format %.6g [expr {1e12 * $rise}]];" \
-        "      fall_capacitance : [format %.6g [expr {1e12 * $fall}]];"
+    lappend lines "    pin ($data) \{" "      direction : input;" {*}[capacitance_lines $results data]
     foreach check {setup hold} {
         lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : ${check}_rising;"
         foreach edge {rise fall} {
@@ -928,19 +1156,38 @@ proc ::lutrim::char::dff_cell {cell kind results} {
     }
     lappend lines "    \}"
 
-    # output pin
-    lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"IQ\";" \
-        "      max_capacitance : [lindex $loads end];" \
-        "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
-        "        timing_sense : non_unate;"
-    foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        lappend lines {*}[table "        " $name delay_7x7 $results 1e9 "delay @i @j $name" $slews $loads]
+    lappend lines {*}[output_lines $results $clock $output $slews 0] "  \}"
+    return $lines
+}
+
+# A flip-flop whose next state is its own inverse. Its tables stop at the last CLK slew at
+# which it toggles, where max_transition lies. The energy of a rising CLK edge lies in the
+# output's arc, because every one moves Q, so CLK carries only that of its falling edge.
+proc ::lutrim::char::toggle_cell {cell kind results} {
+    variable slews
+    set clock [dict get $kind clock]
+    set output [dict get $kind output]
+    set reach [reach $results]
+    set cut [expr {$reach < [llength $slews]}]
+    set reached [lrange $slews 0 $reach-1]
+    set widths [pulse_slews $reach]
+
+    set lines [list "  cell ($cell) \{" "    area : [format %.6g [area $cell]];"]
+    lappend lines {*}[leakage_lines $results $kind]
+    lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" "      next_state : \"IQN\";" "    \}"
+
+    lappend lines "    pin ($clock) \{" "      direction : input;" "      clock : true;" \
+        "      max_transition : [lindex $reached end];" {*}[capacitance_lines $results clock] \
+        {*}[pulse_lines $results $clock $widths [expr {[llength $widths] < 4}]]
+    # a clock run starts from its level and toggles Q, so its falling edge holds the other one
+    foreach level {1 0} when [list "!$output" $output] {
+        lappend lines "      internal_power () \{" "        when : \"$when\";"
+        lappend lines {*}[table "        " fall_power passive_7 $results 1e12 "clock @i $level fall_power" $reached {} $cut]
+        lappend lines "      \}"
     }
-    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
-    foreach name {rise_power fall_power} {
-        lappend lines {*}[table "        " $name power_7x7 $results 1e12 "delay @i @j $name" $slews $loads]
-    }
-    lappend lines "      \}" "    \}" "  \}"
+    lappend lines "    \}"
+
+    lappend lines {*}[output_lines $results $clock $output $reached $cut] "  \}"
     return $lines
 }
 
@@ -959,6 +1206,7 @@ proc ::lutrim::char::liberty {corner cells} {
     variable guess_halvings
     variable judge_after
     variable pulse_span
+    variable toggle_pulse
     variable settle
     set settings [corner $corner]
     set name [dict get $settings library]
@@ -976,6 +1224,8 @@ proc ::lutrim::char::liberty {corner cells} {
         "/* until Q, $judge_after ns after the later edge's end, lies within [format %g [expr {100 * $settled}]] % of VDD of the value wanted */" \
         "/* the least pulse widths of CLK lie between 50 % crossings and take $halvings halvings from 1 to [format %g [expr {1000 * $pulse_span + 1}]] ps above the ramp */" \
         "/* by the same judge, the larger of the two D values; where the cell works 1 ps above the ramp, that is the figure */" \
+        "/* a cell without D is clocked four times at each CLK slew, and its tables end at the last slew before one at which */" \
+        "/* Q does not toggle once on every rising edge; its pulse widths take [lindex $toggle_pulse 1] halvings from 1 to [format %g [expr {1000 * [lindex $toggle_pulse 0] + 1}]] ps above the ramp */" \
         "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it */" \
         "/* an energy window ends [lindex $settle 0] ns plus [lindex $settle 1] ns per pF of load after the clock edge ends, once Q has settled */" \
         "/* leakage is the supply power at the DC operating point of each state, where a stopped clock leaves the cell */" \
@@ -1051,15 +1301,40 @@ proc ::lutrim::char::verilog {cell results library} {
     variable constraint_slews
     variable specify_point
     set kind [kind $cell]
-    if {[dict get $kind kind] ne "dff"} {
-        ::lutrim::fail "no Verilog writer for the kind of $cell"
-    }
     set clock [dict get $kind clock]
-    set data [dict get $kind data]
     set output [dict get $kind output]
     lassign $specify_point i j
     set rise [expr {1e9 * [result $results delay $i $j cell_rise]}]
     set fall [expr {1e9 * [result $results delay $i $j cell_fall]}]
+    if {[dict get $kind kind] eq "toggle"} {
+        # No input sets the state, which would stay unknown from an unknown start. The model
+        # starts low, as Liberty's state does at power-up, so that Q has known levels to check.
+        return [join [list \
+            "// generated by lutrim char from the table of lib/$library.lib; do not edit" \
+            "// delays at a $clock slew of [lindex $slews $i] ns and a load of [lindex $loads $j] pF;" \
+            "// the cell has no reset, and the model starts with $output low" \
+            "`timescale 1ns/1ps" \
+            "module $cell ($output, $clock);" \
+            "    output $output;" \
+            "    input $clock;" \
+            "    reg stored;" \
+            "" \
+            "    initial stored = 1'b0;" \
+            "" \
+            "    assign $output = stored;" \
+            "" \
+            "    always @(posedge $clock)" \
+            "        stored <= !stored;" \
+            "" \
+            "    specify" \
+            "        (posedge $clock => ($output -: $output)) = ([format %.4f $rise], [format %.4f $fall]);" \
+            "    endspecify" \
+            "endmodule"] \n]\n
+    }
+    if {[dict get $kind kind] ne "dff"} {
+        ::lutrim::fail "no Verilog writer for the kind of $cell"
+    }
+    set data [dict get $kind data]
     # one setup and one hold for both D edges, so each takes the larger
     set setup [expr {1e9 * [larger [result $results setup rise 0 0] [result $results setup fall 0 0]]}]
     set hold [expr {1e9 * [larger [result $results hold rise 0 0] [result $results hold fall 0 0]]}]
@@ -1188,7 +1463,7 @@ proc ::lutrim::command::char {args} {
         }
         foreach corner $corners {
             set folder [::lutrim::path build char $corner]
-            foreach session [dict keys $::lutrim::char::sessions] {
+            foreach session [dict keys [::lutrim::char::cell_sessions $cell]] {
                 set deck [file join $folder $cell.$session.sp]
                 ::lutrim::char::write_deck $deck [::lutrim::char::deck $cell $netlist $corner $session]
                 dict set jobs "$cell at $corner, $session" [list $deck [file join $folder $cell.$session.log]]
@@ -1203,18 +1478,25 @@ proc ::lutrim::command::char {args} {
 
     # results are kept per cell, so that a library is written from every cell's last run
     foreach cell $cells {
+        set kind [::lutrim::char::kind $cell]
         foreach corner $corners {
             set folder [::lutrim::path build char $corner]
             set results [::lutrim::char::read_sessions $folder $cell]
             set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
-            ::lutrim::char::check $results
+            ::lutrim::char::check $results [dict get $kind kind]
+            if {[dict get $kind kind] eq "toggle"} {
+                set reach [::lutrim::char::reach $results]
+                puts "$cell at $corner: toggles up to a CLK slew of [lindex $::lutrim::char::slews $reach-1] ns[expr {
+                    $reach < [llength $::lutrim::char::slews] ? ", not at [lindex $::lutrim::char::slews $reach] ns" : ""}]"
+            }
             ::lutrim::char::write [file join $folder $cell.results] $results\n
             ::lutrim::char::write [file join $folder $cell.run] $record\n
         }
         set results [string trim [::lutrim::read_file "results of $cell" [::lutrim::path build char tt $cell.results]]]
         set cross [::lutrim::char::read_results [::lutrim::path build char tt $cell.cross.log]]
         set off 0
-        foreach check [::lutrim::char::cross_checks $results $cross] {
+        set pins [expr {[dict exists $kind data] ? {clock data} : {clock}}]
+        foreach check [::lutrim::char::cross_checks $results $cross $pins] {
             lassign $check ok line
             puts "$cell: $line"
             if {!$ok} {
@@ -1292,6 +1574,7 @@ proc ::lutrim::char::cross_deck {cell netlist} {
     variable vdd [dict get [corner tt] vdd]
     set settings [corner tt]
     set nodes [nodes $cell $netlist]
+    set kind [kind $cell]
     lassign $cross_point i j
     set edge [ns [ramp [lindex $slews $i]]]
     set period $cross_period
@@ -1306,11 +1589,16 @@ proc ::lutrim::char::cross_deck {cell netlist} {
         ".param load = [lindex $loads $j]p" \
         "vpower power 0 {vdd}" \
         "vground ground 0 0" \
-        "vclock clock 0 pulse(0 {vdd} 1n $edge $edge [ns [expr {$half - [ramp [lindex $slews $i]]}]] [ns $period])" \
-        "vdata data 0 pulse(0 {vdd} [ns [expr {1 + 1.5 * $period / 2}]] $edge $edge [ns [expr {$period - [ramp [lindex $slews $i]]}]] [ns [expr {2 * $period}]])" \
-        "xcell $nodes $cell" \
-        "cload output 0 {load}" \
-        "" ".control" "set noaskquit" "set num_threads=1"]
+        "vclock clock 0 pulse(0 {vdd} 1n $edge $edge [ns [expr {$half - [ramp [lindex $slews $i]]}]] [ns $period])"]
+    if {[dict exists $kind data]} {
+        lappend lines "vdata data 0 pulse(0 {vdd} [ns [expr {1 + 1.5 * $period / 2}]] $edge $edge [ns [expr {$period - [ramp [lindex $slews $i]]}]] [ns [expr {2 * $period}]])"
+    }
+    lappend lines "xcell $nodes $cell" "cload output 0 {load}"
+    if {[dict get $kind kind] eq "toggle"} {
+        # Q starts high, so that it rises on the fourth edge and falls on the fifth as a flip-flop's does
+        lappend lines {*}[state_lines $kind 1]
+    }
+    lappend lines "" ".control" "set noaskquit" "set num_threads=1"
 
     # The fourth and fifth rising clock edges, once the pattern repeats. Q is counted only from
     # each edge on, because the operating point at the start leaves some cells with Q high.
@@ -1331,20 +1619,23 @@ proc ::lutrim::char::cross_deck {cell netlist} {
         [echo cross energy energy]
 
     # charge from the clock source over its four edges, and from the D source over its two
-    set first_data [expr {1 + 0.75 * $period}]
-    while {$first_data < $from} {
-        set first_data [expr {$first_data + $period}]
-    }
-    set second_data [expr {$first_data + $period}]
     lappend lines \
         "let clock_current = abs(i(vclock))" \
         "meas tran clock_charge integ clock_current from=[ns $from] to=[ns $to]" \
         "let capacitance = clock_charge / (4 * [volts 1])" \
-        [echo cross capacitance clock capacitance] \
-        "meas tran data_first integ i(vdata) from=[ns $first_data] to=[ns [expr {$first_data + 1}]]" \
-        "meas tran data_second integ i(vdata) from=[ns $second_data] to=[ns [expr {$second_data + 1}]]" \
-        "let capacitance = (abs(data_first) + abs(data_second)) / (2 * [volts 1])" \
-        [echo cross capacitance data capacitance]
+        [echo cross capacitance clock capacitance]
+    if {[dict exists $kind data]} {
+        set first_data [expr {1 + 0.75 * $period}]
+        while {$first_data < $from} {
+            set first_data [expr {$first_data + $period}]
+        }
+        set second_data [expr {$first_data + $period}]
+        lappend lines \
+            "meas tran data_first integ i(vdata) from=[ns $first_data] to=[ns [expr {$first_data + 1}]]" \
+            "meas tran data_second integ i(vdata) from=[ns $second_data] to=[ns [expr {$second_data + 1}]]" \
+            "let capacitance = (abs(data_first) + abs(data_second)) / (2 * [volts 1])" \
+            [echo cross capacitance data capacitance]
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -1362,7 +1653,9 @@ proc ::lutrim::char::cross_compare {label measured expected kind} {
         $label $measured $expected [expr {100 * $off}] [expr {100 * $share}] [expr {$ok ? "ok" : "OFF"}]]]
 }
 
-proc ::lutrim::char::cross_checks {results cross} {
+# The second simulation against the tables of a cell with these input pins. A toggle cell
+# has no D, and its clock runs fall with Q at each level as a flip-flop's do.
+proc ::lutrim::char::cross_checks {results cross {pins {clock data}}} {
     variable cross_point
     variable loads
     variable vdd [dict get [corner tt] vdd]
@@ -1373,16 +1666,18 @@ proc ::lutrim::char::cross_checks {results cross} {
             [result $cross cross delay $edge] [result $results delay $i $j cell_$edge] delay]
     }
     # the charge of two rising and two falling edges over four swings against the mean of rise and fall
-    foreach pin {clock data} {
+    foreach pin $pins {
         set table [expr {([result $results pin $pin rise_capacitance] + [result $results pin $pin fall_capacitance]) / 2}]
         lappend checks [cross_compare "capacitance $pin" [result $cross cross capacitance $pin] $table capacitance]
     }
     # one period pair holds one event of each kind at the lightest load
     set parts [list \
         [result $results delay $i 0 rise_power] [result $results delay $i 0 fall_power] \
-        [result $results clock $i 1 fall_power] [result $results clock $i 0 fall_power] \
-        [result $results data $i 0 rise_power] [result $results data $i 0 fall_power] \
-        [expr {[lindex $loads 0] * 1e-12 * $vdd * $vdd}]]
+        [result $results clock $i 1 fall_power] [result $results clock $i 0 fall_power]]
+    if {"data" in $pins} {
+        lappend parts [result $results data $i 0 rise_power] [result $results data $i 0 fall_power]
+    }
+    lappend parts [expr {[lindex $loads 0] * 1e-12 * $vdd * $vdd}]
     set sum 0.0
     foreach part $parts {
         set sum [expr {$sum + $part}]
@@ -1401,38 +1696,41 @@ proc ::lutrim::char::datasheet_row {cell corner results} {
     variable loads
     variable slews
     variable vdd [dict get [corner $corner] vdd]
+    set kind [kind $cell]
+    set flop [dict exists $kind data]
     set i 1
-    # a fan-out of one is the D pin of the same cell, between the first two loads
-    set fanout [expr {1e12 * ([result $results pin data rise_capacitance] + [result $results pin data fall_capacitance]) / 2}]
+    # a fan-out of one is the D pin of the same cell, or the CLK pin of a cell without D, between the first two loads
+    set pin [expr {$flop ? "data" : "clock"}]
+    set fanout [expr {1e12 * ([result $results pin $pin rise_capacitance] + [result $results pin $pin fall_capacitance]) / 2}]
     set delays {}
     foreach name {cell_rise cell_fall} {
         lappend delays [between $fanout [lindex $loads 0] [lindex $loads 1] \
             [result $results delay $i 0 $name] [result $results delay $i 1 $name]]
     }
     set standard [larger [result $results delay $i 1 cell_rise] [result $results delay $i 1 cell_fall]]
-    set setup [larger [result $results setup rise 0 0] [result $results setup fall 0 0]]
-    set hold [larger [result $results hold rise 0 0] [result $results hold fall 0 0]]
     set toggle [expr {([result $results delay $i 0 rise_power] + [result $results delay $i 0 fall_power] \
         + [result $results clock $i 1 fall_power] + [result $results clock $i 0 fall_power]) / 2}]
-    set idle [expr {([result $results clock $i 0 rise_power] + [result $results clock $i 0 fall_power] \
-        + [result $results clock $i 1 rise_power] + [result $results clock $i 1 fall_power]) / 2}]
-    set powers {}
-    foreach clock {0 1} {
-        foreach data {0 1} {
-            foreach stored {0 1} {
-                lappend powers [result $results leakage $clock $data $stored power]
-            }
-        }
+    # a toggle cell has no setup or hold, and no clock edge that leaves Q as it is
+    set constraints {- -}
+    set idle -
+    if {$flop} {
+        set setup [larger [result $results setup rise 0 0] [result $results setup fall 0 0]]
+        set hold [larger [result $results hold rise 0 0] [result $results hold fall 0 0]]
+        set constraints [list [format %.0f [expr {1e12 * $setup}]] [format %.0f [expr {1e12 * $hold}]]]
+        set idle [format %.1f [expr {1e15 * ([result $results clock $i 0 rise_power] + [result $results clock $i 0 fall_power] \
+            + [result $results clock $i 1 rise_power] + [result $results clock $i 1 fall_power]) / 2}]]
     }
+    set powers [lmap state [states [expr {$flop ? 3 : 2}]] {
+        result $results leakage {*}$state power
+    }]
     set powers [lsort -real $powers]
     set widths [lmap phase {high low} {
         larger [result $results pulse $phase rise 0] [result $results pulse $phase fall 0]
     }]
     return [list $cell $corner [format %.2f [area $cell]] \
         [format %.0f [expr {1e12 * [larger {*}$delays]}]] [format %.0f [expr {1e12 * $standard}]] \
-        [format %.0f [expr {1e12 * $setup}]] [format %.0f [expr {1e12 * $hold}]] \
-        {*}[lmap width $widths {format %.0f [expr {1e12 * $width}]}] \
-        [format %.1f [expr {1e15 * $toggle}]] [format %.1f [expr {1e15 * $idle}]] \
+        {*}$constraints {*}[lmap width $widths {format %.0f [expr {1e12 * $width}]}] \
+        [format %.1f [expr {1e15 * $toggle}]] $idle \
         [format %.2f [expr {1e9 * [lindex $powers 0]}]] [format %.2f [expr {1e9 * [lindex $powers end]}]]]
 }
 

@@ -14,7 +14,7 @@ namespace eval ::lutrim::deck {
 }
 
 ::lutrim::register deck "deck FILE ..." \
-    "check characterisation decks as ngspice would run them, with an ideal flip-flop for the cell"
+    "check characterisation decks as ngspice would run them, with an ideal flip-flop or toggle cell for the cell"
 
 proc ::lutrim::command::deck {args} {
     if {[llength $args] == 0} {
@@ -38,9 +38,11 @@ proc ::lutrim::command::deck {args} {
     }
 }
 
-# A deck is run through with an ideal flip-flop for the cell, which takes D at each rising
-# 50 % crossing of CLK, so that each run and measure can be held against the edges that
-# move it. Findings come back as "LINE: message", each once; a deck that cannot be read fails.
+# A deck is run through with an ideal cell in place of the real one, so that each run and
+# measure can be held against the edges that move it. The ideal flip-flop takes D at each
+# rising 50 % crossing of CLK. Where the deck's cell instance has no data node, the ideal cell
+# toggles there instead. Findings come back as "LINE: message", each once; a deck that cannot
+# be read fails.
 proc ::lutrim::deck::check {text} {
     set once [dict create]
     foreach finding [dict get [interpret $text] findings] {
@@ -53,6 +55,7 @@ proc ::lutrim::deck::check {text} {
 proc ::lutrim::deck::interpret {text} {
     variable params [dict create]
     variable sources [dict create]
+    variable model flop
     variable shell [dict create]
     variable vectors [dict create]
     variable run {}
@@ -101,7 +104,7 @@ proc ::lutrim::deck::interpret {text} {
     if {$inside} {
         ::lutrim::fail "the deck's .control section has no .endc"
     }
-    foreach node [list [set [namespace current]::clock] [set [namespace current]::data]] {
+    foreach node [inputs] {
         if {![dict exists $sources $node]} {
             ::lutrim::fail "no source drives $node"
         }
@@ -110,6 +113,14 @@ proc ::lutrim::deck::interpret {text} {
     set tree [block $control index {}]
     execute $tree
     return [dict create findings $findings printed $printed]
+}
+
+# the nodes that the ideal cell reads
+proc ::lutrim::deck::inputs {} {
+    variable model
+    variable clock
+    variable data
+    return [expr {$model eq "toggle" ? [list $clock] : [list $clock $data]}]
 }
 
 proc ::lutrim::deck::finding {message} {
@@ -123,11 +134,22 @@ proc ::lutrim::deck::stop {message} {
     ::lutrim::fail "line $line: $message"
 }
 
-# the circuit part: parameters, the sources of the inputs and the stored value at the start
+# the circuit part: parameters, the sources of the inputs, the stored value at the start and
+# the cell instance, whose nodes choose the ideal cell
 proc ::lutrim::deck::circuit_line {body} {
     variable params
     variable sources
+    variable model
+    variable clock
+    variable data
     if {$body eq "" || [string match "\\**" $body]} {
+        return
+    }
+    if {[regexp -nocase {^x\S*\s+(.*\S)\s+\S+$} $body -> nodes]} {
+        set nodes [split [regsub -all {\s+} $nodes " "]]
+        if {$clock in $nodes && $data ni $nodes} {
+            set model toggle
+        }
         return
     }
     if {[regexp -nocase {^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $body -> name value]} {
@@ -429,6 +451,7 @@ proc ::lutrim::deck::tokenize {text} {
 proc ::lutrim::deck::transient {stop_time} {
     variable params
     variable sources
+    variable model
     variable run
     variable vectors
     variable clock
@@ -438,7 +461,7 @@ proc ::lutrim::deck::transient {stop_time} {
     set vdd [dict get $params vdd]
     set vectors [dict create]
     set run [dict create kind tran stop $stop_time vdd $vdd edges {} q_edges {}]
-    foreach node [list $clock $data] {
+    foreach node [inputs] {
         set points [points $node $stop_time $vdd]
         dict set run points $node $points
         foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
@@ -451,7 +474,8 @@ proc ::lutrim::deck::transient {stop_time} {
         }
     }
 
-    # the ideal cell: Q takes D at each rising crossing of VDD/2 on CLK
+    # The ideal cell: at each rising crossing of VDD/2 on CLK, Q takes D, or a toggle cell's Q
+    # its own inverse. A toggle cell that starts unknown stays so.
     set q x
     if {[dict exists $params @nodeset]} {
         set q [expr {[value [dict get $params @nodeset]] > $vdd / 2 ? 1 : 0}]
@@ -466,7 +490,11 @@ proc ::lutrim::deck::transient {stop_time} {
         if {$at eq "" || $at >= $stop_time} {
             continue
         }
-        set d [expr {[level_at $data $at] > $vdd / 2 ? 1 : 0}]
+        if {$model eq "toggle"} {
+            set d [expr {$q eq "x" ? "x" : 1 - $q}]
+        } else {
+            set d [expr {[level_at $data $at] > $vdd / 2 ? 1 : 0}]
+        }
         if {$q ne $d} {
             if {$q ne "x"} {
                 dict lappend run q_edges [list $at $end [expr {$d ? "rise" : "fall"}] $start]
@@ -477,7 +505,7 @@ proc ::lutrim::deck::transient {stop_time} {
 
     # every run lasts past its last edge by the settling time at its load
     set periodic 0
-    foreach node [list $clock $data] {
+    foreach node [inputs] {
         if {[lindex [dict get $sources $node] 0] eq "pulse"} {
             set periodic 1
         }

@@ -97,7 +97,7 @@ test char-missing-result {a table entry that the log lacks fails} -body {
 
 proc session_logs {args} {
     set folder [file join $::scratch sessions.[incr ::count]]
-    foreach session [dict keys $::lutrim::char::sessions] {
+    foreach session [dict keys [::lutrim::char::cell_sessions tspc_dff_1]] {
         sandbox::write [file join $folder tspc_dff_1.$session.log] "Circuit: * a session\nresult $session mark = 1\n"
     }
     foreach {session line} $args {
@@ -509,7 +509,9 @@ proc char_copy {} {
     file mkdir [file join $copy build extracted]
     file copy [file join $::cases ports.spice] [file join $copy build extracted tspc_dff_1.spice]
     file copy [file join $::cases kit_ports.spice] [file join $copy build extracted sg13g2_dfrbp_1.spice]
+    file copy [file join $::cases toggle_ports.spice] [file join $copy build extracted tspc_div2_1.spice]
     sandbox::write [file join $copy build lef tspc_dff_1.lef] "MACRO tspc_dff_1\n  SIZE 7.20 BY 3.78 ;\nEND tspc_dff_1\n"
+    sandbox::write [file join $copy build lef tspc_div2_1.lef] "MACRO tspc_div2_1\n  SIZE 6.24 BY 3.78 ;\nEND tspc_div2_1\n"
     set kit [file join $copy pdk ihp-sg13g2]
     foreach file {libs.tech/magic/ihp-sg13g2.tech libs.tech/magic/ihp-sg13g2.magicrc} {
         sandbox::write [file join $kit $file] ""
@@ -526,7 +528,7 @@ proc char_run {copy args} {
 test char-command-kit {the kit cell gets results and a run record, but no Liberty entry or Verilog model} -setup {
     set copy [char_copy]
 } -body {
-    set result [char_run $copy tspc_dff_1 sg13g2_dfrbp_1]
+    set result [char_run $copy tspc_dff_1 tspc_div2_1 sg13g2_dfrbp_1]
     set typical [sandbox::read [file join $copy build lib lutrim_tspc_typ_1p20V_25C.lib]]
     set record [string trim [sandbox::read [file join $copy build char ss sg13g2_dfrbp_1.run]]]
     list [dict get $result status] [dict get $result stderr] \
@@ -536,16 +538,17 @@ test char-command-kit {the kit cell gets results and a run record, but no Libert
         [dict get $record command] [string match "unknown (*is not the top of a git work tree)" [dict get $record commit]]
 } -cleanup {
     sandbox::remove $copy
-} -result {0 {} tspc_dff_1.v {{cell (tspc_dff_1)}} {sg13g2_dfrbp_1.results sg13g2_dfrbp_1.run tspc_dff_1.results tspc_dff_1.run} {bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1} 1}
+} -result {0 {} {tspc_dff_1.v tspc_div2_1.v} {{cell (tspc_dff_1)} {cell (tspc_div2_1)}} {sg13g2_dfrbp_1.results sg13g2_dfrbp_1.run tspc_dff_1.results tspc_dff_1.run tspc_div2_1.results tspc_div2_1.run} {bin/lutrim char tspc_dff_1 tspc_div2_1 sg13g2_dfrbp_1} 1}
 
-test char-command-same-library {the Liberty and Verilog of tspc_dff_1 are the same with the kit cell beside it} -setup {
+test char-command-same-library {the Liberty and Verilog of the library cells are the same with the kit cell beside them} -setup {
     set copy [char_copy]
 } -body {
-    set files {build/lib/lutrim_tspc_typ_1p20V_25C.lib build/lib/lutrim_tspc_slow_1p08V_125C.lib build/verilog/tspc_dff_1.v build/char/datasheet.rst}
-    char_run $copy tspc_dff_1
+    set files {build/lib/lutrim_tspc_typ_1p20V_25C.lib build/lib/lutrim_tspc_slow_1p08V_125C.lib build/verilog/tspc_dff_1.v
+        build/verilog/tspc_div2_1.v build/char/datasheet.rst}
+    char_run $copy tspc_dff_1 tspc_div2_1
     set alone [lmap file $files {sandbox::read [file join $copy $file]}]
     file delete -force [file join $copy build lib] [file join $copy build verilog]
-    char_run $copy tspc_dff_1 sg13g2_dfrbp_1
+    char_run $copy tspc_dff_1 tspc_div2_1 sg13g2_dfrbp_1
     set both [lmap file $files {sandbox::read [file join $copy $file]}]
     expr {$alone eq $both}
 } -cleanup {
@@ -629,6 +632,301 @@ test char-cross-missing {a second simulation that printed no energy fails} -body
     dict unset cross "cross energy"
     lindex [fails {::lutrim::char::cross_checks $good $cross}] 1
 } -result {characterisation printed no cross energy}
+
+# the toggle cell: its deck, its toggle check and the cut of its tables at the last CLK slew that works
+
+set toggle_tt [::lutrim::char::read_results [file join $::sandbox::root tests fixtures char tspc_div2_1_tt.log]]
+set toggle_ss [::lutrim::char::read_results [file join $::sandbox::root tests fixtures char tspc_div2_1_ss.log]]
+
+proc toggle_checked {results {vdd 1.2}} {
+    set ::lutrim::char::vdd $vdd
+    return [fails {::lutrim::char::check $results toggle}]
+}
+
+# results with the toggle check of each slew replaced by the list given
+proc toggles {results works} {
+    foreach value $works index {0 1 2 3 4 5 6} {
+        dict set results "toggle $index" $value
+    }
+    return $results
+}
+
+# the ss results as the deck prints them where the slews from index reach on do not toggle
+proc cut_at {reach} {
+    set results [toggles $::toggle_ss [lmap index {0 1 2 3 4 5 6} {expr {$index < $reach}}]]
+    foreach key [dict keys $results] {
+        if {[regexp {^(delay|clock) ([0-9]) } $key -> kind index] && $index >= $reach} {
+            dict unset results $key
+        }
+        if {[regexp {^(bound )?pulse \S+ \S+ ([0-9])} $key -> - index] && $index >= [llength [::lutrim::char::pulse_slews $reach]]} {
+            dict unset results $key
+        }
+    }
+    return $results
+}
+
+test char-toggle-saved {the saved tt and ss logs of the toggle cell pass every check} -body {
+    list [toggle_checked $toggle_tt] [toggle_checked $toggle_ss 1.08]
+} -result {{0 {}} {0 {}}}
+
+test char-toggle-reach {the saved tt log toggles up to slew 5 and the ss log at every slew} -body {
+    list [::lutrim::char::reach $toggle_tt] [::lutrim::char::reach $toggle_ss]
+} -result {6 7}
+
+test char-toggle-reach-first-failure {the tables stop before the first slew that fails, whether a later or an earlier one fails too} -body {
+    lmap works {{0 1 1 1 1 1 1} {1 1 1 0 1 1 1} {1 1 1 1 1 1 1} {1 1 0 1 1 0 1} {1 1 1 1 1 0 0} {1 1 1 1 1 1 0}} {
+        ::lutrim::char::reach [toggles $toggle_ss $works]
+    }
+} -result {0 3 7 2 5 6}
+
+test char-toggle-fails-first {a cell that does not toggle at the fastest slew fails} -body {
+    lindex [toggle_checked [toggles $toggle_ss {0 1 1 1 1 1 1}] 1.08] 1
+} -result {the cell does not toggle once on every rising edge even at the fastest CLK slew, 0.0186 ns}
+
+test char-toggle-fails-pin-slew {a cell that toggles only at the fastest slew fails, since its pin capacitance is taken at the next} -body {
+    lindex [toggle_checked [cut_at 1] 1.08] 1
+} -result {the cell toggles only up to a CLK slew of 0.0186 ns, below the slew of its pin capacitance}
+
+test char-toggle-middle {a cell that fails from slew 4 on passes with the results of slews 0 to 3} -body {
+    toggle_checked [cut_at 4] 1.08
+} -result {0 {}}
+
+test char-toggle-past-cut {a delay printed past the last slew that toggles fails} -body {
+    set results $toggle_tt
+    dict set results "delay 6 0 cell_rise" 1e-9
+    lindex [toggle_checked $results] 1
+} -result {delay 6 0 cell_rise was printed, past the last CLK slew that toggles}
+
+test char-toggle-missing {a toggle check, a delay within the tables and a pulse width that the log lacks each fail} -body {
+    set out {}
+    foreach key {"toggle 4" "delay 5 3 cell_fall" "pulse low rise 2"} {
+        set results $toggle_tt
+        dict unset results $key
+        lappend out [lindex [toggle_checked $results] 1]
+    }
+    set out
+} -result {{characterisation printed no toggle 4} {characterisation printed no delay 5 3 cell_fall} {characterisation printed no pulse low rise 2}}
+
+test char-toggle-garbled {a toggle check of neither 0 nor 1 fails, and so does a log line without a number} -body {
+    set results $toggle_tt
+    dict set results "toggle 2" 0.5
+    set log [file join $scratch toggle_garbled.log]
+    sandbox::write $log "Circuit: * a toggle run\nresult toggle 2 = x\n"
+    list [lindex [toggle_checked $results] 1] [lindex [fails {::lutrim::char::read_results $log}] 1]
+} -match glob -result {{the toggle check at slew 2 is neither 0 nor 1 (0.5)} {*unreadable result line: result toggle 2 = x}}
+
+# the toggle deck
+
+proc toggle_lines {corner} {
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/nonexistent"}]
+    return [split [::lutrim::char::deck tspc_div2_1 [file join $::cases toggle_ports.spice] $corner] \n]
+}
+
+test char-toggle-circuit {the toggle deck has no D source, no pulse that sets the state, and the initial condition on qb} -body {
+    set lines [toggle_lines tt]
+    list [lsearch -inline $lines "xcell *"] [lsearch -all -inline $lines "vdata *"] \
+        [string match "*{p1}*" [lsearch -inline $lines "vclock *"]] [llength [regexp -all -inline {\{a[1-7]\}} [lsearch -inline $lines "vclock *"]]] \
+        [lsearch -all -inline -regexp $lines {^\.(nodeset|ic) }]
+} -result {{xcell output clock power ground tspc_div2_1} {} 0 7 {{.nodeset v(output) = {stored*vdd}} {.nodeset v(xcell.qb) = {(1-stored)*vdd}} {.ic v(xcell.qb) = {(1-stored)*vdd}}}}
+
+test char-toggle-delay-edges {the toggle's rise delay triggers on the first rising edge and its fall delay on the second} -body {
+    set ::lutrim::char::vdd 1.2
+    set lines [::lutrim::char::delay_runs 1 1]
+    lmap name {cell_rise cell_fall} {
+        regexp -inline {rise=[0-9]+ targ} [lsearch -inline $lines "*meas tran $name *"]
+    }
+} -result {{{rise=1 targ}} {{rise=2 targ}}}
+
+test char-toggle-guards {each slew's delay and clock runs, and each pulse search, run only while every slew up to it toggles} -body {
+    set ::lutrim::char::vdd 1.2
+    set delay [lsearch -all -inline [::lutrim::char::delay_runs 1 1] "if *"]
+    set clock [lsearch -all -inline [::lutrim::char::clock_runs stored 1] "if *"]
+    set pulse [lsearch -all -inline -regexp [::lutrim::char::toggle_pulse_runs] {^if \$reach}]
+    list $delay [expr {$clock eq $delay}] $pulse
+} -result {{{if $reach_0 = 1} {if $reach_1 = 1} {if $reach_2 = 1} {if $reach_3 = 1} {if $reach_4 = 1} {if $reach_5 = 1} {if $reach_6 = 1}} 1 {{if $reach_0 = 1} {if $reach_4 = 1} {if $reach_5 = 1} {if $reach_6 = 1}}}
+
+test char-toggle-flop-unguarded {the flip-flop's runs have no guard} -body {
+    set ::lutrim::char::vdd 1.2
+    llength [lsearch -all -regexp [concat [::lutrim::char::delay_runs] [::lutrim::char::clock_runs] [::lutrim::char::pulse_runs]] {reach}]
+} -result 0
+
+test char-toggle-check-levels {the toggle check judges Q high, high, low, low, high, high, low after the seven edges, within 10 % of VDD} -body {
+    set ::lutrim::char::vdd 1.2
+    set lines [::lutrim::char::toggle_runs]
+    set first [lsearch $lines "*echo \"result toggle 0 = *"]
+    lmap line [lsearch -all -inline -regexp [lrange $lines 0 $first] {^if q_}] {lrange $line 2 3}
+} -result {{< 1.08} {< 1.08} {> 0.12} {> 0.12} {< 1.08} {< 1.08} {> 0.12}}
+
+test char-toggle-reach-lines {the toggle check ends by setting reach_I from the checks of slews 0 to I} -body {
+    set ::lutrim::char::vdd 1.2
+    lrange [::lutrim::char::toggle_runs] end-8 end
+} -result {{set reach_4 = $reach} {if $works_5 = 0} {  set reach = 0} end {set reach_5 = $reach} {if $works_6 = 0} {  set reach = 0} end {set reach_6 = $reach}}
+
+# ngspice reads the count of a repeat inside an if when it reads the if, before the lines above it have run
+test char-toggle-repeat-fixed {every repeat of the pulse searches has a fixed count} -body {
+    set ::lutrim::char::vdd 1.2
+    list [lsearch -all -inline -regexp [concat [::lutrim::char::toggle_pulse_runs] [::lutrim::char::pulse_runs]] {repeat \$}] \
+        [lsort -unique [lsearch -all -inline -regexp [::lutrim::char::toggle_pulse_runs] {repeat}]]
+} -result {{} {{  repeat 6}}}
+
+test char-toggle-sessions {the toggle cell runs in one session a corner, and the flip-flop in five} -body {
+    list [dict keys [::lutrim::char::cell_sessions tspc_div2_1]] [dict keys [::lutrim::char::cell_sessions tspc_dff_1]]
+} -result {tables {tables d0 d1 d2 d3}}
+
+# the toggle cell's Liberty, Verilog, datasheet row and second simulation
+
+proc toggle_liberty {results {corner tt}} {
+    set root [sandbox::make char]
+    sandbox::write [file join $root build lef tspc_div2_1.lef] "MACRO tspc_div2_1\n  SIZE 6.24 BY 3.78 ;\nEND tspc_div2_1\n"
+    set saved_root $::lutrim::root
+    set ::lutrim::root $root
+    try {
+        return [::lutrim::char::liberty $corner [dict create tspc_div2_1 $results]]
+    } finally {
+        set ::lutrim::root $saved_root
+        sandbox::remove $root
+    }
+}
+
+test char-toggle-liberty-function {the toggle cell is a flip-flop clocked by CLK whose next state is its inverse, with no D pin or constraint} -body {
+    set text [toggle_liberty $toggle_tt]
+    set cell [string range $text [string first "cell (tspc_div2_1)" $text] end]
+    list [regexp {ff \(IQ, IQN\) \{\s*clocked_on : "CLK";\s*next_state : "IQN";\s*\}} $cell] \
+        [regexp -all -inline {pin \([A-Z]+\)} $cell] [regexp {timing_type : (setup|hold)} $cell] [regexp {function : "IQ";} $cell]
+} -result {1 {{pin (CLK)} {pin (Q)}} 0 1}
+
+test char-toggle-liberty-tt {at tt the tables stop at 1.263 ns, where max_transition lies, and name their shorter index} -body {
+    set text [toggle_liberty $toggle_tt]
+    regexp {cell_rise \(delay_7x7\) \{\s*index_1 \("([^"]*)"\);\s*values \( \\\s*((?:"[^"]*",? \\\s*)+)\);} $text -> index rows
+    regexp {rise_constraint \(mpw_4\) \{\s*index_1 \("([^"]*)"\);} $text -> widths
+    list [lindex [regexp -inline {max_transition : ([0-9.]+);} $text] 1] $index [llength [regexp -all -inline {"[^"]*"} $rows]] $widths
+} -result {1.263 {0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263} 6 {0.0186, 0.51636, 1.263}}
+
+test char-toggle-liberty-middle {a cell that fails from slew 4 on has four rows, max_transition 0.3294 ns and one pulse width} -body {
+    set ::lutrim::char::vdd 1.08
+    set text [toggle_liberty [cut_at 4] ss]
+    regexp {fall_transition \(delay_7x7\) \{\s*index_1 \("([^"]*)"\);} $text -> index
+    regexp {fall_constraint \(mpw_4\) \{\s*index_1 \("([^"]*)"\);\s*values \( \\\s*"([^"]*)"} $text -> widths values
+    list [lindex [regexp -inline {max_transition : ([0-9.]+);} $text] 1] $index $widths [llength [split $values ,]]
+} -result {0.3294 {0.0186, 0.0966, 0.174, 0.3294} 0.0186 1}
+
+test char-toggle-liberty-whole {a cell that toggles at every slew has max_transition at the last one and no index of its own} -body {
+    set ::lutrim::char::vdd 1.08
+    set text [toggle_liberty $toggle_ss ss]
+    set cell [string range $text [string first "cell (tspc_div2_1)" $text] end]
+    list [lindex [regexp -inline {max_transition : ([0-9.]+);} $cell] 1] [regexp -all {index_1} $cell]
+} -result {2.5074 0}
+
+test char-toggle-liberty-pulse {the toggle's least phases are each the larger of its two Q edges, in either order} -body {
+    set out {}
+    foreach {high_rise high_fall} {90e-12 80e-12 80e-12 90e-12} {
+        set results $toggle_tt
+        dict set results "pulse high rise 0" $high_rise
+        dict set results "pulse high fall 0" $high_fall
+        regexp {rise_constraint \(mpw_4\) \{\s*index_1 \("[^"]*"\);\s*values \( \\\s*"([0-9.e-]+),} [toggle_liberty $results] -> high
+        lappend out $high
+    }
+    set out
+} -result {0.09 0.09}
+
+test char-toggle-liberty-clock-energy {CLK carries the energy of its falling edge only, with Q held at the level the when names} -body {
+    set results $toggle_tt
+    dict set results "clock 0 0 fall_power" 7e-15
+    dict set results "clock 0 1 fall_power" 8e-15
+    set text [toggle_liberty $results]
+    list [regexp {rise_power \(passive_7\)} $text] \
+        [regexp -inline {when : "!Q";\s*fall_power \(passive_7\) \{\s*index_1 \("[^"]*"\);\s*values \( \\\s*"[0-9.e-]+,} $text] \
+        [regexp -inline {when : "Q";\s*fall_power \(passive_7\) \{\s*index_1 \("[^"]*"\);\s*values \( \\\s*"[0-9.e-]+,} $text]
+} -match glob -result {0 {*"0.008,} {*"0.007,}}
+
+test char-toggle-liberty-leakage {the toggle cell's leakage has four states of CLK and Q, and the lost ones are marked} -body {
+    set text [toggle_liberty $toggle_tt]
+    set cell [string range $text [string first "cell (tspc_div2_1)" $text] end]
+    list [lmap {- when} [regexp -all -inline {when : "([!CLKQ&]+)";\s*\}} $cell] {set when}] \
+        [lmap {- when} [regexp -all -inline {operating point of ([!CLKQ&]+)} $cell] {set when}]
+} -result {{!CLK&!Q !CLK&Q CLK&!Q CLK&Q} {!CLK&Q CLK&!Q}}
+
+test char-toggle-verilog {the toggle model inverts its register on each rising CLK edge from a low start, with the tt delays of slew 1 and load 1} -body {
+    set results $toggle_tt
+    dict set results "delay 1 1 cell_rise" 300e-12
+    dict set results "delay 1 1 cell_fall" 200e-12
+    set text [::lutrim::char::verilog tspc_div2_1 $results lutrim_tspc_typ_1p20V_25C]
+    list [regexp -inline {module tspc_div2_1 \([^)]*\);} $text] [regexp -inline {initial stored = 1'b0;} $text] \
+        [regexp -inline {stored <= !stored;} $text] [regexp -inline {\(posedge CLK => \(Q -: Q\)\) = \([0-9.]+, [0-9.]+\);} $text] \
+        [regexp {setuphold} $text]
+} -result {{{module tspc_div2_1 (Q, CLK);}} {{initial stored = 1'b0;}} {{stored <= !stored;}} {{(posedge CLK => (Q -: Q)) = (0.3000, 0.2000);}} 0}
+
+proc toggle_row {results} {
+    set root [sandbox::make char]
+    sandbox::write [file join $root build lef tspc_div2_1.lef] "MACRO tspc_div2_1\n  SIZE 6.24 BY 3.78 ;\nEND tspc_div2_1\n"
+    set saved_root $::lutrim::root
+    set ::lutrim::root $root
+    try {
+        return [::lutrim::char::datasheet_row tspc_div2_1 tt $results]
+    } finally {
+        set ::lutrim::root $saved_root
+        sandbox::remove $root
+    }
+}
+
+test char-toggle-row {the toggle cell's row has no setup, hold or idle energy, and its fan-out of one is its own CLK pin} -body {
+    set row [toggle_row $toggle_tt]
+    list [lrange $row 0 2] [lrange $row 5 6] [lindex $row 10]
+} -result {{tspc_div2_1 tt 23.59} {- -} -}
+
+test char-toggle-row-leakage {the least and greatest leakage are taken in either order of the states} -body {
+    set out {}
+    foreach values {{1e-9 2e-9 3e-9 4e-9} {4e-9 3e-9 2e-9 1e-9}} {
+        set results $toggle_tt
+        foreach state {{0 0} {0 1} {1 0} {1 1}} value $values {
+            dict set results "leakage $state power" $value
+        }
+        lappend out [lrange [toggle_row $results] end-1 end]
+    }
+    set out
+} -result {{1.00 4.00} {1.00 4.00}}
+
+proc toggle_cross {args} {
+    set results $::toggle_tt
+    set cross [dict create \
+        "cross delay rise" [dict get $results "delay 1 6 cell_rise"] \
+        "cross delay fall" [dict get $results "delay 1 6 cell_fall"] \
+        "cross capacitance clock" [expr {([dict get $results "pin clock rise_capacitance"] + [dict get $results "pin clock fall_capacitance"]) / 2}]]
+    set sum [expr {1e-15 * 1.2 * 1.2}]
+    foreach key {"delay 1 0 rise_power" "delay 1 0 fall_power" "clock 1 1 fall_power" "clock 1 0 fall_power"} {
+        set sum [expr {$sum + [dict get $results $key]}]
+    }
+    dict set cross "cross energy" $sum
+    foreach {key factor} $args {
+        dict set cross $key [expr {[dict get $cross $key] * $factor}]
+    }
+    set offs {}
+    foreach check [::lutrim::char::cross_checks $results $cross clock] {
+        lassign $check ok line
+        if {!$ok} {
+            lappend offs [lindex $line 0]
+        }
+    }
+    return $offs
+}
+
+test char-toggle-cross {the toggle's second simulation has no D, and its energy holds no D edges} -body {
+    list [toggle_cross] [toggle_cross "cross energy" 1.11] [toggle_cross "cross delay fall" 0.96] [toggle_cross "cross capacitance clock" 1.2]
+} -result {{} energy delay capacitance}
+
+test char-toggle-cross-deck {the toggle's second simulation has no D source and starts with Q high} -body {
+    set lines [split [::lutrim::char::cross_deck tspc_div2_1 [file join $cases toggle_ports.spice]] \n]
+    list [lsearch -all -inline $lines "vdata *"] [lsearch -all -inline -regexp $lines {^\.(nodeset|ic) }] [lsearch -all -inline $lines "*data_*"]
+} -result {{} {{.nodeset v(output) = {1*vdd}} {.nodeset v(xcell.qb) = {(1-1)*vdd}} {.ic v(xcell.qb) = {(1-1)*vdd}}} {}}
+
+test char-command-missing-member {a library cell without results of its own fails the Liberty} -setup {
+    set copy [char_copy]
+} -body {
+    set result [char_run $copy tspc_dff_1]
+    list [dict get $result status] [string match "lutrim: no results of tspc_div2_1 *" [string trim [dict get $result stderr]]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -408,14 +408,14 @@ test kitcheck-other-corner {a row of tspc_dff_1 at a corner of no run fails} -bo
     check $root $path
 } -match glob -result {error {*compare.csv: tspc_dff_1 at ff is no corner of this run}}
 
-test kitcheck-no-own-cell {a report without a row of tspc_dff_1 fails} -body {
+test kitcheck-no-own-cell {a report without a row of a library cell fails} -body {
     set root [tree]
     table $root
     set path [file join $root build char compare.csv]
     set lines [lsearch -all -inline -not [split [sandbox::read $path] \n] tspc_dff_1,*]
     sandbox::write $path [join $lines \n]
     check $root $path
-} -match glob -result {error {*compare.csv holds no row of tspc_dff_1}}
+} -match glob -result {error {*compare.csv holds no row of tspc_dff_1, tspc_div2_1}}
 
 test kitcheck-missing-results {a run without the results of tspc_dff_1 at ss fails} -body {
     set root [tree]

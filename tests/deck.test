@@ -35,15 +35,18 @@ proc deck {args} {
         load 0.001p
         stored 0
         control {"tran 10p 4n"}
+        instance {}
+        nodeset {".nodeset v(output) = {stored*vdd}"}
     } $args]
     set lines [list "* a deck of the deck tests" ".param vdd = 1.2" ".param load = [dict get $settings load]" \
         ".param stored = [dict get $settings stored]" \
         "vpower power 0 {vdd}" \
-        "vclock clock 0 pwl([dict get $settings clock])" \
-        "vdata data 0 pwl([dict get $settings data])" \
-        "cload output 0 {load}" \
-        ".nodeset v(output) = {stored*vdd}" \
-        ".control" {*}[dict get $settings control] ".endc" ".end"]
+        "vclock clock 0 pwl([dict get $settings clock])"]
+    if {[dict get $settings data] ne ""} {
+        lappend lines "vdata data 0 pwl([dict get $settings data])"
+    }
+    lappend lines {*}[dict get $settings instance] "cload output 0 {load}" {*}[dict get $settings nodeset] \
+        ".control" {*}[dict get $settings control] ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -257,9 +260,54 @@ test deck-command-missing {lutrim deck with a missing file fails} -body {
     list [dict get $result status] [string match "lutrim: no deck */build/nothing.sp" [string trim [dict get $result stderr]]]
 } -result {1 1}
 
-# the decks that lutrim char writes, for both cells at both corners and the second simulation
+# the ideal toggle cell: where the cell instance has no data node, Q inverts at each rising
+# crossing of CLK. CLK rises at 1 and 3 ns, so Q rises at 1.015 ns and falls at 3.015 ns.
 
-foreach {cell netlist} [list tspc_dff_1 [file join $chars ports.spice] sg13g2_dfrbp_1 [file join $chars kit_ports.spice]] {
+set toggle_clock {0 0 1n 0 1.03n 1.2 2n 1.2 2.03n 0 3n 0 3.03n 1.2}
+set toggle_cell {"xcell output clock power 0 tspc_div2_1"}
+set flop_cell {"xcell output clock data power 0 tspc_dff_1"}
+set toggle_delays [list \
+    "meas tran cell_rise trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 rise=1" \
+    "meas tran cell_fall trig v(clock) val=0.6 rise=2 targ v(output) val=0.6 td=3n fall=1"]
+
+test deck-toggle-fits {a toggle deck without a D source, whose Q rises on the first rising CLK edge and falls on the second, fits} -body {
+    findings [deck clock $toggle_clock data "" instance $toggle_cell control [run 4n {*}$toggle_delays]]
+} -result {}
+
+test deck-toggle-starts-high {a toggle that starts high falls on the first rising edge and rises on the second} -body {
+    findings [deck clock $toggle_clock data "" instance $toggle_cell stored 1 control [run 4n \
+        "meas tran cell_fall trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 fall=1" \
+        "meas tran cell_rise trig v(clock) val=0.6 rise=2 targ v(output) val=0.6 td=3n rise=1"]]
+} -result {}
+
+test deck-toggle-flop-differs {the same measures with a flip-flop instance and D held high find no Q fall} -body {
+    findings [deck clock $toggle_clock instance $flop_cell control [run 4n {*}$toggle_delays]]
+} -result {{measure cell_fall: its target has no first fall of v(output) after 3 ns}}
+
+test deck-toggle-wrong-edge {a toggle's fall delay that triggers on the first rising edge fails} -body {
+    findings [deck clock $toggle_clock data "" instance $toggle_cell control [run 4n \
+        "meas tran cell_fall trig v(clock) val=0.6 rise=1 targ v(output) val=0.6 fall=1"]]
+} -result {{measure cell_fall triggers on the clock edge at 1 ns, but the output edge it targets is moved by the clock edge at 3 ns}}
+
+test deck-toggle-unknown {a toggle with no stored value at the start never moves Q} -body {
+    findings [deck clock $toggle_clock data "" instance $toggle_cell nodeset {} control [run 4n [lindex $toggle_delays 0]]]
+} -result {{measure cell_rise: its target has no first rise of v(output) after 0 ns}}
+
+test deck-toggle-judge {Q read between the edges is high, and low after the second rising edge} -body {
+    set result [::lutrim::deck::interpret [deck clock $toggle_clock data "" instance $toggle_cell control [run 4n \
+        "meas tran q_1 find v(output) at=1.9n" "meas tran q_2 find v(output) at=2.9n" "meas tran q_3 find v(output) at=3.99n" \
+        {echo "result q = $&q_1 $&q_2 $&q_3"}]]]
+    list [dict get $result findings] [dict get $result printed]
+} -result {{} {{result q = 1.2 1.2 0}}}
+
+test deck-toggle-flop-needs-data {a flip-flop instance without a D source fails, and a toggle instance does not need one} -body {
+    list [fails {::lutrim::deck::check [deck data "" instance $flop_cell]}] [fails {::lutrim::deck::check [deck data "" instance $toggle_cell]}]
+} -result {{1 {no source drives data}} {0 {}}}
+
+# the decks that lutrim char writes, for every cell at both corners and the second simulation
+
+foreach {cell netlist} [list tspc_dff_1 [file join $chars ports.spice] sg13g2_dfrbp_1 [file join $chars kit_ports.spice] \
+        tspc_div2_1 [file join $chars toggle_ports.spice]] {
     foreach corner {tt ss} {
         test deck-char-$cell-$corner "the characterisation deck of $cell at $corner fits its edges" -body {
             ::lutrim::deck::check [::lutrim::char::deck $cell $netlist $corner]
@@ -280,9 +328,20 @@ test deck-char-printed {the tt deck of tspc_dff_1 prints every result that the L
         [expr {"delay 6 6 rise_tail" in $keys}] [expr {"pulse low fall 3" in $keys}] [expr {"hold fall 3 3" in $keys}]
 } -result {748 748 1 1 1}
 
+test deck-char-toggle-printed {the tt deck of tspc_div2_1 prints the toggle check and every result that its Liberty reads, once} -body {
+    set printed [dict get [::lutrim::deck::interpret [::lutrim::char::deck tspc_div2_1 [file join $chars toggle_ports.spice] tt]] printed]
+    set keys [lmap line $printed {
+        if {![regexp {^result (.*) = } $line -> key]} continue
+        set key
+    }]
+    list [llength $keys] [llength [lsort -unique $keys]] [lsearch -all -inline $keys "toggle *"] \
+        [expr {"delay 6 6 fall_tail" in $keys}] [expr {"pulse low fall 3" in $keys}] [expr {"clock 6 1 fall_power" in $keys}] \
+        [llength [lsearch -all $keys "leakage *"]] [llength [lsearch -all -regexp $keys {^(setup|hold|data) }]]
+} -result {497 497 {{toggle 0} {toggle 1} {toggle 2} {toggle 3} {toggle 4} {toggle 5} {toggle 6}} 1 1 1 8 0}
+
 # deliberate test bugs: each patch, applied to a copy of lutrim/, makes the deck of that copy fail
 
-proc patched {patch cell corner} {
+proc patched {patch cell corner {netlist ports.spice}} {
     set copy [file join $::scratch [file rootname [file tail $patch]]]
     file delete -force $copy
     file mkdir $copy
@@ -296,7 +355,7 @@ proc patched {patch cell corner} {
         $child eval [list set ::lutrim::root $copy]
         $child eval [list set dir [file join $copy lutrim]]
         $child eval {source [file join $dir pkgIndex.tcl]; package require lutrim}
-        set text [$child eval [list ::lutrim::char::deck $cell [file join $::chars ports.spice] $corner]]
+        set text [$child eval [list ::lutrim::char::deck $cell [file join $::chars $netlist] $corner]]
         return [$child eval [list ::lutrim::deck::check $text]]
     } finally {
         interp delete $child
@@ -329,6 +388,10 @@ test deck-patch-falling-data {a falling D edge driven to twice VDD is found} -bo
 test deck-patch-short-settle {delay runs that give Q 12 ns per pF are found at the heavy loads} -body {
     kinds [patched [file join $cases short_settle.patch] tspc_dff_1 ss]
 } -result {{measure fall_energy: the clock edge of N ns ends N ns before the window does, less than the N ns it needs to settle} {measure fall_energy: the output edge of N ns ends N ns before the window does, less than the N ns it needs to settle} {measure rise_energy: the clock edge of N ns ends N ns before the window does, less than the N ns it needs to settle} {measure rise_energy: the output edge of N ns ends N ns before the window does, less than the N ns it needs to settle} {the run stops N ns after its last edge ends, less than the N ns it needs to settle}}
+
+test deck-patch-toggle-counts {toggle delay runs that count the edges as a flip-flop's, after a pulse that sets the state, are found} -body {
+    kinds [patched [file join $cases toggle_flop_count.patch] tspc_div2_1 tt toggle_ports.spice]
+} -result {{measure cell_fall: its trigger has no third rise of v(clock) after N ns} {measure cell_rise ends before it starts} {measure cell_rise triggers on the clock edge at N ns, but the output edge it targets is moved by the clock edge at N ns}}
 
 file delete -force $scratch
 cleanupTests
