@@ -97,9 +97,9 @@ $(COUNTER): $(EXTRACTED) $(wildcard flow/counter/*) $(wildcard lef/tspc_*.lef) $
 	    openroad -no_init -exit flow/counter/views.tcl > build/counter/views.log 2>&1 \
 	    || { cat build/counter/views.log; echo "writing the counter's schematic and LEF failed"; exit 1; }; \
 	{ echo "// tspc_counter's routed netlist with the models of the cells it holds, for signoff's view checks;"; \
-	  echo "// written by make counter from build/counter/tspc_counter.v, cells/tspc_dff_1.v and the kit's"; \
-	  echo "// sg13g2_udp.v and sg13g2_stdcell.v; do not edit"; \
-	  cat build/counter/tspc_counter.v cells/tspc_dff_1.v $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v; \
+	  echo "// written by make counter from build/counter/tspc_counter.v, cells/tspc_dff_1.v, cells/tspc_div2_1.v"; \
+	  echo "// and the kit's sg13g2_udp.v and sg13g2_stdcell.v; do not edit"; \
+	  cat build/counter/tspc_counter.v cells/tspc_dff_1.v cells/tspc_div2_1.v $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v; \
 	} > build/counter/tspc_counter_models.v || exit 1; \
 	signoff extract signoff/tspc.toml tspc_counter && bin/lutrim counter logic \
 	    && bin/lutrim counter sdf && bin/lutrim counter timing || exit 1; \

@@ -39,7 +39,7 @@ vpower vdd 0 pwl(0 0 @ramp@ {vdd})
 .control
 set num_threads=1
 tran 10p @stop@ 0 @step@ uic
-wrdata @data@ v(fout) v(clk) i(vpower)
+wrdata @data@ v(fout) v(clk) i(vpower) v(fout2)
 * ngspice's own mean and spread of the supply current, which lutrim compares with its own
 meas tran supply_mean avg i(vpower) from=@from@ to=@to@
 meas tran supply_pp pp i(vpower) from=@from@ to=@to@

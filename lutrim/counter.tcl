@@ -340,11 +340,40 @@ proc ::lutrim::counter::wrong {periods low high} {
     return $out
 }
 
-# rows of time, FOUT, CLK and the supply current from wrdata
+# rows of time, FOUT, CLK, the supply current and FOUT2 from wrdata
 proc ::lutrim::counter::read_wave {path} {
-    lassign [::lutrim::timing::read_data $path 3 "counter waveform"] times columns
-    lassign $columns fout clock supply
-    return [lmap time $times out $fout in $clock current $supply {list $time $out $in $current}]
+    lassign [::lutrim::timing::read_data $path 4 "counter waveform"] times columns
+    lassign $columns fout clock supply half
+    return [lmap time $times out $fout in $clock current $supply halved $half {list $time $out $in $current $halved}]
+}
+
+# FOUT2 against FOUT between two times: of the FOUT periods that start and end there, the
+# number in which FOUT2 does not cross half of VDD exactly once, and how many were judged
+proc ::lutrim::counter::halving_wave {rows from to vdd} {
+    set level [expr {$vdd / 2.0}]
+    set times [lmap row $rows {lindex $row 0}]
+    set halves [lmap row $rows {lindex $row 4}]
+    set changes [lsort -real [concat [::lutrim::timing::crossings $times $halves $level ^] \
+        [::lutrim::timing::crossings $times $halves $level v]]]
+    set starts [lmap time [rises $rows 1 $level] {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
+    set judged 0
+    set wrong 0
+    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        set count 0
+        foreach change $changes {
+            if {$change >= $start && $change < $next} {
+                incr count
+            }
+        }
+        incr judged
+        if {$count != 1} {
+            incr wrong
+        }
+    }
+    if {$judged == 0} {
+        ::lutrim::fail "no whole FOUT period between [nanoseconds $from] and [nanoseconds $to] to judge FOUT2 in"
+    }
+    return [list $wrong $judged]
 }
 
 # rising crossings of a level by one column of the rows
@@ -457,7 +486,7 @@ proc ::lutrim::counter::instance {netlist} {
     if {![regexp -line -nocase {^\.subckt\s+tspc_counter\s+(.*)$} $text -> ports]} {
         ::lutrim::fail "[::lutrim::relative $netlist] holds no subcircuit tspc_counter"
     }
-    set nodes {CLK clk FOUT fout MC mc N[0] n0 N[1] n1 N[2] n2 N[3] n3 N[4] n4 VDD vdd VSS 0}
+    set nodes {CLK clk FOUT fout FOUT2 fout2 MC mc N[0] n0 N[1] n1 N[2] n2 N[3] n3 N[4] n4 VDD vdd VSS 0}
     set line xcounter
     foreach port [string trim $ports] {
         if {![dict exists $nodes $port]} {
@@ -628,6 +657,10 @@ proc ::lutrim::counter::bench {} {
                 ::lutrim::fail "$name: lutrim's supply current disagrees with ngspice's own"
             }
             lassign [ripple $rows $from $to] percent mean
+            # FOUT2 from the first power-up period to the end of the worst N
+            lassign [timeline [dict get $schedules $name]] rises starts end
+            lassign [halving_wave $rows $from $end $vdd] halved_wrong halved
+            puts "$name: FOUT2 crossed half of VDD other than once in $halved_wrong of $halved FOUT periods"
         }
     }
 
@@ -643,6 +676,7 @@ proc ::lutrim::counter::bench {} {
     }
     puts "powerup_wrong = [llength $powerup]"
     puts "wrong = [llength $wrong]"
+    puts "fout2_wrong = $halved_wrong"
     puts [format "design_clock_mhz = %.1f" [expr {$frequency / 2e6}]]
     puts [format "clock_max_mhz = %.1f" [expr {$limit / 2e6}]]
     puts [format "supply_ripple_pct = %.1f" $percent]

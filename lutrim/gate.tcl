@@ -1,5 +1,6 @@
 # Second simulation of the function: the routed netlist in Icarus Verilog with the kit's cell
-# models and the generated tspc_dff_1 model, every flip-flop starting from a random value
+# models and the generated models of tspc_dff_1 and tspc_div2_1, every flip-flop and toggle
+# cell starting from a random value
 namespace eval ::lutrim::counter {
     variable routed {build counter tspc_counter.v}
     # input period of the logic run, ps: slow enough that only the function counts
@@ -20,11 +21,14 @@ proc ::lutrim::counter::testbench {netlist {period ""} {sdf ""}} {
         set period $logic_period
     }
     set names {}
-    foreach {whole name} [regexp -all -inline -line {^\s*tspc_dff_1\s+(\\\S+\s|\S+)} $netlist] {
-        lappend names [string trim $name]
-    }
-    if {[llength $names] == 0} {
-        ::lutrim::fail "the routed counter holds no tspc_dff_1"
+    foreach cell {tspc_dff_1 tspc_div2_1} {
+        set found [regexp -all -inline -line "^\\s*$cell\\s+(\\\\\\S+\\s|\\S+)" $netlist]
+        if {[llength $found] == 0} {
+            ::lutrim::fail "the routed counter holds no $cell"
+        }
+        foreach {whole name} $found {
+            lappend names [string trim $name]
+        }
     }
     set release [expr {$warmup * $period}]
     set count [expr {2 * ($highest - $lowest) + 1}]
@@ -40,7 +44,7 @@ proc ::lutrim::counter::testbench {netlist {period ""} {sdf ""}} {
         "" \
         "    // ideal 2/3 prescaler, MC sampled two input periods after its rising output" \
         "    reg first = 0, second = 0;" \
-        "    wire mc, fout;" \
+        "    wire mc, fout, fout2;" \
         "    always @(posedge fin) begin" \
         "        first <= ~(first | (second & mc));" \
         "        second <= first;" \
@@ -52,11 +56,12 @@ proc ::lutrim::counter::testbench {netlist {period ""} {sdf ""}} {
         "    wire \[5:0\] value = $highest - step / 2;" \
         "    wire \[4:0\] n = value\[4:0\];" \
         "" \
-        "    tspc_counter dut (.CLK(first), .N(n), .MC(mc), .FOUT(fout));" \
+        "    tspc_counter dut (.CLK(first), .N(n), .MC(mc), .FOUT(fout), .FOUT2(fout2));" \
         "" \
         "    integer edges = 0;" \
         "    always @(posedge fin) edges = edges + 1;" \
         "    always @(posedge fout) if (\$time > 0) \$display(\"rise %0d %0d\", edges, n);" \
+        "    always @(fout2) if (\$time > 0) \$display(\"half %0d\", edges);" \
         "" \
         "    integer seed = $logic_seed;" \
         "    initial begin"]
@@ -89,7 +94,8 @@ proc ::lutrim::counter::logic_rises {text {period ""}} {
     set index 0
     foreach line [split $text \n] {
         incr index
-        if {[string trim $line] eq "" || [string match "*\$finish called*" $line]} {
+        if {[string trim $line] eq "" || [string match "*\$finish called*" $line]
+                || [regexp {^half [0-9]+$} [string trim $line]]} {
             continue
         }
         if {![regexp {^rise ([0-9]+) ([0-9]+)$} [string trim $line] -> edge code]} {
@@ -101,6 +107,40 @@ proc ::lutrim::counter::logic_rises {text {period ""}} {
         ::lutrim::fail "the logic run printed no whole period"
     }
     return $found
+}
+
+# FOUT2 against FOUT in a logic run's lines: of the FOUT periods that start after the release
+# (an input edge count), the number in which FOUT2 does not change exactly once, and how many
+# periods were judged. A FOUT2 that changes once in every FOUT period is FOUT halved, high for
+# exactly one FOUT period.
+proc ::lutrim::counter::halving {text release} {
+    set changes ""
+    set judged 0
+    set wrong 0
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        if {[regexp {^rise ([0-9]+) [0-9]+$} $line -> edge]} {
+            if {$changes ne ""} {
+                incr judged
+                if {$changes != 1} {
+                    incr wrong
+                }
+            }
+            set changes [expr {$edge > $release ? 0 : ""}]
+        } elseif {[regexp {^half [0-9]+$} $line]} {
+            if {$changes ne ""} {
+                incr changes
+            }
+        } elseif {$line ne "" && ![string match "*\$finish called*" $line]} {
+            ::lutrim::fail "logic run line $index is neither a rise nor a FOUT2 change: $line"
+        }
+    }
+    if {$judged == 0} {
+        ::lutrim::fail "the logic run has no whole FOUT period after the release to judge FOUT2 in"
+    }
+    return [list $wrong $judged]
 }
 
 proc ::lutrim::counter::logic {} {
@@ -117,9 +157,14 @@ proc ::lutrim::counter::logic {} {
     set release [expr {$warmup * $logic_period * 1e-12}]
     set judged [periods [logic_rises $output] [expr {1e12 / $logic_period}] $release]
     set missed [wrong $judged $lowest $highest]
+    lassign [halving $output $warmup] halved_wrong halved
     puts "counter logic: [llength $judged] periods judged in the routed netlist, wrong N: [expr {[llength $missed] ? [join $missed { }] : {none}}]"
+    puts "counter logic: FOUT2 changed other than once in $halved_wrong of $halved FOUT periods"
     if {[llength $missed]} {
         ::lutrim::fail "the routed counter's netlist divides wrongly by N = [join $missed {, }]"
+    }
+    if {$halved_wrong} {
+        ::lutrim::fail "the routed counter's FOUT2 is not FOUT halved in $halved_wrong FOUT periods"
     }
 }
 
@@ -139,6 +184,7 @@ proc ::lutrim::counter::gate_run {folder name netlist period sdf} {
     set program [file join $folder $name.vvp]
     set options [expr {$sdf eq "" ? {} : {-gspecify -ginterconnect}}]
     if {[catch {exec iverilog -g2012 {*}$options -o $program $bench $netlist [::lutrim::path cells tspc_dff_1.v] \
+            [::lutrim::path cells tspc_div2_1.v] \
             [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] 2>@1} message]} {
         ::lutrim::fail "iverilog failed on the routed counter: [::lutrim::first_line $message]"
     }
@@ -167,7 +213,11 @@ proc ::lutrim::counter::gate_wrong {folder name netlist clock sdf} {
     set output [gate_run $folder $name $netlist $period $sdf]
     set release [expr {$warmup * $period * 1e-12}]
     set judged [periods [logic_rises $output $period] [expr {1e12 / $period}] $release]
-    return [wrong $judged $lowest $highest]
+    set missed [wrong $judged $lowest $highest]
+    if {[lindex [halving $output $warmup] 0] > 0} {
+        lappend missed FOUT2
+    }
+    return $missed
 }
 
 # rows of signoff/pending that name lutrim:timing:CORNER

@@ -783,7 +783,7 @@ proc ::lutrim::timing::divider {tree} {
 
 # the arc class of a cell of the block
 proc ::lutrim::timing::cell_class {type instance} {
-    if {$type eq "tspc_dff_1"} {
+    if {$type in {tspc_dff_1 tspc_div2_1}} {
         return flop
     }
     if {[string match sg13g2_* $type]} {

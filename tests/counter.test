@@ -180,28 +180,28 @@ test counter-worst-garbled {a garbled line, a short line and a missing corner fa
 
 # the waveform
 
-test counter-wave {a waveform reads into time, FOUT, CLK and the supply current} -body {
+test counter-wave {a waveform reads into time, FOUT, CLK, the supply current and FOUT2} -body {
     set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
     list [llength $rows] [llength [lindex $rows 0]]
-} -result {9 4}
+} -result {9 5}
 
 test counter-wave-missing {a missing waveform fails} -body {
     lindex [fails {::lutrim::counter::read_wave [file join $scratch none.txt]}] 1
 } -match glob -result {no counter waveform *none.txt}
 
 test counter-wave-columns {a line with a column missing fails} -body {
-    set path [scratch_file short.txt "0 0 0 0 0\n1 1 1 1 1 1\n"]
+    set path [scratch_file short.txt "0 0 0 0 0 0 0\n1 1 1 1 1 1 1 1\n"]
     lindex [fails {::lutrim::counter::read_wave $path}] 1
-} -match glob -result {*line 1 has 5 columns, not 6}
+} -match glob -result {*line 1 has 7 columns, not 8}
 
 test counter-wave-garbled {a word that is not a number fails} -body {
-    set path [scratch_file garbled.txt "0 0 0 0 0 0\n1 1 1 nan? 1 1\n"]
+    set path [scratch_file garbled.txt "0 0 0 0 0 0 0 0\n1 1 1 nan? 1 1 1 1\n"]
     lindex [fails {::lutrim::counter::read_wave $path}] 1
 } -match glob -result {*line 2 holds 'nan?', not a number}
 
 test counter-wave-not-finite {nan and inf, which Tcl takes as doubles, fail} -body {
-    list [lindex [fails {::lutrim::counter::read_wave [scratch_file nan.txt "0 0 0 0 0 0\n1 1 1 nan 1 1\n"]}] 1] \
-        [lindex [fails {::lutrim::counter::read_wave [scratch_file inf.txt "0 0 0 0 0 0\n1 inf 1 1 1 1\n"]}] 1]
+    list [lindex [fails {::lutrim::counter::read_wave [scratch_file nan.txt "0 0 0 0 0 0 0 0\n1 1 1 nan 1 1 1 1\n"]}] 1] \
+        [lindex [fails {::lutrim::counter::read_wave [scratch_file inf.txt "0 0 0 0 0 0 0 0\n1 inf 1 1 1 1 1 1\n"]}] 1]
 } -match glob -result {{*line 2 holds 'nan', not a number} {*line 2 holds 'inf', not a number}}
 
 test counter-wave-empty {an empty waveform fails} -body {
@@ -213,6 +213,36 @@ test counter-rises {rising FOUT crossings at half the supply, by hand} -body {
     set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
     lmap rise [::lutrim::counter::rises $rows 1 0.6] {format %.3f [expr {1e9 * $rise}]}
 } -result {1.000 2.000 3.000}
+
+# FOUT2 against FOUT: the case's FOUT rises at 1, 2 and 3 ns and FOUT2 crosses with each
+
+test counter-halving {FOUT2 changing once in each of the two whole FOUT periods is right} -body {
+    set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
+    ::lutrim::counter::halving_wave $rows 0 3.1e-9 1.2
+} -result {0 2}
+
+test counter-halving-twice-none {FOUT2 changing twice in one FOUT period, or never in another, is wrong} -body {
+    set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
+    set twice [lmap row $rows {expr {abs([lindex $row 0] - 1.5e-9) < 1e-12 ? [lreplace $row 4 4 0] : $row}}]
+    set none [lmap row $rows {expr {[lindex $row 0] > 1.05e-9 ? [lreplace $row 4 4 1.2] : $row}}]
+    list [::lutrim::counter::halving_wave $twice 0 3.1e-9 1.2] [::lutrim::counter::halving_wave $none 0 3.1e-9 1.2]
+} -result {{1 2} {1 2}}
+
+test counter-halving-window {a window without a whole FOUT period fails} -body {
+    set rows [::lutrim::counter::read_wave [file join $cases wave.txt]]
+    lindex [fails {::lutrim::counter::halving_wave $rows 1.5e-9 2.5e-9 1.2}] 1
+} -match glob -result {no whole FOUT period between *}
+
+test counter-halving-logic {in an Icarus log FOUT2 must change once between FOUT rises after the release} -body {
+    set right "rise 10 5\nhalf 10\nrise 20 5\nhalf 20\nrise 30 5\nhalf 30\nrise 40 5\n"
+    set early "rise 10 5\nhalf 10\nhalf 10\nrise 20 5\nhalf 20\nrise 30 5\nhalf 30\nrise 40 5\n"
+    set twice "rise 10 5\nhalf 10\nrise 20 5\nhalf 20\nhalf 25\nrise 30 5\nhalf 30\nrise 40 5\n"
+    set none "rise 10 5\nhalf 10\nrise 20 5\nrise 30 5\nhalf 30\nrise 40 5\n"
+    list [::lutrim::counter::halving $right 15] [::lutrim::counter::halving $early 15] \
+        [::lutrim::counter::halving $twice 15] [::lutrim::counter::halving $none 15] \
+        [lindex [fails {::lutrim::counter::halving "rise 10 5\nhalf 10\n" 15}] 1] \
+        [lindex [fails {::lutrim::counter::halving "rise 20 5\nhalf x\nrise 30 5\n" 15}] 1]
+} -result {{0 2} {0 2} {1 2} {1 2} {the logic run has no whole FOUT period after the release to judge FOUT2 in} {logic run line 2 is neither a rise nor a FOUT2 change: half x}}
 
 # the prescaler model's edges
 
@@ -275,7 +305,7 @@ test counter-supply-missing {a log without ngspice's spread fails} -body {
 
 test counter-instance {the deck's nodes follow the netlist's port order} -body {
     ::lutrim::counter::instance [file join $cases block.spice]
-} -result {xcounter clk fout mc n0 n1 n2 n3 n4 0 vdd tspc_counter}
+} -result {xcounter clk fout fout2 mc n0 n1 n2 n3 n4 0 vdd tspc_counter}
 
 test counter-instance-ports {a port the bench does not drive, a missing port and no subcircuit fail} -body {
     set text [sandbox::read [file join $cases block.spice]]

@@ -10,11 +10,11 @@ export VERILOG_FILES = $(COUNTER_DIR)/tspc_counter.v
 export SDC_FILE = $(COUNTER_DIR)/constraint.sdc
 
 # the row cells as lutrim draws and characterises them
-export ADDITIONAL_LEFS = $(LUTRIM_ROOT)/lef/tspc_dff_1.lef
+export ADDITIONAL_LEFS = $(LUTRIM_ROOT)/lef/tspc_dff_1.lef $(LUTRIM_ROOT)/lef/tspc_div2_1.lef
 export ADDITIONAL_LIBS = $(LUTRIM_ROOT)/lib/lutrim_tspc_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export ADDITIONAL_SLOW_LIBS = $(LUTRIM_ROOT)/lib/lutrim_tspc_slow_1p08V_125C.lib
-export ADDITIONAL_GDS = $(LUTRIM_ROOT)/build/gds/tspc_dff_1.gds
+export ADDITIONAL_GDS = $(LUTRIM_ROOT)/build/gds/tspc_dff_1.gds $(LUTRIM_ROOT)/build/gds/tspc_div2_1.gds
 
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.70

@@ -9,11 +9,14 @@
 // inverse of its partner's next state from one AOI gate on the same inputs, so the two
 // can never agree. A 1 shifts in at the top, so an
 // empty ring fills and reloads within 16 cycles and the counter starts without a reset.
+// FOUT2 is FOUT divided by two in a toggle cell, high for exactly one output period, so its
+// duty cycle is 50 % whatever N.
 module tspc_counter (
     input  wire       CLK,
     input  wire [4:0] N,
     output wire       MC,
-    output wire       FOUT
+    output wire       FOUT,
+    output wire       FOUT2
 );
 
     localparam LENGTH = 16;
@@ -73,5 +76,6 @@ module tspc_counter (
     sg13g2_nand2_1 out_pick (.A(out_load_n), .B(out_shift_n), .Y(out_next));
     tspc_dff_1 output_flop (.CLK(CLK), .D(out_next), .Q(FOUT));
     tspc_dff_1 swallow (.CLK(CLK), .D(last[COPIES - 1] & N[0]), .Q(MC));
+    tspc_div2_1 halver (.CLK(FOUT), .Q(FOUT2));
 
 endmodule

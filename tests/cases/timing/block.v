@@ -1,9 +1,11 @@
 module tspc_counter (CLK,
     FOUT,
+    FOUT2,
     MC,
     N);
  input CLK;
  output FOUT;
+ output FOUT2;
  output MC;
  input [4:0] N;
 
@@ -20,6 +22,8 @@ module tspc_counter (CLK,
  tspc_dff_1 swallow (.Q(MC),
     .CLK(clknet_0_CLK),
     .D(_07_));
+ tspc_div2_1 halver (.Q(FOUT2),
+    .CLK(FOUT));
  sg13g2_a22oi_1 \exit[0].pick_n  (.Y(\exit[0].next_n ),
     .A1(_07_),
     .A2(N[1]),
