@@ -9,7 +9,8 @@
 * bisection between 2 and 14 GHz in 9 steps at which the run divides by two. fmin_mhz is one
 * over the longest period of a log bisection between 1 ns and 100 us in 14 steps at which it
 * still divides by two, judged over 4 periods after 2. Leakage sets it, so it is found at fh
-* alone, and the other corners hold at 100 us.
+* alone, and the other corners hold at 100 us. energy_fj is the energy that the cell draws from
+* its own supply in one input period at 1 GHz, with its 5 fF load, and without the inverter's.
 
 .param f = 5e9
 .param edge = 15p
@@ -26,7 +27,8 @@
 vdd vdd 0 {vdd * toggling}
 vsource ck 0 pulse({vdd * toggling} 0 0 {edge} {edge} {0.5 / f - edge} {1 / f})
 xdriver clk ck vdd 0 sg13g2_inv_1
-xdut q clk vdd 0 tspc_div2_1
+vcell vcell 0 {vdd * toggling}
+xdut q clk vcell 0 tspc_div2_1
 cq q 0 5f
 
 vhold hold_vdd 0 {vdd}
@@ -169,5 +171,15 @@ if $found = 1
   let fmin_mhz = 1e-6 / $fast
   echo "fmin_mhz = $&fmin_mhz"
 end
+
+* energy per input period at 1 GHz, from the cell's own supply over 16 periods after 9
+alterparam f = 1e9
+alterparam toggling = 1
+reset
+tran 10p 25n 0 10p
+linearize
+let drawn = -i(vcell)
+let energy_fj = mean(drawn[900, 2499]) * supply * 1e-9 * 1e15
+echo "energy_fj = $&energy_fj"
 .endc
 .end
