@@ -54,7 +54,7 @@ test array-build {the array is drawn from its built parts, as wide as they are t
     set and2 [sandbox::read [file join $copy build lef cml_and2_array.lef]]
     set pins [regexp -all -inline -line {^\s*PIN (\S+)$} $and2]
     set pins [lmap {line name} $pins {set name}]
-    list [dict get $result status] [regexp {SIZE 72.960 BY 18.900 ;} $lef] [regexp {PIN Y4_N\M} $lef] \
+    list [dict get $result status] [regexp {SIZE 73.440 BY 18.900 ;} $lef] [regexp {PIN Y4_N\M} $lef] \
         [regexp {CLASS BLOCK} $lef] [regexp {SIZE 197.760 BY 18.900 ;} $and2] [lrange $pins 0 9]
 } -cleanup {
     sandbox::remove $copy

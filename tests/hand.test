@@ -232,7 +232,7 @@ test and2-scan-alone {the fmax scan without the bisection's log fails} -body {
 } -result {1 {lutrim: fmax_scan_and2_m is checked against cml_and2_m_fmax, whose log is not given}}
 
 test density-doubled {a current for each um of rppd twice the hand tail over the narrower width is off} -body {
-    # cml_buf_h is 2.0 um wide throughout, cml_and2_m's loads and tail rppd 1.0 um
+    # cml_buf_h is 2.2 um wide throughout, cml_and2_m's loads and tail rppd 1.0 um
     set buf [hand [variant cml_buf_h rppd_ma_per_um 2.01]]
     set and2 [hand [variant cml_and2_m rppd_ma_per_um 1.59]]
     list [lindex $buf 0] [regexp {cml_buf_h +rppd_ma_per_um .* OFF} [lindex $buf 1]] \
