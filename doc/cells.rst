@@ -28,8 +28,8 @@ schematics ``cells/cml_buf_l.cdl``, ``_m`` and ``_h``:
    * - cml_buf_h
      - 2.0 mA
      - 3
-     - 2.0 x 0.83 um
-     - 2.0 x 6.04 um
+     - 2.2 x 0.94 um
+     - 2.2 x 6.67 um
 
 The sizes follow from a nominal swing of 285 mV at tt. The tail current is
 (VCC - VBE) / R_tail with VCC 2.5 V and VBE 0.86 V, and the swing is that
@@ -46,7 +46,10 @@ The table was written by ``lutrim table`` from the ``spec/values.csv`` of the
 commit feb09a3 (signoff 1.6c, ngspice 45), on the netlists that ``signoff
 extract`` wrote from the layouts of that commit. The run of 2026-12-23 on the
 tree of commit 22cc1dd, kept as ``tests/fixtures/table/values.csv``, gave the
-same ``cml_buf`` figures to the last digit. Swing and tail current are taken at each
+same ``cml_buf`` figures to the last digit. The ``cml_buf_h`` rows are from the local
+run of e7ab42e, made after its loads and tail were widened to 2.2 um (see
+Resistor current), which gave the same ``cml_buf_l`` and ``cml_buf_m`` figures
+to the last digit. Swing and tail current are taken at each
 corner's own supply and temperature, which is 2.5 V and 25 C at tt, 2.375 V
 and 125 C at ss (hbt, res and cap wcs) and 2.625 V and 125 C at fh (ff and
 bcs). Swing is the smaller of the two outputs, from one operating point in each
@@ -69,9 +72,9 @@ cml_buf_l fh     328      0.385   0.385      7.11   22.81  27.1     1.01     299
 cml_buf_m tt     283      0.806   0.890      3.92   9.79   48.2     2.01     308.4
 cml_buf_m ss     264      0.700   0.806      5.23   12.22  32.1     1.66     308.4
 cml_buf_m fh     319      0.990   0.990      3.63   8.90   60.0     2.59     308.4
-cml_buf_h tt     285      2.010   0.741      4.08   5.23   45.1     5.02     462.7
-cml_buf_h ss     264      1.752   0.672      5.47   6.74   30.3     4.15     462.7
-cml_buf_h fh     321      2.471   0.823      3.75   4.83   56.7     6.47     462.7
+cml_buf_h tt     285      2.010   0.740      4.08   5.23   44.7     5.01     471.7
+cml_buf_h ss     265      1.750   0.671      5.48   6.76   30.3     4.15     471.7
+cml_buf_h fh     321      2.470   0.823      3.75   4.83   56.7     6.47     471.7
 ========= ====== ======== ======= ========== ====== ====== ======== ======== ========
 
 Choosing a version
@@ -110,7 +113,7 @@ and supply of every corner, and the row ``cml_buf_X_emitter`` of
 takes the largest value over all of those points and fails the main job above
 1 mA. In the run above the largest is 0.990 mA, in ``cml_buf_m`` at fh,
 125 C, 2.625 V, where the tail voltage is highest and the rppd tail lowest.
-``cml_buf_h`` shares 2.471 mA among three emitters, 0.823 mA each.
+``cml_buf_h`` shares 2.470 mA among three emitters, 0.823 mA each.
 
 Swing and VCE over the full sweep
 ---------------------------------
@@ -118,7 +121,10 @@ Swing and VCE over the full sweep
 The same run judged the swing and VCE rows over -40, 25 and 125 C and 2.375,
 2.5 and 2.625 V at tt, ss and fh (design review DR-5 and DR-6). Swing comes from
 operating points and VCE from a short transient that spans one rising and one
-falling edge, because the tail node dips while the pair switches.
+falling edge, because the tail node dips while the pair switches. The
+``cml_buf_h_swing`` row is from the local run of e7ab42e. That run has no
+``hbt_vce_max`` figure, because the VCE decks found no operating point at three
+fh points (``signoff/pending``), so the row below is that of the earlier run.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +146,8 @@ falling edge, because the tail node dips while the pair switches.
      - ss, -40 C, 2.375 V
    * - cml_buf_h_swing
      - 200 to 400 mV
-     - 253.0
-     - 320.8
+     - 253.1
+     - 320.9
      - ss, -40 C, 2.375 V
    * - hbt_vce_max
      - at most 1.6 V
@@ -221,9 +227,21 @@ Resistor current
 The row ``cml_buf_X_rppd_current`` holds the current for each um of rppd
 width to the kit PCell's rating of 1.2 mA (rppdG2_ipspec) at every swept
 point. ``cml_buf_l`` reaches 0.770 and ``cml_buf_m`` 0.990 mA/um. ``cml_buf_h``
-reaches 1.235 mA/um at fh, 125 C, 2.625 V, its only point past the rating,
-because its loads and tail are 2.0 um wide for 2.471 mA. The miss stands in
-``signoff/pending``. Widening both to 2.1 um at the same resistance holds it.
+carries up to 2.470 mA at fh, 125 C, 2.625 V, which needs more than 2.06 um of
+width. Its loads and tail are therefore 2.2 um wide, and in the local run of
+e7ab42e they reach 1.123 mA/um there, 6.5 % under the rating. At 2.0 um the
+same point gave 1.235 mA/um.
+
+The lengths keep the resistances of the 2.0 um sizes (142.6 ohm for each load
+and 817.9 ohm for the tail). They follow from the PCell's formula, with w and
+l in um::
+
+   R = 260 l / (w + 0.006) + 2 * 35 / w
+
+rounded to the kit's 0.005 um grid. The new lengths move each resistance by
+less than 0.03 %, by this formula or by the hand formula above, which drops the
+width offset. A tail from 2.0 to 2.48 um wide fits a slice one pitch wider,
+so ``cml_buf_h`` is 24.96 um wide.
 
 Not measured yet: mismatch. The supply ripple of the divider chain is in the
 ``cml_div2`` part.

@@ -65,7 +65,7 @@ is clean in the kit's DRC and LVS in ``signoff run signoff/cml_central.toml``
    * - Abutment
      - side by side, no flip
      - ``cml_buf_array`` places ``cml_buf_l``, ``cml_buf_m``, ``cml_buf_m`` and
-       ``cml_buf_h`` edge to edge (72.96 um wide), so every pair of the three
+       ``cml_buf_h`` edge to edge (73.44 um wide), so every pair of the three
        widths meets once. ``cml_and2_array`` places ``cml_buf_m``,
        ``cml_and2_l``, ``cml_and2_m``, ``cml_and2_h`` and ``cml_buf_m``
        (197.76 um), so each edge of the two-level cells meets a one-level cell
@@ -94,8 +94,9 @@ TopMetal1, and its via stacks are sized the same way.
 A 1.44 um Metal4 strap carries 2.88 mA. ``cml_buf`` and ``cml_and2`` draw
 their whole supply current through the tail, and the largest tail current of
 each version over the sweep, from the table that ``lutrim table`` writes
-(``cml_buf`` from the run of 2026-12-22 at commit feb09a3, ``cml_and2`` from
-the run of 2026-12-23 on the tree of commit 22cc1dd, ``doc/cells.rst``), is:
+(``cml_buf_l`` and ``cml_buf_m`` from the run of 2026-12-22 at commit feb09a3,
+``cml_buf_h`` from the local run of e7ab42e, ``cml_and2`` from the run of
+2026-12-23 on the tree of commit 22cc1dd, ``doc/cells.rst``), is:
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +114,7 @@ the run of 2026-12-23 on the tree of commit 22cc1dd, ``doc/cells.rst``), is:
      - fh, 125 C, 2.625 V
      - 34 %
    * - cml_buf_h
-     - 2.471 mA
+     - 2.470 mA
      - fh, 125 C, 2.625 V
      - 86 %
    * - cml_and2_l
