@@ -12,8 +12,8 @@ namespace eval ::lutrim::counter {
     variable tolerance 0.25
     # the highest clock: input frequency steps as shares of the design frequency, each with
     # N = 5 and 4, which reload every second clock; the first step below the design frequency
-    # keeps a limit near it from failing the lowest step
-    variable steps {0.9 1.0 1.05 1.1 1.15 1.2 1.25 1.3}
+    # keeps a limit near it from failing the lowest step, and 1.0 and 1.2 are the rows' clocks
+    variable steps {0.9 1.0 1.1 1.2 1.3}
     variable step_values {5 4}
     # the power-up run judges these N before it takes the worst N of the full-range run
     variable powerup_values {5 4 5 4}

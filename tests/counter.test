@@ -62,7 +62,7 @@ test counter-powerup-schedule {settle at 4, then 5, 4, 5, 4 and the worst N with
     }
 } -result {{settle 4 60 5e9} {powerup 5 18 5e9} {powerup 4 17 5e9} {powerup 5 18 5e9} {powerup 4 17 5e9} {worst 9 59 5e9} {worst 27 100 5e9}}
 
-test counter-search-schedule {eight steps from 0.9 to 1.3 of the design frequency, N = 5 and 4 in each} -body {
+test counter-search-schedule {five steps from 0.9 to 1.3 of the design frequency, N = 5 and 4 in each} -body {
     set segments [::lutrim::counter::search_schedule 4e9]
     set steps {}
     foreach segment [lrange $segments 1 end] {
@@ -70,7 +70,7 @@ test counter-search-schedule {eight steps from 0.9 to 1.3 of the design frequenc
     }
     list [dict get [lindex $segments 0] kind] [format %.3g [dict get [lindex $segments 0] frequency]] [llength $steps] \
         [lindex $steps 0] [lindex $steps 1] [lindex $steps end]
-} -result {settle 3.6e+09 16 step0:3.6:5 step0:3.6:4 step7:5.2:4}
+} -result {settle 3.6e+09 10 step0:3.6:5 step0:3.6:4 step4:5.2:4}
 
 test counter-timeline {by hand: 3 periods at 1 GHz, then 2 at 2 GHz, each change at an input edge} -body {
     lassign [::lutrim::counter::timeline [schedule 1e9 5 3 settle 2e9 4 2 range]] rises starts end
