@@ -407,3 +407,30 @@ The runs named in the last column are described in the counter part of
        ``lutrim:ci:routed_counter_time``). The first left the list with the CI
        run of commit 20dea65, in which ``lutrim char all`` took 93 s in five
        sessions a corner.
+
+Fifth review
+------------
+
+The fifth review (R5 rows) read the plan for the core cells and the TSPC
+toggle cell. R5-1 to R5-3 come with the core configuration and stand in
+``signoff/pending`` with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-4
+     - Without a clock buffer, the toggle rate of ``tspc_div2_1`` depends on
+       the clock edge: a schematic at ss divided by two at 3.6 GHz with a 60 ps
+       clock ramp and by three with an 80 ps ramp.
+     - The toggle bench takes CLK through the kit's ``sg13g2_inv_1``, and the
+       Liberty states a ``max_transition`` on CLK at the last clock slew of its
+       grid at which the cell still toggles once on every rising edge.
+     - ``benches/tspc_toggle.sp`` and signoff's liberty and arcs items of
+       ``tspc_div2_1`` in @RUN@: 5.59 GHz at tt and 3.59 GHz at ss through
+       the inverter, and ``max_transition`` 1.263 ns at tt (the cell stops
+       toggling at 2.51 ns) and none below the grid's 2.51 ns at ss.

@@ -45,16 +45,17 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst, and OR, NAND and NOR by exchanged wires |
 | cml_and2_array | sizing/cml_and2_array.tcl, layout/cml_and2_array.tcl, cells/ | the three cml_and2 versions between two cml_buf_m, clean in DRC and LVS |
-| benches | benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
+| benches | benches/tspc_toggle.sp and toggle_scan_tspc.sp (tspc_div2_1), benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
+| tspc_div2_1 | cells/tspc_div2_1.cdl, layout/tspc_div2.tcl, sizing/tspc_div2.tcl, lef/ | TSPC toggle cell without a clock buffer, drawn with tspc_dff_1's row procs (layout/row.tcl), clean in DRC, LVS and abutment; its toggle bench benches/tspc_toggle.sp takes CLK through the kit's sg13g2_inv_1 and divides at 5 GHz at tt and 3 GHz at ss; figures in doc/cells.rst |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v, cells/tspc_div2_1.v | written by `lutrim char`, judged by signoff's arcs, figures of tspc_dff_1 in doc/cells.rst; tspc_div2_1 is a flip-flop whose next state is its inverse, with no setup or hold, and its tables end at the CLK max_transition |
 | tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
-| tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; figures in doc/cells.rst |
+| tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1, one tspc_div2_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; FOUT2 is FOUT halved with a 50 % duty cycle; figures in doc/cells.rst |
 | cml_latch_l, cml_latch_m, cml_latch_h | cells/, sizing/cml_latch.tcl, layout/cml_latch.tcl, lef/ | two-level latch, D on the upper pair, the cross-coupled hold pair beside it, CK on the lower pair, rppd and rsil tail; figures in doc/cells.rst |
 | cml_div2_l, cml_div2_m, cml_div2_h | cells/, sizing/cml_div2.tcl, layout/cml_div2.tcl, lef/ | master and slave cml_latch trees in a loop with the clock follower inside, drawn as abutted slices, powering up with Q low; figures in doc/cells.rst |
 | cml_div2_chain | sizing/cml_div2_chain.tcl, layout/cml_div2_chain.tcl, cells/ | cml_buf_m and two cml_div2_m abutted, the chain of the supply-ripple row |
-| other CML cells, tspc_div2_1, prescaler | | pending, see signoff/pending |
+| other CML cells, prescaler | | pending, see signoff/pending |
 
 ## Command line
 
