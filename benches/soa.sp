@@ -8,7 +8,9 @@
 * The tail node dips while a pair switches, so the run spans rising and falling edges of both
 * inputs and all four input states of cml_and2. A node that no conducting HBT holds drifts on
 * leakage alone, far slower than the run, so each cml_and2 is also held in each input state by an
-* operating point; the sources' dc values (ha, hb) serve those.
+* operating point, set by the sources' dc values (ha, hb). The run starts from the operating point
+* with A low and B high and stays there until the first edge at 0.15 ns, so the cml_and2 figures of
+* the run are taken from time zero and the other three states have operating points of their own.
 
 vcc vcc 0 {vdd}
 vbias vbias 0 {vbe}
@@ -80,6 +82,9 @@ set and_h_q4 = 0
 set and_h_q5 = 0
 foreach ha 0 1
   foreach hb 0 1
+    if $ha = 0 & $hb = 1
+      continue
+    end
     alterparam ha = $ha
     alterparam hb = $hb
     reset
@@ -165,35 +170,35 @@ meas tran m_q2 max vce_m_q2 from=0.05n to=0.5n
 meas tran h_q1 max vce_h_q1 from=0.05n to=0.5n
 meas tran h_q2 max vce_h_q2 from=0.05n to=0.5n
 let vce_al_q1 = v(yan_l) - v(xal.upper)
-meas tran al_q1 max vce_al_q1 from=0.05n to=0.5n
+meas tran al_q1 max vce_al_q1 from=0 to=0.5n
 let vce_al_q2 = v(ya_l) - v(xal.upper)
-meas tran al_q2 max vce_al_q2 from=0.05n to=0.5n
+meas tran al_q2 max vce_al_q2 from=0 to=0.5n
 let vce_al_q3 = v(xal.upper) - v(xal.tail)
-meas tran al_q3 max vce_al_q3 from=0.05n to=0.5n
+meas tran al_q3 max vce_al_q3 from=0 to=0.5n
 let vce_al_q4 = v(xal.cascode) - v(xal.tail)
-meas tran al_q4 max vce_al_q4 from=0.05n to=0.5n
+meas tran al_q4 max vce_al_q4 from=0 to=0.5n
 let vce_al_q5 = v(ya_l) - v(xal.cascode)
-meas tran al_q5 max vce_al_q5 from=0.05n to=0.5n
+meas tran al_q5 max vce_al_q5 from=0 to=0.5n
 let vce_am_q1 = v(yan_m) - v(xam.upper)
-meas tran am_q1 max vce_am_q1 from=0.05n to=0.5n
+meas tran am_q1 max vce_am_q1 from=0 to=0.5n
 let vce_am_q2 = v(ya_m) - v(xam.upper)
-meas tran am_q2 max vce_am_q2 from=0.05n to=0.5n
+meas tran am_q2 max vce_am_q2 from=0 to=0.5n
 let vce_am_q3 = v(xam.upper) - v(xam.tail)
-meas tran am_q3 max vce_am_q3 from=0.05n to=0.5n
+meas tran am_q3 max vce_am_q3 from=0 to=0.5n
 let vce_am_q4 = v(xam.cascode) - v(xam.tail)
-meas tran am_q4 max vce_am_q4 from=0.05n to=0.5n
+meas tran am_q4 max vce_am_q4 from=0 to=0.5n
 let vce_am_q5 = v(ya_m) - v(xam.cascode)
-meas tran am_q5 max vce_am_q5 from=0.05n to=0.5n
+meas tran am_q5 max vce_am_q5 from=0 to=0.5n
 let vce_ah_q1 = v(yan_h) - v(xah.upper)
-meas tran ah_q1 max vce_ah_q1 from=0.05n to=0.5n
+meas tran ah_q1 max vce_ah_q1 from=0 to=0.5n
 let vce_ah_q2 = v(ya_h) - v(xah.upper)
-meas tran ah_q2 max vce_ah_q2 from=0.05n to=0.5n
+meas tran ah_q2 max vce_ah_q2 from=0 to=0.5n
 let vce_ah_q3 = v(xah.upper) - v(xah.tail)
-meas tran ah_q3 max vce_ah_q3 from=0.05n to=0.5n
+meas tran ah_q3 max vce_ah_q3 from=0 to=0.5n
 let vce_ah_q4 = v(xah.cascode) - v(xah.tail)
-meas tran ah_q4 max vce_ah_q4 from=0.05n to=0.5n
+meas tran ah_q4 max vce_ah_q4 from=0 to=0.5n
 let vce_ah_q5 = v(ya_h) - v(xah.cascode)
-meas tran ah_q5 max vce_ah_q5 from=0.05n to=0.5n
+meas tran ah_q5 max vce_ah_q5 from=0 to=0.5n
 let vce_max_v = l_q1
 print vce_max_v
 let vce_max_v = l_q2

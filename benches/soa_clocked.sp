@@ -3,11 +3,13 @@
 * Each cml_latch version takes D from a cml_buf on A and CK from another through an emitter follower
 * (Nx 1, rppd pull-down) on B, as in its own bench, and drives a cml_buf. It is held in each input
 * state by an operating point (the sources' dc values ha and hb) and runs in a transient over both
-* edges of both inputs. Each cml_div2 version is clocked at 5 GHz through a cml_buf and drives a
-* cml_buf, so within the run every latch of it is open and closed on both levels. vce_max_v is
-* printed for Q1 to Q6 of cml_latch_l, _m and _h, then for each cml_div2 its two followers and Q1
-* to Q6 of its master and slave. The soa deck of cml_buf and cml_and2 runs before it in the same
-* bench, and prints its 21 values first.
+* edges of both inputs. The transient starts from the state with D low and CK high and stays there
+* until the first edge of A at 0.15 ns, so the latch figures of the run are taken from time zero and
+* the other three states have operating points of their own. Each cml_div2 version is clocked at
+* 5 GHz through a cml_buf and drives a cml_buf, so within the run every latch of it is open and
+* closed on both levels. vce_max_v is printed for Q1 to Q6 of cml_latch_l, _m and _h, then for each
+* cml_div2 its two followers and Q1 to Q6 of its master and slave. The soa deck of cml_buf and
+* cml_and2 runs before it in the same bench, and prints its 21 values first.
 
 vcc vcc 0 {vdd}
 vbias vbias 0 {vbe}
@@ -99,6 +101,9 @@ set lat_h_q5 = 0
 set lat_h_q6 = 0
 foreach ha 0 1
   foreach hb 0 1
+    if $ha = 0 & $hb = 1
+      continue
+    end
     alterparam ha = $ha
     alterparam hb = $hb
     reset
@@ -183,43 +188,43 @@ alterparam ha = 0
 alterparam hb = 1
 reset
 tran 0.5p 0.5n
-* the latches, then the dividers, over the run from their first clock edge
+* the latches over the whole run, then the dividers from their first clock edge
 let vce_lat_l_q1 = v(yln_l) - v(xlat_l.upper)
-meas tran lat_l_q1 max vce_lat_l_q1 from=0.05n to=0.5n
+meas tran lat_l_q1 max vce_lat_l_q1 from=0 to=0.5n
 let vce_lat_l_q2 = v(yl_l) - v(xlat_l.upper)
-meas tran lat_l_q2 max vce_lat_l_q2 from=0.05n to=0.5n
+meas tran lat_l_q2 max vce_lat_l_q2 from=0 to=0.5n
 let vce_lat_l_q3 = v(yln_l) - v(xlat_l.hold)
-meas tran lat_l_q3 max vce_lat_l_q3 from=0.05n to=0.5n
+meas tran lat_l_q3 max vce_lat_l_q3 from=0 to=0.5n
 let vce_lat_l_q4 = v(yl_l) - v(xlat_l.hold)
-meas tran lat_l_q4 max vce_lat_l_q4 from=0.05n to=0.5n
+meas tran lat_l_q4 max vce_lat_l_q4 from=0 to=0.5n
 let vce_lat_l_q5 = v(xlat_l.upper) - v(xlat_l.tail)
-meas tran lat_l_q5 max vce_lat_l_q5 from=0.05n to=0.5n
+meas tran lat_l_q5 max vce_lat_l_q5 from=0 to=0.5n
 let vce_lat_l_q6 = v(xlat_l.hold) - v(xlat_l.tail)
-meas tran lat_l_q6 max vce_lat_l_q6 from=0.05n to=0.5n
+meas tran lat_l_q6 max vce_lat_l_q6 from=0 to=0.5n
 let vce_lat_m_q1 = v(yln_m) - v(xlat_m.upper)
-meas tran lat_m_q1 max vce_lat_m_q1 from=0.05n to=0.5n
+meas tran lat_m_q1 max vce_lat_m_q1 from=0 to=0.5n
 let vce_lat_m_q2 = v(yl_m) - v(xlat_m.upper)
-meas tran lat_m_q2 max vce_lat_m_q2 from=0.05n to=0.5n
+meas tran lat_m_q2 max vce_lat_m_q2 from=0 to=0.5n
 let vce_lat_m_q3 = v(yln_m) - v(xlat_m.hold)
-meas tran lat_m_q3 max vce_lat_m_q3 from=0.05n to=0.5n
+meas tran lat_m_q3 max vce_lat_m_q3 from=0 to=0.5n
 let vce_lat_m_q4 = v(yl_m) - v(xlat_m.hold)
-meas tran lat_m_q4 max vce_lat_m_q4 from=0.05n to=0.5n
+meas tran lat_m_q4 max vce_lat_m_q4 from=0 to=0.5n
 let vce_lat_m_q5 = v(xlat_m.upper) - v(xlat_m.tail)
-meas tran lat_m_q5 max vce_lat_m_q5 from=0.05n to=0.5n
+meas tran lat_m_q5 max vce_lat_m_q5 from=0 to=0.5n
 let vce_lat_m_q6 = v(xlat_m.hold) - v(xlat_m.tail)
-meas tran lat_m_q6 max vce_lat_m_q6 from=0.05n to=0.5n
+meas tran lat_m_q6 max vce_lat_m_q6 from=0 to=0.5n
 let vce_lat_h_q1 = v(yln_h) - v(xlat_h.upper)
-meas tran lat_h_q1 max vce_lat_h_q1 from=0.05n to=0.5n
+meas tran lat_h_q1 max vce_lat_h_q1 from=0 to=0.5n
 let vce_lat_h_q2 = v(yl_h) - v(xlat_h.upper)
-meas tran lat_h_q2 max vce_lat_h_q2 from=0.05n to=0.5n
+meas tran lat_h_q2 max vce_lat_h_q2 from=0 to=0.5n
 let vce_lat_h_q3 = v(yln_h) - v(xlat_h.hold)
-meas tran lat_h_q3 max vce_lat_h_q3 from=0.05n to=0.5n
+meas tran lat_h_q3 max vce_lat_h_q3 from=0 to=0.5n
 let vce_lat_h_q4 = v(yl_h) - v(xlat_h.hold)
-meas tran lat_h_q4 max vce_lat_h_q4 from=0.05n to=0.5n
+meas tran lat_h_q4 max vce_lat_h_q4 from=0 to=0.5n
 let vce_lat_h_q5 = v(xlat_h.upper) - v(xlat_h.tail)
-meas tran lat_h_q5 max vce_lat_h_q5 from=0.05n to=0.5n
+meas tran lat_h_q5 max vce_lat_h_q5 from=0 to=0.5n
 let vce_lat_h_q6 = v(xlat_h.hold) - v(xlat_h.tail)
-meas tran lat_h_q6 max vce_lat_h_q6 from=0.05n to=0.5n
+meas tran lat_h_q6 max vce_lat_h_q6 from=0 to=0.5n
 let vce_div_l_f1 = v(vcc) - v(xdiv_l.ckl)
 meas tran div_l_f1 max vce_div_l_f1 from=0.05n to=0.5n
 let vce_div_l_f2 = v(vcc) - v(xdiv_l.ckl_n)
