@@ -60,6 +60,11 @@ xrfn_h lbn_h 0 0 rppd w=0.5u l=6.1u
 xah sa_h san_h lb_h lbn_h ya_h yan_h vcc 0 vbias vdd_cmos cml_and2_h
 xaload_h ya_h yan_h za_h zan_h vcc 0 vbias vdd_cmos cml_buf_h
 
+
+* A shunt of 1e12 ohm from every node to ground lets the operating points converge at fh and
+* 125 C, where with cml_buf_h at 2.2 um neither gmin nor source stepping found one. It draws
+* 1 pA a volt.
+.options rshunt=1e12
 .control
 set noaskquit
 set num_threads=1
