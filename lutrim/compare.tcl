@@ -18,16 +18,29 @@ namespace eval ::lutrim::compare {
     }
     variable columns {cell corner figure value}
 
+    # tspc_div2_1 against the kit flip-flop as a divide-by-two, both in signoff's tspc_toggle deck;
+    # the area of each is one row at the corner named layout
+    variable divider {tspc_div2_1 kit_divider}
+    variable divider_flop sg13g2_dfrbp_1
+    variable divider_figures {toggle_ghz energy_fj}
+    variable area_corner layout
+    variable toggle_run {build signoff tspc spec tspc_toggle}
+    variable toggle_template {benches tspc_toggle.sp}
+    variable divider_netlist {benches kit_divider.sp}
+    variable divider_runs {build kit divider}
+
     # a committed figure agrees with the run's within a share of the run's figure, and a time
     # also within half a picosecond, as signoff's rebuilt check holds Liberty
     variable share 0.01
     variable time_floor 0.5e-12
 }
 
-::lutrim::register compare "compare CELL CELL \[FMIN_LOG\]" \
-    "figures of two characterised cells at tt and ss into build/char/compare.csv, and their table into compare.rst"
-::lutrim::register kitcheck "kitcheck REPORT \[FMIN_LOG\]" \
-    "the library cell's rows of a comparison report against this run's results and tspc_fmin log"
+::lutrim::register compare "compare CELL CELL \[FMIN_LOG \[TOGGLE_RUN\]\]" \
+    "figures of two characterised cells and of the two dividers at tt and ss into build/char/compare.csv, and their tables into compare.rst"
+::lutrim::register kitcheck "kitcheck REPORT \[FMIN_LOG \[TOGGLE_RUN\]\]" \
+    "the library cells' rows of a comparison report against this run's results, tspc_fmin and tspc_toggle logs"
+::lutrim::register kitdivider "kitdivider \[TOGGLE_RUN\]" \
+    "the kit's sg13g2_dfrbp_1 as a divide-by-two in signoff's tspc_toggle deck at tt and ss, run in build/kit/divider"
 
 proc ::lutrim::compare::storage {cell} {
     variable storage
@@ -58,14 +71,18 @@ proc ::lutrim::compare::results {cell corner} {
 }
 
 proc ::lutrim::compare::record {cell corner} {
-    set path [::lutrim::path build char $corner $cell.run]
-    set record [read_dict "run record of $cell at $corner" $path]
+    return [dict filter [read_record "run record of $cell at $corner" [::lutrim::path build char $corner $cell.run]] \
+        key command date commit]
+}
+
+proc ::lutrim::compare::read_record {what path} {
+    set record [read_dict $what $path]
     foreach key {command date commit} {
         if {![dict exists $record $key] || [string trim [dict get $record $key]] eq ""} {
             ::lutrim::fail "[::lutrim::relative $path] names no $key"
         }
     }
-    return [dict filter $record key command date commit]
+    return $record
 }
 
 # fmin_mhz of a tspc_fmin run log, which must come from a run at the compared temperature
@@ -84,11 +101,207 @@ proc ::lutrim::compare::fmin {path} {
     return [dict create mhz $mhz where "$corner $vdd V $temp C" said "$corner, $vdd V, $temp C" path $path written $written]
 }
 
+# the dividers
+
+# toggle_ghz and energy_fj of a tspc_toggle log, which must come from a run at its corner.
+# With bound set, a cell that does not divide at the low end of the search gets that end as
+# toggle_below_ghz in place of toggle_ghz.
+proc ::lutrim::compare::toggle_log {path corner {bound 0}} {
+    variable divider_figures
+    set log [::lutrim::hand::read_log $path]
+    set name [::lutrim::relative $path]
+    lassign [dict get $log where] process vdd temp
+    if {$process ne $corner} {
+        ::lutrim::fail "$name: run at $process, $vdd V, $temp C, not at $corner"
+    }
+    set figures [dict create]
+    foreach figure $divider_figures {
+        if {$figure eq "toggle_ghz" && $bound && ![dict exists $log figures toggle_ghz]
+                && [regexp -line {^tspc_toggle: it does not divide by two at the low end of the toggle search, ([0-9.]+) GHz$} \
+                    [::lutrim::read_file "run log" $path] -> low]} {
+            dict set figures toggle_below_ghz [expr {double($low)}]
+            continue
+        }
+        set value [::lutrim::hand::value $log $figure]
+        if {$value <= 0} {
+            ::lutrim::fail "$name: $figure is $value, not a positive figure"
+        }
+        dict set figures $figure $value
+    }
+    return $figures
+}
+
+proc ::lutrim::compare::written {path} {
+    return [clock format [file mtime $path] -gmt 1 -format "%Y-%m-%d %H:%M UTC"]
+}
+
+# the committed template's lines as signoff writes them into a deck: trimmed, without
+# comments, blank lines and the closing .end
+proc ::lutrim::compare::template_body {} {
+    variable toggle_template
+    set path [::lutrim::path {*}$toggle_template]
+    set lines [split [::lutrim::read_file "bench template" $path] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "\\**" $line] || [string equal -nocase $line .end]} {
+            continue
+        }
+        lappend body $line
+    }
+    return $body
+}
+
+# Signoff's deck of tspc_toggle at a corner with kit_divider in both places of tspc_div2_1.
+# The deck is taken whole, so the kit side runs the header, driver, sources and control
+# lines of the tspc_div2_1 run, and its body must be the committed template's.
+proc ::lutrim::compare::divider_deck {run corner} {
+    variable divider
+    variable divider_flop
+    variable divider_netlist
+    variable toggle_template
+    lassign $divider own kit
+    set source [file join $run $corner run.sp]
+    set name [::lutrim::relative $source]
+    set lines [split [string trimright [::lutrim::read_file "tspc_toggle deck" $source] \n] \n]
+
+    set title [lindex $lines 0]
+    if {![regexp {^\* run at ([a-z]+), [0-9.]+ V, -?[0-9.]+ C$} $title -> process] || $process ne $corner} {
+        ::lutrim::fail "$name: title line '$title' is no run at $corner"
+    }
+    set include [lsearch -exact $lines ".include cells.spice"]
+    if {$include < 0} {
+        ::lutrim::fail "$name has no line '.include cells.spice'"
+    }
+    set template [template_body]
+    set body [lrange $lines $include+1 end]
+    set count [llength $template]
+    if {[lrange $body 0 $count-1] ne $template
+            || [lsearch -not -regexp [lrange $body $count end] {^\.(param|end)\y}] >= 0} {
+        ::lutrim::fail "$name is not [join $toggle_template /] as signoff writes it"
+    }
+
+    set placed {}
+    set out {}
+    foreach line $body {
+        if {[regexp {^(x\S+)(\s.*\s)(\S+)$} $line -> instance middle model] && $model eq $own} {
+            lappend placed $instance
+            set line "$instance$middle$kit"
+        }
+        lappend out $line
+    }
+    if {[lsort $placed] ne {xdut xhold}} {
+        ::lutrim::fail "$name: instances of $own are '[join $placed]', xdut and xhold expected"
+    }
+
+    set flop [::lutrim::path build extracted $divider_flop.spice]
+    if {![file isfile $flop]} {
+        ::lutrim::fail "no extracted netlist [::lutrim::relative $flop]; run signoff extract first"
+    }
+    set wrapper [::lutrim::path {*}$divider_netlist]
+    ::lutrim::read_file "divider netlist" $wrapper
+    set head [list "$title: $kit ($divider_flop) in place of $own" \
+        "* generated by bin/lutrim kitdivider from $name; do not edit"]
+    return [join [concat $head [lrange $lines 1 $include-1] \
+        [list ".include [file normalize [file join $run $corner cells.spice]]" ".include $flop" ".include $wrapper"] \
+        $out] \n]\n
+}
+
+proc ::lutrim::command::kitdivider {args} {
+    variable ::lutrim::compare::toggle_run
+    variable ::lutrim::compare::divider_runs
+    variable ::lutrim::compare::corners
+    variable ::lutrim::compare::divider
+    if {[llength $args] > 1} {
+        ::lutrim::fail "kitdivider takes at most the folder of signoff's tspc_toggle runs"
+    }
+    set run [expr {[llength $args] ? [file normalize [lindex $args 0]] : [::lutrim::path {*}$toggle_run]}]
+    set kit [lindex $divider 1]
+
+    # ngspice starts as in signoff's run, whose spice folder holds its .spiceinit
+    set init [file normalize [file join $run .. .. spice]]
+    ::lutrim::read_file "ngspice start file of signoff's run" [file join $init .spiceinit]
+
+    set decks [dict create]
+    foreach corner $corners {
+        dict set decks $corner [::lutrim::compare::divider_deck $run $corner]
+    }
+    set record [::lutrim::char::record "bin/lutrim kitdivider [::lutrim::relative $run]"]
+    dict set record deck [::lutrim::relative $run]
+
+    set saved [dict create]
+    foreach {key value} [list SPICE_USERINIT_DIR $init OMP_NUM_THREADS 1] {
+        if {[info exists ::env($key)]} {
+            dict set saved $key $::env($key)
+        }
+        set ::env($key) $value
+    }
+    try {
+        foreach corner $corners {
+            set folder [::lutrim::path {*}$divider_runs $corner]
+            file delete -force $folder
+            ::lutrim::bench::run $folder run [dict get $decks $corner]
+            set figures [::lutrim::compare::toggle_log [file join $folder run.log] $corner 1]
+            ::lutrim::char::write [file join $folder $kit.run] $record\n
+            dict for {figure value} $figures {
+                puts "$kit at $corner: $figure = $value"
+            }
+        }
+    } finally {
+        foreach key {SPICE_USERINIT_DIR OMP_NUM_THREADS} {
+            if {[dict exists $saved $key]} {
+                set ::env($key) [dict get $saved $key]
+            } else {
+                unset -nocomplain ::env($key)
+            }
+        }
+    }
+    puts "kitdivider: [::lutrim::relative [::lutrim::path {*}$divider_runs]]/CORNER/run.log"
+}
+
+# {rows runs logs}: the rows of both dividers, the kit runs that made the kit divider's and the
+# tspc_toggle logs of tspc_div2_1, each with when it was written
+proc ::lutrim::compare::divider_rows {toggle_run} {
+    variable corners
+    variable divider
+    variable divider_flop
+    variable divider_runs
+    variable divider_figures
+    variable area_corner
+    lassign $divider own kit
+    set rows {}
+    set runs [dict create]
+    set logs {}
+    set deck [::lutrim::relative $toggle_run]
+    foreach corner $corners {
+        set path [file join $toggle_run $corner run.log]
+        set figures [toggle_log $path $corner]
+        foreach figure $divider_figures {
+            lappend rows [list $own $corner $figure [format %.6g [dict get $figures $figure]]]
+        }
+        lappend logs [format "``%s`` (written %s)" [::lutrim::relative $path] [written $path]]
+
+        set folder [::lutrim::path {*}$divider_runs $corner]
+        set record [read_record "run record of $kit at $corner" [file join $folder $kit.run]]
+        if {![dict exists $record deck] || [dict get $record deck] ne $deck} {
+            ::lutrim::fail "$kit at $corner was not run on the decks of $deck; run bin/lutrim kitdivider $deck"
+        }
+        dict for {figure value} [toggle_log [file join $folder run.log] $corner 1] {
+            lappend rows [list $kit $corner $figure [format %.6g $value]]
+        }
+        dict lappend runs [dict filter $record key command date commit] "$kit at $corner"
+    }
+    lappend rows [list $own $area_corner area_um2 [format %.6g [::lutrim::char::area $own]]]
+    lappend rows [list $kit $area_corner area_um2 [format %.6g [::lutrim::char::area $divider_flop]]]
+    return [list $rows $runs $logs]
+}
+
 # the report: runs and the fmin log in comment lines, then one row for each figure
-proc ::lutrim::compare::report {cells fmin_path} {
+proc ::lutrim::compare::report {cells fmin_path toggle_run} {
     variable corners
     variable figures
     variable columns
+    variable divider
     if {[llength $cells] != 2 || [lindex $cells 0] eq [lindex $cells 1]} {
         ::lutrim::fail "compare needs two different cells"
     }
@@ -117,6 +330,11 @@ proc ::lutrim::compare::report {cells fmin_path} {
             lappend rows [list $cell [dict get $fmin where] fmin_mhz [format %.6g [dict get $fmin mhz]]]
         }
     }
+    lassign [divider_rows $toggle_run] found kit_runs toggle_logs
+    lappend rows {*}$found
+    dict for {record parts} $kit_runs {
+        dict lappend runs $record {*}$parts
+    }
 
     set shown [::lutrim::relative $fmin_path]
     set lines [list "# generated by bin/lutrim compare [join $cells] $shown" \
@@ -128,7 +346,8 @@ proc ::lutrim::compare::report {cells fmin_path} {
     if {[info exists fmin]} {
         lappend lines [format "# fmin: fmin_mhz of ``%s`` (run at %s, written %s)" $shown [dict get $fmin said] [dict get $fmin written]]
     }
-    lappend lines "# values in s, F, J and W, fmin_mhz in MHz" [join $columns ,]
+    lappend lines [format "# toggle: toggle_ghz and energy_fj of %s from %s" [lindex $divider 0] [join $toggle_logs {, }]]
+    lappend lines "# values in s, F, J and W, fmin_mhz in MHz, toggle_ghz and toggle_below_ghz in GHz, energy_fj in fJ, area_um2 in um2" [join $columns ,]
     foreach row $rows {
         lappend lines [join $row ,]
     }
@@ -141,6 +360,7 @@ proc ::lutrim::compare::read_report {path} {
     set name [::lutrim::relative $path]
     set runs {}
     set fmin ""
+    set toggle ""
     set header 0
     set rows [dict create]
     set index 0
@@ -154,6 +374,9 @@ proc ::lutrim::compare::read_report {path} {
             continue
         }
         if {[regexp {^# fmin: (\S.*)$} $line -> fmin]} {
+            continue
+        }
+        if {[regexp {^# toggle: (\S.*)$} $line -> toggle]} {
             continue
         }
         if {[string match "#*" $line]} {
@@ -191,7 +414,7 @@ proc ::lutrim::compare::read_report {path} {
     if {[llength $runs] == 0} {
         ::lutrim::fail "$name names no run (no line '# run: ...')"
     }
-    return [dict create path $path runs $runs fmin $fmin rows $rows]
+    return [dict create path $path runs $runs fmin $fmin toggle $toggle rows $rows]
 }
 
 # the figure of a cell's lowest clock frequency, from the one row whose corner is no characterised one
@@ -214,9 +437,13 @@ proc ::lutrim::compare::fmin_row {report cell} {
 proc ::lutrim::compare::table {report} {
     variable corners
     variable fmin_temp
+    variable divider
     set name [::lutrim::relative [dict get $report path]]
     set rows [dict get $report rows]
-    set cells [dict keys $rows]
+    set cells [lmap cell [dict keys $rows] {
+        if {$cell in $divider} continue
+        set cell
+    }]
 
     set lines {}
     set notes {}
@@ -249,6 +476,50 @@ proc ::lutrim::compare::table {report} {
 
     set header [linsert $::lutrim::char::datasheet_header end "fmin $fmin_temp C"]
     set text "From [join [dict get $report runs] {; from }]. [join $notes { }]"
+    return "[wrap $text]\n\n[::lutrim::char::grid $header $lines]\n\n[divider_table $report]"
+}
+
+# area, toggle frequency and energy of both dividers, with the tspc_toggle logs of tspc_div2_1
+proc ::lutrim::compare::divider_table {report} {
+    variable corners
+    variable divider
+    variable divider_figures
+    variable area_corner
+    set name [::lutrim::relative [dict get $report path]]
+    set rows [dict get $report rows]
+    if {[dict get $report toggle] eq ""} {
+        ::lutrim::fail "$name names no tspc_toggle log (no line '# toggle: ...')"
+    }
+    set header {cell {area um2}}
+    foreach unit {{toggle GHz} {energy fJ}} {
+        foreach corner $corners {
+            lappend header "[lindex $unit 0] $corner [lindex $unit 1]"
+        }
+    }
+    set lines {}
+    set needed [list $area_corner area_um2]
+    foreach figure $divider_figures {
+        foreach corner $corners {
+            lappend needed $corner $figure
+        }
+    }
+    foreach cell $divider {
+        set line [list $cell]
+        foreach {corner figure} $needed {
+            if {[dict exists $rows $cell $corner $figure]} {
+                lappend line [format [expr {$figure eq "energy_fj" ? "%.1f" : "%.2f"}] [dict get $rows $cell $corner $figure]]
+            } elseif {$figure eq "toggle_ghz" && [dict exists $rows $cell $corner toggle_below_ghz]} {
+                lappend line "<[format %.2f [dict get $rows $cell $corner toggle_below_ghz]]"
+            } else {
+                ::lutrim::fail "$name has no row $cell,$corner,$figure"
+            }
+        }
+        lappend lines $line
+    }
+    set text "toggle_ghz and energy_fj of [lindex $divider 0] from [dict get $report toggle]."
+    if {[string match *<* $lines]} {
+        append text " A toggle frequency after < is the low end of the deck's search, at which the cell did not divide by two."
+    }
     return "[wrap $text]\n\n[::lutrim::char::grid $header $lines]"
 }
 
@@ -270,9 +541,12 @@ proc ::lutrim::compare::wrap {text} {
 }
 
 # build/char/compare.csv, and the table read back from it into build/char/compare.rst
-proc ::lutrim::compare::write {cells fmin_path} {
+proc ::lutrim::compare::write {cells fmin_path {toggle_run ""}} {
+    if {$toggle_run eq ""} {
+        set toggle_run [::lutrim::path {*}$::lutrim::compare::toggle_run]
+    }
     set report [::lutrim::path build char compare.csv]
-    ::lutrim::char::write $report [report $cells $fmin_path]
+    ::lutrim::char::write $report [report $cells $fmin_path $toggle_run]
     set text [table [read_report $report]]
     ::lutrim::char::write [::lutrim::path build char compare.rst] $text
     return $text
@@ -301,14 +575,57 @@ proc ::lutrim::compare::shown {figure value} {
         leakage* {return "[format %.4g [expr {1e9 * $value}]] nW"}
         *_power {return "[format %.4g [expr {1e15 * $value}]] fJ"}
         fmin_mhz {return "[format %.6g $value] MHz"}
+        toggle_ghz {return "[format %.6g $value] GHz"}
+        energy_fj {return "[format %.6g $value] fJ"}
+        area_um2 {return "[format %.6g $value] um2"}
     }
     return [format %.6g $value]
 }
 
+# cell, corner, figure, committed and measured value of each divider row, the toggle figures
+# from this run's tspc_toggle logs and the area from the built LEF
+proc ::lutrim::compare::divider_compared {report cell toggle_run} {
+    variable corners
+    variable divider_figures
+    variable area_corner
+    set name [::lutrim::relative [dict get $report path]]
+    set rows [dict get $report rows]
+    set measured [dict create]
+    foreach corner $corners {
+        dict set measured $corner [toggle_log [file join $toggle_run $corner run.log] $corner]
+    }
+    dict set measured $area_corner [dict create area_um2 [::lutrim::char::area $cell]]
+
+    set compared {}
+    dict for {corner figures} $measured {
+        dict for {figure value} $figures {
+            if {![dict exists $rows $cell $corner $figure]} {
+                ::lutrim::fail "$name has no row $cell,$corner,$figure"
+            }
+            lappend compared $cell $corner $figure [dict get $rows $cell $corner $figure] $value
+        }
+    }
+    dict for {corner entries} [dict get $rows $cell] {
+        if {![dict exists $measured $corner]} {
+            ::lutrim::fail "$name: $cell at $corner is no corner of this run"
+        }
+        foreach figure [dict keys $entries] {
+            if {![dict exists $measured $corner $figure]} {
+                ::lutrim::fail "$name: $cell at $corner, $figure is no figure of the comparison"
+            }
+        }
+    }
+    return $compared
+}
+
 # {count misses}: every row of the report's library cells against this run, with a line for each miss
-proc ::lutrim::compare::check {path fmin_path} {
+proc ::lutrim::compare::check {path fmin_path {toggle_run ""}} {
     variable corners
     variable figures
+    variable divider
+    if {$toggle_run eq ""} {
+        set toggle_run [::lutrim::path {*}$::lutrim::compare::toggle_run]
+    }
     set report [read_report $path]
     set name [::lutrim::relative $path]
     set rows [dict get $report rows]
@@ -319,9 +636,18 @@ proc ::lutrim::compare::check {path fmin_path} {
     if {[llength $own] == 0} {
         ::lutrim::fail "$name holds no row of [join $::lutrim::char::library_cells {, }]"
     }
+    foreach cell $::lutrim::char::library_cells {
+        if {$cell ni $own} {
+            ::lutrim::fail "$name has no rows of $cell"
+        }
+    }
 
     set compared {}
     foreach cell $own {
+        if {$cell in $divider} {
+            lappend compared {*}[divider_compared $report $cell $toggle_run]
+            continue
+        }
         foreach corner $corners {
             if {![dict exists $rows $cell $corner]} {
                 ::lutrim::fail "$name has no rows of $cell at $corner"
@@ -369,27 +695,27 @@ proc ::lutrim::compare::check {path fmin_path} {
 
 proc ::lutrim::command::compare {args} {
     variable ::lutrim::compare::fmin_log
-    if {[llength $args] < 2 || [llength $args] > 3} {
-        ::lutrim::fail "compare needs two cells and may take the tspc_fmin run log"
+    if {[llength $args] < 2 || [llength $args] > 4} {
+        ::lutrim::fail "compare needs two cells and may take the tspc_fmin run log and the folder of tspc_toggle runs"
     }
-    lassign $args first second fmin_path
+    lassign $args first second fmin_path toggle_run
     if {$fmin_path eq ""} {
         set fmin_path [::lutrim::path {*}$fmin_log]
     }
-    puts -nonewline [::lutrim::compare::write [list $first $second] $fmin_path]
+    puts -nonewline [::lutrim::compare::write [list $first $second] $fmin_path $toggle_run]
     puts "compare: build/char/compare.csv build/char/compare.rst"
 }
 
 proc ::lutrim::command::kitcheck {args} {
     variable ::lutrim::compare::fmin_log
-    if {[llength $args] < 1 || [llength $args] > 2} {
-        ::lutrim::fail "kitcheck needs a comparison report and may take the tspc_fmin run log"
+    if {[llength $args] < 1 || [llength $args] > 3} {
+        ::lutrim::fail "kitcheck needs a comparison report and may take the tspc_fmin run log and the folder of tspc_toggle runs"
     }
-    lassign $args path fmin_path
+    lassign $args path fmin_path toggle_run
     if {$fmin_path eq ""} {
         set fmin_path [::lutrim::path {*}$fmin_log]
     }
-    lassign [::lutrim::compare::check $path $fmin_path] count misses
+    lassign [::lutrim::compare::check $path $fmin_path $toggle_run] count misses
     set name [::lutrim::relative $path]
     foreach miss $misses {
         puts "differs: $miss"
