@@ -6,6 +6,8 @@ ROW_CELLS := tspc_dff_1 tspc_div2_1
 KIT_FLOP := sg13g2_dfrbp_1
 KIT_REPORT := runs/tspc_vs_kit.csv
 FMIN_LOG := build/signoff/tspc/spec/tspc_fmin/fh/run.log
+# signoff's tspc_toggle runs of tspc_div2_1, whose decks also run the kit flip-flop as a divider
+TOGGLE_RUN := build/signoff/tspc/spec/tspc_toggle
 SPEC := build/signoff/cml_central/spec
 CENTRAL_OUT := build/signoff-cml_central.out
 TSPC_OUT := build/signoff-tspc.out
@@ -146,18 +148,21 @@ order: $(CENTRAL_OUT) $(TSPC_OUT)
 	    echo "signoff/$$name.toml: $$(tail -n 1 build/signoff-$$name.out)"; \
 	done
 
-# the rows of tspc_dff_1 in the committed comparison with the kit's flip-flop against this run
+# the rows of tspc_dff_1 and tspc_div2_1 in the committed comparison with the kit's flip-flop against this run
 compare: $(TSPC_OUT)
-	bin/lutrim kitcheck $(KIT_REPORT) $(FMIN_LOG)
+	bin/lutrim kitcheck $(KIT_REPORT) $(FMIN_LOG) $(TOGGLE_RUN)
 
-# The kit's flip-flop extracted and characterised, and the comparison written to $(KIT_REPORT).
-# It takes the results of tspc_dff_1 from lutrim char all and the tspc_fmin log of the last
-# signoff run of signoff/tspc.toml, so make must have run first. Not part of CI.
+# The kit's flip-flop extracted and characterised, run as a divider in signoff's tspc_toggle
+# decks, and the comparison written to $(KIT_REPORT). It takes the results of tspc_dff_1 from
+# lutrim char all and the tspc_fmin and tspc_toggle runs of the last signoff run of
+# signoff/tspc.toml, so make must have run first. Not part of CI.
 kit: $(LIBERTY)
 	@[ -f $(FMIN_LOG) ] || { echo "no $(FMIN_LOG): run make first"; exit 1; }
+	@for corner in tt ss; do [ -f $(TOGGLE_RUN)/$$corner/run.sp ] || { echo "no $(TOGGLE_RUN)/$$corner/run.sp: run make first"; exit 1; }; done
 	signoff extract signoff/tspc.toml $(KIT_FLOP)
 	bin/lutrim char $(KIT_FLOP)
-	bin/lutrim compare tspc_dff_1 $(KIT_FLOP) $(FMIN_LOG)
+	bin/lutrim kitdivider $(TOGGLE_RUN)
+	bin/lutrim compare tspc_dff_1 $(KIT_FLOP) $(FMIN_LOG) $(TOGGLE_RUN)
 	mkdir -p $(dir $(KIT_REPORT)) && cp build/char/compare.csv $(KIT_REPORT)
 
 hand: $(CENTRAL_OUT) $(TSPC_OUT)

@@ -297,7 +297,7 @@ proc ::lutrim::compare::divider_rows {toggle_run} {
 }
 
 # the report: runs and the fmin log in comment lines, then one row for each figure
-proc ::lutrim::compare::report {cells fmin_path toggle_run} {
+proc ::lutrim::compare::report {cells fmin_path {toggle_run ""}} {
     variable corners
     variable figures
     variable columns
@@ -307,6 +307,9 @@ proc ::lutrim::compare::report {cells fmin_path toggle_run} {
     }
     foreach cell $cells {
         storage $cell
+    }
+    if {$toggle_run eq ""} {
+        set toggle_run [::lutrim::path {*}$::lutrim::compare::toggle_run]
     }
 
     # results and records first, so that a missing file fails before the log is read
@@ -516,7 +519,7 @@ proc ::lutrim::compare::divider_table {report} {
         }
         lappend lines $line
     }
-    set text "toggle_ghz and energy_fj of [lindex $divider 0] from [dict get $report toggle]."
+    set text "[dict get $report toggle]."
     if {[string match *<* $lines]} {
         append text " A toggle frequency after < is the low end of the deck's search, at which the cell did not divide by two."
     }

@@ -33,6 +33,21 @@ proc tree {{root ""}} {
     set kit [file join $root pdk ihp-sg13g2]
     file mkdir [file join $kit libs.ref sg13g2_stdcell lef]
     file copy [file join $::cases char kit.lef] [file join $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+
+    # tspc_toggle logs of both dividers; the kit divider at ss does not divide at the search's low end
+    sandbox::write [file join $root build lef tspc_div2_1.lef] "MACRO tspc_div2_1\n  SIZE 6.24 BY 3.78 ;\nEND tspc_div2_1\n"
+    set toggle [file join $root build signoff tspc spec tspc_toggle]
+    set kit [file join $root build kit divider]
+    foreach {corner vdd temp own_ghz own_fj kit_text} {
+        tt 1.2 25 5.5 20.0 "toggle_ghz = 3.25\nenergy_fj = 60.0\n"
+        ss 1.08 125 3.5 16.0 "tspc_toggle: it does not divide by two at the low end of the toggle search, 2 GHz\nenergy_fj = 48.0\n"
+    } {
+        set title "Circuit: * run at $corner, $vdd v, $temp c"
+        sandbox::write [file join $toggle $corner run.log] "$title\nwrong_mhz_5000 = 0\ntoggle_ghz = $own_ghz\nenergy_fj = $own_fj\n"
+        sandbox::write [file join $kit $corner run.log] "$title: kit_divider (sg13g2_dfrbp_1) in place of tspc_div2_1\n$kit_text"
+        sandbox::write [file join $kit $corner kit_divider.run] \
+            "command {bin/lutrim kitdivider build/signoff/tspc/spec/tspc_toggle} date {of the kit case} commit {of the kit case} deck build/signoff/tspc/spec/tspc_toggle\n"
+    }
     return $root
 }
 
@@ -91,7 +106,7 @@ test compare-header {the header is the datasheet's with the lowest clock at 125 
 
 test compare-names-run {the text names the run, the fmin log and the static cell} -body {
     set text [string map {\n " "} [table [tree]]]
-    list [string match {From ``bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1`` on of the test case at commit of the test case (tspc_dff_1 at tt, sg13g2_dfrbp_1 at tt, tspc_dff_1 at ss, sg13g2_dfrbp_1 at ss).*} $text] \
+    list [string match {From ``bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1`` on of the test case at commit of the test case (tspc_dff_1 at tt, sg13g2_dfrbp_1 at tt, tspc_dff_1 at ss, sg13g2_dfrbp_1 at ss); from ``bin/lutrim kitdivider build/signoff/tspc/spec/tspc_toggle`` on of the kit case at commit of the kit case (kit_divider at tt, kit_divider at ss).*} $text] \
         [string match {*fmin_mhz of ``*/tspc_fmin.log`` (run at ff, 1.32 V, 125 C, written *} $text] \
         [string match {*``sg13g2_dfrbp_1`` is static and holds data with the clock stopped.*} $text]
 } -result {1 1 1}
@@ -102,7 +117,7 @@ test compare-two-runs {results of two runs name both} -body {
         sandbox::write [file join $root build char $corner sg13g2_dfrbp_1.run] "command {bin/lutrim char sg13g2_dfrbp_1} date {of the second case} commit {of the second case}\n"
     }
     set text [string map {\n " "} [table $root]]
-    list [string match {*(tspc_dff_1 at tt, tspc_dff_1 at ss); from ``bin/lutrim char sg13g2_dfrbp_1``*(sg13g2_dfrbp_1 at tt, sg13g2_dfrbp_1 at ss).*} $text]
+    list [string match {*(tspc_dff_1 at tt, tspc_dff_1 at ss); from ``bin/lutrim char sg13g2_dfrbp_1``*(sg13g2_dfrbp_1 at tt, sg13g2_dfrbp_1 at ss); from ``bin/lutrim kitdivider *} $text]
 } -result 1
 
 test compare-kit-area {the kit cell's area is its own MACRO's size in the kit's LEF} -body {
@@ -210,11 +225,11 @@ test compare-command {the command writes build/char/compare.rst and fails on a m
     set written [sandbox::run $copy -env $pdk compare tspc_dff_1 sg13g2_dfrbp_1 $fmin_good]
     set text [sandbox::read [file join $copy build char compare.rst]]
     set missing [sandbox::run $copy -env $pdk compare tspc_dff_1 sg13g2_dfrbp_1]
-    set extra [sandbox::run $copy -env $pdk compare tspc_dff_1 sg13g2_dfrbp_1 $fmin_good more]
+    set extra [sandbox::run $copy -env $pdk compare tspc_dff_1 sg13g2_dfrbp_1 $fmin_good build/signoff/tspc/spec/tspc_toggle more]
     list [dict get $written status] [llength [rows $text]] [sandbox::error_line $missing] [sandbox::error_line $extra]
 } -cleanup {
     sandbox::remove $copy
-} -match glob -result {0 4 {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: compare needs two cells and may take the tspc_fmin run log}}
+} -match glob -result {0 4 {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: compare needs two cells and may take the tspc_fmin run log and the folder of tspc_toggle runs}}
 
 
 # the report
@@ -227,7 +242,7 @@ test compare-report-rows {the report holds every figure of both cells at tt and 
     list [dict keys $rows] [dict keys [dict get $rows tspc_dff_1]] [dict keys [dict get $rows sg13g2_dfrbp_1]] \
         [dict size [dict get $rows tspc_dff_1 tt]] [dict get $rows tspc_dff_1 {ff 1.32 V 125 C}] \
         [dict get $rows tspc_dff_1 ss {setup rise 0 0}] [llength [dict get $report runs]]
-} -result {{tspc_dff_1 sg13g2_dfrbp_1} {tt ss {ff 1.32 V 125 C}} {tt ss} 28 {fmin_mhz 1.76384} -1e-11 1}
+} -result {{tspc_dff_1 sg13g2_dfrbp_1 tspc_div2_1 kit_divider} {tt ss {ff 1.32 V 125 C}} {tt ss} 28 {fmin_mhz 1.76384} -1e-11 2}
 
 test compare-report-generated {the report says what generated it and names its run and fmin log} -body {
     set root [tree]
@@ -236,8 +251,10 @@ test compare-report-generated {the report says what generated it and names its r
     list [string match "# generated by bin/lutrim compare tspc_dff_1 sg13g2_dfrbp_1 */tspc_fmin.log" [lindex $lines 0]] \
         [string match "# make kit writes it again *" [lindex $lines 1]] \
         [string match "# run: ``bin/lutrim char tspc_dff_1 sg13g2_dfrbp_1`` on of the test case at commit of the test case (*)" [lindex $lines 2]] \
-        [string match "# fmin: fmin_mhz of ``*tspc_fmin.log`` (run at ff, 1.32 V, 125 C, written *)" [lindex $lines 3]]
-} -result {1 1 1 1}
+        [string match "# run: ``bin/lutrim kitdivider build/signoff/tspc/spec/tspc_toggle`` on of the kit case at commit of the kit case (kit_divider at tt, kit_divider at ss)" [lindex $lines 3]] \
+        [string match "# fmin: fmin_mhz of ``*tspc_fmin.log`` (run at ff, 1.32 V, 125 C, written *)" [lindex $lines 4]] \
+        [string match "# toggle: toggle_ghz and energy_fj of tspc_div2_1 from ``build/signoff/tspc/spec/tspc_toggle/tt/run.log`` (written *), ``build/signoff/tspc/spec/tspc_toggle/ss/run.log`` (written *)" [lindex $lines 5]]
+} -result {1 1 1 1 1 1}
 
 # the check of a committed report against this run
 
@@ -283,7 +300,7 @@ proc misses {key values} {
     lmap value $values {check $root [report_with $root $key $value]}
 }
 
-test kitcheck-same {the report of this run agrees in all its 57 figures} -body {
+test kitcheck-same {the report of this run agrees in all its 62 figures} -body {
     set root [tree]
     table $root
     set ::lutrim::root $root
@@ -292,7 +309,7 @@ test kitcheck-same {the report of this run agrees in all its 57 figures} -body {
     } finally {
         set ::lutrim::root $::sandbox::root
     }
-} -result 57
+} -result 62
 
 test kitcheck-share {a leakage 0.99 % off either way passes and 1.01 % off fails} -body {
     misses {tspc_dff_1,tt,leakage 0 0 0 power} {9.0891e-09 9.0909e-09 8.9109e-09 8.9091e-09}
@@ -415,7 +432,7 @@ test kitcheck-no-own-cell {a report without a row of a library cell fails} -body
     set lines [lsearch -all -inline -not [split [sandbox::read $path] \n] tspc_dff_1,*]
     sandbox::write $path [join $lines \n]
     check $root $path
-} -match glob -result {error {*compare.csv holds no row of tspc_dff_1, tspc_div2_1}}
+} -match glob -result {error {*compare.csv has no rows of tspc_dff_1}}
 
 test kitcheck-missing-results {a run without the results of tspc_dff_1 at ss fails} -body {
     set root [tree]
@@ -487,6 +504,111 @@ test kitcheck-header-only {a report of its header alone fails} -body {
     lindex [check [tree] $path] 1
 } -match glob -result {*header.csv holds no rows}
 
+# the dividers
+
+test compare-divider-rows {the report holds toggle, energy and area rows of both dividers, and a bound where the kit divider does not divide} -body {
+    set root [tree]
+    table $root
+    set rows [dict get [::lutrim::compare::read_report [file join $root build char compare.csv]] rows]
+    list [dict get $rows tspc_div2_1] [dict get $rows kit_divider]
+} -result {{tt {toggle_ghz 5.5 energy_fj 20.0} ss {toggle_ghz 3.5 energy_fj 16.0} layout {area_um2 23.5872}} {tt {toggle_ghz 3.25 energy_fj 60.0} ss {toggle_below_ghz 2.0 energy_fj 48.0} layout {area_um2 52.6176}}}
+
+test compare-divider-table {the divider table gives both cells, the bound and the logs of tspc_div2_1} -body {
+    set text [table [tree]]
+    set lines [lmap line [split $text \n] {
+        if {![regexp {^(tspc_div2_1|kit_divider) } $line]} continue
+        regexp -all -inline {\S+} $line
+    }]
+    list [join $lines \n] [string match "*toggle_ghz and energy_fj of tspc_div2_1 from ``build/signoff/tspc/spec/tspc_toggle/tt/run.log`` (written *A toggle frequency after < is the low end*" [string map {\n " "} $text]]
+} -result [list [join {{tspc_div2_1 23.59 5.50 3.50 20.0 16.0} {kit_divider 52.62 3.25 <2.00 60.0 48.0}} \n] 1]
+
+test compare-divider-no-toggle {a tspc_div2_1 log without toggle_ghz fails, though it names the low end} -body {
+    set root [tree]
+    sandbox::write [file join $root build signoff tspc spec tspc_toggle ss run.log] \
+        "Circuit: * run at ss, 1.08 v, 125 c\ntspc_toggle: it does not divide by two at the low end of the toggle search, 2 GHz\nenergy_fj = 16.0\n"
+    lindex [fails {table $root}] 1
+} -match glob -result {*tspc_toggle/ss/run.log: no figure toggle_ghz}
+
+test compare-divider-other-deck {kit runs on the decks of another signoff run fail} -body {
+    set root [tree]
+    set other [file join $root build signoff tspc.sim.tspc_toggle spec tspc_toggle]
+    file mkdir [file dirname $other]
+    file copy [file join $root build signoff tspc spec tspc_toggle] $other
+    set saved [list $::lutrim::root $::env(PDK_ROOT)]
+    set ::lutrim::root $root
+    set ::env(PDK_ROOT) [file join $root pdk]
+    try {
+        lindex [fails {::lutrim::compare::write {tspc_dff_1 sg13g2_dfrbp_1} $fmin_good $other}] 1
+    } finally {
+        lassign $saved ::lutrim::root ::env(PDK_ROOT)
+    }
+} -result {kit_divider at tt was not run on the decks of build/signoff/tspc.sim.tspc_toggle/spec/tspc_toggle; run bin/lutrim kitdivider build/signoff/tspc.sim.tspc_toggle/spec/tspc_toggle}
+
+test compare-divider-wrong-corner {a tspc_toggle log of another corner fails} -body {
+    set root [tree]
+    set ss [file join $root build signoff tspc spec tspc_toggle ss run.log]
+    file copy -force [file join $root build signoff tspc spec tspc_toggle tt run.log] $ss
+    lindex [fails {table $root}] 1
+} -match glob -result {*tspc_toggle/ss/run.log: run at tt, 1.2 V, 25 C, not at ss}
+
+test kitcheck-divider-share {a toggle frequency, energy and area of tspc_div2_1 0.99 % off either way pass and 1.01 % off fail} -body {
+    list [misses {tspc_div2_1,tt,toggle_ghz} {5.55445 5.55555 5.44555 5.44445}] \
+        [misses {tspc_div2_1,ss,energy_fj} {16.1584 16.1616 15.8416 15.8384}] \
+        [misses {tspc_div2_1,layout,area_um2} {23.8207 23.8254 23.3537 23.3490}]
+} -result {{0 1 0 1} {0 1 0 1} {0 1 0 1}}
+
+test kitcheck-divider-kit-rows {the kit divider's rows are not checked against this run} -body {
+    misses {kit_divider,tt,toggle_ghz} {9.0}
+} -result 0
+
+test kitcheck-divider-missing-log {a run without the tspc_toggle log at ss fails} -body {
+    set root [tree]
+    table $root
+    file delete [file join $root build signoff tspc spec tspc_toggle ss run.log]
+    check $root [file join $root build char compare.csv]
+} -match glob -result {error {no run log build/signoff/tspc/spec/tspc_toggle/ss/run.log}}
+
+test kitcheck-divider-garbled-log {a log whose energy is no number fails} -body {
+    set root [tree]
+    table $root
+    sandbox::write [file join $root build signoff tspc spec tspc_toggle tt run.log] \
+        "Circuit: * run at tt, 1.2 v, 25 c\ntoggle_ghz = 5.5\nenergy_fj = 2O.0\n"
+    check $root [file join $root build char compare.csv]
+} -match glob -result {error {*tspc_toggle/tt/run.log:3: energy_fj has no number: 2O.0}}
+
+test kitcheck-divider-garbled-row {a tspc_div2_1 row whose value is no number fails} -body {
+    set root [tree]
+    table $root
+    check $root [report_with $root {tspc_div2_1,ss,toggle_ghz} 3.5GHz]
+} -match glob -result {error {*.csv:*: toggle_ghz has no number: 3.5GHz}}
+
+test kitcheck-divider-missing-row {a report without the energy of tspc_div2_1 at tt fails} -body {
+    misses {tspc_div2_1,tt,energy_fj} {{}}
+} -match glob -result {{error {*.csv has no row tspc_div2_1,tt,energy_fj}}}
+
+test kitcheck-divider-missing-area {a run without the LEF of tspc_div2_1 fails} -body {
+    set root [tree]
+    table $root
+    file delete [file join $root build lef tspc_div2_1.lef]
+    check $root [file join $root build char compare.csv]
+} -match glob -result {error {no LEF *build/lef/tspc_div2_1.lef}}
+
+test kitcheck-divider-none {a report without rows of tspc_div2_1 fails} -body {
+    set root [tree]
+    table $root
+    set path [file join $root build char compare.csv]
+    sandbox::write $path [join [lsearch -all -inline -not [split [sandbox::read $path] \n] tspc_div2_1,*] \n]
+    check $root $path
+} -match glob -result {error {*compare.csv has no rows of tspc_div2_1}}
+
+test kitcheck-divider-extra-row {a row of tspc_div2_1 that is no figure of the comparison fails} -body {
+    set root [tree]
+    table $root
+    set path [file join $root build char compare.csv]
+    sandbox::write $path "[sandbox::read $path]tspc_div2_1,tt,fmin_mhz,0.02\n"
+    check $root $path
+} -match glob -result {error {*compare.csv: tspc_div2_1 at tt, fmin_mhz is no figure of the comparison}}
+
 test kitcheck-committed {the committed report holds every row of tspc_dff_1 and names its run and fmin log} -body {
     set report [::lutrim::compare::read_report [file join $::sandbox::root runs tspc_vs_kit.csv]]
     set rows [dict get $report rows]
@@ -515,7 +637,7 @@ test kitcheck-command {the command prints each miss and fails, or prints the cou
         [sandbox::error_line $missing] [sandbox::error_line $none]
 } -cleanup {
     sandbox::remove $copy
-} -match glob -result {0 {kitcheck: 57 figures in build/char/compare.csv agree with this run within 1 % (a time within 1 % or 0.5 ps)} {differs: tspc_dff_1 at tt, hold rise 0 0: 92 ps in build/char/edited.*.csv against 90 ps in this run} {lutrim: 1 of 57 figures in build/char/edited.*.csv differ from this run by more than 1 % (a time by more than 1 % and 0.5 ps)} {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: kitcheck needs a comparison report and may take the tspc_fmin run log}}
+} -match glob -result {0 {kitcheck: 62 figures in build/char/compare.csv agree with this run within 1 % (a time within 1 % or 0.5 ps)} {differs: tspc_dff_1 at tt, hold rise 0 0: 92 ps in build/char/edited.*.csv against 90 ps in this run} {lutrim: 1 of 62 figures in build/char/edited.*.csv differ from this run by more than 1 % (a time by more than 1 % and 0.5 ps)} {lutrim: no run log build/signoff/tspc/spec/tspc_fmin/fh/run.log} {lutrim: kitcheck needs a comparison report and may take the tspc_fmin run log and the folder of tspc_toggle runs}}
 
 file delete -force $scratch
 cleanupTests

@@ -30,9 +30,9 @@ make
 make test
 ```
 
-`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, and OpenROAD-flow-scripts places and routes the counter block of flow/counter. `make counter` writes the block's schematic and LEF from the routed database, extracts it with `signoff extract`, simulates its routed netlist in Icarus for function and again with derated SDF delays for timing. `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter as a block cell, and runs the counter bench on signoff's own netlist of it. `lutrim kitcheck` compares the tspc_dff_1 rows of the committed comparison with the kit's flip-flop (runs/tspc_vs_kit.csv) with this run. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the wall and CPU time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog), and fails when `make test` takes more than 60 CPU-minutes, or more than 15 minutes on 8 cores.
+`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, and OpenROAD-flow-scripts places and routes the counter block of flow/counter. `make counter` writes the block's schematic and LEF from the routed database, extracts it with `signoff extract`, simulates its routed netlist in Icarus for function and again with derated SDF delays for timing. `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter as a block cell, and runs the counter bench on signoff's own netlist of it. `lutrim kitcheck` compares the tspc_dff_1 and tspc_div2_1 rows of the committed comparison with the kit's flip-flop (runs/tspc_vs_kit.csv) with this run. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the wall and CPU time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog), and fails when `make test` takes more than 60 CPU-minutes, or more than 15 minutes on 8 cores.
 
-Two make targets are not part of CI, because they simulate for long and their results are committed as short reports. `make counter-range` runs every N of the counter at the design frequency at tt and ss on the netlist of the last tspc run and writes runs/tspc_counter_range.csv, whose worst N the counter bench takes. `make kit` characterises the kit's sg13g2_dfrbp_1 beside tspc_dff_1 and writes runs/tspc_vs_kit.csv, the source of doc/tspc_vs_kit.rst. `bin/lutrim counter paths` compares the slowest path of the routed counter in ngspice with OpenSTA and writes the derate factors of the gate-level timing run to runs/counter_derate.csv.
+Two make targets are not part of CI, because they simulate for long and their results are committed as short reports. `make counter-range` runs every N of the counter at the design frequency at tt and ss on the netlist of the last tspc run and writes runs/tspc_counter_range.csv, whose worst N the counter bench takes. `make kit` characterises the kit's sg13g2_dfrbp_1 beside tspc_dff_1, runs it as a divide-by-two (benches/kit_divider.sp) in signoff's tspc_toggle decks of tspc_div2_1, and writes runs/tspc_vs_kit.csv, the source of doc/tspc_vs_kit.rst. `bin/lutrim counter paths` compares the slowest path of the routed counter in ngspice with OpenSTA and writes the derate factors of the gate-level timing run to runs/counter_derate.csv.
 
 signoff is a tool this project needs and does not contain. Only its verdict `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed, with its reason, in signoff/pending, which also names every part of the plan not built yet.
 
@@ -49,7 +49,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v, cells/tspc_div2_1.v | written by `lutrim char`, judged by signoff's arcs, figures of tspc_dff_1 in doc/cells.rst; tspc_div2_1 is a flip-flop whose next state is its inverse, with no setup or hold, and its tables end at the CLK max_transition |
-| tspc_dff_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted and characterised by `lutrim char` at tt and ss in `make kit`, figures from one run; CI checks the tspc_dff_1 rows |
+| tspc_dff_1 and tspc_div2_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, benches/kit_divider.sp, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted; the flip-flops characterised by `lutrim char` at tt and ss in `make kit`, the dividers run in the tspc_toggle deck; CI checks the tspc_dff_1 and tspc_div2_1 rows |
 | tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; figures in doc/cells.rst |
 | cml_latch_l, cml_latch_m, cml_latch_h | cells/, sizing/cml_latch.tcl, layout/cml_latch.tcl, lef/ | two-level latch, D on the upper pair, the cross-coupled hold pair beside it, CK on the lower pair, rppd and rsil tail; figures in doc/cells.rst |
 | cml_div2_l, cml_div2_m, cml_div2_h | cells/, sizing/cml_div2.tcl, layout/cml_div2.tcl, lef/ | master and slave cml_latch trees in a loop with the clock follower inside, drawn as abutted slices, powering up with Q low; figures in doc/cells.rst |
@@ -78,8 +78,9 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf and cml_and2 tables from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst), with each cell's swing range and largest tail current over the sweep; fails if an emitter carries more than 1 mA anywhere in the sweep |
 | `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice in ngspice sessions side by side, five a corner for a flip-flop (the tables, leakage and CLK pulse widths in one, the setup and hold searches of each D slew in one each) and one a corner for the toggle cell tspc_div2_1. The toggle cell is first clocked four times at each CLK slew of the tables, which stop at the last slew before the first one at which Q does not toggle exactly once on each rising edge, and that slew is the max_transition of CLK. `char` writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst. It writes no deck that `lutrim deck` would fault, and fails if an energy is negative or its window had not settled, or if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
 | `bin/lutrim deck FILE ...` | reads characterisation decks as ngspice would run them, with an ideal flip-flop in place of the cell, or an ideal toggle cell where the cell instance has no data node, and fails on a source level other than 0 or VDD, a run that stops before its last edge has settled, a delay that triggers on another edge than the one that moves its target, a transition across two output edges, an energy window that ends before its edges settle, a leakage window with a moving edge, or a Q judged before its edges settle |
-| `bin/lutrim compare CELL CELL [FMIN_LOG]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); fails if a results file, a run record or that figure is missing |
-| `bin/lutrim kitcheck REPORT [FMIN_LOG]` | the rows of lutrim's own cells in a committed comparison against this run's results; fails where one differs by more than 1 % (a time by more than 1 % and 0.5 ps) |
+| `bin/lutrim compare CELL CELL [FMIN_LOG [TOGGLE_RUN]]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); then toggle_ghz and energy_fj at tt and ss and the area of tspc_div2_1, from TOGGLE_RUN/CORNER/run.log (default build/signoff/tspc/spec/tspc_toggle), and of kit_divider from build/kit/divider; fails if a results file, a run record, a log or a figure is missing, or if the kit divider ran on the decks of another run |
+| `bin/lutrim kitdivider [TOGGLE_RUN]` | signoff's tspc_toggle deck of each corner (TOGGLE_RUN/CORNER/run.sp) with kit_divider of benches/kit_divider.sp in place of both instances of tspc_div2_1, on build/extracted/sg13g2_dfrbp_1.spice, run by ngspice with the run's own .spiceinit in build/kit/divider/CORNER; fails unless the deck's body is benches/tspc_toggle.sp. A divider that does not divide at the low end of the toggle search gets that end as toggle_below_ghz |
+| `bin/lutrim kitcheck REPORT [FMIN_LOG [TOGGLE_RUN]]` | the rows of lutrim's own cells in a committed comparison against this run's results, tspc_fmin log, tspc_toggle logs at tt and ss and the LEF of tspc_div2_1; fails where one differs by more than 1 % (a time by more than 1 % and 0.5 ps), or a log, row or figure is missing |
 | `bin/lutrim stages OUTPUT TIME [STAGE=TIME ...]` | the wall and CPU seconds (TIME, 'WALL CPU') of each CI stage, and the wall time of each check group of a saved signoff output |
 | `bin/lutrim budget WALL CPU CORES` | the wall and CPU seconds of a whole `make test` beside the CI budget; fails when over it |
 | `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
