@@ -172,3 +172,90 @@ Not compared
   settles with Q high, so that state's figure belongs to Q high. The kit's own
   typical Liberty gives 518 to 652 pW with RESET_B high, against 0.46 to 0.59 nW
   here.
+
+tspc_div2_1 against the kit's flip-flop as a divider
+====================================================
+
+``tspc_div2_1`` is the three clocked stages of ``tspc_dff_1`` with QB fed back as
+the data of the first stage, so Q divides CLK by two on its rising edges. It has
+12 transistors. CLK drives the stages directly, without a buffer, and a weak pMOS
+keeps Y high while QB is low. The kit divider (``kit_divider``, a subcircuit of
+benches/kit_divider.sp) is one ``sg13g2_dfrbp_1`` with Q_N connected to D and
+RESET_B tied to VDD, and no other device.
+
+Testbench
+---------
+
+Both dividers run in the ``tspc_toggle`` bench of signoff/tspc.toml, described in
+its deck's title lines: CLK comes through the kit's ``sg13g2_inv_1``, Q drives
+5 fF, toggle_ghz is the highest clock frequency of a bisection from 2 to 14 GHz at
+which Q divides by two, and energy_fj is the energy drawn from the cell's own
+supply in one input period at 1 GHz. ``tspc_div2_1`` is simulated by ``signoff
+sim`` on signoff's extracted netlist. ``bin/lutrim kitdivider`` takes signoff's
+deck of the same run at each corner, checks that its body is the committed
+template, and replaces the cell of both instances (``xdut`` for the toggle and
+energy runs, ``xhold`` for the lowest-frequency runs) with ``kit_divider``, on the
+netlist that ``signoff extract`` writes from the kit's layout. The header, the
+extracted driver, the sources and the control lines are therefore those of the
+``tspc_div2_1`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of ``sg13g2_dfrbp_1``
+     - Connection in the testbench
+   * - CLK
+     - the output of the driving ``sg13g2_inv_1``, as CLK of ``tspc_div2_1``
+   * - D
+     - Q_N of the same cell
+   * - RESET_B
+     - the cell's own supply, so reset is never asserted and its gate current is part of energy_fj
+   * - Q
+     - the 5 fF load, as Q of ``tspc_div2_1``
+   * - Q_N
+     - D only
+   * - VDD, VSS
+     - the cell's own supply (1.2 V at tt, 1.08 V at ss) and ground
+
+Figures
+-------
+
+The rows come from ``signoff sim signoff/tspc.toml tspc_toggle --corner tt,ss``
+at 19:56 UTC on 2026-12-23 for ``tspc_div2_1`` and from ``bin/lutrim kitdivider``
+on those decks at 20:42 UTC at commit 0b685bd for the kit divider, written into
+``runs/tspc_vs_kit.csv`` by ``bin/lutrim compare``. The areas are the cells' LEF
+sizes.
+
+============ ======== ============= ============= ============ ============
+cell         area um2 toggle tt GHz toggle ss GHz energy tt fJ energy ss fJ
+============ ======== ============= ============= ============ ============
+tspc_div2_1  23.59    5.59          3.59          20.5         16.3
+kit_divider  52.62    3.27          below 2.00    60.8         48.6
+============ ======== ============= ============= ============ ============
+
+At ss the kit divider did not divide by two at 2 GHz, the lowest frequency of the
+deck's search, so the deck gives no toggle frequency for it and the report holds
+the bound (``toggle_below_ghz``). It did not divide at 3 GHz either, the design
+input frequency at ss, where ``tspc_div2_1`` does.
+
+``bin/lutrim kitcheck`` fails CI when a ``tspc_div2_1`` row of
+``runs/tspc_vs_kit.csv`` differs by more than 1 % from the ``tspc_toggle`` logs at
+tt and ss of the CI run or from the area of its built LEF.
+
+Reading the figures
+-------------------
+
+``tspc_div2_1`` toggles 1.7 times as fast at tt, takes 45 % of the area and a third
+of the energy per input period. The kit cell's loop passes two clock inverters,
+a transmission gate into each latch and the Q_N inverter, while ``tspc_div2_1``
+has three clocked stages and no clock buffer. Note that energy_fj leaves out the
+driving inverter, which charges the clocked gates of ``tspc_div2_1`` from its own
+supply, while the kit cell's clock inverters draw from the cell's supply, so part
+of the difference in energy is clock energy that the bench counts for the kit
+cell only.
+
+The price of ``tspc_div2_1`` is a static current with CLK stopped high. Its node X
+then floats low and drifts up, which turns on the pull-down of Y against the
+keeper. The Liberty's characterisation gives 51.3 uW at tt in that state (129 nW
+with CLK low), against 0.46 to 0.59 nW for the kit cell in every state (table
+above). A clock that may stop high must not drive ``tspc_div2_1``.
