@@ -183,8 +183,8 @@ keeps Y high while QB is low. The kit divider (``kit_divider``, a subcircuit of
 benches/kit_divider.sp) is one ``sg13g2_dfrbp_1`` with Q_N connected to D and
 RESET_B tied to VDD, and no other device.
 
-Testbench
----------
+Divider testbench
+-----------------
 
 Both dividers run in the ``tspc_toggle`` bench of signoff/tspc.toml, described in
 its deck's title lines: CLK comes through the kit's ``sg13g2_inv_1``, Q drives
@@ -217,8 +217,8 @@ extracted driver, the sources and the control lines are therefore those of the
    * - VDD, VSS
      - the cell's own supply (1.2 V at tt, 1.08 V at ss) and ground
 
-Figures
--------
+Divider figures
+---------------
 
 The rows come from ``signoff sim signoff/tspc.toml tspc_toggle --corner tt,ss``
 at 19:56 UTC on 2026-12-23 for ``tspc_div2_1`` and from ``bin/lutrim kitdivider``
@@ -242,8 +242,8 @@ input frequency at ss, where ``tspc_div2_1`` does.
 ``runs/tspc_vs_kit.csv`` differs by more than 1 % from the ``tspc_toggle`` logs at
 tt and ss of the CI run or from the area of its built LEF.
 
-Reading the figures
--------------------
+Reading the divider figures
+---------------------------
 
 ``tspc_div2_1`` toggles 1.7 times as fast at tt, takes 45 % of the area and a third
 of the energy per input period. The kit cell's loop passes two clock inverters,
@@ -256,6 +256,6 @@ cell only.
 
 The price of ``tspc_div2_1`` is a static current with CLK stopped high. Its node X
 then floats low and drifts up, which turns on the pull-down of Y against the
-keeper. The Liberty's characterisation gives 51.3 uW at tt in that state (129 nW
-with CLK low), against 0.46 to 0.59 nW for the kit cell in every state (table
+keeper. The Liberty's characterisation gives 51.3 uW at tt in that state and 129 nW
+in its least state, against 0.46 to 0.59 nW for the kit cell in every state (table
 above). A clock that may stop high must not drive ``tspc_div2_1``.
