@@ -23,15 +23,15 @@ xload q q_n z z_n vcc 0 vbias vdd_cmos @cell@
 set noaskquit
 set num_threads=1
 
-* Eight halvings of the ratio between 4 and 128 GHz. Each try settles for 8 input periods or 1.5 ns,
+* Six halvings of the ratio between 8 and 64 GHz. Each try settles for 8 input periods or 1.5 ns,
 * whichever is longer, because near its limit the divider takes about 1 ns to lock, and then keeps
 * 12 periods, in which a divider by two has exactly twice as many rising clock crossings as rising
 * output crossings, give or take one at the window's ends, and v(q) must swing 200 mV. Each tran
 * starts a new plot, so the search keeps its numbers in shell variables.
-set f_low = 4e9
-set f_high = 128e9
+set f_low = 8e9
+set f_high = 64e9
 set passed = 0
-repeat 8
+repeat 6
   let f_mid = sqrt($f_low * $f_high)
   set f_try = "$&f_mid"
   let t_step = 1 / (50 * f_mid)

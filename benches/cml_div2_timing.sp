@@ -50,7 +50,8 @@ cfan_n q3_n 0 10f
 set noaskquit
 set num_threads=1
 
-tran 0.5p 3n
+* a largest step of 1 ps moved the delays of cml_div2_m by under 0.01 ps and took half the time
+tran 0.5p 3n 0 1p
 * one whole period of Q, from just before the first clock edge
 meas tran i_vcc avg i(vcc_dut) from=0.25n to=1.85n
 meas tran v_supply find v(vcc_dut) at=1n

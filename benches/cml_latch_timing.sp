@@ -54,7 +54,8 @@ cfan_n q3_n 0 10f
 set noaskquit
 set num_threads=1
 
-tran 0.5p 1.8n
+* a largest step of 1 ps moved the delays of cml_latch_m by 0.01 ps at tt and shortens the run
+tran 0.5p 1.8n 0 1p
 meas tran i_vcc avg i(vcc_dut) from=0.4n to=1.6n
 meas tran v_supply find v(vcc_dut) at=1.2n
 let v_c = v(lc) - v(lc_n)

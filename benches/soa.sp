@@ -61,10 +61,11 @@ xah sa_h san_h lb_h lbn_h ya_h yan_h vcc 0 vbias vdd_cmos cml_and2_h
 xaload_h ya_h yan_h za_h zan_h vcc 0 vbias vdd_cmos cml_buf_h
 
 
-* A shunt of 1e12 ohm from every node to ground lets the operating points converge at fh and
-* 125 C, where with cml_buf_h at 2.2 um neither gmin nor source stepping found one. It draws
-* 1 pA a volt.
-.options rshunt=1e12
+* A shunt of 1e11 ohm from every node to ground lets the operating points converge at fh and
+* 125 C, where with cml_buf_h at 2.2 um neither gmin nor source stepping always found one: the
+* same deck at fh, 125 C, 2.375 V failed in one run and passed in another. It draws 10 pA a volt
+* and moved the largest value by at most 1.1 mV at tt, 25 C, 2.5 V, ss, -40 C, 2.375 V and fh, 125 C, 2.375 V.
+.options rshunt=1e11
 .control
 set noaskquit
 set num_threads=1

@@ -71,11 +71,11 @@ xdload_h yd_h ydn_h zd_h zdn_h vcc 0 vbias vdd_cmos cml_buf_h
 .nodeset v(yd_h)={vdd - 0.285} v(ydn_h)={vdd} v(xdiv_h.m)={vdd} v(xdiv_h.m_n)={vdd - 0.285}
 .nodeset v(yl_h)={vdd - 0.285} v(yln_h)={vdd}
 
-* A shunt of 1e12 ohm from every node to ground lets the operating points of the bistable latches
+* A shunt of 1e11 ohm from every node to ground lets the operating points of the bistable latches
 * converge at every swept point. With 1e13 ohm the transient's operating point at fh, 25 C and
 * 2.375 V failed in one run and passed in another of the same deck, after a fall back to gmin
-* stepping. It draws 1 pA a volt.
-.options rshunt=1e12
+* stepping. It draws 10 pA a volt.
+.options rshunt=1e11
 
 .control
 set noaskquit

@@ -895,6 +895,132 @@ signoff's arcs check simulates the same netlist again at one grid point of each
 table, the pin capacitances, the energies, three leakage states and each setup
 and hold, and passed every item of ``tspc_dff_1`` at tt and ss in the same run.
 
+tspc_div2_1
+===========
+
+``tspc_div2_1`` is a toggle cell on the kit's CoreSite: the three TSPC stages of
+``tspc_dff_1`` with the third-stage node ``QB`` fed back as the first stage's
+data, and a static inverter on Q. Q changes on every rising edge of CLK, so it
+divides CLK by two. The cell has no clock buffer, because its only data is its own
+state, which a slow clock edge cannot race. It has no reset and powers up in
+either state. The layout is ``tspc_dff_1``'s without the four clock-buffer
+devices, 13 sites (6.24 um) wide, with ``QB`` taken back to the first stage on
+Metal2. The third stage's nMOS are 0.74 um wide against 0.42 um in
+``tspc_dff_1`` and the output inverter is 0.42 and 0.64 um, because on the first
+extracted drawing the third stage limited the toggle rate (5 GHz at tt and 3 GHz
+at ss with the kit inverter below, against 6 and 4 GHz now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - Q
+     - output
+     - toggles on every rising edge of CLK
+
+Sizes are in ``sizing/tspc_div2.tcl`` and the hand-written schematic
+``cells/tspc_div2_1.cdl``. signoff's logic check starts it from Q low and ``QB``
+high (``start`` in ``signoff/tspc.toml``), and the Verilog model starts from the
+same state.
+
+With CLK stopped high and Q low, node ``X`` floats low while the first stage's
+pMOS stack charges its middle node, so ``X`` leaks up until ``MN4`` draws current
+from ``Y`` against the keeper. The cell then draws about 51 uW at tt and 22 uW at
+ss from VDD, which the Liberty states as the leakage of the CLK-high states. A weak
+nMOS from ``X`` to VSS gated by CLK would hold ``X`` low in that phase. It is not
+drawn yet and the row ``lutrim:cells:tspc_div2_1_stopped_clock`` stands in
+``signoff/pending``.
+
+Characterisation
+----------------
+
+``lutrim char`` treats it as a flip-flop whose next state is its own inverse
+(``next_state : "IQN"``), with the ``tspc_dff_1`` grids, thresholds and ramps, in
+one ngspice session a corner. It has CLK-to-Q delay, slew and energy tables, both
+CLK pulse widths, four leakage states and no setup or hold. At each clock slew of
+the grid the cell must toggle once on each of four rising edges from Q low. At tt
+it stops toggling on the third edge at the slowest slew (2.51 ns), so the tables
+end at 1.263 ns and CLK has ``max_transition : 1.263``. At ss every slew works.
+
+Toggle testbench
+----------------
+
+``benches/tspc_toggle.sp`` runs on signoff's netlist at tt, ss and fh. An ideal
+source with 15 ps edges drives CLK through the kit's ``sg13g2_inv_1``, because the
+toggle rate depends on the clock edge, and Q drives 5 fF. A run divides by two
+when, over 16 clock periods after 9, Q rises through 90 % of VDD and falls through
+10 % of VDD once for every two clock periods. The design frequency (5 GHz at tt and
+3 GHz at ss) is a binding row, 1.2 times it a stretch row. The toggle rate is a
+bisection between 2 and 14 GHz in nine steps, and the lowest clock frequency a
+log bisection of the period between 1 ns and 100 us in 14 steps, on a second
+instance clocked by an ideal source. The energy is drawn from the cell's own
+supply over 16 periods at 1 GHz.
+
+Figures
+-------
+
+From the CI run of commit d3355dc. FO1 is the slower clock-to-Q edge at a
+clock slew of 96.6 ps with the D pin of a ``tspc_dff_1`` as load, the next column
+the same at 23.4 fF, and the pulse widths are those of CLK at its fastest slew, as
+for ``tspc_dff_1``. Toggle energy is that of one clock period at 1 fF. The
+toggle rate, the result at the design frequency and the energy at 1 GHz come from
+``benches/tspc_toggle.sp``, the lowest clock frequency from the same bench at fh.
+
+=========== ====== ======== ====== ========== ============= ============ ========= =========== ===========
+cell        corner area um2 FO1 ps 23.4 fF ps pulse high ps pulse low ps toggle fJ leak min nW leak max nW
+=========== ====== ======== ====== ========== ============= ============ ========= =========== ===========
+tspc_div2_1 tt     23.59    181    258        79            55           16.3      129         51312
+tspc_div2_1 ss     23.59    265    394        110           79           13.0      3.31        21944
+=========== ====== ======== ====== ========== ============= ============ ========= =========== ===========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - fh
+   * - divides by two at the design frequency (5 GHz at tt, 3 GHz at ss)
+     - yes
+     - yes
+     - yes, at both
+   * - divides by two at 1.2 times it (6 and 3.6 GHz, stretch)
+     - no
+     - yes
+     - yes, at both
+   * - highest toggle frequency through ``sg13g2_inv_1``
+     - 5.59 GHz
+     - 3.59 GHz
+     - 7.77 GHz
+   * - energy per input period at 1 GHz, 5 fF on Q
+     - 20.5 fJ
+     - 16.3 fJ
+     -
+   * - lowest clock frequency
+     -
+     -
+     - 1.36 MHz
+
+At 6 GHz and tt Q still changes on every rising edge, but it no longer reaches
+90 % of VDD in every period, so the run does not count as dividing by two.
+``tspc_dff_1`` holds its data down to 1.72 MHz at fh.
+
+Second simulation
+-----------------
+
+``benches/toggle_scan_tspc.sp`` drives the same inverter with a full-swing sine
+from 7 GHz down in 0.1 GHz steps and counts the crossings of CLK and Q on the
+simulated nodes. ``lutrim hand`` compares its first passing step with the toggle
+search within 10 %: 5.5 GHz against 5.59 GHz, -1.5 %. ``lutrim char``'s own second
+simulation at tt agrees with the tables within 1 % for both delays at 300 fF, the
+CLK capacitance and the energy of two periods, and signoff's arcs check passed
+every item of ``tspc_div2_1`` at tt and ss.
+
 tspc_counter
 ============
 
@@ -925,6 +1051,9 @@ instead of two. The source is ``flow/counter/tspc_counter.v``.
    * - FOUT
      - output
      - one clock period high in every N input periods of the prescaler
+   * - FOUT2
+     - output
+     - FOUT divided by two in a ``tspc_div2_1``, high for exactly one FOUT period, so its duty cycle is 50 % at any N
    * - VDD, VSS
      - supply
      - 1.2 V and ground, on straps of TopMetal1
@@ -971,8 +1100,8 @@ periods, and fails unless every second period has exactly N input periods.
 
 ``signoff/tspc.toml`` also lists the routed counter as a block cell
 (``row = false``). ``make counter`` writes its schematic from the routed
-database with OpenROAD ``write_cdl``, on the kit's ``sg13g2_stdcell.cdl`` and
-``cells/tspc_dff_1.cdl``, with the ports in the order of the ``.subckt`` line,
+database with OpenROAD ``write_cdl``, on the kit's ``sg13g2_stdcell.cdl``,
+``cells/tspc_dff_1.cdl`` and ``cells/tspc_div2_1.cdl``, with the ports in the order of the ``.subckt`` line,
 and its LEF with ``write_abstract_lef``. signoff extracts the block, matches it
 in LVS and hands its netlist to the counter bench, which stands in for the logic
 check, because 26 flip-flops without reset have no defined start.
@@ -1002,10 +1131,18 @@ within a quarter period. Each corner has two sessions:
   at the design frequency (5 GHz at tt, 3 GHz at ss). N stands at 4 for 60
   input periods, then at 5, 4, 5 and 4, and then at the worst N of the last
   full-range run;
-* the search, which holds the input at fixed steps of 0.9, 1.0, 1.05 up to 1.3
+* the search, which holds the input at fixed steps of 0.9, 1.0, 1.1, 1.2 and 1.3
   times the design frequency, each step with N at 5 and 4 (a reload every
   second clock). The highest clock is half the input frequency of the last step
-  below the first one with a wrong or unseen period.
+  below the first one with a wrong or unseen period. It is a binding row at the
+  design clock (2500 MHz at tt, 1500 MHz at ss) and a stretch row at 1.2 times it
+  (3000 and 1800 MHz).
+
+FOUT2 is judged in the Icarus function and timing runs and in the power-up run
+from its first power-up period to the end of the worst N: in every FOUT period
+after the release it must change exactly once (at half of VDD in ngspice), which
+makes it FOUT halved with a 50 % duty cycle. The Icarus runs start the
+``tspc_div2_1`` from a random state, as they do every flip-flop.
 
 A change of N that does not follow a reload can leave one irregular period of up
 to a whole pass of the ring, so each worst N, and each N of the full-range run,
@@ -1116,9 +1253,12 @@ the bench and of the gate-level run the same.
    * - worst N of the full-range run, after the power-up
      - 13, right
      - 6, right
-   * - highest clock, N = 5 and 4, steps of 0.05 of the design frequency
-     - 2875 MHz (5.75 GHz right, 6.0 GHz wrong)
-     - 1650 MHz (3.3 GHz right, 3.45 GHz wrong)
+   * - highest clock, N = 5 and 4, steps of 0.1 of the design frequency, with FOUT2 (CI run of d3355dc)
+     - 2750 MHz (5.5 GHz right, 6.0 GHz wrong)
+     - 1650 MHz (3.3 GHz right, 3.6 GHz wrong)
+   * - FOUT periods in which FOUT2 did not change exactly once, power-up run (CI run of d3355dc)
+     - none of 20
+     - none
    * - highest clock of the derated static timing
      - 2717 MHz
      - 1654 MHz

@@ -431,6 +431,6 @@ toggle cell. R5-1 to R5-3 come with the core configuration and stand in
        Liberty states a ``max_transition`` on CLK at the last clock slew of its
        grid at which the cell still toggles once on every rising edge.
      - ``benches/tspc_toggle.sp`` and signoff's liberty and arcs items of
-       ``tspc_div2_1`` in @RUN@: 5.59 GHz at tt and 3.59 GHz at ss through
+       ``tspc_div2_1`` in the CI run of commit d3355dc: 5.59 GHz at tt and 3.59 GHz at ss through
        the inverter, and ``max_transition`` 1.263 ns at tt (the cell stops
        toggling at 2.51 ns) and none below the grid's 2.51 ns at ss.
