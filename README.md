@@ -45,7 +45,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | cml_buf_array | sizing/cml_buf_array.tcl, layout/cml_buf_array.tcl, cells/ | the three versions abutted, clean in DRC and LVS |
 | cml_and2_l, cml_and2_m, cml_and2_h | cells/, sizing/cml_and2.tcl, layout/cml_and2.tcl, lef/ | two-level AND with an rppd and rsil tail, clean in DRC and LVS, logic at every corner, figures in doc/cells.rst, and OR, NAND and NOR by exchanged wires |
 | cml_and2_array | sizing/cml_and2_array.tcl, layout/cml_and2_array.tcl, cells/ | the three cml_and2 versions between two cml_buf_m, clean in DRC and LVS |
-| benches | benches/tspc_toggle.sp and toggle_scan_tspc.sp (tspc_div2_1), benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
+| benches | benches/tspc_toggle.sp, toggle_scan_tspc.sp and tspc_slew.sp (tspc_div2_1), benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
 | tspc_div2_1 | cells/tspc_div2_1.cdl, layout/tspc_div2.tcl, sizing/tspc_div2.tcl, lef/ | TSPC toggle cell without a clock buffer, drawn with tspc_dff_1's row procs (layout/row.tcl), clean in DRC, LVS and abutment; its toggle bench benches/tspc_toggle.sp takes CLK through the kit's sg13g2_inv_1 and divides at 5 GHz at tt and 3 GHz at ss; figures in doc/cells.rst |
@@ -68,6 +68,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim cells` | the buildable cells, one a line |
 | `bin/lutrim bench TEMPLATE CELL` | run as a signoff command bench: fill benches/TEMPLATE.sp for CELL, run ngspice in `$SIGNOFF_DIR`, print its log |
 | `bin/lutrim decks TEMPLATE ...` | run as a signoff command bench: each benches/TEMPLATE.sp in turn on `$SIGNOFF_NETLIST` in `$SIGNOFF_DIR`, their logs printed and kept together in run.log; the VCE bench soa runs its two decks this way, so that neither simulates all twelve cells at once |
+| `bin/lutrim slew CELL` | run as a signoff command bench: benches/tspc_slew.sp for the toggle cell CELL, whose CLK comes straight from a source in rail-to-rail ramps at the largest CLK max_transition of the committed Liberty files; fails if a library, the cell, its CLK pin or a positive max_transition in ns is missing |
 | `bin/lutrim counter logic` | the routed netlist (build/counter/tspc_counter.v) in Icarus Verilog behind an ideal 2/3 prescaler; fails unless every N from 4 to 33 divides |
 | `bin/lutrim counter paths` | the slowest path of the routed counter at tt and ss in ngspice on build/extracted/tspc_counter.spice against OpenSTA, with each kit gate of the path alone; writes runs/counter_paths.csv and the factors by arc class (flop clock-to-Q, kit gates, clock tree) to runs/counter_derate.csv |
 | `bin/lutrim counter sdf` | build/counter/tspc_counter_CORNER.sdf: OpenSTA's SDF of the routed counter scaled by the committed factors, with its static minimum period |
