@@ -901,9 +901,11 @@ tspc_div2_1
 ``tspc_div2_1`` is a toggle cell on the kit's CoreSite: the three TSPC stages of
 ``tspc_dff_1`` with the third-stage node ``QB`` fed back as the first stage's
 data, and a static inverter on Q. Q changes on every rising edge of CLK, so it
-divides CLK by two. The cell has no clock buffer, because its only data is its own
-state, which a slow clock edge cannot race. It has no reset and powers up in
-either state. The layout is ``tspc_dff_1``'s without the four clock-buffer
+divides CLK by two. The cell has no clock buffer, so a slow clock edge holds the
+first and third stages on together. Past a certain slew the state then flips on
+the falling edge too and the cell divides by one, first at the fast corner at
+125 C, so its Liberty bounds CLK's ``max_transition`` (see Characterisation). It
+has no reset and powers up in either state. The layout is ``tspc_dff_1``'s without the four clock-buffer
 devices, 13 sites (6.24 um) wide, with ``QB`` taken back to the first stage on
 Metal2. The third stage's nMOS are 0.74 um wide against 0.42 um in
 ``tspc_dff_1`` and the output inverter is 0.42 and 0.64 um, because on the first
@@ -943,9 +945,38 @@ Characterisation
 (``next_state : "IQN"``), with the ``tspc_dff_1`` grids, thresholds and ramps, in
 one ngspice session a corner. It has CLK-to-Q delay, slew and energy tables, both
 CLK pulse widths, four leakage states and no setup or hold. At each clock slew of
-the grid the cell must toggle once on each of four rising edges from Q low. At tt
-it stops toggling on the third edge at the slowest slew (2.51 ns), so the tables
-end at 1.263 ns and CLK has ``max_transition : 1.263``. At ss every slew works.
+the grid the cell must toggle once on each of four rising edges from Q low, at nine
+conditions: tt at 1.2 V, ss at 1.08 V and ff at 1.32 V, each at -40, 25 and
+125 C. The tables of both libraries end at the last slew at which it toggles at
+all nine, and that slew is CLK's ``max_transition``, 0.3294 ns in both. The fast
+corner at 125 C sets it, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Last slew that toggles
+     - First slew that does not
+   * - ff, 1.32 V, 125 C
+     - 0.3294 ns
+     - 0.6408 ns
+   * - ff, 1.32 V, -40 and 25 C; tt, 1.2 V, 125 C
+     - 0.6408 ns
+     - 1.263 ns
+   * - tt, 1.2 V, 25 C
+     - 1.263 ns
+     - 2.5074 ns
+   * - tt, 1.2 V, -40 C; ss, 1.08 V, every temperature
+     - 2.5074 ns
+     - none
+
+``benches/tspc_slew.sp`` holds the bound. Run by ``bin/lutrim slew`` on
+signoff's netlist at tt, ss and fh, each at -40, 25 and 125 C, it drives CLK
+straight from a source with rail-to-rail ramps at the larger CLK
+``max_transition`` of the two Liberty files, 1 ns at each rail, and 5 fF on Q. It
+counts Q's crossings as the toggle testbench below does, and the row
+``tspc_div2_1_divides_slow_clock`` allows none missing or extra at any of the nine
+points.
 
 Toggle testbench
 ----------------

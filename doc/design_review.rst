@@ -432,5 +432,10 @@ toggle cell. R5-1 to R5-3 come with the core configuration and stand in
        grid at which the cell still toggles once on every rising edge.
      - ``benches/tspc_toggle.sp`` and signoff's liberty and arcs items of
        ``tspc_div2_1`` in the CI run of commit d3355dc: 5.59 GHz at tt and 3.59 GHz at ss through
-       the inverter, and ``max_transition`` 1.263 ns at tt (the cell stops
-       toggling at 2.51 ns) and none below the grid's 2.51 ns at ss.
+       the inverter.
+   * - R5-5
+     - At ff, 1.32 V, 125 C ``tspc_div2_1`` divided by one from about 0.5 ns
+       CLK slew, inside both Liberty files' ``max_transition``.
+     - Slew check at every corner at -40, 25 and 125 C. Both libraries end at
+       0.3294 ns.
+     - ``tspc_div2_1_divides_slow_clock``.

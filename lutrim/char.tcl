@@ -4,6 +4,20 @@ namespace eval ::lutrim::char {
         tt {process tt vdd 1.2 temp 25 library lutrim_tspc_typ_1p20V_25C}
         ss {process ss vdd 1.08 temp 125 library lutrim_tspc_slow_1p08V_125C}
     }
+    # More conditions of a toggle cell's slew check, so that with the library corners it runs at
+    # every corner of signoff/tspc.toml at -40, 25 and 125 C. The cell has no clock buffer, and a
+    # slow CLK edge holds its first and third stages on together, which at fh breaks it from
+    # about 0.5 ns, far below the slews that tt and ss allow. Both libraries take the last slew
+    # that toggles at every condition as CLK's max_transition.
+    variable slew_corners {
+        tt_m40c {process tt vdd 1.2 temp -40}
+        tt_125c {process tt vdd 1.2 temp 125}
+        ss_m40c {process ss vdd 1.08 temp -40}
+        ss_25c {process ss vdd 1.08 temp 25}
+        fh_m40c {process ff vdd 1.32 temp -40}
+        fh_25c {process ff vdd 1.32 temp 25}
+        fh_125c {process ff vdd 1.32 temp 125}
+    }
     variable library_cells {tspc_dff_1 tspc_div2_1}
     # cell kinds: the pins each kind has, in the roles the benches drive
     variable kinds {
@@ -105,10 +119,13 @@ proc ::lutrim::char::kind {cell} {
 
 proc ::lutrim::char::corner {name} {
     variable corners
-    if {![dict exists $corners $name]} {
-        ::lutrim::fail "no characterisation corner $name (known: [join [dict keys $corners] {, }])"
+    variable slew_corners
+    foreach known [list $corners $slew_corners] {
+        if {[dict exists $known $name]} {
+            return [dict get $known $name]
+        }
     }
-    return [dict get $corners $name]
+    ::lutrim::fail "no characterisation corner $name (known: [join [concat [dict keys $corners] [dict keys $slew_corners]] {, }])"
 }
 
 proc ::lutrim::char::ns {value} {
@@ -745,6 +762,17 @@ proc ::lutrim::char::deck {cell netlist corner {session ""}} {
     return [join $lines \n]\n
 }
 
+# the slew check alone, at a condition that has no library
+proc ::lutrim::char::slew_deck {cell netlist corner} {
+    variable vdd [dict get [corner $corner] vdd]
+    if {[dict get [kind $cell] kind] ne "toggle"} {
+        ::lutrim::fail "$cell is no toggle cell, so it has no slew check"
+    }
+    set lines [circuit $cell $netlist $corner]
+    lappend lines "" ".control" "set noaskquit" "set num_threads=1" {*}[toggle_runs] ".endc" ".end"
+    return [join $lines \n]\n
+}
+
 # every 'result KEY ... = VALUE' line of a log, after a scan for lines that void the run
 proc ::lutrim::char::read_results {path} {
     variable failure
@@ -820,6 +848,16 @@ proc ::lutrim::char::check {results {kind dff}} {
         }
         if {$reach <= $pin_slew} {
             ::lutrim::fail "the cell toggles only up to a CLK slew of [lindex $slews $reach-1] ns, below the slew of its pin capacitance"
+        }
+        set bound [bound $results]
+        if {$bound > $reach} {
+            ::lutrim::fail "the slew check's bound of $bound slews passes the [expr {$reach}] at which this corner toggles"
+        }
+        if {$bound == 0} {
+            ::lutrim::fail "the cell does not toggle once on every rising edge at every condition of the slew check even at the fastest CLK slew, [lindex $slews 0] ns"
+        }
+        if {$bound <= $pin_slew} {
+            ::lutrim::fail "the cell toggles at every condition of the slew check only up to a CLK slew of [lindex $slews $bound-1] ns, below the slew of its pin capacitance"
         }
         foreach i [lrange [indices $slews] $reach end] {
             foreach key [list "delay $i 0 cell_rise" "clock $i 0 fall_power"] {
@@ -912,6 +950,43 @@ proc ::lutrim::char::reach {results} {
         }
     }
     return [expr {$count eq "" ? [llength $slews] : $count}]
+}
+
+# The count of CLK slews, from the fastest on, at which a toggle cell toggled at every condition
+# of the slew check. lutrim char adds it to each library corner's results.
+proc ::lutrim::char::bound {results} {
+    variable slews
+    set value [result $results toggle bound]
+    if {![string is double -strict $value] || $value != floor($value) || $value < 0 || $value > [llength $slews]} {
+        ::lutrim::fail "the slew check's bound is no count of slews from 0 to [llength $slews] ($value)"
+    }
+    return [expr {int($value)}]
+}
+
+# the least reach of a dict of conditions and reaches, with the conditions that give it
+proc ::lutrim::char::least_reach {reaches} {
+    if {[dict size $reaches] == 0} {
+        ::lutrim::fail "the slew check has no condition"
+    }
+    set least ""
+    dict for {condition reach} $reaches {
+        if {$least eq "" || $reach < $least} {
+            set least $reach
+            set where [list $condition]
+        } elseif {$reach == $least} {
+            lappend where $condition
+        }
+    }
+    return [list $least $where]
+}
+
+# the last slew of a reach in words, and the first one past it
+proc ::lutrim::char::reached {reach} {
+    variable slews
+    if {$reach == 0} {
+        return "none, not even [lindex $slews 0] ns"
+    }
+    return "[lindex $slews $reach-1] ns[expr {$reach < [llength $slews] ? ", not at [lindex $slews $reach] ns" : ""}]"
 }
 
 # the pulse width slews within the tables of the first reach slews
@@ -1161,13 +1236,13 @@ proc ::lutrim::char::dff_cell {cell kind results} {
 }
 
 # A flip-flop whose next state is its own inverse. Its tables stop at the last CLK slew at
-# which it toggles, where max_transition lies. The energy of a rising CLK edge lies in the
+# which it toggles at every condition of the slew check, where max_transition lies. The energy of a rising CLK edge lies in the
 # output's arc, because every one moves Q, so CLK carries only that of its falling edge.
 proc ::lutrim::char::toggle_cell {cell kind results} {
     variable slews
     set clock [dict get $kind clock]
     set output [dict get $kind output]
-    set reach [reach $results]
+    set reach [bound $results]
     set cut [expr {$reach < [llength $slews]}]
     set reached [lrange $slews 0 $reach-1]
     set widths [pulse_slews $reach]
@@ -1189,6 +1264,21 @@ proc ::lutrim::char::toggle_cell {cell kind results} {
 
     lappend lines {*}[output_lines $results $clock $output $reached $cut] "  \}"
     return $lines
+}
+
+# the conditions of the slew check in words, the library corners among them
+proc ::lutrim::char::slew_conditions {} {
+    variable corners
+    variable slew_corners
+    set temps [dict create]
+    dict for {name settings} [dict merge $corners $slew_corners] {
+        dict lappend temps "[dict get $settings process] [dict get $settings vdd] V" [dict get $settings temp]
+    }
+    set parts [lmap {supply list} $temps {
+        set list [lsort -integer -unique $list]
+        string cat $supply " at " [join [lrange $list 0 end-1] ", "] [expr {[llength $list] > 1 ? " and " : ""}] [lindex $list end] " C"
+    }]
+    return [join $parts "; "]
 }
 
 proc ::lutrim::char::liberty {corner cells} {
@@ -1224,8 +1314,8 @@ proc ::lutrim::char::liberty {corner cells} {
         "/* until Q, $judge_after ns after the later edge's end, lies within [format %g [expr {100 * $settled}]] % of VDD of the value wanted */" \
         "/* the least pulse widths of CLK lie between 50 % crossings and take $halvings halvings from 1 to [format %g [expr {1000 * $pulse_span + 1}]] ps above the ramp */" \
         "/* by the same judge, the larger of the two D values; where the cell works 1 ps above the ramp, that is the figure */" \
-        "/* a cell without D is clocked four times at each CLK slew, and its tables end at the last slew before one at which */" \
-        "/* Q does not toggle once on every rising edge; its pulse widths take [lindex $toggle_pulse 1] halvings from 1 to [format %g [expr {1000 * [lindex $toggle_pulse 0] + 1}]] ps above the ramp */" \
+        "/* a cell without D is clocked four times at each CLK slew at [slew_conditions], and its tables end at the */" \
+        "/* last slew at which Q toggles once on every rising edge at all of them; its pulse widths take [lindex $toggle_pulse 1] halvings from 1 to [format %g [expr {1000 * [lindex $toggle_pulse 0] + 1}]] ps above the ramp */" \
         "/* energies are drawn from VDD, less leakage and the load's C V^2 where VDD charges it */" \
         "/* an energy window ends [lindex $settle 0] ns plus [lindex $settle 1] ns per pF of load after the clock edge ends, once Q has settled */" \
         "/* leakage is the supply power at the DC operating point of each state, where a stopped clock leaves the cell */" \
@@ -1469,6 +1559,14 @@ proc ::lutrim::command::char {args} {
                 dict set jobs "$cell at $corner, $session" [list $deck [file join $folder $cell.$session.log]]
             }
         }
+        if {[dict get [::lutrim::char::kind $cell] kind] eq "toggle"} {
+            foreach corner [dict keys $::lutrim::char::slew_corners] {
+                set folder [::lutrim::path build char $corner]
+                set deck [file join $folder $cell.slew.sp]
+                ::lutrim::char::write_deck $deck [::lutrim::char::slew_deck $cell $netlist $corner]
+                dict set jobs "$cell at $corner, slew check" [list $deck [file join $folder $cell.slew.log]]
+            }
+        }
         set folder [::lutrim::path build char tt]
         set deck [file join $folder $cell.cross.sp]
         ::lutrim::char::write_deck $deck [::lutrim::char::cross_deck $cell $netlist]
@@ -1479,16 +1577,36 @@ proc ::lutrim::command::char {args} {
     # results are kept per cell, so that a library is written from every cell's last run
     foreach cell $cells {
         set kind [::lutrim::char::kind $cell]
+        set found [dict create]
+        foreach corner $corners {
+            dict set found $corner [::lutrim::char::read_sessions [::lutrim::path build char $corner] $cell]
+        }
+
+        # a toggle cell's CLK max_transition: the least reach of its library corners and slew check
+        if {[dict get $kind kind] eq "toggle"} {
+            set reaches [dict create]
+            dict for {corner results} $found {
+                dict set reaches $corner [::lutrim::char::reach $results]
+            }
+            foreach corner [dict keys $::lutrim::char::slew_corners] {
+                dict set reaches $corner [::lutrim::char::reach \
+                    [::lutrim::char::read_results [::lutrim::path build char $corner $cell.slew.log]]]
+            }
+            dict for {corner reach} $reaches {
+                puts "$cell at $corner: toggles up to a CLK slew of [::lutrim::char::reached $reach]"
+            }
+            lassign [::lutrim::char::least_reach $reaches] bound where
+            puts "$cell: CLK max_transition [::lutrim::char::reached $bound], set at [join $where {, }]"
+            dict for {corner results} $found {
+                dict set found $corner "toggle bound" $bound
+            }
+        }
+
         foreach corner $corners {
             set folder [::lutrim::path build char $corner]
-            set results [::lutrim::char::read_sessions $folder $cell]
+            set results [dict get $found $corner]
             set ::lutrim::char::vdd [dict get [::lutrim::char::corner $corner] vdd]
             ::lutrim::char::check $results [dict get $kind kind]
-            if {[dict get $kind kind] eq "toggle"} {
-                set reach [::lutrim::char::reach $results]
-                puts "$cell at $corner: toggles up to a CLK slew of [lindex $::lutrim::char::slews $reach-1] ns[expr {
-                    $reach < [llength $::lutrim::char::slews] ? ", not at [lindex $::lutrim::char::slews $reach] ns" : ""}]"
-            }
             ::lutrim::char::write [file join $folder $cell.results] $results\n
             ::lutrim::char::write [file join $folder $cell.run] $record\n
         }

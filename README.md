@@ -48,7 +48,7 @@ signoff is a tool this project needs and does not contain. Only its verdict `SIG
 | benches | benches/tspc_toggle.sp, toggle_scan_tspc.sp and tspc_slew.sp (tspc_div2_1), benches/cml_buf.sp, cml_buf_timing.sp, cml_and2.sp, cml_and2_timing.sp, cml_and2_fmax.sp, cml_latch.sp, cml_latch_timing.sp, cml_div2.sp, cml_div2_timing.sp and cml_div2_fmax.sp (one template each for the three versions), cml_and2_duality.sp, soa.sp, ripple.sp, ring_m.sp, fmax_scan_m.sp, ring_and2_m.sp, fmax_scan_and2_m.sp, toggle_scan_div2_m.sp, ring_latch_m.sp | swing, tail and emitter current from operating points and DC sweeps; delay at fan-out one and at the standard load (from each input of cml_and2, clock-to-Q of cml_latch and cml_div2), fmax, toggle rate and self-oscillation of cml_div2, power; the truth tables of AND, OR, NAND and NOR; VCE; the supply ripple of the chain |
 | design review | doc/design_review.rst | DR-3 (straps), DR-5, DR-6 and R3-1, R3-3, R3-5, R3-8 run for cml_buf and cml_and2, R2-1, R3-2 and R3-7 for cml_and2, R4-1 to R4-6 for the TSPC library and counter, the other rows pending |
 | tspc_dff_1 | cells/tspc_dff_1.cdl, layout/tspc_dff.tcl, sizing/tspc_dff.tcl, lef/ | row cell on CoreSite, clean in DRC, LVS and abutment with the kit's cells |
-| tspc_div2_1 | cells/tspc_div2_1.cdl, layout/tspc_div2.tcl, sizing/tspc_div2.tcl, lef/ | TSPC toggle cell without a clock buffer, drawn with tspc_dff_1's row procs (layout/row.tcl), clean in DRC, LVS and abutment; its toggle bench benches/tspc_toggle.sp takes CLK through the kit's sg13g2_inv_1 and divides at 5 GHz at tt and 3 GHz at ss; figures in doc/cells.rst |
+| tspc_div2_1 | cells/tspc_div2_1.cdl, layout/tspc_div2.tcl, sizing/tspc_div2.tcl, lef/ | TSPC toggle cell without a clock buffer, drawn with tspc_dff_1's row procs (layout/row.tcl), clean in DRC, LVS and abutment; its toggle bench benches/tspc_toggle.sp takes CLK through the kit's sg13g2_inv_1 and divides at 5 GHz at tt and 3 GHz at ss, and benches/tspc_slew.sp shows it dividing with CLK ramps at its max_transition at every corner at -40, 25 and 125 C; figures in doc/cells.rst |
 | TSPC Liberty and Verilog | lib/lutrim_tspc_typ_1p20V_25C.lib, lib/lutrim_tspc_slow_1p08V_125C.lib, cells/tspc_dff_1.v, cells/tspc_div2_1.v | written by `lutrim char`, judged by signoff's arcs, figures of tspc_dff_1 in doc/cells.rst; tspc_div2_1 is a flip-flop whose next state is its inverse, with no setup or hold, and its tables end at the CLK max_transition |
 | tspc_dff_1 and tspc_div2_1 against the kit's sg13g2_dfrbp_1 | lutrim/compare.tcl, benches/kit_divider.sp, runs/tspc_vs_kit.csv, doc/tspc_vs_kit.rst | both extracted; the flip-flops characterised by `lutrim char` at tt and ss in `make kit`, the dividers run in the tspc_toggle deck; CI checks the tspc_dff_1 and tspc_div2_1 rows |
 | tspc_counter | flow/counter, lutrim/counter.tcl, lutrim/gate.tcl, lutrim/timing.tcl, benches/tspc_counter.sp, runs/ | pulse-swallow counter of 26 tspc_dff_1, one tspc_div2_1 and kit cells, routed by OpenROAD-flow-scripts, a block cell of signoff/tspc.toml clean in drc, lvs and pex; FOUT2 is FOUT halved with a 50 % duty cycle; figures in doc/cells.rst |
@@ -78,7 +78,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `make counter` | places and routes flow/counter in build/counter/flow, copies 6_final.odb, 6_final.gds and the routed netlist to build/counter, writes the schematic tspc_counter.cdl and LEF from the database, extracts it with `signoff extract` and runs `counter logic`, `counter sdf` and `counter timing` |
 | `bin/lutrim hand BENCH=LOG ...` | the typical figures of the benches against hand calculations and second simulations |
 | `bin/lutrim table [SPEC] [OUT]` | the cml_buf and cml_and2 tables from SPEC/values.csv of a signoff run (default build/signoff/cml_central/spec and build/cells.rst), with each cell's swing range and largest tail current over the sweep; fails if an emitter carries more than 1 mA anywhere in the sweep |
-| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice in ngspice sessions side by side, five a corner for a flip-flop (the tables, leakage and CLK pulse widths in one, the setup and hold searches of each D slew in one each) and one a corner for the toggle cell tspc_div2_1. The toggle cell is first clocked four times at each CLK slew of the tables, which stop at the last slew before the first one at which Q does not toggle exactly once on each rising edge, and that slew is the max_transition of CLK. `char` writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst. It writes no deck that `lutrim deck` would fault, and fails if an energy is negative or its window had not settled, or if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
+| `bin/lutrim char CELL ...` or `char all` | characterise row cells on build/extracted/CELL.spice in ngspice sessions side by side, five a corner for a flip-flop (the tables, leakage and CLK pulse widths in one, the setup and hold searches of each D slew in one each) and one a corner for the toggle cell tspc_div2_1. The toggle cell is also clocked four times at each CLK slew of the tables in a slew check at tt, ss and ff, each at -40, 25 and 125 C (one short session at each condition that is not a library corner). The tables of both libraries stop at the last slew at which Q toggles exactly once on each rising edge at all nine conditions, and that slew is the max_transition of CLK. `char` writes build/lib/*.lib at tt and ss, build/verilog/CELL.v and build/char/datasheet.rst. It writes no deck that `lutrim deck` would fault, and fails if an energy is negative or its window had not settled, or if the second simulation at tt disagrees with the tables. A kit cell with a characterisation kind (sg13g2_dfrbp_1) gets only build/char/CORNER/CELL.results and its run record CELL.run |
 | `bin/lutrim deck FILE ...` | reads characterisation decks as ngspice would run them, with an ideal flip-flop in place of the cell, or an ideal toggle cell where the cell instance has no data node, and fails on a source level other than 0 or VDD, a run that stops before its last edge has settled, a delay that triggers on another edge than the one that moves its target, a transition across two output edges, an energy window that ends before its edges settle, a leakage window with a moving edge, or a Q judged before its edges settle |
 | `bin/lutrim compare CELL CELL [FMIN_LOG [TOGGLE_RUN]]` | build/char/compare.csv and compare.rst: the datasheet figures of two characterised cells at tt and ss and the runs that made them, with the lowest clock frequency of a dynamic cell from a tspc_fmin run log at 125 C (default build/signoff/tspc/spec/tspc_fmin/fh/run.log); then toggle_ghz and energy_fj at tt and ss and the area of tspc_div2_1, from TOGGLE_RUN/CORNER/run.log (default build/signoff/tspc/spec/tspc_toggle), and of kit_divider from build/kit/divider; fails if a results file, a run record, a log or a figure is missing, or if the kit divider ran on the decks of another run |
 | `bin/lutrim kitdivider [TOGGLE_RUN]` | signoff's tspc_toggle deck of each corner (TOGGLE_RUN/CORNER/run.sp) with kit_divider of benches/kit_divider.sp in place of both instances of tspc_div2_1, on build/extracted/sg13g2_dfrbp_1.spice, run by ngspice with the run's own .spiceinit in build/kit/divider/CORNER; fails unless the deck's body is benches/tspc_toggle.sp. A divider that does not divide at the low end of the toggle search gets that end as toggle_below_ghz |
