@@ -32,6 +32,7 @@ HAND_LOGS := $(foreach cell,$(CELLS),$(cell)=$(SPEC)/$(cell)/$(TT_POINT)/run.log
     ring_latch_m=$(SPEC)/ring_latch_m/tt/run.log \
     ripple=$(SPEC)/ripple/tt/run.log \
     tspc_fmin=build/signoff/tspc/spec/tspc_fmin/fh/run.log \
+    tspc_slew=build/signoff/tspc/spec/tspc_slew/fh_temp_125/run.log \
     tspc_toggle=build/signoff/tspc/spec/tspc_toggle/tt/run.log \
     toggle_scan_tspc=build/signoff/tspc/spec/toggle_scan_tspc/tt/run.log \
     tspc_counter=build/signoff/tspc/spec/tspc_counter/tt/command.log \

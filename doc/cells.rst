@@ -976,7 +976,10 @@ straight from a source with rail-to-rail ramps at the larger CLK
 ``max_transition`` of the two Liberty files, 1 ns at each rail, and 5 fF on Q. It
 counts Q's crossings as the toggle testbench below does, and the row
 ``tspc_div2_1_divides_slow_clock`` allows none missing or extra at any of the nine
-points.
+points. Each run also clocks the cell at the next slew of the grid (0.6408 ns),
+and ``lutrim hand`` checks at ff, 1.32 V, 125 C that the cell divides at
+``max_transition`` and not at that next slew, so that a bound half or twice as
+large as the grid's last working slew there is caught.
 
 Toggle testbench
 ----------------

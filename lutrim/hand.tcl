@@ -187,6 +187,21 @@ proc ::lutrim::hand::compare {label figure measured check {kind ""}} {
     return [list $ok $line]
 }
 
+# a bound against a second simulation that works at it and fails at a slower value, as {ok line}
+proc ::lutrim::hand::bracket {label figure bound wrong past wrong_past} {
+    foreach value [list $bound $wrong $past $wrong_past] {
+        if {![is_number $value]} {
+            ::lutrim::fail "$label $figure: cannot bracket $bound with $value"
+        }
+    }
+    if {$past <= $bound} {
+        ::lutrim::fail "$label $figure: the slower run at $past lies not past the bound $bound"
+    }
+    set ok [expr {$wrong == 0 && $wrong_past > 0}]
+    return [list $ok [format "%-16s %-13s %10.4g  works with %g wrong, %g with %g wrong  %s" \
+        $label $figure $bound $wrong $past $wrong_past [expr {$ok ? "ok" : "OFF"}]]]
+}
+
 proc ::lutrim::hand::at_point {bench log} {
     variable corner
     variable temp
@@ -194,7 +209,7 @@ proc ::lutrim::hand::at_point {bench log} {
     variable leaky
     variable typical_cmos
     set point [list $corner $vdd $temp]
-    if {$bench eq "tspc_fmin"} {
+    if {$bench in {tspc_fmin tspc_slew}} {
         set point $leaky
     } elseif {$bench in {tspc_counter tspc_toggle toggle_scan_tspc}} {
         set point $typical_cmos
@@ -224,7 +239,7 @@ proc ::lutrim::hand::needs {bench} {
         toggle_scan_div2_m {return cml_div2_m_fmax}
         ring_latch_m {return cml_div2_m_timing}
         ripple {return {cml_buf_m cml_div2_m}}
-        soa - tspc_fmin - tspc_toggle {return {}}
+        soa - tspc_fmin - tspc_toggle - tspc_slew {return {}}
         toggle_scan_tspc {return tspc_toggle}
         tspc_counter {return counter_sta}
     }
@@ -471,6 +486,14 @@ proc ::lutrim::hand::check {logs} {
         # and 20 % still catches a factor of 2 either way.
         set log [dict get $read tspc_fmin]
         lappend results [compare tspc_dff_1 fmin_mhz [value $log fmin_mhz] [value $log fmin_hold_mhz]]
+    }
+    if {[dict exists $read tspc_slew]} {
+        # CLK's max_transition, which lutrim char sets at ff, 1.32 V, 125 C, against the slew
+        # bench there: the cell must divide at it and not at the next slew of the grid, about
+        # twice as slow, so a bound off by a factor of 2 either way is off
+        set log [dict get $read tspc_slew]
+        lappend results [bracket tspc_div2_1 max_transition_ns [value $log clk_slew_ns] [value $log wrong] \
+            [value $log past_slew_ns] [value $log wrong_past]]
     }
     if {[dict exists $read toggle_scan_tspc]} {
         set toggle [value [dict get $read tspc_toggle] toggle_ghz]

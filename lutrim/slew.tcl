@@ -76,6 +76,20 @@ proc ::lutrim::slew::largest {cell pin paths} {
     return [list $best $from]
 }
 
+# The slew of lutrim char's grid after a max_transition, or twice the last, as the grid nearly
+# doubles from step to step. A max_transition off the grid was not written by lutrim char.
+proc ::lutrim::slew::past {slew} {
+    set grid $::lutrim::char::slews
+    set index [lsearch -exact -real $grid $slew]
+    if {$index < 0} {
+        ::lutrim::fail "max_transition $slew ns is not a slew of lutrim char's grid ([join $grid {, }] ns)"
+    }
+    if {$index == [llength $grid] - 1} {
+        return [expr {2 * $slew}]
+    }
+    return [lindex $grid $index+1]
+}
+
 proc ::lutrim::slew::libraries {} {
     return [lmap {corner settings} $::lutrim::char::corners {
         ::lutrim::path lib [dict get $settings library].lib
@@ -95,7 +109,8 @@ proc ::lutrim::command::slew {args} {
     lassign [::lutrim::slew::largest $cell [dict get $clock_pins $cell] [::lutrim::slew::libraries]] slew from
     set template [::lutrim::path benches tspc_slew.sp]
     set lines [::lutrim::bench::template_lines $template]
-    set body [string map [list @cell@ $cell @slew@ $slew @library@ [file tail $from]] [join [lrange $lines 1 end] \n]]
+    set past [::lutrim::slew::past $slew]
+    set body [string map [list @cell@ $cell @slew@ $slew @past@ $past @library@ [file tail $from]] [join [lrange $lines 1 end] \n]]
     if {[regexp {@[A-Za-z_][A-Za-z0-9_]*@} $body left]} {
         ::lutrim::fail "no value for $left in [::lutrim::relative $template]"
     }

@@ -28,7 +28,7 @@ proc all_fixtures {} {
         cml_and2_m_fmax ring_m fmax_scan_m ring_and2_m fmax_scan_and2_m soa
         cml_latch_l cml_latch_l_timing cml_latch_m cml_latch_m_timing cml_latch_h cml_latch_h_timing
         cml_div2_l cml_div2_l_timing cml_div2_m cml_div2_m_timing cml_div2_h cml_div2_h_timing
-        cml_div2_m_fmax toggle_scan_div2_m ring_latch_m ripple tspc_toggle toggle_scan_tspc
+        cml_div2_m_fmax toggle_scan_div2_m ring_latch_m ripple tspc_toggle toggle_scan_tspc tspc_slew
     } {fixture $bench}
 }
 
@@ -60,7 +60,7 @@ proc off_lines {output} {
 test fixtures-hold {every figure of the committed tt runs lies on its check} -body {
     lassign [hand {*}[all_fixtures]] status output
     list $status [lindex [split $output \n] end] [off_lines $output]
-} -result {0 {lutrim hand: 252 comparisons, 0 off, 1 more off and listed in signoff/pending} {}}
+} -result {0 {lutrim hand: 253 comparisons, 0 off, 1 more off and listed in signoff/pending} {}}
 
 # a factor of 2, a swapped sense, a swapped edge
 
@@ -316,6 +316,41 @@ test tspc-garbled {an fmin line with no number fails} -body {
 test tspc-typical {a tt run is not checked against the fh hold estimate} -body {
     hand tspc_fmin=[file join $cases tspc_fmin_tt.log]
 } -match glob -result {1 {lutrim: *tspc_fmin_tt.log: run at tt, 1.2 V, 25 C; the checks hold at ff, 1.32 V, 125 C}}
+
+# the CLK max_transition of tspc_div2_1 at fh
+
+test slew-fixture-holds {the committed fh run divides at the bound and not at the next slew} -body {
+    lassign [hand [fixture tspc_slew]] status output
+    list $status [lindex [split $output \n] end] [off_lines $output]
+} -result {0 {lutrim hand: 1 comparisons, 0 off} {}}
+
+test slew-wrong-at-bound {one crossing wrong at the bound, or none wrong one slew past it, is off} -body {
+    set out {}
+    foreach {name value} {wrong 1 wrong_past 0} {
+        lassign [hand [variant tspc_slew $name $value]] status output
+        lappend out $status [llength [off_lines $output]]
+    }
+    lassign [hand [variant tspc_slew wrong_past 1]] status output
+    lappend out $status [llength [off_lines $output]]
+} -result {1 1 1 1 0 0}
+
+test slew-not-past {a slower run that is not slower than the bound fails} -body {
+    hand [variant tspc_slew past_slew_ns 0.3294]
+} -match glob -result {1 {lutrim: tspc_div2_1 max_transition_ns: the slower run at 0.3294 lies not past the bound 0.3294}}
+
+test slew-missing {a log without the slower run, or with a garbled count, fails} -body {
+    set text [sandbox::read [file join $fixtures tspc_slew.log]]
+    set path [file join $scratch slew_no_past.log]
+    sandbox::write $path [regsub -line {^wrong_past = .*\n} $text ""]
+    list [hand tspc_slew=$path] [hand [variant tspc_slew wrong 0x]]
+} -match glob -result {{1 {lutrim: *slew_no_past.log: no figure wrong_past}} {1 {lutrim: *: wrong has no number: 0x}}}
+
+test slew-typical {a tt run is not read as the fh bound} -body {
+    set text [sandbox::read [file join $fixtures tspc_slew.log]]
+    set path [file join $scratch slew_tt.log]
+    sandbox::write $path [string map {"run at ff, 1.32 v, 125 c (corner fh)" "run at tt, 1.2 v, 125 c (corner tt)"} $text]
+    hand tspc_slew=$path
+} -match glob -result {1 {lutrim: *slew_tt.log: run at tt, 1.2 V, 125 C; the checks hold at ff, 1.32 V, 125 C}}
 
 # the limits, just inside and just past, both ways
 

@@ -98,6 +98,11 @@ test slew-files {a missing Liberty file, one in another time unit and an empty l
     sandbox::remove $copy
 } -result {{no Liberty none.lib} {ps.lib does not give time in ns} {no Liberty file to read max_transition from}}
 
+test slew-past {the next slew of lutrim char's grid, twice the last one, and a slew off the grid fails} -body {
+    list [::lutrim::slew::past 0.3294] [::lutrim::slew::past 0.0186] [::lutrim::slew::past 2.5074] \
+        [lindex [fails {::lutrim::slew::past 0.33}] 1]
+} -result {0.6408 0.0966 5.0148 {max_transition 0.33 ns is not a slew of lutrim char's grid (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns)}}
+
 # the command
 
 test slew-command-deck {the deck gets the larger max_transition, the library that gives it, the cell and the title} -setup {
@@ -107,10 +112,10 @@ test slew-command-deck {the deck gets the larger max_transition, the library tha
     set deck [sandbox::read [file join $copy build run run.sp]]
     list [dict get $result status] [lindex [split $deck \n] 0] [regexp -all -line {^\.param slew = 0\.6408n$} $deck] \
         [regexp {\(0\.6408 ns, from lutrim_tspc_slow_1p08V_125C\.lib\)} $deck] [regexp -line {^xdut q clk vdd 0 tspc_div2_1$} $deck] \
-        [regexp {@} $deck]
+        [regexp -all -line {^compose slews values 0\.6408 1\.263$} $deck] [regexp {@} $deck]
 } -cleanup {
     sandbox::remove $copy
-} -result {0 {* run at ff, 1.32 V, 125 C (corner fh), tspc_div2_1 from benches/tspc_slew.sp} 1 1 1 0}
+} -result {0 {* run at ff, 1.32 V, 125 C (corner fh), tspc_div2_1 from benches/tspc_slew.sp} 1 1 1 1 0}
 
 test slew-command-swapped {with the libraries' values exchanged the deck takes the typical library's} -setup {
     lassign [slew_copy slow.lib typ.lib] copy settings
@@ -138,6 +143,17 @@ test slew-command-errors {no cell, an unknown cell, a netlist without the cell a
 } -cleanup {
     sandbox::remove $copy
 } -result {1 {lutrim: slew takes one cell} 1 {lutrim: no clock pin known for tspc_dff_1 (known: tspc_div2_1)} 1 {lutrim: slew takes one cell} 1 {lutrim: build/run/cells.spice holds no subcircuit tspc_div2_1} 1 {lutrim: SIGNOFF_DIR is not set (bench runs as a signoff command bench)}}
+
+test slew-command-off-grid {a max_transition off lutrim char's grid fails the run before ngspice} -setup {
+    lassign [slew_copy] copy settings
+    set path [file join $copy lib lutrim_tspc_slow_1p08V_125C.lib]
+    sandbox::write $path [string map {0.6408 0.65} [sandbox::read $path]]
+} -body {
+    set result [sandbox::run $copy -path [file join $::sandbox::cases fake-ngspice] -env $settings slew tspc_div2_1]
+    list [dict get $result status] [sandbox::error_line $result] [file exists [file join $copy build run run.sp]]
+} -cleanup {
+    sandbox::remove $copy
+} -result {1 {lutrim: max_transition 0.65 ns is not a slew of lutrim char's grid (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns)} 0}
 
 test slew-command-missing-library {a committed library that is missing fails the run before ngspice} -setup {
     lassign [slew_copy] copy settings
