@@ -949,7 +949,8 @@ the grid the cell must toggle once on each of four rising edges from Q low, at n
 conditions: tt at 1.2 V, ss at 1.08 V and ff at 1.32 V, each at -40, 25 and
 125 C. The tables of both libraries end at the last slew at which it toggles at
 all nine, and that slew is CLK's ``max_transition``, 0.3294 ns in both. The fast
-corner at 125 C sets it, as the table below shows.
+corner at 125 C sets it, as the table below shows (``lutrim char all`` in the
+CI-script run of commit da6b1ee).
 
 .. list-table::
    :header-rows: 1

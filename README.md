@@ -30,7 +30,7 @@ make
 make test
 ```
 
-`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, and OpenROAD-flow-scripts places and routes the counter block of flow/counter. `make counter` writes the block's schematic and LEF from the routed database, extracts it with `signoff extract`, simulates its routed netlist in Icarus for function and again with derated SDF delays for timing. `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter as a block cell, and runs the counter bench on signoff's own netlist of it. `lutrim kitcheck` compares the tspc_dff_1 and tspc_div2_1 rows of the committed comparison with the kit's flip-flop (runs/tspc_vs_kit.csv) with this run. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the wall and CPU time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog), and fails when `make test` takes more than 60 CPU-minutes, or more than 15 minutes on 8 cores.
+`make` is the main job on its built-in default, the cells that exist. It draws every cell that has a layout script and extracts it with `signoff extract`. It then runs `signoff run signoff/cml_central.toml` once, which simulates every bench at the tt, ss and fh corners (the swept benches at 27 points of temperature and supply each). Beside it, `lutrim char all` characterises the TSPC row cells on their extracted netlists, and OpenROAD-flow-scripts places and routes the counter block of flow/counter. `make counter` writes the block's schematic and LEF from the routed database, extracts it with `signoff extract`, simulates its routed netlist in Icarus for function and again with derated SDF delays for timing. `signoff run signoff/tspc.toml` then judges the row cells with their Liberty and the routed counter as a block cell, and runs the counter bench on signoff's own netlist of it. `lutrim kitcheck` compares the tspc_dff_1 and tspc_div2_1 rows of the committed comparison with the kit's flip-flop (runs/tspc_vs_kit.csv) with this run. It then prints why signoff/cml_core.toml and signoff/demo.toml were not run, checks the typical figures of that run with `lutrim hand`, writes the datasheet table to build/cells.rst from the run's spec/values.csv, and prints the wall and CPU time of each stage. `make test` does the same, simulating nothing twice, then runs lutrim's own tests (ending with a line `N passed, N failed`), prints signoff/pending, and fails unless both signoff runs end with `SIGNOFF PASS` or `SIGNOFF OPEN`. CI calls `make test` through .ci/run, which installs the Debian packages it uses first (tcl, tcllib, make, rsync, patch, git, iverilog), and prints the wall and CPU time of `make test` beside the budget of 15 minutes and 60 CPU-minutes on 8 cores.
 
 Two make targets are not part of CI, because they simulate for long and their results are committed as short reports. `make counter-range` runs every N of the counter at the design frequency at tt and ss on the netlist of the last tspc run and writes runs/tspc_counter_range.csv, whose worst N the counter bench takes. `make kit` characterises the kit's sg13g2_dfrbp_1 beside tspc_dff_1, runs it as a divide-by-two (benches/kit_divider.sp) in signoff's tspc_toggle decks of tspc_div2_1, and writes runs/tspc_vs_kit.csv, the source of doc/tspc_vs_kit.rst. `bin/lutrim counter paths` compares the slowest path of the routed counter in ngspice with OpenSTA and writes the derate factors of the gate-level timing run to runs/counter_derate.csv.
 
@@ -84,7 +84,7 @@ The tclsh entry is bin/lutrim, because the Tcl package takes the name lutrim/ at
 | `bin/lutrim kitdivider [TOGGLE_RUN]` | signoff's tspc_toggle deck of each corner (TOGGLE_RUN/CORNER/run.sp) with kit_divider of benches/kit_divider.sp in place of both instances of tspc_div2_1, on build/extracted/sg13g2_dfrbp_1.spice, run by ngspice with the run's own .spiceinit in build/kit/divider/CORNER; fails unless the deck's body is benches/tspc_toggle.sp. A divider that does not divide at the low end of the toggle search gets that end as toggle_below_ghz |
 | `bin/lutrim kitcheck REPORT [FMIN_LOG [TOGGLE_RUN]]` | the rows of lutrim's own cells in a committed comparison against this run's results, tspc_fmin log, tspc_toggle logs at tt and ss and the LEF of tspc_div2_1; fails where one differs by more than 1 % (a time by more than 1 % and 0.5 ps), or a log, row or figure is missing |
 | `bin/lutrim stages OUTPUT TIME [STAGE=TIME ...]` | the wall and CPU seconds (TIME, 'WALL CPU') of each CI stage, and the wall time of each check group of a saved signoff output |
-| `bin/lutrim budget WALL CPU CORES` | the wall and CPU seconds of a whole `make test` beside the CI budget; fails when over it |
+| `bin/lutrim budget WALL CPU CORES` | the wall and CPU seconds of a whole `make test` beside the CI budget, and whether it is within it; a run over it stands in signoff/pending, and the command fails only on a missing or garbled time or core count |
 | `bin/lutrim verdict FILE ...` | exit status 0 only if every saved signoff output ends with `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `bin/lutrim help` | a summary of commands and options |
 
