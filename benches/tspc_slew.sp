@@ -27,7 +27,6 @@ set top = "$&top"
 let bottom = 0.1 * supply
 set bottom = "$&bottom"
 compose slews values @slew@ @past@
-set names = ( wrong wrong_past )
 
 set run = 0
 repeat 2

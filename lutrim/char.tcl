@@ -851,7 +851,7 @@ proc ::lutrim::char::check {results {kind dff}} {
         }
         set bound [bound $results]
         if {$bound > $reach} {
-            ::lutrim::fail "the slew check's bound of $bound slews passes the [expr {$reach}] at which this corner toggles"
+            ::lutrim::fail "the slew check's bound of $bound slews passes the $reach at which this corner toggles"
         }
         if {$bound == 0} {
             ::lutrim::fail "the cell does not toggle once on every rising edge at every condition of the slew check even at the fastest CLK slew, [lindex $slews 0] ns"
@@ -1236,8 +1236,9 @@ proc ::lutrim::char::dff_cell {cell kind results} {
 }
 
 # A flip-flop whose next state is its own inverse. Its tables stop at the last CLK slew at
-# which it toggles at every condition of the slew check, where max_transition lies. The energy of a rising CLK edge lies in the
-# output's arc, because every one moves Q, so CLK carries only that of its falling edge.
+# which it toggles at every condition of the slew check, where max_transition lies. The energy
+# of a rising CLK edge lies in the output's arc, because every one moves Q, so CLK carries only
+# that of its falling edge.
 proc ::lutrim::char::toggle_cell {cell kind results} {
     variable slews
     set clock [dict get $kind clock]
