@@ -567,24 +567,43 @@ there.
 Figures of cml_latch and cml_div2
 ---------------------------------
 
-The tables were written by ``lutrim table`` from the ``spec/values.csv`` of
-the ``make test`` of the CI run of commit 5abc8c3 on a clean clone, kept as
-``tests/fixtures/table``. The swept benches reach every held state by
-a DC sweep from an open state (the comments of ``benches/cml_latch.sp`` and
-``benches/cml_div2.sp``), so swing is the least of both outputs over every
-open and held state. The latch's clock comes through an emitter follower
-(npn13G2 Nx 1, rppd 0.5 x 6.1 um), as the lower input of ``cml_and2`` does.
-Its delay runs from the 50 % crossing of the differential clock at the clock
-pair to that of Q, for the slower edge of Q, at a fan-out of one identical
-latch's data pair and at the standard load. The divider's delay runs from a
-rising CK at its pins to Q, with an identical divider as its fan-out of one.
-Toggle is the highest input frequency, in eight halvings between 4 and
-128 GHz, at which the divider still gives exactly half as many output edges
-as clock edges over 12 clock periods after it settles, with 200 mV of swing.
-Self is the frequency at which the loop oscillates with both clock inputs held
-at the middle of the L1 swing. The divider's tail is the whole cell's current,
-both trees and both followers, and its power is drawn while it divides a
-1.25 GHz input.
+The tables were written by ``lutrim table`` from the ``spec/values.csv`` of the
+``make test`` of the CI run of commit 5abc8c3 on a clean clone, kept as
+``tests/fixtures/table``, but for the three self entries at ss, withdrawn as
+said below. The swept benches reach every held state by a DC sweep from an open
+state (the comments of ``benches/cml_latch.sp`` and ``benches/cml_div2.sp``), so
+swing is the least of both outputs over every open and held state. The latch's
+clock comes through an emitter follower (npn13G2 Nx 1, rppd 0.5 x 6.1 um), as
+the lower input of ``cml_and2`` does. Its delay runs from the 50 % crossing of
+the differential clock at the clock pair to that of Q, for the slower edge of Q,
+at a fan-out of one identical latch's data pair and at the standard load. The
+divider's delay runs from a rising CK at its pins to Q, with an identical
+divider as its fan-out of one. Toggle is the highest input frequency, in eight
+halvings between 4 and 128 GHz, at which the divider still gives exactly half as
+many output edges as clock edges over 12 clock periods after it settles, with
+200 mV of swing. Self is the frequency at which the loop oscillates with both
+clock inputs held at the middle of the L1 swing, over its output's rising
+crossings from 1 to 3 ns of the run. The divider's tail is the whole cell's
+current, both trees and both followers, and its power is drawn while it divides
+a 1.25 GHz input.
+
+The divider is characterised with the 20 ps clock edges of its benches, from
+1.25 GHz up. A slower clock crossing leaves both latches half open, where the
+loop oscillates by itself, so a slow sine clock is not divided. With a sine of
+300 mV peak to peak at L1 levels through ``cml_buf`` of the same version, and an
+identical divider as load, every version divides 1 GHz at tt, ss and fh. At
+0.2 GHz ``cml_div2_l`` divides at all three, but ``cml_div2_m`` and
+``cml_div2_h`` only at tt. At 0.05 GHz no version divides at tt, and
+``cml_div2_l`` at no corner. These runs are signoff's ``cml_div2_fmax`` decks of
+the CI-script run of commit 74818c0 with sine clock sources, counting Q's rising
+crossings over the last six of eight clock periods; they are not part of CI.
+
+At tt and fh the free-running loop has settled before 1 ns. At ss it runs faster
+at first and settles within 1 % only after 1.6 (h), 2.1 (m) and 3.1 ns (l), so
+the ss entries of self are withdrawn (a dash): not settled within the 3 ns run.
+Run on to 10 ns (signoff's ss decks of ``cml_div2_timing`` from the same
+CI-script run, outside CI), the loop settles at 4.52 GHz (l), 6.90 GHz (m) and
+8.75 GHz (h).
 
 =========== ====== ======== ======= ========== ====== ====== ======== ========
 cell        corner swing mV tail mA emitter mA fo1 ps fo3 ps power mW area um2
@@ -604,13 +623,13 @@ cml_latch_h fh     332      2.547   0.663      12.85  13.67  6.65     1605.7
 cell       corner swing mV tail mA emitter mA fo1 ps fo3 ps toggle GHz self GHz power mW area um2
 ========== ====== ======== ======= ========== ====== ====== ========== ======== ======== ========
 cml_div2_l tt     291      1.092   0.359      38.58  58.24  17.0       6.2      2.73     2231.7
-cml_div2_l ss     246      0.901   0.319      50.47  72.93  10.7       6.2      2.14     2231.7
+cml_div2_l ss     246      0.901   0.319      50.47  72.93  10.7       \-       2.14     2231.7
 cml_div2_l fh     341      1.372   0.407      33.55  50.98  20.9       6.9      3.60     2231.7
 cml_div2_m tt     282      2.526   0.569      25.60  32.40  27.7       9.7      6.30     2540.2
-cml_div2_m ss     234      2.063   0.518      34.02  42.07  16.8       7.4      4.89     2540.2
+cml_div2_m ss     234      2.063   0.518      34.02  42.07  16.8       \-       4.89     2540.2
 cml_div2_m fh     330      3.185   0.630      22.08  28.17  33.1       10.8     8.35     2540.2
 cml_div2_h tt     283      5.840   0.584      20.99  23.18  34.4       12.4     14.56    3628.8
-cml_div2_h ss     234      4.734   0.519      28.01  30.70  20.9       9.1      11.22    3628.8
+cml_div2_h ss     234      4.734   0.519      28.01  30.70  20.9       \-       11.22    3628.8
 cml_div2_h fh     332      7.381   0.663      18.16  20.13  41.1       13.8     19.33    3628.8
 ========== ====== ======== ======= ========== ====== ====== ========== ======== ======== ========
 
@@ -623,8 +642,8 @@ same: 227.8 to 349.9 mV, at most 0.663 mA an emitter, 1.060 mA/um of rppd and
 7.458 mA, 2.49 mA a strap pair. The largest VCE over all central cells and the
 27 points is 1.354 V, still Q4 of ``cml_and2``.
 
-The divider toggles at 1.7 to 3.1 times its self-oscillation frequency.
-Its delay is 1.4 to 1.5 times that of its latch with a follower
+The divider toggles at 2.7 to 3.1 times its self-oscillation frequency at tt
+and fh. Its delay is 1.4 to 1.5 times that of its latch with a follower
 in front, because the slave's Q also drives the master's data pair and the
 tracks between the two latch slices, which ``signoff/pending`` lists as an
 open cross-check.
@@ -942,15 +961,23 @@ Characterisation
 ----------------
 
 ``lutrim char`` treats it as a flip-flop whose next state is its own inverse
-(``next_state : "IQN"``), with the ``tspc_dff_1`` grids, thresholds and ramps, in
-one ngspice session a corner. It has CLK-to-Q delay, slew and energy tables, both
-CLK pulse widths, four leakage states and no setup or hold. At each clock slew of
-the grid the cell must toggle once on each of four rising edges from Q low, at nine
-conditions: tt at 1.2 V, ss at 1.08 V and ff at 1.32 V, each at -40, 25 and
-125 C. The tables of both libraries end at the last slew at which it toggles at
-all nine, and that slew is CLK's ``max_transition``, 0.3294 ns in both. The fast
-corner at 125 C sets it, as the table below shows (``lutrim char all`` in the
-CI-script run of commit da6b1ee).
+(``next_state : "IQN"``), with the ``tspc_dff_1`` grids, thresholds and ramps,
+in one ngspice session a corner. It has CLK-to-Q delay, slew and energy tables,
+both CLK pulse widths, four leakage states and no setup or hold. The delay
+tables are the first and second toggle from the power-up state (Q low, QB high),
+as signoff's arcs check simulates them: at tt, 174 ps of slew and 1 fF its
+131.9 ps is the first rising toggle (132.0 ps), not a later one (134.5 ps). In
+steady toggling the rising edge at the fastest slew and lightest load is later,
+by about the tables' 5 % tolerance: 75.1 ps on the third rising edge of CLK
+against the table's 71.8 ps at tt. The falling edge moves by under 0.2 ps. These
+figures are from lutrim char's tt deck of the CI-script run of commit 74818c0,
+run on to four rising edges outside CI, and from signoff's arcs check in the
+same run. At each clock slew of the grid the cell must toggle once on each of
+four rising edges from Q low, at nine conditions: tt at 1.2 V, ss at 1.08 V and
+ff at 1.32 V, each at -40, 25 and 125 C. The tables of both libraries end at the
+last slew at which it toggles at all nine, and that slew is CLK's
+``max_transition``, 0.3294 ns in both. The fast corner at 125 C sets it, as the
+table below shows (``lutrim char all`` in the CI-script run of commit da6b1ee).
 
 .. list-table::
    :header-rows: 1
@@ -1079,7 +1106,7 @@ instead of two. The source is ``flow/counter/tspc_counter.v``.
      - prescaler output, rising edges counted
    * - N[4:0]
      - input
-     - division value; codes 4 to 31 divide by 4 to 31, codes 0 and 1 by 32 and 33; codes 2 and 3 are outside the range and leave FOUT high
+     - division value; codes 4 to 31 divide by 4 to 31, codes 0 and 1 by 32 and 33; codes 2 and 3 are outside the range and stop FOUT at either level (MC stays high for code 3)
    * - MC
      - output
      - modulus control of the prescaler, high for one count in each output period when N is odd

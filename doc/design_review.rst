@@ -439,3 +439,9 @@ toggle cell. R5-1 to R5-3 come with the core configuration and stand in
      - Slew check at every corner at -40, 25 and 125 C. Both libraries end at
        0.3294 ns.
      - ``tspc_div2_1_divides_slow_clock``.
+   * - R5-6
+     - The datasheet claimed more than holds: cml_div2 dividing any slower
+       clock, a settled self-oscillation at ss, FOUT held high for codes 2 and
+       3, unnamed toggles in tspc_div2_1's tables.
+     - Corrected in the datasheet.
+     - The runs it names.
