@@ -925,11 +925,12 @@ first and third stages on together. Past a certain slew the state then flips on
 the falling edge too and the cell divides by one, first at the fast corner at
 125 C, so its Liberty bounds CLK's ``max_transition`` (see Characterisation). It
 has no reset and powers up in either state. The layout is ``tspc_dff_1``'s
-without the four clock-buffer devices, 13 sites (6.24 um) wide, with ``QB`` taken back to the first stage on
-Metal2. The third stage's nMOS are 0.74 um wide against 0.42 um in
-``tspc_dff_1`` and the output inverter is 0.42 and 0.64 um, because on the first
-extracted drawing the third stage limited the toggle rate (5 GHz at tt and 3 GHz
-at ss with the kit inverter below, against 6 and 4 GHz now).
+without the four clock-buffer devices, 13 sites (6.24 um) wide, with ``QB``
+taken back to the first stage on Metal2. The third stage's nMOS are 0.74 um wide
+against 0.42 um in ``tspc_dff_1`` and the output inverter is 0.42 and 0.64 um,
+because on the first extracted drawing the third stage limited the toggle rate
+(5 GHz at tt and 3 GHz at ss with the kit inverter below, against 6 and 4 GHz
+now).
 
 .. list-table::
    :header-rows: 1
